@@ -1,0 +1,42 @@
+ifeq ($(PDK_ROOT),)
+$(error PDK_ROOT is not set; it must name the folder that holds sky130A)
+endif
+
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CONFIGS := cabrel flash5
+SHELL := /bin/bash
+
+.PHONY: all cells config signoff test clean
+
+all: signoff
+
+# LAYOUTS AND NETLISTS
+cells: build/cabrel/sweep.done
+
+build/cabrel/sweep.done: $(wildcard cabrel/*.tcl)
+	mkdir -p build/cabrel
+	$(MAGIC) cabrel/make_sweep.tcl > build/cabrel/sweep.log 2>&1 || { tail -20 build/cabrel/sweep.log; exit 1; }
+	touch $@
+
+# Regenerates the committed configuration after a change to the sweep.
+config:
+	tclsh cabrel/write_config.tcl > signoff/cabrel.toml
+
+# SIGNOFF
+# Both configurations run whole, and either verdict FAIL or ERROR fails the target.
+signoff: cells
+	@status=0; \
+	for config in $(CONFIGS); do \
+		mkdir -p build/signoff; \
+		signoff run signoff/$$config.toml 2>&1 | tee build/signoff/$$config.out; \
+		[ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	done; \
+	exit $$status
+
+test:
+	mkdir -p build
+	$(MAGIC) tests/run.tcl > build/test.log 2>&1; status=$$?; \
+	grep -E '^(==== |---- )|passed, .* failed$$' build/test.log; exit $$status
+
+clean:
+	rm -rf build

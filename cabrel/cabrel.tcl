@@ -1,0 +1,9 @@
+package provide cabrel 0.1
+
+namespace eval cabrel {
+    variable home [file dirname [file normalize [info script]]]
+}
+
+foreach part {rules paint params device guard pair netlist sweep pelgrom build} {
+    source [file join $cabrel::home $part.tcl]
+}

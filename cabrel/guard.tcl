@@ -1,0 +1,96 @@
+namespace eval cabrel {
+    variable ring_layers
+    array set ring_layers {
+        ptap,tap    mvpsubdiff
+        ptap,cont   mvpsubdiffcont
+        nwell,tap   mvnsubdiff
+        nwell,cont  mvnsubdiffcont
+    }
+}
+
+proc cabrel::ring_types {} {
+    return {ptap nwell}
+}
+
+# Gap between the enclosed box and the inner edge of the ring: the widest of
+# the spacings that any layer drawn in the box needs to the tap.
+proc cabrel::ring_space {type} {
+    switch -- $type {
+        ptap  { set tap [rule difftap.15b] }
+        nwell { set tap [rule difftap.3] }
+        default { error "cabrel: unknown ring type '$type'; known types are [ring_types]" }
+    }
+    return [expr {max($tap, [rule li.3], [rule m1.2], [rule poly.5])}]
+}
+
+proc cabrel::ring_width {} {
+    return [expr {[rule licon.1] + 2 * [rule licon.5c]}]
+}
+
+# GUARD RING
+# Tap ring around the box {x1 y1 x2 y2}, contacted all round in li and met1.
+# An nwell ring also covers everything it encloses with one n-well.
+# Returns the inner and outer edges of the ring and its spacing.
+proc cabrel::guard_ring {type x1 y1 x2 y2} {
+    variable ring_layers
+    set s [ring_space $type]
+    set t [ring_width]
+    set ix1 [expr {$x1 - $s}]
+    set iy1 [expr {$y1 - $s}]
+    set ix2 [expr {$x2 + $s}]
+    set iy2 [expr {$y2 + $s}]
+    set ox1 [expr {$ix1 - $t}]
+    set oy1 [expr {$iy1 - $t}]
+    set ox2 [expr {$ix2 + $t}]
+    set oy2 [expr {$iy2 + $t}]
+
+    set sides [list \
+        [list $ox1 $oy1 $ox2 $iy1] \
+        [list $ox1 $iy2 $ox2 $oy2] \
+        [list $ox1 $oy1 $ix1 $oy2] \
+        [list $ix2 $oy1 $ox2 $oy2]]
+    foreach side $sides {
+        rect $ring_layers($type,tap) {*}$side
+        rect locali {*}$side
+        rect metal1 {*}$side
+    }
+
+    # Contacts stop short of the corners so that the cuts of two sides keep
+    # their spacing where the sides meet.
+    set m [rule licon.5c]
+    set c [rule licon.1]
+    set gap [expr {$t + [rule licon.7]}]
+    set cuts [list \
+        [list [expr {$ox1 + $gap}] [expr {$oy1 + $m}] [expr {$ox2 - $gap}] [expr {$oy1 + $m + $c}]] \
+        [list [expr {$ox1 + $gap}] [expr {$oy2 - $m - $c}] [expr {$ox2 - $gap}] [expr {$oy2 - $m}]] \
+        [list [expr {$ox1 + $m}] [expr {$oy1 + $gap}] [expr {$ox1 + $m + $c}] [expr {$oy2 - $gap}]] \
+        [list [expr {$ox2 - $m - $c}] [expr {$oy1 + $gap}] [expr {$ox2 - $m}] [expr {$oy2 - $gap}]]]
+    foreach cut $cuts {
+        rect $ring_layers($type,cont) {*}$cut
+        rect viali {*}$cut
+    }
+
+    if {$type eq "nwell"} {
+        set e [rule difftap.19]
+        rect nwell [expr {$ox1 - $e}] [expr {$oy1 - $e}] [expr {$ox2 + $e}] [expr {$oy2 + $e}]
+    }
+    return [dict create type $type space $s inner [list $ix1 $iy1 $ix2 $iy2] \
+                outer [list $ox1 $oy1 $ox2 $oy2] \
+                label [list [expr {($ox1 + $ox2) / 2}] [expr {$oy1 + $m / 2}]]]
+}
+
+# Ring on its own around an empty box of the given size, port B.
+proc cabrel::guard {args} {
+    set o [options guard {name required type required width required height required} $args]
+    set name [cell_name guard [dict get $o name]]
+    set type [dict get $o type]
+    ring_space $type
+    set smallest [rule difftap.14]
+    set width [length_nm guard width [dict get $o width] $smallest 1000000]
+    set height [length_nm guard height [dict get $o height] $smallest 1000000]
+
+    new_cell $name
+    set ring [guard_ring $type 0 0 $width $height]
+    port_label B metal1 {*}[dict get $ring label] 1
+    return [dict create name $name part guard ports {B} devices {} ring $ring]
+}

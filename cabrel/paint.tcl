@@ -1,0 +1,60 @@
+# Every coordinate in cabrel is an integer number of nanometres.
+
+proc cabrel::um {nm} {
+    return [format %.3fum [expr {$nm / 1000.0}]]
+}
+
+proc cabrel::rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# Start a cell afresh. A cell of the same name drawn earlier in this Magic
+# session stays in memory, so load alone would paint over its old geometry.
+proc cabrel::new_cell {name} {
+    load $name -silent
+    select top cell
+    select clear
+    select area
+    delete
+    select clear
+}
+
+proc cabrel::bbox_union {a b} {
+    if {$a eq ""} { return $b }
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    return [list [expr {min($ax1, $bx1)}] [expr {min($ay1, $by1)}] \
+                [expr {max($ax2, $bx2)}] [expr {max($ay2, $by2)}]]
+}
+
+# Label a port on metal in the top cell. The label sits on a bare piece of the
+# metal, because Magic moves a label that lands on a via to the via layer.
+proc cabrel::port_label {name layer x y index} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    label $name c $layer
+    port make $index
+}
+
+# MCON AND VIA STACKS
+
+# li to met1 over a vertical or horizontal strip of li.
+proc cabrel::mcon_strip {x1 y1 x2 y2} {
+    set enc [rule ct.4]
+    set dir [rule m1.5]
+    rect viali $x1 $y1 $x2 $y2
+    if {$x2 - $x1 < $y2 - $y1} {
+        rect metal1 [expr {$x1 - $enc}] [expr {$y1 - $dir}] [expr {$x2 + $enc}] [expr {$y2 + $dir}]
+    } else {
+        rect metal1 [expr {$x1 - $dir}] [expr {$y1 - $enc}] [expr {$x2 + $dir}] [expr {$y2 + $enc}]
+    }
+}
+
+# One via1 centred on a point, with met1 and met2 pads around it.
+proc cabrel::via1 {x y} {
+    set half [expr {([rule via.1a] + 2 * [rule via.4a]) / 2}]
+    set pad [expr {$half + [rule via.5a] - [rule via.4a]}]
+    rect metal1 [expr {$x - $half}] [expr {$y - $pad}] [expr {$x + $half}] [expr {$y + $pad}]
+    rect metal2 [expr {$x - $pad}] [expr {$y - $half}] [expr {$x + $pad}] [expr {$y + $half}]
+    rect via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}

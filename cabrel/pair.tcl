@@ -1,0 +1,137 @@
+# Track pitch of the met2 buses above and below a row.
+proc cabrel::track_pitch {} {
+    return [expr {2 * ([rule via.1a] / 2 + [rule via.5a]) + 280}]
+}
+
+proc cabrel::track_half {} {
+    return [expr {[rule via.1a] / 2 + [rule via.5a]}]
+}
+
+# ABBA order of 2 x units gates, units even: A B B A A B B A ...
+proc cabrel::abba_order {units} {
+    set order {}
+    for {set j 0} {$j < 2 * $units} {incr j} {
+        lappend order [expr {($j % 4 == 0 || $j % 4 == 3) ? "A" : "B"}]
+    }
+    return $order
+}
+
+# Net of source or drain region k of the ABBA run (k = 0 .. 2 x units):
+# drains of A at every fourth region, sources in between, drains of B halfway.
+proc cabrel::abba_region_net {k} {
+    if {$k % 2} { return S }
+    return [expr {$k % 4 == 0 ? "DA" : "DB"}]
+}
+
+# ABBA PAIR
+# Common-centroid pair of equal units in one row, a shorted dummy at each end,
+# inside a guard ring that also ties the body: a p-tap ring for nmos and an
+# n-well ring for pmos. Ports DA DB GA GB S B.
+proc cabrel::pair {args} {
+    set o [options pair {name required type required w required l required units required} $args]
+    set name [cell_name pair [dict get $o name]]
+    set type [dict get $o type]
+    if {$type ni {nmos pmos}} {
+        error "cabrel: pair -type must be nmos or pmos, got '$type'"
+    }
+    variable device
+    set w [length_nm pair w [dict get $o w] $device(w.min) $device(w.max)]
+    set l [length_nm pair l [dict get $o l] $device(l.min) $device(l.max)]
+    set units [count pair units [dict get $o units] 2 64]
+    if {$units % 2} {
+        error "cabrel: pair -units must be even for a common centroid in one row, got $units"
+    }
+
+    new_cell $name
+    set order [concat D [abba_order $units] D]
+    set gates [llength $order]
+    set row [finger_row $type 0 0 $w $l $gates]
+    set centres [dict get $row sd]
+    set spans [dict get $row gates]
+    lassign [dict get $row contact] cy1 cy2
+    set box [dict get $row bbox]
+    set xleft 0
+    set xright [lindex $box 2]
+
+    # region nets, outer regions shorted to DA through the dummies
+    set nets [list DA]
+    for {set k 0} {$k <= 2 * $units} {incr k} {
+        lappend nets [abba_region_net $k]
+    }
+    lappend nets DA
+
+    # SOURCE AND DRAIN BUSES
+    set pitch [track_pitch]
+    set half [track_half]
+    set top [expr {$cy2 + [rule m1.5]}]
+    set below [expr {[lindex $box 1] - $pitch + $half}]
+    set track [dict create]
+    foreach net {S DA DB} {
+        dict set track $net $below
+        rect metal2 $xleft [expr {$below - $half}] $xright [expr {$below + $half}]
+        set below [expr {$below - $pitch}]
+    }
+    foreach cx $centres net $nets {
+        set yc [dict get $track $net]
+        sd_strap $cx $cy1 $cy2 [expr {$yc - $half}]
+        via1 $cx $yc
+    }
+    set box [bbox_union $box [list $xleft [expr {$below + $pitch - $half}] $xright $top]]
+
+    # GATE BUSES
+    set pads {}
+    foreach span $spans {
+        lappend pads [gate_contact {*}$span $w]
+    }
+    set above [expr {[lindex $pads 0 3] + $pitch - $half}]
+    foreach net {GA GB} {
+        dict set track $net $above
+        rect metal2 $xleft [expr {$above - $half}] $xright [expr {$above + $half}]
+        set above [expr {$above + $pitch}]
+    }
+    foreach pad [lrange $pads 1 end-1] side [lrange $order 1 end-1] {
+        set yc [dict get $track G$side]
+        lassign $pad px1 py1 px2 py2
+        rect metal1 $px1 $py1 $px2 [expr {$yc + $half}]
+        via1 [expr {($px1 + $px2) / 2}] $yc
+    }
+    set box [bbox_union $box [list $xleft 0 $xright [expr {$above - $pitch + $half}]]]
+
+    # GUARD RING AND DUMMY GATES
+    set ring [guard_ring [expr {$type eq "nmos" ? "ptap" : "nwell"}] {*}$box]
+    lassign [dict get $ring inner] ix1 iy1 ix2 iy2
+    set t [ring_width]
+    lassign [lindex $pads 0] px1 py1 px2 py2
+    rect metal1 [expr {$ix1 - $t / 2}] $py1 $px2 $py2
+    lassign [lindex $pads end] px1 py1 px2 py2
+    rect metal1 $px1 $py1 [expr {$ix2 + $t / 2}] $py2
+
+    # PORTS
+    set label_x [expr {([lindex $spans 1 0] + [lindex $spans 1 1]) / 2}]
+    set index 1
+    foreach net {DA DB GA GB S} {
+        set x [expr {[string match G* $net] ? [lindex $centres 1] : $label_x}]
+        port_label $net metal2 $x [dict get $track $net] $index
+        incr index
+    }
+    port_label B metal1 {*}[dict get $ring label] $index
+
+    # DEVICE RECORD
+    set model [model $type]
+    set devices {}
+    set count [dict create A 0 B 0 D 0]
+    for {set i 0} {$i < $gates} {incr i} {
+        set side [lindex $order $i]
+        dict incr count $side
+        set left [lindex $nets $i]
+        set right [lindex $nets $i+1]
+        switch -- $side {
+            D { set d DA; set s DA; set g B }
+            A { set d [expr {$left eq "S" ? $right : $left}]; set s S; set g GA }
+            B { set d [expr {$left eq "S" ? $right : $left}]; set s S; set g GB }
+        }
+        lappend devices [dict create name $side[dict get $count $side] model $model \
+            d $d g $g s $s b B w $w l $l x [expr {([lindex $spans $i 0] + [lindex $spans $i 1]) / 2}]]
+    }
+    return [dict create name $name part pair ports {DA DB GA GB S B} devices $devices ring $ring]
+}

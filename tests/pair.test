@@ -1,0 +1,69 @@
+# ABBA ORDER AND CENTROIDS
+# Read back from the extracted layout: gates in order along the row, each
+# named by the net on its gate.
+proc row_gates {devices} {
+    lmap device $devices { dict get $device gate }
+}
+
+proc centroid_sum {devices gate} {
+    set sum 0
+    foreach device $devices {
+        if {[dict get $device gate] eq $gate} { incr sum [dict get $device x] }
+    }
+    return $sum
+}
+
+foreach {type units} {nmos 2 pmos 2 nmos 4 pmos 8} {
+    set name order_${type}_$units
+    test pair-order-$type-$units "$type pair of $units units a side in ABBA order" -body {
+        cabrel::build . sky130A pair -name $name -type $type -w 2 -l 1 -units $units
+        row_gates [ext_devices [extract_cell $name]]
+    } -result [concat B [string map {A GA B GB} [cabrel::abba_order $units]] B]
+
+    test pair-centroid-$type-$units "$type pair of $units units a side has one centroid" -body {
+        set devices [ext_devices [extract_cell $name]]
+        expr {[centroid_sum $devices GA] == [centroid_sum $devices GB]}
+    } -result 1
+
+    test pair-dummies-$type-$units "$type pair of $units units a side ends in shorted dummies" -body {
+        set devices [ext_devices [extract_cell $name]]
+        lmap device [list [lindex $devices 0] [lindex $devices end]] {
+            list [dict get $device gate] [dict get $device terms]
+        }
+    } -result {{B {DA DA}} {B {DA DA}}}
+}
+
+test pair-abba-order "order of 4 units a side" -body {
+    cabrel::abba_order 4
+} -result {A B B A A B B A}
+
+# The centroid test must tell a broken order from a good one.
+test pair-centroid-unequal "ABAB has no common centroid" -body {
+    set devices {}
+    foreach gate {GA GB GA GB} x {0 10 20 30} {
+        lappend devices [dict create gate $gate x $x]
+    }
+    expr {[centroid_sum $devices GA] == [centroid_sum $devices GB]}
+} -result 0
+
+# NETLIST AGAINST LAYOUT
+# Every extracted device, with its terminals and size, appears in the
+# netlist that cabrel wrote, and no other.
+foreach {type w l units} {nmos 0.42 0.5 2 pmos 7.5 2.5 4} {
+    set name netlist_$type
+    test pair-netlist-$type "$type netlist matches its layout device for device" -body {
+        cabrel::build . sky130A pair -name $name -type $type -w $w -l $l -units $units
+        lassign [read_netlist $name.spice] ports written
+        set drawn [lmap device [ext_devices [extract_cell $name]] {
+            list [dict get $device model] [dict get $device terms] [dict get $device gate] \
+                [dict get $device w] [dict get $device l]
+        }]
+        list $ports [expr {[lsort $drawn] eq [lsort $written]}] [llength $drawn]
+    } -result [list {DA DB GA GB S B} 1 [expr {2 * $units + 2}]]
+}
+
+test pair-rebuild "a part drawn twice in one session keeps only the second drawing" -body {
+    cabrel::build . sky130A pair -name rebuilt -type nmos -w 2 -l 1 -units 4
+    cabrel::build . sky130A pair -name rebuilt -type nmos -w 2 -l 1 -units 2
+    llength [ext_devices [extract_cell rebuilt]]
+} -result 6
