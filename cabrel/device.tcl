@@ -75,7 +75,7 @@ proc cabrel::sd_strap {cx cy1 cy2 ybottom} {
 # Returns the met1 pad as {x1 y1 x2 y2}.
 proc cabrel::gate_contact {gx1 gx2 diff_top} {
     set cut [rule licon.1]
-    set cx [expr {($gx1 + $gx2) / 2}]
+    set cx [mid $gx1 $gx2]
     set px1 [expr {$cx - $cut / 2}]
     set px2 [expr {$px1 + $cut}]
     set py1 [expr {$diff_top + max([rule licon.14], [rule licon.9])}]

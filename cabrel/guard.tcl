@@ -27,6 +27,26 @@ proc cabrel::ring_width {} {
     return [expr {[rule licon.1] + 2 * [rule licon.5c]}]
 }
 
+# TAP STRIP
+# Tap along the longer side of {x1 y1 x2 y2}, one row of contacts down its
+# middle ending stop short of either end, li and met1 over its whole length.
+proc cabrel::tap_strip {type x1 y1 x2 y2 stop} {
+    variable ring_layers
+    set c [rule licon.1]
+    rect $ring_layers($type,tap) $x1 $y1 $x2 $y2
+    rect locali $x1 $y1 $x2 $y2
+    rect metal1 $x1 $y1 $x2 $y2
+    if {$x2 - $x1 >= $y2 - $y1} {
+        set cy [expr {[mid $y1 $y2] - $c / 2}]
+        set cut [list [expr {$x1 + $stop}] $cy [expr {$x2 - $stop}] [expr {$cy + $c}]]
+    } else {
+        set cx [expr {[mid $x1 $x2] - $c / 2}]
+        set cut [list $cx [expr {$y1 + $stop}] [expr {$cx + $c}] [expr {$y2 - $stop}]]
+    }
+    rect $ring_layers($type,cont) {*}$cut
+    rect viali {*}$cut
+}
+
 # GUARD RING
 # Tap ring around the box {x1 y1 x2 y2}, contacted all round in li and met1.
 # An nwell ring also covers everything it encloses with one n-well.
@@ -44,31 +64,13 @@ proc cabrel::guard_ring {type x1 y1 x2 y2} {
     set ox2 [expr {$ix2 + $t}]
     set oy2 [expr {$iy2 + $t}]
 
-    set sides [list \
-        [list $ox1 $oy1 $ox2 $iy1] \
-        [list $ox1 $iy2 $ox2 $oy2] \
-        [list $ox1 $oy1 $ix1 $oy2] \
-        [list $ix2 $oy1 $ox2 $oy2]]
-    foreach side $sides {
-        rect $ring_layers($type,tap) {*}$side
-        rect locali {*}$side
-        rect metal1 {*}$side
-    }
-
     # Contacts stop short of the corners so that the cuts of two sides keep
     # their spacing where the sides meet.
-    set m [rule licon.5c]
-    set c [rule licon.1]
-    set gap [expr {$t + [rule licon.7]}]
-    set cuts [list \
-        [list [expr {$ox1 + $gap}] [expr {$oy1 + $m}] [expr {$ox2 - $gap}] [expr {$oy1 + $m + $c}]] \
-        [list [expr {$ox1 + $gap}] [expr {$oy2 - $m - $c}] [expr {$ox2 - $gap}] [expr {$oy2 - $m}]] \
-        [list [expr {$ox1 + $m}] [expr {$oy1 + $gap}] [expr {$ox1 + $m + $c}] [expr {$oy2 - $gap}]] \
-        [list [expr {$ox2 - $m - $c}] [expr {$oy1 + $gap}] [expr {$ox2 - $m}] [expr {$oy2 - $gap}]]]
-    foreach cut $cuts {
-        rect $ring_layers($type,cont) {*}$cut
-        rect viali {*}$cut
-    }
+    set stop [expr {$t + [rule licon.7]}]
+    tap_strip $type $ox1 $oy1 $ox2 $iy1 $stop
+    tap_strip $type $ox1 $iy2 $ox2 $oy2 $stop
+    tap_strip $type $ox1 $oy1 $ix1 $oy2 $stop
+    tap_strip $type $ix2 $oy1 $ox2 $oy2 $stop
 
     if {$type eq "nwell"} {
         set e [rule difftap.19]
@@ -76,7 +78,7 @@ proc cabrel::guard_ring {type x1 y1 x2 y2} {
     }
     return [dict create type $type space $s inner [list $ix1 $iy1 $ix2 $iy2] \
                 outer [list $ox1 $oy1 $ox2 $oy2] \
-                label [list [expr {($ox1 + $ox2) / 2}] [expr {$oy1 + $m / 2}]]]
+                label [list [mid $ox1 $ox2] [expr {$oy1 + [rule licon.5c] / 2}]]]
 }
 
 # Ring on its own around an empty box of the given size, port B.

@@ -20,6 +20,11 @@ proc cabrel::new_cell {name} {
     select clear
 }
 
+# Midpoint of a and b, on the 5 nm grid.
+proc cabrel::mid {a b} {
+    return [expr {$a + (($b - $a) / 10) * 5}]
+}
+
 proc cabrel::bbox_union {a b} {
     if {$a eq ""} { return $b }
     lassign $a ax1 ay1 ax2 ay2
@@ -36,19 +41,7 @@ proc cabrel::port_label {name layer x y index} {
     port make $index
 }
 
-# MCON AND VIA STACKS
-
-# li to met1 over a vertical or horizontal strip of li.
-proc cabrel::mcon_strip {x1 y1 x2 y2} {
-    set enc [rule ct.4]
-    set dir [rule m1.5]
-    rect viali $x1 $y1 $x2 $y2
-    if {$x2 - $x1 < $y2 - $y1} {
-        rect metal1 [expr {$x1 - $enc}] [expr {$y1 - $dir}] [expr {$x2 + $enc}] [expr {$y2 + $dir}]
-    } else {
-        rect metal1 [expr {$x1 - $dir}] [expr {$y1 - $enc}] [expr {$x2 + $dir}] [expr {$y2 + $enc}]
-    }
-}
+# VIA STACK
 
 # One via1 centred on a point, with met1 and met2 pads around it.
 proc cabrel::via1 {x y} {

@@ -93,7 +93,7 @@ proc cabrel::pair {args} {
         set yc [dict get $track G$side]
         lassign $pad px1 py1 px2 py2
         rect metal1 $px1 $py1 $px2 [expr {$yc + $half}]
-        via1 [expr {($px1 + $px2) / 2}] $yc
+        via1 [mid $px1 $px2] $yc
     }
     set box [bbox_union $box [list $xleft 0 $xright [expr {$above - $pitch + $half}]]]
 
@@ -107,7 +107,7 @@ proc cabrel::pair {args} {
     rect metal1 $px1 $py1 [expr {$ix2 + $t / 2}] $py2
 
     # PORTS
-    set label_x [expr {([lindex $spans 1 0] + [lindex $spans 1 1]) / 2}]
+    set label_x [mid {*}[lindex $spans 1]]
     set index 1
     foreach net {DA DB GA GB S} {
         set x [expr {[string match G* $net] ? [lindex $centres 1] : $label_x}]
@@ -131,7 +131,7 @@ proc cabrel::pair {args} {
             B { set d [expr {$left eq "S" ? $right : $left}]; set s S; set g GB }
         }
         lappend devices [dict create name $side[dict get $count $side] model $model \
-            d $d g $g s $s b B w $w l $l x [expr {([lindex $spans $i 0] + [lindex $spans $i 1]) / 2}]]
+            d $d g $g s $s b B w $w l $l x [mid {*}[lindex $spans $i]]]
     }
     return [dict create name $name part pair ports {DA DB GA GB S B} devices $devices ring $ring]
 }

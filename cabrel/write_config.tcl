@@ -67,3 +67,16 @@ foreach row $offset_rows {
     puts "max = [format %.3f [expr {$high * $sigma}]]"
     puts "unit = \"mV\""
 }
+
+# FAULTS
+# The centroid of the pair is checked by the unit tests alone, because
+# extraction and lvs see the same devices in any order.
+puts ""
+puts "# FAULTS"
+puts ""
+puts {[[fault]]}
+puts {name = "pair_aabb_order"}
+puts {patch = "tests/faults/pair_aabb_order.patch"}
+puts {build = "make cells"}
+puts {command = "make test"}
+puts {says = "pair-centroid"}
