@@ -1,0 +1,39 @@
+# cabrel and flash5
+
+cabrel is a Tcl library for Magic 8.3 that draws SKY130 leaf cells with its own geometry procs and tiles them into matched analog structures. Every part comes out as a Magic layout and a SPICE subcircuit with the same ports, so each one is held to DRC and LVS on its own. flash5 is the 5-bit supply-sense flash converter that the project builds with it.
+
+The library now draws thick-oxide nmos and pmos fingers, tap strips, guard rings and the common-centroid ABBA pair. doc/cabrel.md describes the parts and their checks.
+
+## Set-up
+
+The project needs these tools on PATH, as the machine image provides them:
+
+- Magic 8.3, netgen, ngspice and KLayout
+- the SKY130A PDK in `$PDK_ROOT`
+- `signoff`, the sign-off command, which judges every layout, netlist and specification row
+- make and tclsh, from Debian's `make` and `tcl` packages
+
+Two commands cover the work:
+
+| Command | What it does |
+|---|---|
+| `make test` | runs the unit tests in Magic and prints one line `N passed, N failed` |
+| `make` | builds every layout and netlist from source into build/, then runs `signoff run` on signoff/cabrel.toml and signoff/flash5.toml |
+
+Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on items of signoff/pending, which lists every row, cell and fault of the specification that is not built or not met yet. `make` fails when either run ends in `SIGNOFF FAIL` or `SIGNOFF ERROR`.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| cabrel/ | the Tcl package, the sweep of instances and the generator of signoff/cabrel.toml |
+| benches/ | ngspice decks that signoff runs |
+| signoff/ | configurations, copies of the locked limits and the pending list |
+| tests/ | tcltest suites, cases/ for inputs we write, faults/ for fault patches |
+| doc/ | notes on the library and the design review |
+
+The locked specification lives outside the project and is copied in with `rsync -rl --exclude pending ../shared/lock/ .`.
+
+## Changing the sweep
+
+The swept instances are listed once, in cabrel/sweep.tcl. After a change there, `make config` writes signoff/cabrel.toml afresh. The file is committed, and a unit test fails while it differs from what the generator writes.

@@ -1,0 +1,107 @@
+# cabrel
+
+cabrel is loaded into Magic with `package require cabrel`, with cabrel/ on `auto_path` and Magic started in batch on the kit's sky130A.magicrc. It paints Magic's abstract layers (mvndiff, mvpdiff, poly, mvndiffc, mvpsubdiff, locali, viali, metal1, via1, metal2) and leaves the implants and the thick-oxide marker to Magic's sky130A technology. It uses none of the kit's device generators.
+
+Every coordinate is an integer number of nanometres on the kit's 5 nm grid. Each spacing and width that the procs use comes from one table in cabrel/rules.tcl, named after its rule in the SkyWater SKY130 periphery design rules, with the thick-oxide values where a rule has two.
+
+## Parts
+
+| Part | Call | Ports |
+|---|---|---|
+| ABBA pair | `cabrel::pair -name N -type nmos\|pmos -w W -l L -units U` | DA DB GA GB S B |
+| guard ring on its own | `cabrel::guard -name N -type ptap\|nwell -width X -height Y` | B |
+
+`cabrel::build folder kit part options` checks the kit, draws the part and writes `N.mag` and `N.spice` into the folder. Lengths are in µm. The build deletes any earlier `N.mag` and `N.spice` first, so a part that is refused leaves no layout behind.
+
+The device procs below the parts are used by every part:
+
+| Proc | What it paints |
+|---|---|
+| `finger_row` | a row of gates across one diffusion strip, shared source and drain regions, a contact and li strip on each region |
+| `gate_contact` | poly carried from a gate to a poly contact, with li, mcon and a met1 pad stacked on it |
+| `sd_strap` | mcon down a source or drain contact and a met1 strap to a bus below the row |
+| `via1` | a via1 with its met1 and met2 pads |
+| `tap_strip` | tap diffusion with a row of contacts, li and met1 over its length |
+| `guard_ring` | four tap strips around a box, and for an n-well ring one n-well over all of it |
+
+## Finger row
+
+Gates run vertically across a horizontal diffusion strip of height W. Along the row, an end region is 285 nm wide (licon.5c + licon.1 + licon.11) and a region between two gates is 280 nm (2 × licon.11 + licon.1). Contacts sit 40 nm inside the diffusion (licon.5a), and li runs 80 nm past them (li.5). The poly end cap below the row is 130 nm (poly.8). A poly contact sits 235 nm above the diffusion (licon.9), inside the gate poly, since every gate is at least 500 nm long.
+
+## Guard ring
+
+The ring is 290 nm of tap, contacted down its middle and covered by li and met1 of the same width. Its inner edge stands off the enclosed box by the widest spacing that anything drawn in the box needs from the tap:
+
+| Ring | Tap | Spacing to the box | Binding rule |
+|---|---|---|---|
+| ptap | mvpsubdiff | 370 nm | diff/tap.15b, MV n-diffusion to MV p-tap |
+| nwell | mvnsubdiff in one n-well | 270 nm | diff/tap.3, MV diffusion to MV tap |
+
+The n-well of an nwell ring reaches 330 nm past the ring (diff/tap.19) and covers the enclosed box, so pmos devices inside sit in the ring's own well and the ring is their body tie. The contacts of each side stop 410 nm short of the outer corner, so the cuts of two sides keep their spacing where the sides meet.
+
+## ABBA pair
+
+The pair is one row of 2U + 2 gates of W × L: a dummy, the units in the order A B B A A B B A and so on, and a dummy. U must be even, because in one row the positions of A and of B can only add up to the same sum when each side has an even number of units. The regions between the gates alternate between drains and the common source S:
+
+    DA  D  DA  A  S  B  DB  B  S  A  DA  A  S  B  DB  B  S  A  DA  D  DA
+
+Each A unit thus faces the opposite way to its neighbouring A unit, and likewise for B. Both dummies have their gate on B and both diffusions on DA, so they carry no current and lvs drops them as shorted devices. Each region is strapped in met1 to one of three met2 buses below the row (S, DA, DB), and each gate to one of two met2 buses above it (GA, GB). The dummy gates run out in met1 to the guard ring, which is a p-tap ring for nmos and an n-well ring for pmos. All ports are labelled on metal in the top cell.
+
+## Parameter limits
+
+| Parameter | Smallest | Largest | Source |
+|---|---|---|---|
+| pair W | 0.42 µm | 100 µm | the kit's minimum for g5v0d10v5, and the widest unit cabrel draws |
+| pair L | 0.5 µm | 20 µm | the kit's minimum, and the longest bin of its g5v0d10v5 models, which ends at 20.2 µm |
+| pair units per side | 2 | 64, even | one-row common centroid |
+| ring box side | 0.29 µm | 1000 µm | diff/tap.14, the narrowest MV diffusion a box can hold |
+| kit | sky130A | | the only technology cabrel draws for |
+
+Every length must lie on the 5 nm grid. A parameter that is missing, not a number, off the grid or out of range stops the build with a message that names it.
+
+## Sweep
+
+cabrel/sweep.tcl lists the swept instances once. The Makefile builds them all, the tests read them, and cabrel/write_config.tcl writes them into signoff/cabrel.toml as [[cell]] entries.
+
+| Part | Values |
+|---|---|
+| pair, both types | unit W 0.42, 2 and 7.5 µm at L = 1 µm and 4 units, L 0.5, 1 and 2.5 µm at W = 2 µm, units 2, 4 and 8 at 2 / 1 µm, the smallest (0.42 / 0.5 µm, 2 units) and the comparator size (7.5 / 2.5 µm, 4 units, 75 µm² a side) |
+| guard, both types | boxes of 0.29 × 0.29, 4 × 2 and 30 × 12 µm |
+
+## Offset of the pair
+
+The kit gives each g5v0d10v5 device a threshold shift of AVT / √(W·L·m) with AVT = 8.2 mV·µm for nmos and 12 mV·µm for pmos (sw_mm_vth0 in its model parameters, switched on by MC_MM_SWITCH). A side of U units has U·W·L of gate, and the two sides add in quadrature, so Pelgrom's law gives
+
+    sigma = √2 · AVT / √(U·W·L)
+
+| Pair | Gate a side | Pelgrom sigma |
+|---|---|---|
+| abba_p_w7p5_l2p5_u4 | 4 × 7.5 × 2.5 = 75 µm² | 1.414 × 12 / 8.660 = 1.960 mV |
+| abba_n_w0p42_l0p5_u2 | 2 × 0.42 × 0.5 = 0.42 µm² | 1.414 × 8.2 / 0.6481 = 17.89 mV |
+
+The bench diode-connects both halves and feeds each 1 µA. The kit's mismatch shifts only the threshold, so the gate voltages differ by the threshold mismatch and nothing else. A sigma from 40 samples lies between 0.72 and 1.30 of the true one with 99 % odds (chi-square with 39 degrees of freedom), and each row holds the measured sigma to that band around the Pelgrom figure. A pair with twice or half the gate area it should have falls outside the band.
+
+Figures from `signoff run signoff/cabrel.toml`, on the extracted layout, 40 samples at each corner:
+
+| Pair | Corner | Mean | Sigma | Band |
+|---|---|---|---|---|
+| abba_p_w7p5_l2p5_u4 | tt | −0.38 mV | 2.32 mV | 1.41 to 2.55 mV |
+| | ss | −0.39 mV | 2.33 mV | |
+| | ff | −0.38 mV | 2.32 mV | |
+| abba_n_w0p42_l0p5_u2 | tt | 1.16 mV | 14.29 mV | 12.88 to 23.26 mV |
+| | ss | 1.10 mV | 14.19 mV | |
+| | ff | 1.23 mV | 14.44 mV | |
+
+The corners share their seeds, so the three sigmas of a pair are close. As a second simulation we ran `signoff sim signoff/cabrel.toml BENCH --samples 300 --schematic` at tt. The pmos pair gave 2.06 mV and the nmos pair 18.68 mV, 5.1 % and 4.4 % above Pelgrom, where the standard error of a 300-sample sigma is 4.1 %. The 40-sample figures lie 18 % above and 20 % below the law, within two standard errors of a 40-sample sigma (11 %). Without mismatch (`--samples 0`) the extracted pairs give under 3 µV at all three corners.
+
+## Checks
+
+- `signoff run signoff/cabrel.toml` runs drc (Magic's full rules and the kit's KLayout deck), lvs against the netlist that cabrel wrote, extraction and the two offset rows on every swept instance.
+- lvs refuses a cell whose schematic holds no device, so the guard rings on their own stay open in signoff/pending under a 'tool:' row. In their place, tests/guard.test extracts each swept ring and checks that it is the one net B, with no device, as cabrel's netlist says. The same rings pass lvs inside every pair, where they tie the body.
+- `make test` checks the geometry on the drawn and extracted layout: the ring's spacing on all four sides, a walk around its centre line at every grid step, the ABBA order, the common centroid and the dummies as read back from extraction, the netlist against the extracted devices, and each refused parameter.
+- The fault pair_aabb_order draws the units as AABB. Extraction and lvs still match, and the centroid tests catch it.
+
+## Open points
+
+- The row has one dummy at each end and one diffusion strip, so the outer A units lie nearer the ends of the diffusion than any B unit. The extracted netlist carries no SA and SB, so no simulation here shows the stress that this leaves.
+- GB's gate straps cross the GA bus and GA's do not cross GB, so the two gate nets see slightly different capacitance. The offset bench runs at DC and does not see it.
