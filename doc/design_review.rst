@@ -25,7 +25,7 @@ The second review read the plan and the specification and simulated nothing. All
      - The pdmode bench uses a VIN whose code is not 31 and counts any safe-state output after the N wake-up edges as a bad code, comparing CODE and both flags.
      - Not built yet. The rule stands in the pending row of pd_mode.
    * - S3
-     - The encoder's h_k = t(k−1)·t(k)·¬t(k+1) does not absorb every single bubble. With t1 to t17 high except t15, h14 and h17 are both hot and the OR trees give 14 | 17 = 31. With t1 to t6 and t8 high, only h6 is hot, so CODE = 6, while flags taken from t8 give BYPASS = 0 and RATIO23 = 1. The plan also says in one place that the flags come from the registered code and in another that they do not.
+     - The planned encoder's h_k = t(k−1)·t(k)·¬t(k+1) does not absorb every single bubble. With t1 to t17 high except t15, h14 and h17 are both hot and the OR trees give 14 | 17 = 31. With t1 to t6 and t8 high, only h6 is hot, so CODE = 6, while flags taken from t8 give BYPASS = 0 and RATIO23 = 1. Its section Transfer function says the flags are decoded from the registered code, while Encoder and outputs decodes them from thermometer bits.
      - Each bit is first corrected to c_k, the majority of t(k−1), t(k) and t(k+1), with t0 = 1 and t32 = 0. The one-hot lines are h_k = c_k·¬c(k+1), and both flags are decoded from c8 and c12 and registered with CODE on the same edge. The interface note states it that way.
      - Not built yet. The rule stands in the pending rows of the encoder and of the interface note.
 
