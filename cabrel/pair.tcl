@@ -125,13 +125,13 @@ proc cabrel::pair {args} {
         dict incr count $side
         set left [lindex $nets $i]
         set right [lindex $nets $i+1]
-        switch -- $side {
-            D { set d DA; set s DA; set g B }
-            A { set d [expr {$left eq "S" ? $right : $left}]; set s S; set g GA }
-            B { set d [expr {$left eq "S" ? $right : $left}]; set s S; set g GB }
+        if {$side eq "D"} {
+            lassign {DA B DA} d g s
+        } else {
+            lassign [list [expr {$left eq "S" ? $right : $left}] G$side S] d g s
         }
         lappend devices [dict create name $side[dict get $count $side] model $model \
-            d $d g $g s $s b B w $w l $l x [mid {*}[lindex $spans $i]]]
+            d $d g $g s $s b B w $w l $l]
     }
     return [dict create name $name part pair ports {DA DB GA GB S B} devices $devices ring $ring]
 }

@@ -75,3 +75,17 @@ foreach cell [cabrel::sweep] {
         list [ext_ports $lines] $nets [llength [ext_devices $lines]] $ports [llength $devices]
     } -result {B B 0 B 0}
 }
+
+# The stand-in must see a net that the ring's netlist does not have. A cut
+# ring cannot serve here: its pieces still meet through the substrate or the
+# well, which is why the walk above checks closure.
+test guard-net-extra "a ring with a stray labelled wire shows a second net" -body {
+    scratch_cell stray_ring
+    set ring [cabrel::guard_ring ptap 0 0 4000 2000]
+    cabrel::port_label B metal1 {*}[dict get $ring label] 1
+    cabrel::rect metal2 500 500 3500 800
+    cabrel::port_label X metal2 1000 650 2
+    save stray_ring
+    set lines [extract_cell stray_ring]
+    list [ext_ports $lines] [ext_nets $lines]
+} -result {{B X} {B X}}
