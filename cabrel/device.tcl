@@ -66,7 +66,7 @@ proc cabrel::finger_row {type x0 y0 w l gates} {
 proc cabrel::sd_strap {cx cy1 cy2 ybottom} {
     set half [expr {[rule licon.1] / 2}]
     rect viali [expr {$cx - $half}] $cy1 [expr {$cx + $half}] $cy2
-    set wide [expr {([rule via.1a] + 2 * [rule via.4a]) / 2}]
+    set wide [via1_half]
     rect metal1 [expr {$cx - $wide}] $ybottom [expr {$cx + $wide}] [expr {$cy2 + [rule m1.5]}]
 }
 

@@ -41,12 +41,21 @@ proc cabrel::port_label {name layer x y index} {
     port make $index
 }
 
-# VIA STACK
+# VIA1
+# Magic paints via1 with its met1 enclosure included, so its square is
+# via.1a plus 2 x via.4a. The pads reach via.5a past the cut along one axis.
+proc cabrel::via1_half {} {
+    return [expr {([rule via.1a] + 2 * [rule via.4a]) / 2}]
+}
+
+proc cabrel::via1_pad {} {
+    return [expr {[rule via.1a] / 2 + [rule via.5a]}]
+}
 
 # One via1 centred on a point, with met1 and met2 pads around it.
 proc cabrel::via1 {x y} {
-    set half [expr {([rule via.1a] + 2 * [rule via.4a]) / 2}]
-    set pad [expr {$half + [rule via.5a] - [rule via.4a]}]
+    set half [via1_half]
+    set pad [via1_pad]
     rect metal1 [expr {$x - $half}] [expr {$y - $pad}] [expr {$x + $half}] [expr {$y + $pad}]
     rect metal2 [expr {$x - $pad}] [expr {$y - $half}] [expr {$x + $pad}] [expr {$y + $half}]
     rect via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]

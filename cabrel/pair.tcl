@@ -1,10 +1,11 @@
-# Track pitch of the met2 buses above and below a row.
+# Met2 buses above and below a row are as tall as a via1 pad, two met2
+# spacings apart.
 proc cabrel::track_pitch {} {
-    return [expr {2 * ([rule via.1a] / 2 + [rule via.5a]) + 280}]
+    return [expr {2 * [via1_pad] + 2 * [rule m2.2]}]
 }
 
 proc cabrel::track_half {} {
-    return [expr {[rule via.1a] / 2 + [rule via.5a]}]
+    return [via1_pad]
 }
 
 # ABBA order of 2 x units gates, units even: A B B A A B B A ...

@@ -60,6 +60,14 @@ test guard-nwell-covers "an n-well ring's well covers the ring and the box" -bod
     return $seen
 } -result {1 1 1 0}
 
+# ODD SIZES
+foreach type {ptap nwell} {
+    test guard-odd-grid-$type "$type ring around 0.295 by 0.305 um is clean in Magic's rules" -body {
+        cabrel::build . sky130A guard -name odd_$type -type $type -width 0.295 -height 0.305
+        drc_count odd_$type
+    } -result 0
+}
+
 # LVS STAND-IN FOR RINGS
 # A ring on its own holds no device, which signoff's lvs refuses. The
 # extracted ring must be a single net, the port B, and agree with the

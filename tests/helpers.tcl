@@ -46,6 +46,17 @@ proc scratch_cell {name} {
     cabrel::new_cell $name
 }
 
+# Errors that Magic's rules find in a cell.
+proc drc_count {name} {
+    load $name
+    select top cell
+    drc check
+    drc catchup
+    set count [drc list count total]
+    select clear
+    return [expr {$count eq "" ? 0 : $count}]
+}
+
 # EXTRACTED VIEW
 proc extract_cell {name} {
     load $name

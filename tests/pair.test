@@ -71,26 +71,9 @@ test pair-rebuild "a part drawn twice in one session keeps only the second drawi
 # ODD SIZES
 # Sizes whose halves fall between grid points must still draw clean in
 # Magic's rules.
-proc drc_count {name} {
-    load $name
-    select top cell
-    drc check
-    drc catchup
-    set count [drc list count total]
-    select clear
-    return [expr {$count eq "" ? 0 : $count}]
-}
-
 foreach type {nmos pmos} {
     test pair-odd-grid-$type "$type pair of 0.425 by 0.505 um is clean in Magic's rules" -body {
         cabrel::build . sky130A pair -name odd_$type -type $type -w 0.425 -l 0.505 -units 2
-        drc_count odd_$type
-    } -result 0
-}
-
-foreach type {ptap nwell} {
-    test guard-odd-grid-$type "$type ring around 0.295 by 0.305 um is clean in Magic's rules" -body {
-        cabrel::build . sky130A guard -name odd_$type -type $type -width 0.295 -height 0.305
         drc_count odd_$type
     } -result 0
 }
