@@ -4,8 +4,8 @@
 # layout at all.
 proc cabrel::build {folder kit part args} {
     require_kit $kit
-    if {$part ni {pair guard}} {
-        error "cabrel: no part named '$part'; parts are pair and guard"
+    if {$part ni {pair mirror guard}} {
+        error "cabrel: no part named '$part'; parts are pair, mirror and guard"
     }
     set name ""
     foreach {key value} $args {
