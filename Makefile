@@ -6,9 +6,9 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 CONFIGS := cabrel flash5
 SHELL := /bin/bash
 
-.PHONY: all cells config signoff test clean
+.PHONY: all cells config check-rings signoff test clean
 
-all: signoff
+all: check-rings signoff
 
 # LAYOUTS AND NETLISTS
 cells: build/cabrel/sweep.done
@@ -21,6 +21,13 @@ build/cabrel/sweep.done: $(wildcard cabrel/*.tcl)
 # Regenerates the committed configuration after a change to the sweep.
 config:
 	tclsh cabrel/write_config.tcl > signoff/cabrel.toml
+
+# GUARD RINGS
+check-rings: cells
+	mkdir -p build/rings
+	RING_LIST=cabrel/sweep.rings RING_LAYOUTS=build/cabrel RING_SCRATCH=build/rings RING_SWEEP=1 \
+		$(MAGIC) cabrel/check_rings.tcl > build/rings/check.log 2>&1; status=$$?; \
+	grep -E '^(ok|fail|rings:|cabrel:) ' build/rings/check.log; exit $$status
 
 # SIGNOFF
 # Both configurations run whole, and either verdict FAIL or ERROR fails the target.

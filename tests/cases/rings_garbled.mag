@@ -1,0 +1,7 @@
+magic
+tech sky130A
+timestamp 0
+<< mvndiff >>
+rect 0 0 400 100
+rect 0 0 400
+<< end >>

@@ -18,9 +18,9 @@ Two commands cover the work:
 | Command | What it does |
 |---|---|
 | `make test` | runs the unit tests in Magic and prints one line `N passed, N failed` |
-| `make` | builds every layout and netlist from source into build/, then runs `signoff run` on signoff/cabrel.toml and signoff/flash5.toml |
+| `make` | builds every layout and netlist from source into build/, runs the guard-ring check on them, then runs `signoff run` on signoff/cabrel.toml and signoff/flash5.toml |
 
-Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on items of signoff/pending, which lists every row, cell and fault of the specification that is not built or not met yet. `make` fails when either run ends in `SIGNOFF FAIL` or `SIGNOFF ERROR`.
+Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on items of signoff/pending, which lists every row, cell and fault of the specification that is not built or not met yet. `make` fails when the guard-ring check fails or either run ends in `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
 ## Repository
 

@@ -94,11 +94,62 @@ Figures from `signoff run signoff/cabrel.toml`, on the extracted layout, 40 samp
 
 The corners share their seeds, so the three sigmas of a pair are close. As a second simulation we ran `signoff sim signoff/cabrel.toml BENCH --samples 300 --schematic` at tt. The pmos pair gave 2.06 mV and the nmos pair 18.68 mV, 5.1 % and 4.4 % above Pelgrom, where the standard error of a 300-sample sigma is 4.1 %. The 40-sample figures lie 18 % above and 20 % below the law, within two standard errors of a 40-sample sigma (11 %). Without mismatch (`--samples 0`) the extracted pairs give under 3 µV at all three corners.
 
+## Guard-ring check
+
+The guard-ring check reads a ring list and, for every block on it, looks for a closed ring of the listed tap type around the block's box. The list is written by hand beside the layouts it guards and never by the code that draws the rings, so a deleted ring leaves its requirement behind. cabrel/sweep.rings is the list for the swept instances: each nmos pair's devices in a ptap ring, each pmos pair's devices in an nwell ring, and each guard ring on its own around its box `box 0 0 W H`.
+
+### Ring list
+
+The list is plain text with one block a line, `CELL BLOCK TYPE`. `#` starts a comment and blank lines are skipped.
+
+| Field | Form | Meaning |
+|---|---|---|
+| CELL | cell name | the layout CELL.mag in the folder checked |
+| BLOCK | `devices` | the box of the cell's device layers: diffusion other than tap, gates, poly, poly contacts and resistor layers such as xpolyres and xpolycontact, without tap, wells, li or metal |
+| | use id | the box of that subcell in CELL |
+| | `box X1 Y1 X2 Y2` | that box, in µm on the 5 nm grid |
+| TYPE | `ptap` | a ring of p-tap (psubdiff or mvpsubdiff and their contacts) |
+| | `nwell` | a ring of n-tap (nsubdiff or mvnsubdiff and their contacts) with n-well under it |
+
+A line that cannot be read, an unknown type, a box off the grid or without area, and a list without entries stop the check with a message that names the file and the line.
+
+### How a block is judged
+
+The check reads each .mag file of the cell's hierarchy itself first and fails on any line it cannot read, because Magic loads a garbled file without a word. It then loads the cell in Magic, notes the box of every use, flattens the cell into a scratch cell, saves that into a scratch folder and reads the rectangles of the tap, well and device layers back, scaled by the file's magscale.
+
+Each block is judged in a window 20 µm wider than its box on every side. Tap inside the box belongs to the block, so only tap outside the box can form its ring, and a ring may reach into the box as long as part of its width stays outside. The edges of the window, the box and every tap rectangle cut the window into cells that are each wholly tap or wholly free. A flood from the window's edge through the free cells then decides closure exactly, on any grid. The flood also steps diagonally, so tap pieces that touch only at a corner do not close a ring, just as Magic's extraction does not join them.
+
+| Result | When |
+|---|---|
+| `ok` | the flood does not reach the box |
+| `guard ring of the wrong type` | a ring of the other type closes around the box with no tap of the listed type between it and the box; for an nwell ring the other type is p-tap, or n-tap without n-well |
+| `guard ring missing` | no tap of the listed type lies in the window outside the box |
+| `guard ring encloses only part of the block` | a closed ring of the listed type crosses the box, so part of the box lies inside it and part outside |
+| `guard ring open` | tap of the listed type lies near the box, but the flood gets through |
+
+A failure reads `fail CELL BLOCK TYPE: guard ring open`, and so on. A cell without a layout, a layout that cannot be read, a use id that the cell does not hold and a `devices` block in a cell without device layers fail in the same form, with the reason.
+
+The check drops every cell it reads from Magic's memory before and after reading it, because Magic would otherwise judge the copy in memory rather than the file. A cell in memory that uses one of them is dropped as well, saved or not.
+
+### Running the check
+
+`make check-rings` builds the cells and runs cabrel/check_rings.tcl in Magic on build/cabrel with cabrel/sweep.rings. `make` runs it ahead of signoff, so CI runs it too. The script takes its inputs from the environment.
+
+| Variable | Value |
+|---|---|
+| RING_LIST | the ring list |
+| RING_LAYOUTS | the folder of .mag files |
+| RING_SCRATCH | a folder for the flattened copy |
+| RING_SWEEP | `1` to fail every swept instance that the list does not name |
+
+It prints one line a block, then `rings: N ok, N failed, T s`, and exits 1 if any block fails, if the list cannot be read or if a variable is missing. The Makefile keeps Magic's own output in build/rings/check.log. On the 24 swept instances the check itself takes 0.2 to 0.4 s. On a 292 × 292 µm layout of 363 placed pairs, drawn once to time the check, whose flattened copy holds 264 000 rectangles, loading and reading took 1.4 s and each block 0.13 to 0.44 s.
+
 ## Checks
 
 - `signoff run signoff/cabrel.toml` runs drc (Magic's full rules and the kit's KLayout deck), lvs against the netlist that cabrel wrote, extraction and the two offset rows on every swept instance.
 - lvs refuses a cell whose schematic holds no device, so the guard rings on their own stay open in signoff/pending under a 'tool:' row. In their place, tests/guard.test extracts each swept ring and checks that it is the one net B, with no device, as cabrel's netlist says. The same rings pass lvs inside every pair, where they tie the body.
 - `make test` checks the geometry on the drawn and extracted layout: the ring's spacing on all four sides, a walk around its centre line at every grid step, the ABBA order, the common centroid and the dummies as read back from extraction, the netlist against the extracted devices, and each refused parameter.
+- `make check-rings` runs the guard-ring check on every swept instance, and tests/rings.test runs it on drawn cases: a ring deleted, cut by one contact and by one grid step, of the wrong type, without its well, across its block, at the edge of its box and of the 20 µm window, two blocks with unequal margins in both orders of the list, and missing or garbled layouts and lists.
 - The fault pair_aabb_order draws the units as AABB. Extraction and lvs still match, and the centroid tests catch it.
 
 ## Open points
