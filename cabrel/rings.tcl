@@ -597,7 +597,7 @@ proc cabrel::verdict_text {verdict} {
 }
 
 # CHECK
-# Judges every entry of the list on the layouts in folder. With sweep, every
+# Judges every entry of the list on the layouts in folder. With swept, every
 # swept instance must also be named. Returns {lines failures}, a line an entry
 # (ok CELL BLOCK TYPE, or fail CELL BLOCK TYPE: why) and one a missing name.
 proc cabrel::check_rings {list folder scratch {swept 0}} {
