@@ -4,8 +4,8 @@
 # layout at all.
 proc cabrel::build {folder kit part args} {
     require_kit $kit
-    if {$part ni {pair guard}} {
-        error "cabrel: no part named '$part'; parts are pair and guard"
+    if {$part ni {pair guard ladder divider}} {
+        error "cabrel: no part named '$part'; parts are pair, guard, ladder and divider"
     }
     set name ""
     foreach {key value} $args {

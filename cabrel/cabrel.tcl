@@ -4,6 +4,6 @@ namespace eval cabrel {
     variable home [file dirname [file normalize [info script]]]
 }
 
-foreach part {rules paint params device guard pair netlist sweep pelgrom build} {
+foreach part {rules paint params device resistor guard pair ladder divider netlist sweep pelgrom build} {
     source [file join $cabrel::home $part.tcl]
 }

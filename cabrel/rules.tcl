@@ -17,6 +17,7 @@ namespace eval cabrel {
         poly.5          55
         poly.7          250
         poly.8          130
+        poly.9          480
         licon.1         170
         licon.2         170
         licon.5a        40
@@ -37,6 +38,7 @@ namespace eval cabrel {
         m1.5            60
         m1.1            140
         m1.2            140
+        m1.3a           280
         m1.6            83000
         via.1a          150
         via.4a          55

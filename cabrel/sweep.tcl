@@ -31,6 +31,27 @@ namespace eval cabrel {
         {nwell 4 2}
         {nwell 30 12}
     }
+
+    # ladder: segments, segment W and L (um)
+    variable sweep_ladder {
+        {4 2.85 5.7}
+        {8 2.85 5.7}
+        {32 2.85 5.7}
+        {32 1.41 2.82}
+        {8 5.73 11.4}
+        {2 0.35 0.51}
+        {64 0.69 1.38}
+    }
+
+    # divider: units above and below OUT, unit W and L (um). The first is the
+    # converter's 4:1 of 100 kohm units.
+    variable sweep_divider {
+        {4 1 2.85 139.635}
+        {1 1 0.35 0.51}
+        {1 1 0.69 4}
+        {2 3 1.41 10}
+        {3 2 5.73 20}
+    }
 }
 
 proc cabrel::tag {value} {
@@ -45,10 +66,20 @@ proc cabrel::guard_name {type width height} {
     return "guard_${type}_[tag $width]x[tag $height]"
 }
 
+proc cabrel::ladder_name {segments w l} {
+    return "ladder_w[tag $w]_l[tag $l]_s$segments"
+}
+
+proc cabrel::divider_name {above below w l} {
+    return "divider_a${above}_b${below}_w[tag $w]_l[tag $l]"
+}
+
 # Every swept instance as {name part options}.
 proc cabrel::sweep {} {
     variable sweep_pair
     variable sweep_guard
+    variable sweep_ladder
+    variable sweep_divider
     set cells {}
     foreach entry $sweep_pair {
         lassign $entry type w l units
@@ -59,6 +90,16 @@ proc cabrel::sweep {} {
         lassign $entry type width height
         lappend cells [list [guard_name $type $width $height] guard \
             [list -type $type -width $width -height $height]]
+    }
+    foreach entry $sweep_ladder {
+        lassign $entry segments w l
+        lappend cells [list [ladder_name $segments $w $l] ladder \
+            [list -segments $segments -w $w -l $l]]
+    }
+    foreach entry $sweep_divider {
+        lassign $entry above below w l
+        lappend cells [list [divider_name $above $below $w $l] divider \
+            [list -above $above -below $below -w $w -l $l]]
     }
     return $cells
 }

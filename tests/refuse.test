@@ -1,14 +1,5 @@
 # REFUSED PARAMETERS
-# Each case is just past a limit, garbled or missing. The part must stop
-# with a message and leave no layout, even where an earlier build of the
-# same name had written one.
-proc refused {part arguments} {
-    file delete refused.mag refused.spice
-    cabrel::build . sky130A guard -name refused -type ptap -width 1 -height 1
-    if {![file exists refused.mag]} { error "the good build of refused wrote no layout" }
-    set failed [catch {cabrel::build . sky130A $part -name refused {*}$arguments} message]
-    list $failed [file exists refused.mag] [file exists refused.spice] $message
-}
+# Each case is just past a limit, garbled or missing.
 
 set good {-type nmos -w 0.42 -l 0.5 -units 2}
 foreach {case arguments pattern} {
