@@ -45,7 +45,9 @@ proc cabrel::ladder {args} {
     lappend rows {D2 TOP TOP}
     lappend devices [res_device D2 $w $l TOP TOP]
 
-    # A row must leave room for a tap track and a shield track.
+    # Rows keep poly.9 between bodies, which the kit's KLayout deck applies
+    # between two resistors as well, and leave room for a tap track and a
+    # shield track.
     set pitch [track_pitch]
     set half [track_half]
     set row_pitch [expr {max($w + [rule poly.9], 2 * $pitch)}]

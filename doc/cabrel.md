@@ -1,6 +1,6 @@
 # cabrel
 
-cabrel is loaded into Magic with `package require cabrel`, with cabrel/ on `auto_path` and Magic started in batch on the kit's sky130A.magicrc. It paints Magic's abstract layers (mvndiff, mvpdiff, poly, mvndiffc, mvpsubdiff, locali, viali, metal1, via1, metal2) and leaves the implants and the thick-oxide marker to Magic's sky130A technology. It uses none of the kit's device generators.
+cabrel is loaded into Magic with `package require cabrel`, with cabrel/ on `auto_path` and Magic started in batch on the kit's sky130A.magicrc. It paints Magic's abstract layers (mvndiff, mvpdiff, poly, mvndiffc, mvpsubdiff, xpolyres, xpolycontact, locali, viali, metal1, via1, metal2) and leaves the implants and the thick-oxide marker to Magic's sky130A technology. It uses none of the kit's device generators.
 
 Every coordinate is an integer number of nanometres on the kit's 5 nm grid. Each spacing and width that the procs use comes from one table in cabrel/rules.tcl, named after its rule in the SkyWater SKY130 periphery design rules, with the thick-oxide values where a rule has two.
 
@@ -10,6 +10,8 @@ Every coordinate is an integer number of nanometres on the kit's 5 nm grid. Each
 |---|---|---|
 | ABBA pair | `cabrel::pair -name N -type nmos\|pmos -w W -l L -units U` | DA DB GA GB S B |
 | guard ring on its own | `cabrel::guard -name N -type ptap\|nwell -width X -height Y` | B |
+| resistor ladder | `cabrel::ladder -name N -segments S -w W -l L` | TOP BOT T1 … T(S−1) SH B |
+| resistor divider | `cabrel::divider -name N -above A -below B -w W -l L` | TOP OUT BOT B |
 
 `cabrel::build folder kit part options` checks the kit, draws the part and writes `N.mag` and `N.spice` into the folder. Lengths are in µm. The build deletes any earlier `N.mag` and `N.spice` first, so a part that is refused leaves no layout behind.
 
@@ -23,6 +25,8 @@ The device procs below the parts are used by every part:
 | `via1` | a via1 with its met1 and met2 pads |
 | `tap_strip` | tap diffusion with a row of contacts, li and met1 over its length |
 | `guard_ring` | four tap strips around a box, and for an n-well ring one n-well over all of it |
+| `res_segment` | one res_xhigh_po body between two contact heads, li, mcon and met1 on each head |
+| `res_column` | segments stacked in a column, met1 joins between rows and lanes past them |
 
 ## Finger row
 
@@ -47,6 +51,63 @@ The pair is one row of 2U + 2 gates of W × L: a dummy, the units in the order A
 
 Each A unit thus faces the opposite way to its neighbouring A unit, and likewise for B. Both dummies have their gate on B and both diffusions on DA, so they carry no current and lvs drops them as shorted devices. Each region is strapped in met1 to one of three met2 buses below the row (S, DA, DB), and each gate to one of two met2 buses above it (GA, GB). The dummy gates run out in met1 to the guard ring, which is a p-tap ring for nmos and an n-well ring for pmos. All ports are labelled on metal in the top cell.
 
+## Resistor segment
+
+A segment is one res_xhigh_po body of W × L lying along x, with an xpolycontact head at each end. W must be one of the kit's widths with a subcircuit of its own (0.35, 0.69, 1.41, 2.85 and 5.73 µm), and the netlist names that subcircuit, for example sky130_fd_pr__res_xhigh_po_2p85, with terminals r0 r1 sub and the parameter l.
+
+- Each head is 2.16 µm long, the extension Magic's sky130A rules ask of the contact. Magic writes it as one 2.0 × 0.19 µm contact slot per 0.71 µm of width, along the body.
+- li covers each head, mcon fills it 60 nm inside its edge and met1 covers it.
+- L is the length that the model and the netlist take. When Magic writes GDS it grows the resistor marker 80 nm into each head, and it extracts l as that marker's length (l + 0.16 µm over the xpolyres it holds). cabrel therefore paints xpolyres L − 0.16 µm long, and the extracted l equals the netlist's l. With xpolyres painted L long, lvs failed on every swept cell with L under 16 µm (5.86 µm in the layout against 5.7 µm in the schematic), where the 0.16 µm exceeds lvs's 1 % tolerance.
+- Segments stand 480 nm apart (poly.9), because the kit's KLayout deck applies that rule between two resistors and not only the 210 nm of Magic's rule.
+- The p-tap ring stands at least 480 nm from the resistors (poly.9), 110 nm more than its usual spacing.
+
+The kit's model gives a segment at zero bias two heads of 188.2 / (weff + 1.41) Ω and a body of rs · leff / weff, with leff = L − 0.0592 µm, weff = W − 0.056 µm, a further 0.0672 × (0.69 − W) µm off weff below 0.69 µm, and rs = 2000 Ω per square at the nominal corner. `cabrel::res_ohms` and `cabrel::res_length_for` do this arithmetic, and `cabrel::res_sheet` reads rs from the kit's parameter file.
+
+| Segment | weff | Heads | Body | Total |
+|---|---|---|---|---|
+| ladder, 2.85 × 5.7 µm | 2.794 µm | 2 × 188.2 / 4.204 = 89.53 Ω | 2000 × 5.6408 / 2.794 = 4037.80 Ω | 4127.33 Ω |
+| divider unit, 2.85 × 139.635 µm | 2.794 µm | 89.53 Ω | 2000 × 139.5758 / 2.794 = 99911.10 Ω | 100000.63 Ω |
+
+## Ladder
+
+The ladder is a column of S + 2 segments of W × L, one segment a row. From the bottom up it holds a dummy, segments R1 to RS and a dummy. R1 runs from BOT on the left to T1 on the right, R2 back from T1 to T2 on the left, and so on, so the junctions alternate right and left and TOP ends up on the left for even S and on the right for odd S. Neighbouring heads of one net are joined in met1 across the gap between the rows.
+
+- Each dummy has met1 over its whole length, which shorts its two heads, and is joined to the head of the ladder end next to it (BOT below, TOP above).
+- Tap Tk sits in the gap at its junction, where a via1 takes it up to a met2 track that runs to the right edge of the cell over the ring.
+- A met2 shield track runs one track pitch (0.6 µm) above and one below every tap track, from a met2 spine at the left of the column to the right edge. Shields of neighbouring taps closer than a track width and a spacing are drawn as one. The spine and all shields are the net SH.
+- A p-tap ring around everything ties the resistors' substrate and is port B.
+- Rows are W + 0.48 µm apart, and at least 1.2 µm, two track pitches, so that a tap track and a shield fit into each row.
+
+| Port | Layer | Where |
+|---|---|---|
+| TOP | met1 | outer rim of the top segment's TOP head |
+| BOT | met1 | outer rim of R1's left head |
+| T1 … T(S−1) | met2 | tap track, at the right edge |
+| SH | met2 | spine |
+| B | met1 | bottom side of the ring |
+
+`cabrel::ladder_ports S` returns the port list in this order without drawing, for use from tclsh. Magic warns that each dummy is missing a terminal, because its two heads form one node, and extracts it as a resistor with both ends on that node.
+
+## Divider
+
+The divider holds A + B equal units of W × L in one column, A in series from TOP to OUT and B from OUT to BOT. The B units sit in the middle, ⌊A/2⌋ A units below them and the rest above, with a dummy at each end. The 4:1 divider reads D A A B A A D from the bottom, 2:3 reads D A B B B A D and 1:1 reads D B A D.
+
+- The string starts at the top unit and runs down the A units above the B block, jumps on a met1 lane outside the column to the bottom A unit, runs up the lower A units to OUT and on up the B block to BOT.
+- With a single A unit there is no lower group, and the B block runs down from OUT to BOT.
+- Each dummy is strapped along its length and joined to the left head of the unit next to it, so it sits on that unit's net.
+- The ring is a p-tap ring, port B, as in the ladder. Units are straight and 0.48 µm apart.
+
+| Port | Layer | Where |
+|---|---|---|
+| TOP | met1 | outer rim of the top unit's left head |
+| OUT | met1 | outer rim of the first head on OUT |
+| BOT | met1 | outer rim of the last B unit's free head |
+| B | met1 | bottom side of the ring |
+
+### Unit length of the converter's divider
+
+The plan's divider is 4:1 with units of 100 kΩ, 2.85 µm wide. At the nominal sheet resistance of 2000 Ω per square, weff is 2.794 µm and the two heads take 2 × 188.2 / 4.204 = 89.53 Ω, which leaves 99910.47 Ω for the body. That is leff = 99910.47 × 2.794 / 2000 = 139.5749 µm and L = 139.6341 µm, 139.635 µm on the grid. At that L the model gives 100000.63 Ω. The divider cell is divider_a4_b1_w2p85_l139p635, 145.685 × 24.37 µm.
+
 ## Parameter limits
 
 | Parameter | Smallest | Largest | Source |
@@ -55,6 +116,10 @@ Each A unit thus faces the opposite way to its neighbouring A unit, and likewise
 | pair L | 0.5 µm | 20 µm | the kit's minimum, and the longest bin of its g5v0d10v5 models, which ends at 20.2 µm |
 | pair units per side | 2 | 64, even | one-row common centroid |
 | ring box side | 0.29 µm | 1000 µm | diff/tap.14, the narrowest MV diffusion a box can hold |
+| ladder and divider W | 0.35, 0.69, 1.41, 2.85 or 5.73 µm | | the kit's width-named res_xhigh_po subcircuits |
+| ladder and divider L | 0.51 µm | 200 µm | the 0.35 µm width rule of P+ poly on the painted body, which also keeps the two heads' slots 0.51 µm apart (licon.2c), and the longest straight body cabrel draws |
+| ladder segments | 2 | 64 | |
+| divider units above and below OUT | 1 each | 16 each | |
 | kit | sky130A | | the only technology cabrel draws for |
 
 Every length must lie on the 5 nm grid. A parameter that is missing, not a number, off the grid or out of range stops the build with a message that names it.
@@ -67,6 +132,8 @@ cabrel/sweep.tcl lists the swept instances once. The Makefile builds them all, t
 |---|---|
 | pair, both types | unit W 0.42, 2 and 7.5 µm at L = 1 µm and 4 units, L 0.5, 1 and 2.5 µm at W = 2 µm, units 2, 4 and 8 at 2 / 1 µm, the smallest (0.42 / 0.5 µm, 2 units) and the comparator size (7.5 / 2.5 µm, 4 units, 75 µm² a side) |
 | guard, both types | boxes of 0.29 × 0.29, 4 × 2 and 30 × 12 µm |
+| ladder | 4, 8 and 32 segments of 2.85 × 5.7 µm, 32 of 1.41 × 2.82 µm (the size that the design review's finding R11 replaced), 8 of 5.73 × 11.4 µm, the smallest (2 of 0.35 × 0.51 µm) and the longest (64 of 0.69 × 1.38 µm) |
+| divider | the converter's 4:1 at 2.85 × 139.635 µm, 1:1 at 0.35 × 0.51 µm and at 0.69 × 4 µm, 2:3 at 1.41 × 10 µm, 3:2 at 5.73 × 20 µm |
 
 ## Offset of the pair
 
@@ -99,9 +166,14 @@ The corners share their seeds, so the three sigmas of a pair are close. As a sec
 - `signoff run signoff/cabrel.toml` runs drc (Magic's full rules and the kit's KLayout deck), lvs against the netlist that cabrel wrote, extraction and the two offset rows on every swept instance.
 - lvs refuses a cell whose schematic holds no device, so the guard rings on their own stay open in signoff/pending under a 'tool:' row. In their place, tests/guard.test extracts each swept ring and checks that it is the one net B, with no device, as cabrel's netlist says. The same rings pass lvs inside every pair, where they tie the body.
 - `make test` checks the geometry on the drawn and extracted layout: the ring's spacing on all four sides, a walk around its centre line at every grid step, the ABBA order, the common centroid and the dummies as read back from extraction, the netlist against the extracted devices, and each refused parameter.
+- `make test` reads each swept ladder and divider back from extraction: every segment, unit and dummy with its model, l and terminals in column order, the dummies at both ends and on their nets, the divider's B units in the middle, each tap on its own port and its own met2 track to the right edge, SH as the first met2 above and below every tap track near its via, in its middle and at the edge, the netlist against the extracted devices, and Magic's rule count.
+- `signoff run --only drc,lvs` on a configuration that lists only the swept ladders and dividers passed both checks on all twelve cells.
 - The fault pair_aabb_order draws the units as AABB. Extraction and lvs still match, and the centroid tests catch it.
 
 ## Open points
 
 - The row has one dummy at each end and one diffusion strip, so the outer A units lie nearer the ends of the diffusion than any B unit. The extracted netlist carries no SA and SB, so no simulation here shows the stress that this leaves.
 - GB's gate straps cross the GA bus and GA's do not cross GB, so the two gate nets see slightly different capacitance. The offset bench runs at DC and does not see it.
+- After a check in Magic's drc(full) style, Magic extracts no resistor from that cell in the same session. The tests therefore count errors in the default style, and the full rules run only in signoff.
+- The ladder's tap tracks and shields cross the resistor bodies in met2. No simulation here covers their capacitance to the taps.
+- The 32-segment ladder of 2.85 × 5.7 µm measures 11.4 × 114.28 µm to the ring's outer edge, and signoff gives it 1,371 µm² with the implants around the ring, against the plan's estimate of 1,000 µm² for the ladder.
