@@ -4,8 +4,8 @@
 # layout at all.
 proc cabrel::build {folder kit part args} {
     require_kit $kit
-    if {$part ni {pair mirror guard}} {
-        error "cabrel: no part named '$part'; parts are pair, mirror and guard"
+    if {$part ni {pair mirror guard ladder divider}} {
+        error "cabrel: no part named '$part'; parts are pair, mirror, guard, ladder and divider"
     }
     set name ""
     foreach {key value} $args {
