@@ -33,3 +33,59 @@ proc cabrel::pair_sigma {avt w l units} {
     }
     return [expr {sqrt(2.0) * $avt / sqrt($units * $w * $l)}]
 }
+
+# RESISTOR MISMATCH
+# Relative mismatch constants of res_xhigh_po in the kit's model parameters:
+# the body's per um (over the root of W x L) and each head's per root um of W.
+proc cabrel::res_mismatch {file} {
+    if {![file readable $file]} {
+        error "cabrel: cannot read the kit's model parameters from $file"
+    }
+    set in [open $file]
+    set text [read $in]
+    close $in
+    set constants {}
+    foreach key {sw_mm_sky130_fd_pr__res_xhigh_po sw_mm_sky130_fd_pr__res_generic_po_head} {
+        if {![regexp -line "^\\+?\\s*$key\\s*=\\s*(\\S+)" $text -> value]
+            || ![string is double -strict $value] || $value <= 0} {
+            error "cabrel: no value of $key in $file"
+        }
+        lappend constants $value
+    }
+    return $constants
+}
+
+# Relative sigma of one segment of w x l um: body and both heads in quadrature,
+# weighted by their share of its resistance at sheet resistance rs.
+proc cabrel::segment_sigma {constants rs w l} {
+    lassign $constants body head
+    foreach value [list $body $head $rs $w $l] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "cabrel: segment_sigma needs positive numbers, got '$value'"
+        }
+    }
+    set weff [res_weff [expr {$w * 1000}]]
+    set rhead [expr {188.2 / ($weff + 1.41)}]
+    set rbody [expr {$rs * ($l - 0.0592) / $weff}]
+    set variance [expr {pow($rbody * $body / sqrt($w * $l), 2) + 2 * pow($rhead * $head / sqrt($w), 2)}]
+    return [expr {sqrt($variance) / ($rbody + 2 * $rhead)}]
+}
+
+# Sigma in mV of tap k of a ladder of equal segments across span mV, its
+# ends held: the taps below k against the rest.
+proc cabrel::tap_sigma {sigma segments k span} {
+    if {$k < 1 || $k >= $segments} {
+        error "cabrel: tap $k is not a tap of a $segments-segment ladder"
+    }
+    return [expr {$span * $sigma * sqrt($k * ($segments - $k) / double($segments)) / $segments}]
+}
+
+# Relative sigma of the ratio of a divider of equal units, above units over
+# OUT and below under it.
+proc cabrel::divider_sigma {sigma above below} {
+    if {$above < 1 || $below < 1} {
+        error "cabrel: a divider needs units above and below, got $above and $below"
+    }
+    set ratio [expr {double($below) / ($above + $below)}]
+    return [expr {(1 - $ratio) * $sigma * sqrt(1.0 / $above + 1.0 / $below)}]
+}

@@ -22,6 +22,31 @@ namespace eval cabrel {
         {pmos 7.5 2.5 4}
     }
 
+    # mirror: type, unit W (um), unit L (um), ratio 1:N. The 8 x 4 um
+    # instances are the preamp tail size that the copy rows measure.
+    variable sweep_mirror {
+        {nmos 2 1 1}
+        {nmos 2 1 2}
+        {nmos 2 1 4}
+        {nmos 2 1 8}
+        {nmos 0.42 1 2}
+        {nmos 8 1 2}
+        {nmos 2 0.5 2}
+        {nmos 2 4 2}
+        {nmos 0.42 0.5 16}
+        {nmos 8 4 4}
+        {pmos 2 1 1}
+        {pmos 2 1 2}
+        {pmos 2 1 4}
+        {pmos 2 1 8}
+        {pmos 0.42 1 2}
+        {pmos 8 1 2}
+        {pmos 2 0.5 2}
+        {pmos 2 4 2}
+        {pmos 0.42 0.5 16}
+        {pmos 8 4 4}
+    }
+
     # guard: ring type, enclosed box width and height (um)
     variable sweep_guard {
         {ptap 0.29 0.29}
@@ -62,6 +87,10 @@ proc cabrel::pair_name {type w l units} {
     return "abba_[string index $type 0]_w[tag $w]_l[tag $l]_u$units"
 }
 
+proc cabrel::mirror_name {type w l ratio} {
+    return "mirror_[string index $type 0]_w[tag $w]_l[tag $l]_n$ratio"
+}
+
 proc cabrel::guard_name {type width height} {
     return "guard_${type}_[tag $width]x[tag $height]"
 }
@@ -77,6 +106,7 @@ proc cabrel::divider_name {above below w l} {
 # Every swept instance as {name part options}.
 proc cabrel::sweep {} {
     variable sweep_pair
+    variable sweep_mirror
     variable sweep_guard
     variable sweep_ladder
     variable sweep_divider
@@ -85,6 +115,11 @@ proc cabrel::sweep {} {
         lassign $entry type w l units
         lappend cells [list [pair_name $type $w $l $units] pair \
             [list -type $type -w $w -l $l -units $units]]
+    }
+    foreach entry $sweep_mirror {
+        lassign $entry type w l ratio
+        lappend cells [list [mirror_name $type $w $l $ratio] mirror \
+            [list -type $type -w $w -l $l -ratio $ratio]]
     }
     foreach entry $sweep_guard {
         lassign $entry type width height
@@ -102,4 +137,16 @@ proc cabrel::sweep {} {
             [list -above $above -below $below -w $w -l $l]]
     }
     return $cells
+}
+
+# Ports of a part in subcircuit order, without drawing it.
+proc cabrel::ports {part options} {
+    switch -- $part {
+        pair    { return {DA DB GA GB S B} }
+        mirror  { return {IN OUT VC S B} }
+        guard   { return {B} }
+        ladder  { return [ladder_ports [dict get $options -segments]] }
+        divider { return [divider_ports] }
+    }
+    error "cabrel: no part named '$part'"
 }

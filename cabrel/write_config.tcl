@@ -2,7 +2,7 @@
 
 set home [file dirname [file normalize [info script]]]
 namespace eval cabrel {}
-foreach part {rules sweep pelgrom} {
+foreach part {rules params sweep pelgrom resistor ladder divider} {
     source [file join $home $part.tcl]
 }
 
@@ -11,6 +11,7 @@ if {![info exists env(PDK_ROOT)]} {
     exit 1
 }
 set models [file join $env(PDK_ROOT) sky130A libs.tech combined continuous models_global.spice]
+set sheet [file join $env(PDK_ROOT) sky130A libs.tech combined continuous parameters_res_nom.spice]
 
 # PAIRS HELD TO PELGROM
 # bench, deck, type, unit W, unit L, units per side
@@ -32,11 +33,11 @@ puts {schematic = "build/cabrel/{cell}.spice"}
 puts ""
 puts "# CELLS"
 foreach cell [cabrel::sweep] {
-    lassign $cell name part
+    lassign $cell name part options
     puts ""
     puts {[[cell]]}
     puts "name = \"$name\""
-    puts "ports = \"[expr {$part eq "pair" ? "DA DB GA GB S B" : "B"}]\""
+    puts "ports = \"[cabrel::ports $part $options]\""
 }
 
 puts ""
@@ -67,6 +68,120 @@ foreach row $offset_rows {
     puts "max = [format %.3f [expr {$high * $sigma}]]"
     puts "unit = \"mV\""
 }
+
+proc swept {cell} {
+    if {[lsearch -index 0 [cabrel::sweep] $cell] < 0} {
+        puts stderr "write_config: $cell is not in the sweep"
+        exit 1
+    }
+    return $cell
+}
+
+proc bench {name} {
+    puts ""
+    puts {[[bench]]}
+    puts "name = \"$name\""
+    puts "deck = \"benches/$name.sp\""
+}
+
+# One [[spec]] row from a list of key and value pairs, values already in TOML.
+proc row {args} {
+    puts ""
+    puts {[[spec]]}
+    foreach {key value} $args {
+        puts "$key = $value"
+    }
+}
+
+proc quoted {text} {
+    return "\"$text\""
+}
+
+# COPY ERROR OF THE MIRROR
+# Within 1 % the cascode and the mirror device both stay saturated over the
+# swing; a device that leaves saturation costs several percent.
+puts ""
+puts "# COPY ERROR OF THE MIRROR"
+foreach {bench cell swing} {
+    mirror_copy_p mirror_p_w8_l4_n4 "1.0 V to VDD - 0.6 V"
+    mirror_copy_n mirror_n_w8_l4_n4 "0.6 V to VDD - 1.0 V"
+} {
+    bench $bench
+    row name [quoted $bench] \
+        about [quoted "copy error of [swept $cell] at 1.5 uA a unit, output from $swing"] \
+        figure [quoted $bench.copy_error_pct] cell [quoted $cell] \
+        min -1.0 max 1.0 unit [quoted %]
+}
+
+# LADDER
+set ladder [swept [cabrel::ladder_name 32 2.85 5.7]]
+set ladder_reason [quoted "the ladder has no supply, only VREFP at 1.1 V and VREFN at 0.3 V"]
+# The plan gives the ladder 12 mV at VIN of the trip window, three sigma, so
+# 0.8 mV at the tap. The hand figure must meet that share. A 40-sample sigma
+# cannot resolve the few percent between them, so the rows hold the sampled
+# sigma to the band of the hand figure instead, which a ladder of half or
+# twice the segment area falls outside.
+set tap_share 0.8
+set segment [cabrel::segment_sigma [cabrel::res_mismatch $models] [cabrel::res_sheet $sheet] 2.85 5.7]
+puts ""
+puts "# LADDER"
+bench ladder_taps
+row name [quoted ladder_dnl] \
+    about [quoted "DNL of every step of $ladder at DC"] \
+    figure [quoted ladder_taps.ladder_dnl_lsb] cell [quoted $ladder] \
+    min -0.1 max 0.1 unit [quoted LSB] reason $ladder_reason
+row name [quoted ladder_dnl_samples] \
+    about [quoted "DNL of every step of $ladder in each of 40 samples"] \
+    figure [quoted ladder_taps.ladder_dnl_lsb] cell [quoted $ladder] \
+    samples 40 {corners} {["tt", "ss", "ff"]} \
+    min -0.1 max 0.1 unit [quoted LSB] reason $ladder_reason
+foreach k {8 12} {
+    set sigma [cabrel::tap_sigma $segment 32 $k 800.0]
+    if {$sigma > $tap_share} {
+        puts stderr "write_config: tap $k sigma of [format %.4f $sigma] mV by hand is over the ladder's share of $tap_share mV"
+        exit 1
+    }
+    row name [quoted tap${k}_sigma] \
+        about [quoted "sigma of tap $k of $ladder over 40 samples, against [format %.4f $sigma] mV by hand"] \
+        figure [quoted ladder_taps.tap${k}_error_mv] cell [quoted $ladder] \
+        samples 40 {corners} {["tt", "ss", "ff"]} statistic [quoted sigma] \
+        min [format %.4f [expr {$low * $sigma}]] max [format %.4f [expr {$high * $sigma}]] \
+        unit [quoted mV] reason $ladder_reason
+}
+
+# DIVIDER
+# Its systematic error may take 5 mV at the two trips, a quarter of the
+# 19 mV that the random terms leave of the trip window, and 0.1 LSB at the
+# ends of the range, a fifth of the INL limit.
+set divider [swept [cabrel::divider_name 4 1 2.85 139.635]]
+set divider_reason [quoted "the divider has no supply, only VIN swept over 1.5 V, 2.5 V, 3.0 V and 5.5 V"]
+# The plan gives the divider 19 mV at VIN of the trip window, three sigma, at
+# the 3.0 V trip. As for the ladder, the hand figure must meet the share and
+# the row holds the sampled sigma to the band of the hand figure.
+set ratio_share [expr {100 * 19.0 / 3 / 3000}]
+set unit [cabrel::segment_sigma [cabrel::res_mismatch $models] [cabrel::res_sheet $sheet] 2.85 139.635]
+set ratio [expr {100 * [cabrel::divider_sigma $unit 4 1]}]
+if {$ratio > $ratio_share} {
+    puts stderr "write_config: divider sigma of [format %.4f $ratio] % by hand is over its share of [format %.4f $ratio_share] %"
+    exit 1
+}
+puts ""
+puts "# DIVIDER"
+bench divider_ratio
+row name [quoted divider_trip_error] \
+    about [quoted "five times VDIV minus VIN of $divider at VIN of 2.5 V and 3.0 V"] \
+    figure [quoted divider_ratio.trip_error_mv] cell [quoted $divider] \
+    min -5.0 max 5.0 unit [quoted mV] reason $divider_reason
+row name [quoted divider_range_error] \
+    about [quoted "five times VDIV minus VIN of $divider at VIN of 1.5 V and 5.5 V"] \
+    figure [quoted divider_ratio.range_error_lsb] cell [quoted $divider] \
+    min -0.1 max 0.1 unit [quoted LSB] reason $divider_reason
+row name [quoted divider_sigma] \
+    about [quoted "sigma of the ratio error of $divider at VIN of 3.0 V over 40 samples, against [format %.4f $ratio] % by hand"] \
+    figure [quoted divider_ratio.ratio_error_3v0_pct] cell [quoted $divider] \
+    samples 40 {corners} {["tt", "ss", "ff"]} statistic [quoted sigma] \
+    min [format %.4f [expr {$low * $ratio}]] max [format %.4f [expr {$high * $ratio}]] \
+    unit [quoted %] reason $divider_reason
 
 # FAULTS
 # The centroid of the pair is checked by the unit tests alone, because
