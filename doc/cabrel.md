@@ -9,6 +9,7 @@ Every coordinate is an integer number of nanometres on the kit's 5 nm grid. Each
 | Part | Call | Ports |
 |---|---|---|
 | ABBA pair | `cabrel::pair -name N -type nmos\|pmos -w W -l L -units U` | DA DB GA GB S B |
+| wide-swing cascode mirror | `cabrel::mirror -name N -type nmos\|pmos -w W -l L -ratio R` | IN OUT VC S B |
 | guard ring on its own | `cabrel::guard -name N -type ptap\|nwell -width X -height Y` | B |
 | resistor ladder | `cabrel::ladder -name N -segments S -w W -l L` | TOP BOT T1 … T(S−1) SH B |
 | resistor divider | `cabrel::divider -name N -above A -below B -w W -l L` | TOP OUT BOT B |
@@ -19,7 +20,7 @@ The device procs below the parts are used by every part:
 
 | Proc | What it paints |
 |---|---|
-| `finger_row` | a row of gates across one diffusion strip, shared source and drain regions, a contact and li strip on each region |
+| `finger_row` | a row of gates across one diffusion strip, shared source and drain regions, a contact and li strip on each region except those left bare |
 | `gate_contact` | poly carried from a gate to a poly contact, with li, mcon and a met1 pad stacked on it |
 | `sd_strap` | mcon down a source or drain contact and a met1 strap to a bus below the row |
 | `via1` | a via1 with its met1 and met2 pads |
@@ -30,7 +31,9 @@ The device procs below the parts are used by every part:
 
 ## Finger row
 
-Gates run vertically across a horizontal diffusion strip of height W. Along the row, an end region is 285 nm wide (licon.5c + licon.1 + licon.11) and a region between two gates is 280 nm (2 × licon.11 + licon.1). Contacts sit 40 nm inside the diffusion (licon.5a), and li runs 80 nm past them (li.5). The poly end cap below the row is 130 nm (poly.8). A poly contact sits 235 nm above the diffusion (licon.9), inside the gate poly, since every gate is at least 500 nm long.
+Gates run vertically across a horizontal diffusion strip of height W. Along the row, an end region is 285 nm wide (licon.5c + licon.1 + licon.11) and a region between two gates is 280 nm (2 × licon.11 + licon.1). Contacts sit 40 nm inside the diffusion (licon.5a), and li runs 80 nm past them (li.5). The poly end cap below the row is 130 nm (poly.8). A poly contact sits 235 nm above the diffusion (licon.9), inside the gate poly, since every gate is at least 500 nm long. Its met1 pad is 230 nm across the gate and 290 nm along it, so that a 260 nm strap can pass up between two pads of gates 500 nm long.
+
+A region may be left bare, without contact, for two devices in series that share their middle node. A bare region is 210 nm wide (poly.2).
 
 ## Guard ring
 
@@ -50,6 +53,38 @@ The pair is one row of 2U + 2 gates of W × L: a dummy, the units in the order A
     DA  D  DA  A  S  B  DB  B  S  A  DA  A  S  B  DB  B  S  A  DA  D  DA
 
 Each A unit thus faces the opposite way to its neighbouring A unit, and likewise for B. Both dummies have their gate on B and both diffusions on DA, so they carry no current and lvs drops them as shorted devices. Each region is strapped in met1 to one of three met2 buses below the row (S, DA, DB), and each gate to one of two met2 buses above it (GA, GB). The dummy gates run out in met1 to the guard ring, which is a p-tap ring for nmos and an n-well ring for pmos. All ports are labelled on metal in the top cell.
+
+## Wide-swing cascode mirror
+
+The mirror is one row of series stacks. Each unit is four gates of W × L around one drain region:
+
+    S  M  x  C  D  C  x  M  S
+
+M is a mirror device with its gate on IN, C a cascode with its gate on VC, and x a bare region that joins the two. Units share their source regions, so the row reads S, unit, S, unit, S and so on, with a dummy at each end whose gate and both diffusions are on S. The reference units have their drain on IN and the output units on OUT. IN is both the reference drain and the mirror gate, as in the low-voltage cascode. VC comes from outside and sets the mirror devices' drain-source voltage a little above their saturation voltage, so the output stays saturated to within about two saturation voltages of S.
+
+For a ratio of 1:N the reference sits in the middle of the row. For even N it is one unit with N/2 outputs on each side. For odd N it is two units with N outputs on each side, because one unit cannot sit at the centre of an even number. The output and the reference then share a centroid along the row, and the copy is 1:N in both cases.
+
+| N | Row |
+|---|---|
+| 1 | O R R O |
+| 2 | O R O |
+| 3 | O O O R R O O O |
+| 4 | O O R O O |
+
+- Two met2 buses run above the row, IN next to it and VC above. Every mirror gate goes up in met1 to IN, every cascode gate to VC, and every reference drain straps up to IN between the pads of its two cascodes.
+- Two met2 buses run below the row, S and then OUT. Source regions and output drains strap down to them.
+- Each dummy's pad is joined in met1 to the straps of the source regions on both sides of it.
+- The row sits in a p-tap ring for nmos and an n-well ring for pmos, as the pair does. The ring is port B and the body of every device. S is a port of its own, so the bench ties it to B.
+
+| Port | Layer | Where |
+|---|---|---|
+| IN | met2 | IN bus, above the first source region |
+| OUT | met2 | OUT bus, below the first mirror gate |
+| VC | met2 | VC bus, above the first source region |
+| S | met2 | S bus, below the first mirror gate |
+| B | met1 | bottom side of the ring |
+
+The netlist names each unit's two middle nodes apart, because they are two stacks in parallel. lvs compares the stacks as drawn.
 
 ## Resistor segment
 
@@ -115,6 +150,8 @@ The plan's divider is 4:1 with units of 100 kΩ, 2.85 µm wide. At the nominal s
 | pair W | 0.42 µm | 100 µm | the kit's minimum for g5v0d10v5, and the widest unit cabrel draws |
 | pair L | 0.5 µm | 20 µm | the kit's minimum, and the longest bin of its g5v0d10v5 models, which ends at 20.2 µm |
 | pair units per side | 2 | 64, even | one-row common centroid |
+| mirror W and L | as for the pair | | |
+| mirror ratio N | 1 | 16 | 2N + 2 units at most in one row |
 | ring box side | 0.29 µm | 1000 µm | diff/tap.14, the narrowest MV diffusion a box can hold |
 | ladder and divider W | 0.35, 0.69, 1.41, 2.85 or 5.73 µm | | the kit's width-named res_xhigh_po subcircuits |
 | ladder and divider L | 0.51 µm | 200 µm | the 0.35 µm width rule of P+ poly on the painted body, which also keeps the two heads' slots 0.51 µm apart (licon.2c), and the longest straight body cabrel draws |
@@ -131,6 +168,7 @@ cabrel/sweep.tcl lists the swept instances once. The Makefile builds them all, t
 | Part | Values |
 |---|---|
 | pair, both types | unit W 0.42, 2 and 7.5 µm at L = 1 µm and 4 units, L 0.5, 1 and 2.5 µm at W = 2 µm, units 2, 4 and 8 at 2 / 1 µm, the smallest (0.42 / 0.5 µm, 2 units) and the comparator size (7.5 / 2.5 µm, 4 units, 75 µm² a side) |
+| mirror, both types | ratios 1, 2, 4 and 8 at 2 / 1 µm, unit W 0.42 and 8 µm and unit L 0.5 and 4 µm at 1:2, the smallest units at the largest ratio (0.42 / 0.5 µm, 1:16) and the preamp tail size (8 / 4 µm, 1:4) |
 | guard, both types | boxes of 0.29 × 0.29, 4 × 2 and 30 × 12 µm |
 | ladder | 4, 8 and 32 segments of 2.85 × 5.7 µm, 32 of 1.41 × 2.82 µm (the size that the design review's finding R11 replaced), 8 of 5.73 × 11.4 µm, the smallest (2 of 0.35 × 0.51 µm) and the longest (64 of 0.69 × 1.38 µm) |
 | divider | the converter's 4:1 at 2.85 × 139.635 µm, 1:1 at 0.35 × 0.51 µm and at 0.69 × 4 µm, 2:3 at 1.41 × 10 µm, 3:2 at 5.73 × 20 µm |
@@ -160,6 +198,80 @@ Figures from `signoff run signoff/cabrel.toml`, on the extracted layout, 40 samp
 | | ff | 1.23 mV | 14.44 mV | |
 
 The corners share their seeds, so the three sigmas of a pair are close. As a second simulation we ran `signoff sim signoff/cabrel.toml BENCH --samples 300 --schematic` at tt. The pmos pair gave 2.06 mV and the nmos pair 18.68 mV, 5.1 % and 4.4 % above Pelgrom, where the standard error of a 300-sample sigma is 4.1 %. The 40-sample figures lie 18 % above and 20 % below the law, within two standard errors of a 40-sample sigma (11 %). Without mismatch (`--samples 0`) the extracted pairs give under 3 µV at all three corners.
+
+## Mirror, ladder and divider rows
+
+signoff/cabrel.toml holds rows of their own for the mirror at the preamp tail size, the converter's ladder and the converter's divider. Each runs on the extracted layout at tt, ss and ff.
+
+### Copy error of the mirror
+
+The benches feed 1.5 µA into the reference, which is one unit at 1:4, and set VC with a diode-connected device of 0.42 / 4 µm on a second 1.5 µA. The copy error is the output current against four times the reference, in percent, at every 0.1 V of the output swing.
+
+| Row | Cell | Output swing |
+|---|---|---|
+| mirror_copy_p | mirror_p_w8_l4_n4 | 1.0 V to VDD − 0.6 V |
+| mirror_copy_n | mirror_n_w8_l4_n4 | 0.6 V to VDD − 1.0 V |
+
+The pmos swing is the preamp's common-source node from the lowest tap up to the 0.6 V that the plan leaves the tail at the top of the input range. The limit is ±1 %. A mirror that stays saturated over the swing copies to a few tenths of a percent, and one whose mirror device or cascode leaves saturation loses several percent within 0.1 V, so the limit tells the two apart. In the sizing sweeps, run with ngspice on the schematic outside signoff, 2 / 2 µm units gave 4 % at 1.0 V at ff, because the output current rose at large source-drain voltage while the mirror's middle node stood still, and with the same units a bias device of 0.42 / 8 µm, which leaves the cascode less headroom, gave 2.7 % at the top of the swing at ss. The 8 / 4 µm unit keeps both well inside the limit.
+
+### Ladder
+
+The bench holds TOP at 1.1 V and BOT at 0.3 V, ties SH and B to ground and reads all 31 taps at DC. The DNL of step k is its voltage against the mean step, less one.
+
+| Row | Figure | Limit | Reason |
+|---|---|---|---|
+| ladder_dnl | DNL of each of the 32 steps, no mismatch | ±0.1 LSB | the ladder's share of the DNL budget, the limit of the converter's tap_dnl row |
+| ladder_dnl_samples | the same, in every one of 40 samples | ±0.1 LSB | |
+| tap8_sigma, tap12_sigma | sigma of the error of taps 8 and 12 over 40 samples | 0.72 to 1.30 of the hand figure | see below |
+
+The kit gives a segment body a relative mismatch of 4.64 %·µm / √(W·L) and each head 6.3 %·µm^½ / √W. For a 2.85 × 5.7 µm segment that is 1.151 % on 4037.8 Ω and 3.73 % on each 44.8 Ω head, 1.128 % in all. Tap k of N equal segments across a span then has
+
+    sigma(k) = span · sigma_segment · √(k · (N − k) / N) / N
+
+which gives 0.691 mV at tap 8 and 0.772 mV at tap 12 for N = 32 and a span of 0.8 V, and 0.011 LSB for the DNL of one step. The plan gives the ladder 12 mV at VIN of the ±60 mV trip window, three sigma, which is 0.8 mV at the tap. Both hand figures meet that share, and write_config.tcl refuses to write the rows if one does not. A 40-sample sigma has a standard error of 11 %, which cannot resolve the 3.5 % between 0.772 and 0.8 mV, so the rows hold the sampled sigma to the 99 % band of the hand figure instead. A ladder of half or twice the segment area falls outside it, and so does a run whose samples carry no mismatch.
+
+### Divider
+
+The bench drives TOP with VIN and ties BOT and B to ground. The error is five times VDIV minus VIN.
+
+| Row | Figure | Limit | Reason |
+|---|---|---|---|
+| divider_trip_error | error at VIN of 2.5 V and 3.0 V, no mismatch | ±5 mV | a quarter of the 19 mV that the random terms (41 mV in quadrature) leave of the ±60 mV trip window |
+| divider_range_error | error at VIN of 1.5 V and 5.5 V, in LSB of 125 mV | ±0.1 LSB | a fifth of the INL limit at the ends of the input range |
+| divider_sigma | sigma of the ratio error at 3.0 V over 40 samples | 0.72 to 1.30 of the hand figure | see below |
+
+A unit of 2.85 × 139.635 µm has a relative sigma of 0.232 %. With A units above OUT and B below, the ratio B / (A + B) moves by (1 − ratio) · sigma_unit · √(1/A + 1/B), 0.208 % for the 4:1. At the 3.0 V trip that is 6.2 mV at VIN and 18.7 mV at three sigma, within the 19 mV that the plan gives the divider. As for the ladder, write_config.tcl checks the hand figure against the share, and the row holds the sampled sigma to the band of the hand figure.
+
+### Figures
+
+From `signoff run signoff/cabrel.toml`, on the extracted layout:
+
+| Row | tt | ss | ff |
+|---|---|---|---|
+| mirror_copy_p, worst | −0.12 % | −0.56 % | −0.013 % |
+| mirror_copy_n, worst | −0.007 % | −0.045 % | +0.016 % |
+| ladder_dnl, largest magnitude | 0.0002 LSB | 0.0002 LSB | 0.0002 LSB |
+| ladder_dnl_samples, least and greatest | −0.033 to +0.038 LSB | −0.033 to +0.039 LSB | −0.033 to +0.038 LSB |
+| tap8_sigma | 0.662 mV | 0.666 mV | 0.662 mV |
+| tap12_sigma | 0.870 mV | 0.873 mV | 0.870 mV |
+| divider_trip_error, 2.5 V and 3.0 V | 1.59 and 2.30 mV | 1.59 and 2.30 mV | 1.59 and 2.30 mV |
+| divider_range_error, 1.5 V and 5.5 V | 0.005 and 0.062 LSB | 0.005 and 0.062 LSB | 0.005 and 0.062 LSB |
+| divider_sigma | 0.215 % | 0.215 % | 0.215 % |
+
+The worst copy error of the pmos mirror lies at the top of its swing at ss, 125 °C and 3.0 V. The 40-sample sigma of tap 12, 0.87 mV, lies 13 % above the hand figure and above the 0.8 mV share. As a second simulation we ran `signoff sim signoff/cabrel.toml BENCH --samples 300 --corner tt` on the extracted layout. It gave 0.694 mV at tap 8, 0.738 mV at tap 12, 0.011 LSB for the DNL of a step and 0.205 % for the divider, within 5 % of the hand figures, where a 300-sample sigma has a standard error of 4.1 %. Tap 12 at 0.738 mV is 11.1 mV at VIN at three sigma and the divider 18.5 mV, both inside their shares.
+
+### DC hand check
+
+tests/extracted.test builds the converter's ladder and divider, extracts them with `signoff extract` and solves them at DC with ngspice at 27 °C, and compares four figures with hand arithmetic from the kit's model.
+
+| Figure | Hand | Extracted |
+|---|---|---|
+| tap 12 | 0.6 V | 0.600039 V |
+| ladder current | 0.8 V / (32 × 4127.3 Ω) = 6.057 µA | 6.0595 µA |
+| VDIV at VIN = 3.0 V | 0.6 V | 0.600459 V |
+| divider current at 3.0 V | 3.0 V / (5 × 100000 Ω) = 6.000 µA | 6.0046 µA |
+
+The test holds the voltages to 0.5 mV and 0.2 % and the currents to 0.2 %. The remaining differences come from the model's substrate term, which lowers the resistance of a unit as its terminal rises above the substrate.
 
 ## Guard-ring check
 
@@ -213,14 +325,19 @@ It prints one line a block, then `rings: N ok, N failed, T s`, and exits 1 if an
 
 ## Checks
 
-- `signoff run signoff/cabrel.toml` runs drc (Magic's full rules and the kit's KLayout deck), lvs against the netlist that cabrel wrote, extraction and the two offset rows on every swept instance.
+- `signoff run signoff/cabrel.toml` runs drc (Magic's full rules and the kit's KLayout deck), lvs against the netlist that cabrel wrote and extraction on every swept instance, and the rows of the pair, the mirror, the ladder and the divider.
 - lvs refuses a cell whose schematic holds no device, so the guard rings on their own stay open in signoff/pending under a 'tool:' row. In their place, tests/guard.test extracts each swept ring and checks that it is the one net B, with no device, as cabrel's netlist says. The same rings pass lvs inside every pair, where they tie the body.
 - `make test` checks the geometry on the drawn and extracted layout: the ring's spacing on all four sides, a walk around its centre line at every grid step, the ABBA order, the common centroid and the dummies as read back from extraction, the netlist against the extracted devices, and each refused parameter.
+- For the mirror, `make test` reads back the gates in row order, the reference and output cascodes' common centroid and their 1:N count, the dummies on S, two middle nodes a unit, the netlist against the extracted devices and each refused parameter, and counts Magic's rule errors on every swept mirror.
 - `make check-rings` runs the guard-ring check on every swept instance, and tests/rings.test runs it on drawn cases: a ring deleted, cut by one contact and by one grid step, of the wrong type, without its well, across its block, at the edge of its box and of the 20 µm window, two blocks with unequal margins in both orders of the list, and missing or garbled layouts and lists.
 - `make test` reads each swept ladder and divider back from extraction: every segment, unit and dummy with its model, l and terminals in column order, the dummies at both ends and on their nets, the divider's B units in the middle, each tap on its own port and its own met2 track to the right edge, SH as the first met2 above and below every tap track near its via, in its middle and at the edge, the netlist against the extracted devices, and Magic's rule count.
 - The fault pair_aabb_order draws the units as AABB. Extraction and lvs still match, and the centroid tests catch it.
 
 ## Open points
+
+- ngspice applies no temperature coefficient to the body of the kit's res_xhigh_po, whose value depends on node voltages. The DC deck that tests/extracted.test writes drew 6.06 µA through the ladder at 27 °C and, run once more at 125 °C, 6.08 µA, where the plan expects about 8 µA at 125 °C from a coefficient near −2.5 × 10⁻³ per kelvin. Ratios do not depend on it, and the plan's figures for the references' load at 125 °C do.
+- The kit's substrate term in the res_xhigh_po model acts on the voltage of the terminal r1 alone, so the divider's systematic error depends on which end of each unit the netlist calls r1. The extracted divider reads +1.59 mV at 2.5 V, where the plan's review found −1.3 mV.
+- The mirror benches take VC from a kit device in the deck, which signoff notes as a device in no layout. The converter's bias cell will supply VC. The mirror rows hold the systematic copy error only, with no mismatch.
 
 - The row has one dummy at each end and one diffusion strip, so the outer A units lie nearer the ends of the diffusion than any B unit. The extracted netlist carries no SA and SB, so no simulation here shows the stress that this leaves.
 - GB's gate straps cross the GA bus and GA's do not cross GB, so the two gate nets see slightly different capacitance. The offset bench runs at DC and does not see it.
