@@ -22,13 +22,7 @@ proc cabrel::mirror_unit_gates {} {
 proc cabrel::mirror {args} {
     set o [options mirror {name required type required w required l required ratio required} $args]
     set name [cell_name mirror [dict get $o name]]
-    set type [dict get $o type]
-    if {$type ni {nmos pmos}} {
-        error "cabrel: mirror -type must be nmos or pmos, got '$type'"
-    }
-    variable device
-    set w [length_nm mirror w [dict get $o w] $device(w.min) $device(w.max)]
-    set l [length_nm mirror l [dict get $o l] $device(l.min) $device(l.max)]
+    lassign [mos_size mirror $o] type w l
     set ratio [count mirror ratio [dict get $o ratio] 1 16]
 
     new_cell $name

@@ -31,13 +31,7 @@ proc cabrel::abba_region_net {k} {
 proc cabrel::pair {args} {
     set o [options pair {name required type required w required l required units required} $args]
     set name [cell_name pair [dict get $o name]]
-    set type [dict get $o type]
-    if {$type ni {nmos pmos}} {
-        error "cabrel: pair -type must be nmos or pmos, got '$type'"
-    }
-    variable device
-    set w [length_nm pair w [dict get $o w] $device(w.min) $device(w.max)]
-    set l [length_nm pair l [dict get $o l] $device(l.min) $device(l.max)]
+    lassign [mos_size pair $o] type w l
     set units [count pair units [dict get $o units] 2 64]
     if {$units % 2} {
         error "cabrel: pair -units must be even for a common centroid in one row, got $units"

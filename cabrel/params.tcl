@@ -44,6 +44,18 @@ proc cabrel::length_nm {part name value min max} {
     return $nm
 }
 
+# Type, W and L of a part drawn in g5v0d10v5 devices, W and L in nm.
+proc cabrel::mos_size {part values} {
+    variable device
+    set type [dict get $values type]
+    if {$type ni {nmos pmos}} {
+        error "cabrel: $part -type must be nmos or pmos, got '$type'"
+    }
+    set w [length_nm $part w [dict get $values w] $device(w.min) $device(w.max)]
+    set l [length_nm $part l [dict get $values l] $device(l.min) $device(l.max)]
+    return [list $type $w $l]
+}
+
 proc cabrel::count {part name value min max} {
     if {![regexp {^[0-9]+$} $value]} {
         error "cabrel: $part -$name must be a whole number, got '$value'"

@@ -97,6 +97,23 @@ proc quoted {text} {
     return "\"$text\""
 }
 
+# A sigma row held to the 99 % band of its hand figure, which must itself
+# lie within its share of the error budget. A 40-sample sigma cannot resolve
+# the few percent between hand figure and share.
+proc sigma_row {name about figure cell sigma share unit reason} {
+    global low high
+    if {$sigma > $share} {
+        puts stderr "write_config: $name: [format %.4f $sigma] $unit by hand is over its share of [format %.4f $share] $unit"
+        exit 1
+    }
+    row name [quoted $name] \
+        about [quoted "$about over 40 samples, against [format %.4f $sigma] $unit by hand"] \
+        figure [quoted $figure] cell [quoted $cell] \
+        samples 40 {corners} {["tt", "ss", "ff"]} statistic [quoted sigma] \
+        min [format %.4f [expr {$low * $sigma}]] max [format %.4f [expr {$high * $sigma}]] \
+        unit [quoted $unit] reason $reason
+}
+
 # COPY ERROR OF THE MIRROR
 # Within 1 % the cascode and the mirror device both stay saturated over the
 # swing; a device that leaves saturation costs several percent.
@@ -116,11 +133,8 @@ foreach {bench cell swing} {
 # LADDER
 set ladder [swept [cabrel::ladder_name 32 2.85 5.7]]
 set ladder_reason [quoted "the ladder has no supply, only VREFP at 1.1 V and VREFN at 0.3 V"]
-# The plan gives the ladder 12 mV at VIN of the trip window, three sigma, so
-# 0.8 mV at the tap. The hand figure must meet that share. A 40-sample sigma
-# cannot resolve the few percent between them, so the rows hold the sampled
-# sigma to the band of the hand figure instead, which a ladder of half or
-# twice the segment area falls outside.
+# The ladder's share of the trip window is 12 mV at VIN, three sigma, so
+# 0.8 mV at the tap.
 set tap_share 0.8
 set segment [cabrel::segment_sigma [cabrel::res_mismatch $models] [cabrel::res_sheet $sheet] 2.85 5.7]
 puts ""
@@ -136,17 +150,8 @@ row name [quoted ladder_dnl_samples] \
     samples 40 {corners} {["tt", "ss", "ff"]} \
     min -0.1 max 0.1 unit [quoted LSB] reason $ladder_reason
 foreach k {8 12} {
-    set sigma [cabrel::tap_sigma $segment 32 $k 800.0]
-    if {$sigma > $tap_share} {
-        puts stderr "write_config: tap $k sigma of [format %.4f $sigma] mV by hand is over the ladder's share of $tap_share mV"
-        exit 1
-    }
-    row name [quoted tap${k}_sigma] \
-        about [quoted "sigma of tap $k of $ladder over 40 samples, against [format %.4f $sigma] mV by hand"] \
-        figure [quoted ladder_taps.tap${k}_error_mv] cell [quoted $ladder] \
-        samples 40 {corners} {["tt", "ss", "ff"]} statistic [quoted sigma] \
-        min [format %.4f [expr {$low * $sigma}]] max [format %.4f [expr {$high * $sigma}]] \
-        unit [quoted mV] reason $ladder_reason
+    sigma_row tap${k}_sigma "sigma of tap $k of $ladder" ladder_taps.tap${k}_error_mv $ladder \
+        [cabrel::tap_sigma $segment 32 $k 800.0] $tap_share mV $ladder_reason
 }
 
 # DIVIDER
@@ -155,16 +160,11 @@ foreach k {8 12} {
 # ends of the range, a fifth of the INL limit.
 set divider [swept [cabrel::divider_name 4 1 2.85 139.635]]
 set divider_reason [quoted "the divider has no supply, only VIN swept over 1.5 V, 2.5 V, 3.0 V and 5.5 V"]
-# The plan gives the divider 19 mV at VIN of the trip window, three sigma, at
-# the 3.0 V trip. As for the ladder, the hand figure must meet the share and
-# the row holds the sampled sigma to the band of the hand figure.
+# The divider's share of the trip window is 19 mV at VIN, three sigma, at
+# the 3.0 V trip.
 set ratio_share [expr {100 * 19.0 / 3 / 3000}]
 set unit [cabrel::segment_sigma [cabrel::res_mismatch $models] [cabrel::res_sheet $sheet] 2.85 139.635]
 set ratio [expr {100 * [cabrel::divider_sigma $unit 4 1]}]
-if {$ratio > $ratio_share} {
-    puts stderr "write_config: divider sigma of [format %.4f $ratio] % by hand is over its share of [format %.4f $ratio_share] %"
-    exit 1
-}
 puts ""
 puts "# DIVIDER"
 bench divider_ratio
@@ -176,12 +176,8 @@ row name [quoted divider_range_error] \
     about [quoted "five times VDIV minus VIN of $divider at VIN of 1.5 V and 5.5 V"] \
     figure [quoted divider_ratio.range_error_lsb] cell [quoted $divider] \
     min -0.1 max 0.1 unit [quoted LSB] reason $divider_reason
-row name [quoted divider_sigma] \
-    about [quoted "sigma of the ratio error of $divider at VIN of 3.0 V over 40 samples, against [format %.4f $ratio] % by hand"] \
-    figure [quoted divider_ratio.ratio_error_3v0_pct] cell [quoted $divider] \
-    samples 40 {corners} {["tt", "ss", "ff"]} statistic [quoted sigma] \
-    min [format %.4f [expr {$low * $ratio}]] max [format %.4f [expr {$high * $ratio}]] \
-    unit [quoted %] reason $divider_reason
+sigma_row divider_sigma "sigma of the ratio error of $divider at VIN of 3.0 V" \
+    divider_ratio.ratio_error_3v0_pct $divider $ratio $ratio_share % $divider_reason
 
 # FAULTS
 # The centroid of the pair is checked by the unit tests alone, because

@@ -141,7 +141,7 @@ The divider holds A + B equal units of W × L in one column, A in series from TO
 
 ### Unit length of the converter's divider
 
-The plan's divider is 4:1 with units of 100 kΩ, 2.85 µm wide. At the nominal sheet resistance of 2000 Ω per square, weff is 2.794 µm and the two heads take 2 × 188.2 / 4.204 = 89.53 Ω, which leaves 99910.47 Ω for the body. That is leff = 99910.47 × 2.794 / 2000 = 139.5749 µm and L = 139.6341 µm, 139.635 µm on the grid. At that L the model gives 100000.63 Ω. The divider cell is divider_a4_b1_w2p85_l139p635, 145.685 × 24.37 µm.
+The converter's divider is 4:1 with units of 100 kΩ, 2.85 µm wide ("cabrel and the flash5 supply-sense converter", section Divider). At the nominal sheet resistance of 2000 Ω per square, weff is 2.794 µm and the two heads take 2 × 188.2 / 4.204 = 89.53 Ω, which leaves 99910.47 Ω for the body. That is leff = 99910.47 × 2.794 / 2000 = 139.5749 µm and L = 139.6341 µm, 139.635 µm on the grid. At that L the model gives 100000.63 Ω. The divider cell is divider_a4_b1_w2p85_l139p635, 145.685 × 24.37 µm.
 
 ## Parameter limits
 
@@ -212,7 +212,7 @@ The benches feed 1.5 µA into the reference, which is one unit at 1:4, and set V
 | mirror_copy_p | mirror_p_w8_l4_n4 | 1.0 V to VDD − 0.6 V |
 | mirror_copy_n | mirror_n_w8_l4_n4 | 0.6 V to VDD − 1.0 V |
 
-The pmos swing is the preamp's common-source node from the lowest tap up to the 0.6 V that the plan leaves the tail at the top of the input range. The limit is ±1 %. A mirror that stays saturated over the swing copies to a few tenths of a percent, and one whose mirror device or cascode leaves saturation loses several percent within 0.1 V, so the limit tells the two apart. In the sizing sweeps, run with ngspice on the schematic outside signoff, 2 / 2 µm units gave 4 % at 1.0 V at ff, because the output current rose at large source-drain voltage while the mirror's middle node stood still, and with the same units a bias device of 0.42 / 8 µm, which leaves the cascode less headroom, gave 2.7 % at the top of the swing at ss. The 8 / 4 µm unit keeps both well inside the limit.
+The pmos swing is the preamp's common-source node from the lowest tap up to the 0.6 V left for the tail at the top of the input range ("cabrel and the flash5 supply-sense converter", section Comparator slice). The limit is ±1 %. A mirror that stays saturated over the swing copies to a few tenths of a percent, and one whose mirror device or cascode leaves saturation loses several percent within 0.1 V, so the limit tells the two apart. In the sizing sweeps, run with ngspice on the schematic outside signoff, 2 / 2 µm units gave 4 % at 1.0 V at ff, because the output current rose at large source-drain voltage while the mirror's middle node stood still, and with the same units a bias device of 0.42 / 8 µm, which leaves the cascode less headroom, gave 2.7 % at the top of the swing at ss. The 8 / 4 µm unit keeps both well inside the limit.
 
 ### Ladder
 
@@ -228,7 +228,7 @@ The kit gives a segment body a relative mismatch of 4.64 %·µm / √(W·L) and 
 
     sigma(k) = span · sigma_segment · √(k · (N − k) / N) / N
 
-which gives 0.691 mV at tap 8 and 0.772 mV at tap 12 for N = 32 and a span of 0.8 V, and 0.011 LSB for the DNL of one step. The plan gives the ladder 12 mV at VIN of the ±60 mV trip window, three sigma, which is 0.8 mV at the tap. Both hand figures meet that share, and write_config.tcl refuses to write the rows if one does not. A 40-sample sigma has a standard error of 11 %, which cannot resolve the 3.5 % between 0.772 and 0.8 mV, so the rows hold the sampled sigma to the 99 % band of the hand figure instead. A ladder of half or twice the segment area falls outside it, and so does a run whose samples carry no mismatch.
+which gives 0.691 mV at tap 8 and 0.772 mV at tap 12 for N = 32 and a span of 0.8 V, and 0.011 LSB for the DNL of one step. The transitions budget ("cabrel and the flash5 supply-sense converter", section Transitions) gives the ladder 12 mV at VIN of the ±60 mV trip window, three sigma, which is 0.8 mV at the tap. Both hand figures meet that share, and write_config.tcl refuses to write the rows if one does not. A 40-sample sigma has a standard error of 11 %, which cannot resolve the 3.5 % between 0.772 and 0.8 mV, so the rows hold the sampled sigma to the 99 % band of the hand figure instead. A ladder of half or twice the segment area falls outside it, and so does a run whose samples carry no mismatch.
 
 ### Divider
 
@@ -240,7 +240,7 @@ The bench drives TOP with VIN and ties BOT and B to ground. The error is five ti
 | divider_range_error | error at VIN of 1.5 V and 5.5 V, in LSB of 125 mV | ±0.1 LSB | a fifth of the INL limit at the ends of the input range |
 | divider_sigma | sigma of the ratio error at 3.0 V over 40 samples | 0.72 to 1.30 of the hand figure | see below |
 
-A unit of 2.85 × 139.635 µm has a relative sigma of 0.232 %. With A units above OUT and B below, the ratio B / (A + B) moves by (1 − ratio) · sigma_unit · √(1/A + 1/B), 0.208 % for the 4:1. At the 3.0 V trip that is 6.2 mV at VIN and 18.7 mV at three sigma, within the 19 mV that the plan gives the divider. As for the ladder, write_config.tcl checks the hand figure against the share, and the row holds the sampled sigma to the band of the hand figure.
+A unit of 2.85 × 139.635 µm has a relative sigma of 0.232 %. With A units above OUT and B below, the ratio B / (A + B) moves by (1 − ratio) · sigma_unit · √(1/A + 1/B), 0.208 % for the 4:1. At the 3.0 V trip that is 6.2 mV at VIN and 18.7 mV at three sigma, within the 19 mV that the same budget gives the divider. As for the ladder, write_config.tcl checks the hand figure against the share, and the row holds the sampled sigma to the band of the hand figure.
 
 ### Figures
 
@@ -335,12 +335,12 @@ It prints one line a block, then `rings: N ok, N failed, T s`, and exits 1 if an
 
 ## Open points
 
-- ngspice applies no temperature coefficient to the body of the kit's res_xhigh_po, whose value depends on node voltages. The DC deck that tests/extracted.test writes drew 6.06 µA through the ladder at 27 °C and, run once more at 125 °C, 6.08 µA, where the plan expects about 8 µA at 125 °C from a coefficient near −2.5 × 10⁻³ per kelvin. Ratios do not depend on it, and the plan's figures for the references' load at 125 °C do.
-- The kit's substrate term in the res_xhigh_po model acts on the voltage of the terminal r1 alone, so the divider's systematic error depends on which end of each unit the netlist calls r1. The extracted divider reads +1.59 mV at 2.5 V, where the plan's review found −1.3 mV.
+- ngspice applies no temperature coefficient to the body of the kit's res_xhigh_po, whose value depends on node voltages. The DC deck that tests/extracted.test writes drew 6.06 µA through the ladder at 27 °C and, run once more at 125 °C, 6.08 µA, against about 8 µA at 125 °C in "cabrel and the flash5 supply-sense converter", section Ladder, from a coefficient near −2.5 × 10⁻³ per kelvin. Ratios do not depend on it. The references' load at 125 °C does.
+- The kit's substrate term in the res_xhigh_po model acts on the voltage of the terminal r1 alone, so the divider's systematic error depends on which end of each unit the netlist calls r1. The extracted divider reads +1.59 mV at 2.5 V, where "Design review of the flash5 plan" lists −1.3 mV among the figures it found sound.
 - The mirror benches take VC from a kit device in the deck, which signoff notes as a device in no layout. The converter's bias cell will supply VC. The mirror rows hold the systematic copy error only, with no mismatch.
 
 - The row has one dummy at each end and one diffusion strip, so the outer A units lie nearer the ends of the diffusion than any B unit. The extracted netlist carries no SA and SB, so no simulation here shows the stress that this leaves.
 - GB's gate straps cross the GA bus and GA's do not cross GB, so the two gate nets see slightly different capacitance. The offset bench runs at DC and does not see it.
 - After a check in Magic's drc(full) style, Magic extracts no resistor from that cell in the same session. The tests therefore count errors in the default style, and the full rules run only in signoff.
 - The ladder's tap tracks and shields cross the resistor bodies in met2. No simulation here covers their capacitance to the taps.
-- The 32-segment ladder of 2.85 × 5.7 µm measures 11.4 × 114.28 µm to the ring's outer edge, and signoff gives it 1,371 µm² with the implants around the ring, against the plan's estimate of 1,000 µm² for the ladder.
+- The 32-segment ladder of 2.85 × 5.7 µm measures 11.4 × 114.28 µm to the ring's outer edge, and signoff gives it 1,371 µm² with the implants around the ring, against the estimate of 1,000 µm² in "cabrel and the flash5 supply-sense converter", section Area, for the ladder.
