@@ -62,7 +62,7 @@ The mirror is one row of series stacks. Each unit is four gates of W × L around
 
 M is a mirror device with its gate on IN, C a cascode with its gate on VC, and x a bare region that joins the two. Units share their source regions, so the row reads S, unit, S, unit, S and so on, with a dummy at each end whose gate and both diffusions are on S. The reference units have their drain on IN and the output units on OUT. IN is both the reference drain and the mirror gate, as in the low-voltage cascode. VC comes from outside and sets the mirror devices' drain-source voltage a little above their saturation voltage, so the output stays saturated to within about two saturation voltages of S.
 
-For a ratio of 1:N the reference sits in the middle of the row. For even N it is one unit with N/2 outputs on each side. For odd N it is two units with N outputs on each side, because one unit cannot sit at the centre of an even number. The output and the reference then share a centroid along the row, and the copy is 1:N in both cases.
+For a ratio of 1:N the reference sits in the middle of the row. For even N it is one unit with N/2 outputs on each side. For odd N it is two units with N outputs on each side, because a single reference unit would leave N/2 outputs on each side. The outputs and the reference then share a centroid along the row, and the copy is 1:N in both cases.
 
 | N | Row |
 |---|---|
