@@ -116,15 +116,7 @@ proc cabrel::mirror {args} {
     set ring [guard_ring [expr {$type eq "nmos" ? "ptap" : "nwell"}] {*}$box]
 
     # PORTS
-    # Labels sit where their bus has no via: above a source region for the
-    # gate buses, below a gate for the others.
-    set index 1
-    foreach net {IN OUT VC S} {
-        set x [expr {$net in {IN VC} ? [lindex $centres 1] : [mid {*}[lindex $spans 1]]}]
-        port_label $net metal2 $x [dict get $track $net] $index
-        incr index
-    }
-    port_label B metal1 {*}[dict get $ring label] $index
+    bus_labels {IN OUT VC S} {IN VC} $track $centres $spans $ring
 
     # DEVICE RECORD
     set model [model $type]

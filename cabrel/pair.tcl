@@ -8,6 +8,19 @@ proc cabrel::track_half {} {
     return [via1_pad]
 }
 
+# Port labels of a row's buses in order, then B on the ring. A label sits
+# where its bus has no via: above a source or drain region for the buses
+# above the row, below a gate for those below.
+proc cabrel::bus_labels {nets above track centres spans ring} {
+    set index 1
+    foreach net $nets {
+        set x [expr {$net in $above ? [lindex $centres 1] : [mid {*}[lindex $spans 1]]}]
+        port_label $net metal2 $x [dict get $track $net] $index
+        incr index
+    }
+    port_label B metal1 {*}[dict get $ring label] $index
+}
+
 # ABBA order of 2 x units gates, units even: A B B A A B B A ...
 proc cabrel::abba_order {units} {
     set order {}
@@ -102,14 +115,7 @@ proc cabrel::pair {args} {
     rect metal1 $px1 $py1 [expr {$ix2 + $t / 2}] $py2
 
     # PORTS
-    set label_x [mid {*}[lindex $spans 1]]
-    set index 1
-    foreach net {DA DB GA GB S} {
-        set x [expr {[string match G* $net] ? [lindex $centres 1] : $label_x}]
-        port_label $net metal2 $x [dict get $track $net] $index
-        incr index
-    }
-    port_label B metal1 {*}[dict get $ring label] $index
+    bus_labels {DA DB GA GB S} {GA GB} $track $centres $spans $ring
 
     # DEVICE RECORD
     set model [model $type]
