@@ -61,30 +61,14 @@ proc cabrel::mirror {args} {
     foreach span $spans {
         lappend pads [gate_contact {*}$span $w]
     }
-    set above [expr {[lindex $pads 0 3] + $pitch - $half}]
-    set track [dict create]
-    foreach net {IN VC} {
-        dict set track $net $above
-        rect metal2 $xleft [expr {$above - $half}] $xright [expr {$above + $half}]
-        set above [expr {$above + $pitch}]
-    }
-    foreach pad [lrange $pads 1 end-1] role [lrange $roles 1 end-1] {
-        set yc [dict get $track [expr {$role eq "M" ? "IN" : "VC"}]]
-        lassign $pad px1 py1 px2 py2
-        rect metal1 $px1 $py1 $px2 [expr {$yc + $half}]
-        via1 [mid $px1 $px2] $yc
-    }
-    set top [expr {$above - $pitch + $half}]
+    lassign [buses {IN VC} [expr {[lindex $pads 0 3] + $pitch - $half}] $pitch $xleft $xright] track top
+    gate_straps [lrange $pads 1 end-1] \
+        [lmap role [lrange $roles 1 end-1] { expr {$role eq "M" ? "IN" : "VC"} }] $track
 
     # SOURCE AND OUTPUT BUSES BELOW
     # Reference drains run up to the IN bus instead, between the gate pads.
-    set below [expr {[lindex $box 1] - $pitch + $half}]
-    foreach net {S OUT} {
-        dict set track $net $below
-        rect metal2 $xleft [expr {$below - $half}] $xright [expr {$below + $half}]
-        set below [expr {$below - $pitch}]
-    }
-    set bottom [expr {$below + $pitch - $half}]
+    lassign [buses {S OUT} [expr {[lindex $box 1] - $pitch + $half}] -$pitch $xleft $xright] low_track bottom
+    set track [dict merge $track $low_track]
     set index 0
     foreach cx $centres net $regions {
         if {$index ni $bare} {

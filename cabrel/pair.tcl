@@ -8,6 +8,33 @@ proc cabrel::track_half {} {
     return [via1_pad]
 }
 
+# Met2 buses of the row's width, one per net, the first centred at first and
+# each next one step further (negative step for buses below the row).
+# Returns the centre of each bus by net, and the outer edge of the last.
+proc cabrel::buses {nets first step xleft xright} {
+    set half [track_half]
+    set tracks [dict create]
+    set y $first
+    foreach net $nets {
+        dict set tracks $net $y
+        rect metal2 $xleft [expr {$y - $half}] $xright [expr {$y + $half}]
+        set edge [expr {$step > 0 ? $y + $half : $y - $half}]
+        set y [expr {$y + $step}]
+    }
+    return [list $tracks $edge]
+}
+
+# Each gate pad strapped up in met1 to the bus of its net, with a via1 there.
+proc cabrel::gate_straps {pads nets tracks} {
+    set half [track_half]
+    foreach pad $pads net $nets {
+        set yc [dict get $tracks $net]
+        lassign $pad px1 py1 px2 py2
+        rect metal1 $px1 $py1 $px2 [expr {$yc + $half}]
+        via1 [mid $px1 $px2] $yc
+    }
+}
+
 # Port labels of a row's buses in order, then B on the ring. A label sits
 # where its bus has no via: above a source or drain region for the buses
 # above the row, below a gate for those below.
@@ -72,38 +99,23 @@ proc cabrel::pair {args} {
     set pitch [track_pitch]
     set half [track_half]
     set top [expr {$cy2 + [rule m1.5]}]
-    set below [expr {[lindex $box 1] - $pitch + $half}]
-    set track [dict create]
-    foreach net {S DA DB} {
-        dict set track $net $below
-        rect metal2 $xleft [expr {$below - $half}] $xright [expr {$below + $half}]
-        set below [expr {$below - $pitch}]
-    }
+    lassign [buses {S DA DB} [expr {[lindex $box 1] - $pitch + $half}] -$pitch $xleft $xright] track bottom
     foreach cx $centres net $nets {
         set yc [dict get $track $net]
         sd_strap $cx $cy1 $cy2 [expr {$yc - $half}]
         via1 $cx $yc
     }
-    set box [bbox_union $box [list $xleft [expr {$below + $pitch - $half}] $xright $top]]
+    set box [bbox_union $box [list $xleft $bottom $xright $top]]
 
     # GATE BUSES
     set pads {}
     foreach span $spans {
         lappend pads [gate_contact {*}$span $w]
     }
-    set above [expr {[lindex $pads 0 3] + $pitch - $half}]
-    foreach net {GA GB} {
-        dict set track $net $above
-        rect metal2 $xleft [expr {$above - $half}] $xright [expr {$above + $half}]
-        set above [expr {$above + $pitch}]
-    }
-    foreach pad [lrange $pads 1 end-1] side [lrange $order 1 end-1] {
-        set yc [dict get $track G$side]
-        lassign $pad px1 py1 px2 py2
-        rect metal1 $px1 $py1 $px2 [expr {$yc + $half}]
-        via1 [mid $px1 $px2] $yc
-    }
-    set box [bbox_union $box [list $xleft 0 $xright [expr {$above - $pitch + $half}]]]
+    lassign [buses {GA GB} [expr {[lindex $pads 0 3] + $pitch - $half}] $pitch $xleft $xright] gate_track top
+    set track [dict merge $track $gate_track]
+    gate_straps [lrange $pads 1 end-1] [lmap side [lrange $order 1 end-1] { string cat G $side }] $track
+    set box [bbox_union $box [list $xleft 0 $xright $top]]
 
     # GUARD RING AND DUMMY GATES
     set ring [guard_ring [expr {$type eq "nmos" ? "ptap" : "nwell"}] {*}$box]

@@ -5,22 +5,26 @@ namespace eval cabrel {
     variable sigma_band {0.72 1.30}
 }
 
-# Threshold mismatch constant of a g5v0d10v5 device in mV um, read from the
-# kit's model parameters.
-proc cabrel::avt {type file} {
-    set key [dict get {nmos nfet pmos pfet} $type]
-    set pattern "sw_mm_vth0_sky130_fd_pr__${key}_g5v0d10v5"
+# One parameter of the kit's model file, as a number.
+proc cabrel::kit_param {file key} {
     if {![file readable $file]} {
         error "cabrel: cannot read the kit's model parameters from $file"
     }
     set in [open $file]
     set text [read $in]
     close $in
-    if {![regexp -line "^\\+?\\s*$pattern\\s*=\\s*(\\S+)" $text -> value]
+    if {![regexp -line "^\\+?\\s*$key\\s*=\\s*(\\S+)" $text -> value]
         || ![string is double -strict $value]} {
-        error "cabrel: no value of $pattern in $file"
+        error "cabrel: no value of $key in $file"
     }
-    return [expr {$value * 1000.0}]
+    return $value
+}
+
+# Threshold mismatch constant of a g5v0d10v5 device in mV um, read from the
+# kit's model parameters.
+proc cabrel::avt {type file} {
+    set key [dict get {nmos nfet pmos pfet} $type]
+    return [expr {[kit_param $file "sw_mm_vth0_sky130_fd_pr__${key}_g5v0d10v5"] * 1000.0}]
 }
 
 # Offset sigma of a pair in mV by Pelgrom's law: each side is units x W x L of
@@ -38,16 +42,10 @@ proc cabrel::pair_sigma {avt w l units} {
 # Relative mismatch constants of res_xhigh_po in the kit's model parameters:
 # the body's per um (over the root of W x L) and each head's per root um of W.
 proc cabrel::res_mismatch {file} {
-    if {![file readable $file]} {
-        error "cabrel: cannot read the kit's model parameters from $file"
-    }
-    set in [open $file]
-    set text [read $in]
-    close $in
     set constants {}
     foreach key {sw_mm_sky130_fd_pr__res_xhigh_po sw_mm_sky130_fd_pr__res_generic_po_head} {
-        if {![regexp -line "^\\+?\\s*$key\\s*=\\s*(\\S+)" $text -> value]
-            || ![string is double -strict $value] || $value <= 0} {
+        set value [kit_param $file $key]
+        if {$value <= 0} {
             error "cabrel: no value of $key in $file"
         }
         lappend constants $value
@@ -64,9 +62,8 @@ proc cabrel::segment_sigma {constants rs w l} {
             error "cabrel: segment_sigma needs positive numbers, got '$value'"
         }
     }
-    set weff [res_weff [expr {$w * 1000}]]
-    set rhead [expr {188.2 / ($weff + 1.41)}]
-    set rbody [expr {$rs * ($l - 0.0592) / $weff}]
+    set rhead [res_head [expr {$w * 1000}]]
+    set rbody [res_body $rs [expr {$w * 1000}] [expr {$l * 1000}]]
     set variance [expr {pow($rbody * $body / sqrt($w * $l), 2) + 2 * pow($rhead * $head / sqrt($w), 2)}]
     return [expr {sqrt($variance) / ($rbody + 2 * $rhead)}]
 }

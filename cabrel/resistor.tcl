@@ -65,16 +65,22 @@ proc cabrel::res_weff {w} {
     return [expr {$w - 0.056 - 0.0672 * max(0.69 - $w, 0)}]
 }
 
+proc cabrel::res_head {w} {
+    return [expr {188.2 / ([res_weff $w] + 1.41)}]
+}
+
+proc cabrel::res_body {rs w l} {
+    return [expr {$rs * ($l / 1000.0 - 0.0592) / [res_weff $w]}]
+}
+
 proc cabrel::res_ohms {rs w l} {
-    set weff [res_weff $w]
-    set leff [expr {$l / 1000.0 - 0.0592}]
-    return [expr {2 * 188.2 / ($weff + 1.41) + $rs * $leff / $weff}]
+    return [expr {2 * [res_head $w] + [res_body $rs $w $l]}]
 }
 
 # Body length in nm, on the 5 nm grid, that gives ohms with both heads.
 proc cabrel::res_length_for {rs w ohms} {
     set weff [res_weff $w]
-    set body [expr {$ohms - 2 * 188.2 / ($weff + 1.41)}]
+    set body [expr {$ohms - 2 * [res_head $w]}]
     if {$rs <= 0 || $body <= 0} {
         error "cabrel: no body length gives $ohms ohms at $rs ohms per square"
     }

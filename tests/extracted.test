@@ -11,10 +11,8 @@ set sheet_file [file join $env(PDK_ROOT) sky130A libs.tech combined continuous p
 # coefficient to it (the same deck at 125 C draws 0.4 % more current), so
 # only the heads move from their 25 C value.
 proc segment_at_27 {rs w l} {
-    set weff [cabrel::res_weff $w]
-    set head [expr {188.2 / ($weff + 1.41) * (1 - 2 * 4.3e-4 - 4 * 1.3e-5)}]
-    set body [expr {$rs * ($l / 1000.0 - 0.0592) / $weff}]
-    return [expr {$body + 2 * $head}]
+    set head [expr {[cabrel::res_head $w] * (1 - 2 * 4.3e-4 - 4 * 1.3e-5)}]
+    return [expr {[cabrel::res_body $rs $w $l] + 2 * $head}]
 }
 
 proc solve_extracted {} {
