@@ -1,32 +1,148 @@
 Design review
 =============
 
-This note keeps the faults found in the flash5 plan, what each one asks of the design, and where it stands.
+This note keeps the faults that "Design review of the flash5 plan" found in the flash5 plan. For each it gives the case that fails, the severity the review gave it, the fix that "cabrel and the flash5 supply-sense converter" now carries, and the test or run that covers it. The last column says what exists in the project now. Where nothing exists yet it names the step of the plan's Order of work that adds it.
 
-Second review of the plan
--------------------------
+Today the project holds the cabrel primitives (the ABBA pair, the cascoded mirror, the ladder, the divider and the guard rings) with their rows in the cabrel configuration, the DC hand check of the extracted ladder and divider in tests/extracted.test, and the guard-ring check. The sizing script flash5/sizing.py, with its cases in tests/test_sizing.py, comes in the same change as this note. No part of the converter beyond the primitives exists.
 
-The second review read the plan and the specification and simulated nothing. All three of its cases hold for the plan as written. None of the parts they concern is built yet, so each rule stands in the pending row of its part until that part and its bench exist.
+First review
+------------
+
+The first review worked through ordinary operation, the limits, errors and mode changes, and the budgets, and kept only faults it could show with a failing case.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 34 36 24
+   :widths: 5 30 7 27 31
 
-   * - Case
+   * - ID
      - Failing case
-     - Rule for the design
-     - Status
-   * - S1
-     - With PD tied low and VDD ramping from 0 V, nothing forces the safe state. The wake-up counter can power up expired and the output registers can power up with BYPASS = 1, which holds until CLK runs. At VIN = 5.5 V that asks the pre-regulator to bypass, the overstress the safe state exists to prevent. No bench ramps VDD with PD low, so no row sees it.
-     - A power-on reset forces the safe state and restarts the wake-up counter as PD does. CODE stays 31 with both flags low until the bias is up. Fast and slow VDD ramps with PD low are simulated at every corner.
-     - Not built yet. The rule stands in the pending row of the bias cell.
-   * - S2
-     - pd_mode counts only codes that are neither the safe state nor right. A wake-up counter that sticks, or a bias that never restarts so that every latch resolves high, holds CODE = 31 with both flags low. Every sample is then the safe state and the row passes. No other converting bench needs a wake-up either.
-     - The pdmode bench uses a VIN whose code is not 31 and counts any safe-state output after the N wake-up edges as a bad code, comparing CODE and both flags.
-     - Not built yet. The rule stands in the pending row of pd_mode.
-   * - S3
-     - The planned encoder's h_k = t(k−1)·t(k)·¬t(k+1) does not absorb every single bubble. With t1 to t17 high except t15, h14 and h17 are both hot and the OR trees give 14 | 17 = 31. With t1 to t6 and t8 high, only h6 is hot, so CODE = 6, while flags taken from t8 give BYPASS = 0 and RATIO23 = 1. Its section Transfer function says the flags are decoded from the registered code, while Encoder and outputs decodes them from thermometer bits.
-     - Each bit is first corrected to c_k, the majority of t(k−1), t(k) and t(k+1), with t0 = 1 and t32 = 0. The one-hot lines are h_k = c_k·¬c(k+1), and both flags are decoded from c8 and c12 and registered with CODE on the same edge. The interface note states it that way.
-     - Not built yet. The rule stands in the pending rows of the encoder and of the interface note.
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The PMOS-input latch resets its outputs to VSS, so a bare NAND SR latch goes to Q = Q̄ = 1 in every reset phase and in PD. The encoder then reads 31 a few gate delays after the register edge, and a register clock 0.3 to 1 ns late at ff, −40 °C, 3.6 V stores it.
+     - high
+     - An inverter on each latch output ahead of the NAND SR latch, so both NAND inputs sit high in reset and PD and the SR latch holds its decision.
+     - Not built yet. Step 4 adds the slice bench that holds t_k through the low phase and PD at ff, −40 °C, 3.6 V and ss, 125 °C, 3.0 V. Step 5 adds the flash5 run with the register clock 1 ns late.
+   * - R2
+     - A preamp gain of 10 needs more gm/ID than the kit's slope factor of 1.45 to 1.96 allows. The pair gives a gain of 4.8 to 7, the latch's share of the offset doubles and mean plus 3σ reaches 9.2 to 10.5 mV.
+     - high
+     - The pair runs in weak inversion and the gain is taken from simulation at the worst point, about 6. The latch's own offset is held to 5 mV, each load to at least 60 µm² and the total sigma to 2.3 mV.
+     - The sizing script covers the budget side. It takes the gain and the effective slope factor from an ngspice operating point of the preamp at the 12 points and sizes the pair, the latch input pair and the loads from them. The measured side is not built yet. Step 4 adds the slice's operating point and gain bench (gain at least the sizing value, pair VSD at least 0.25 V at taps 1 and 31) and the offset bench. The plan names no step for the 200-sample Monte Carlo at tt against the 40-sample figure.
+   * - R3
+     - A sigma estimated from 40 samples has a standard error of 11 %. The plan's σ = 3.0 mV with 1 mV of systematic offset sat at exactly 10 mV, so each of the 12 points failed with about even odds.
+     - high
+     - Total σ at most 2.3 mV and systematic offset under 1 mV at 125 °C, which puts the statistic near 7.6 mV. The tail term is dropped because its mismatch is common mode, and the oxide term because the kit switches it off.
+     - The sizing script covers the budget side, with cases at 2.3 mV, which passes, and 2.4 mV, which fails. The rows offset_p and offset_n hold the extracted pair's sigma over 40 samples to its Pelgrom figure, for the pair alone. The measured side is not built yet. Step 4 adds the offset bench of the slice, and step 7 runs the offset row on the extracted slice at ss and ff, 125 °C.
+   * - R4
+     - A step from code 1 to code 30 with 12.5 mV of margin. With 31 pairs of W/L = 120/0.5 on 80 kΩ, VDIV is still 10 to 14 mV short after 1 µs, so code 30 reads 29 and rate_msps is 0. At ss, −40 °C the divider is 109 kΩ.
+     - high
+     - The budget is set at 109 kΩ with at most 2.0 pF at VDIV, taken from the extracted layout. The pair is drawn long and narrow (24/2.5 left 0.3 mV in the same probe).
+     - The sizing script covers the budget side. It checks the input capacitance at VDIV against 2.0 pF at the divider's largest Thévenin resistance, as an estimate from simulation and not from extraction. The measured side is not built yet. Step 5 adds the speed bench, and step 7 runs it on the extracted layout at ss, −40 °C, 3.0 V and ff, 125 °C, 3.6 V and compares the extracted capacitance at VDIV with the estimate.
+   * - R5
+     - The plan's CI table added to 284 core-minutes, 142 minutes on 2 cores, and setting up the models alone took 125 core-minutes.
+     - high
+     - ngspice's ``set ngbehavior=hsa`` and ``set ng_nomodcheck``, which cut the set-up of the 650-inverter probe from 44 s to 10 s. The offset trip found by bisection, the faults aimed at cheap rows and lvs, and a budget table for 2 cores.
+     - Both lines are in ``[spice] init`` of the flash5 configuration. The 2-core timing of ``signoff run`` under ``taskset -c 0,1`` is not run yet. Step 5 measures it on the flash5 schematic benches and step 7 again after layout.
+   * - R6
+     - PD rising 2 ns after a CLK edge captures half-made decisions and holds them through power-down. On exit the latches decide while the tails still slew, and at VIN = 2.4 V both flags read 0. After a VDD ramp, separately registered flags could both read 1.
+     - high
+     - PD forces the output registers asynchronously to the safe state, CODE 31 with both flags low. A wake-up counter holds the force for N falling edges after PD falls. PD is retimed to the falling edge at the CLK pin, and the retimed PD gates the clock ahead of its buffer and switches the bias.
+     - Not built yet. Step 5 adds the pdmode bench for the pd_mode row, with PD edges at three clock phases at all 12 points, and the VDD ramp with PD high.
+   * - R7
+     - Flags decoded behind the code registers glitch when all five code bits change between codes 15 and 16, at VIN = 3.5 V, and send false ratio requests.
+     - medium
+     - Both flags are decoded in the encoder from the corrected bits c_8 and c_12 and registered with CODE on the same edge.
+     - Not built yet. Step 5 adds the transistor-level runs across codes 15/16, 7/8 and 11/12, and step 6 the Icarus check of the same transitions. Both check that the flags never pulse and always equal the decode of CODE.
+   * - R8
+     - Ramp steps of 1/4 LSB quantise the DNL to 0.25 LSB, so a code 1.70 LSB wide reads +0.50 and passes. Trips read on a 15.6 mV grid judge a window of −62.5 to +46.9 mV.
+     - medium
+     - Every transition is found to 1/32 LSB, by a density pass for missing codes and brackets and then bisection, in at most 200 conversions.
+     - Not built yet. Step 5 adds the ramp bench with post-processing cases for code 16 at 1.70 LSB and a trip at −61 mV, both of which must fail.
+   * - R9
+     - At ff, 125 °C, 3.6 V and L = 0.5 µm an off nfet_g5v0d10v5 leaks 2.2 nA/µm at W = 0.42 µm and 1.18 nA/µm at 1 µm. The plan's 2,000 µm allowance, drawn as 1 µm devices, leaks 2.35 µA against the 1 µA row.
+     - medium
+     - Leakage is budgeted device by device. Every device that is off in PD is drawn at L = 0.8 µm or longer, and the clock is gated ahead of its buffer.
+     - Not built yet. Step 5 adds the pdown bench, run at ff, 125 °C, 3.6 V and compared once with a one-device deck.
+   * - R10
+     - The rate row as first worded gave 3.0 MS/s when only 1.0 MS/s failed, and a WHEN measure that found no edge voided the run.
+     - medium
+     - rate_msps is the highest rate up to which every tried rate is right, and codes are read with measures at fixed times.
+     - Not built yet. Step 5 adds the speed bench with post-processing cases in which (fail, pass, pass, pass) gives 0 and (pass, fail, pass, pass) gives 1.0.
+   * - R11
+     - Ladder segments of 1.41 × 2.82 µm have σ = 2.3 %, which moves tap 12 by 23 mV at VIN at three sigma. The plan's trip sum was also misadded, and with σ = 3.0 mV the 3.0 V trip used 59 mV of its ±60 mV.
+     - medium
+     - Segments of 2.85 × 5.7 µm, still 2 squares and 4 kΩ, give a ladder term of 12 mV. The comparator term is 35 mV at σ = 2.3 mV.
+     - The segment size is covered only by the ladder's rows tap8_sigma and tap12_sigma, which hold the 40-sample sigma of the extracted ladder to the hand figures of 0.691 and 0.772 mV at the tap, and by divider_sigma for the divider. The sizing script covers the budget side and checks the 3-sigma trip budget at 2.5 V and 3.0 V from the ladder and divider unit sizes. The 200-sample schematic Monte Carlo of both trips at tt is not built yet, and step 8 puts it in the datasheet.
 
-The plan's own findings, R1 to R11, are not yet entered here. Their row on the pending list stays open until they are.
+The same review checked and found sound the tap positions and flag thresholds, VDIV at the VIN extremes (at most 1.1 V, also with VDD at 0 V), the divider's substrate term, the ladder current, the supply current at ff, 125 °C, latch metastability with 500 ns to resolve, and the two planted faults of a doubled segment and a half-width input device. For the substrate term it gives −1.3 mV at 2.5 V, while the row divider_trip_error reads +1.59 mV on the extracted divider.
+
+Second review
+-------------
+
+The second review read the plan against the specification and simulated nothing. All three of its cases held for the plan as it then stood, and the plan now carries each fix. None of the parts they concern is built yet, so each rule stands in the pending row of its part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 27 31
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - With PD tied low and VDD ramping from 0 V, nothing forces the safe state. The wake-up counter can power up expired and the output registers with BYPASS = 1, which holds until CLK runs. At VIN = 5.5 V that asks the pre-regulator to bypass, the overstress the safe state exists to prevent.
+     - high
+     - A power-on reset forces the safe state and restarts the wake-up counter as PD does, so CODE stays 31 with both flags low until the bias is up.
+     - Not built yet. The fast and slow VDD ramps with PD low at every corner belong to the power-on reset, for which the plan's Order of work names no step. T1 widens the test.
+   * - S2
+     - pd_mode counted only codes that were neither the safe state nor right. A wake-up counter that sticks, or a bias that never restarts so that every latch resolves high, holds the safe state for ever and passes.
+     - high
+     - The pdmode bench uses a VIN whose code is not 31 and counts any safe-state output after the N wake-up edges as bad, comparing CODE and both flags.
+     - Not built yet. Step 5 adds the pdmode bench at all 12 points and the fault that holds the wake-up counter.
+   * - S3
+     - The encoder of the first plan, h_k = t(k−1)·t_k·¬t(k+1), does not absorb every single bubble. With t_1 to t_17 high except t_15, h_14 and h_17 are both hot and CODE reads 14 | 17 = 31. With t_1 to t_6 and t_8 high, CODE reads 6 while flags taken from t_8 give RATIO23 = 1. The plan's sections Transfer function and Encoder and outputs also disagreed on where the flags came from.
+     - high
+     - Each bit is corrected to c_k, the majority of t(k−1), t_k and t(k+1), with t_0 = 1 and t_32 = 0. The one-hot lines are h_k = c_k·¬c(k+1), and both flags come from c_8 and c_12 and are registered with CODE on one edge.
+     - Not built yet. Step 5 adds the encoder slice bench over every code with every single bubble, and step 6 the Icarus run of the same. The flash5 interface note states the rule.
+
+Review of the changes
+---------------------
+
+The review of the changes worked cases through the fixes of S1 to S3 and through the cheaper ramp. All five findings held, and the plan now carries each fix. The review also enumerated the corrected encoder over all 992 single-bubble patterns, and its behaviour held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 27 31
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - With PD low and VIN at 5.5 V, VDD dips from 3.3 V to 0.5 V for 10 µs. A reset that fires only on a ramp from 0 V, or a pulse whose capacitor still holds charge, stays quiet and S1 returns. A release at 2.2 V on a 1 ms ramp leaves comparators 20 to 31 without tail current, so CODE is wrong.
+     - high
+     - A VDD level detector with hysteresis restarts the counter whenever VDD is low. It releases above about 2.7 V and below 3.0 V at all 12 points against a real reference, a missing VREFP reads as low VDD, and its current in PD is budgeted.
+     - Not built yet. The Order of work names no step for the power-on reset, and its DC sweep through the detector at every point, the 1 µs and 1 ms ramps and the dips to 0.5 V and 2.2 V with PD low need the bias cell and the flash5 schematic of step 5.
+   * - T2
+     - The confirmation pair spans ±1/64 LSB around each preamp's zero crossing, which leaves out the latch offset and the kick. A systematic latch offset of 2.4 mV at a gain of 6 moves every trip 0.40 mV the same way, all 31 pairs miss and the ramp takes 218 to 249 conversions, more than plain bisection.
+     - high
+     - Transitions 8 and 12 are bisected first and every estimate is shifted by their mean gap. On a miss the pair steps before bisecting, a pair confirms only with a code below k under it and at least k over it, and the run fails at 200 conversions.
+     - Not built yet. Step 5 adds the ramp bench with a post-processing case that puts every trip 0.5 mV above its zero crossing, and every run prints its conversion count.
+   * - T3
+     - At the centre of code 20 the safe-state flags are also the right flags, so flag registers built without the asynchronous force pass pdmode at all 12 points. Registers with no force at all hold the last right code in PD, and the old rule accepted that too.
+     - medium
+     - pdmode runs at the centres of codes 5 and 10, and any output other than the safe state from the PD rising edge plus the force delay to the Nth wake-up edge counts as bad.
+     - Not built yet. Step 5 adds the pdmode bench and, with the power-down logic, the fault that removes the flag force, which the pdmode bench must catch at tt.
+   * - T4
+     - A 1 ms VDD ramp of the whole converter at 1 MHz is 1,000 conversions, about 40 minutes a run and 400 to 500 core-minutes at 12 points.
+     - medium
+     - The detector is swept at DC at every point, the 1 ms ramp runs on a reduced deck, and the whole converter runs only the last 30 µs of it, from 50 mV below the release level.
+     - The plan's CI cost table carries the change. The 2-core timing of step 5 measures it, and it is not run yet.
+   * - T5
+     - The step-control check at tt sees 1.4 mV of settling residue against 7.4 mV at ss, −40 °C, so agreement at tt proves nothing where the errors arise. "Must agree" had no tolerance.
+     - medium
+     - The check runs at ss, −40 °C, 3.0 V and ff, −40 °C, 3.6 V, with identical codes and transitions within 1/32 LSB.
+     - Not built yet. Step 5 adds the speed and ramp benches, and the comparison runs once on them with its result written into the project's notes.
