@@ -3,7 +3,7 @@ Design review
 
 This note keeps the faults that "Design review of the flash5 plan" found in the flash5 plan. For each it gives the case that fails, the severity the review gave it, the fix that "cabrel and the flash5 supply-sense converter" now carries, and the test or run that covers it. The last column says what exists in the project now. Where nothing exists yet it names the step of the plan's Order of work that adds it.
 
-Today the project holds the cabrel primitives (the ABBA pair, the cascoded mirror, the ladder, the divider and the guard rings) with their rows in the cabrel configuration, the DC hand check of the extracted ladder and divider in tests/extracted.test, and the guard-ring check. The sizing script flash5/sizing.py, with its cases in tests/test_sizing.py, comes in the same change as this note. No part of the converter beyond the primitives exists.
+The project now holds the cabrel primitives (the ABBA pair, the cascoded mirror, the ladder, the divider and the guard rings) with their rows in the cabrel configuration, the DC hand check of the extracted ladder and divider in tests/extracted.test, and the guard-ring check. The sizing script flash5/sizing.py, with its cases in tests/test_sizing.py, comes in the same change as this note. No part of the converter beyond the primitives exists.
 
 First review
 ------------
