@@ -3,10 +3,12 @@ $(error PDK_ROOT is not set; it must name the folder that holds sky130A)
 endif
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+# Debian's interpreter, where the python3-pytest package installs.
+PYTHON := /usr/bin/python3
 CONFIGS := cabrel flash5
 SHELL := /bin/bash
 
-.PHONY: all cells config check-rings signoff test clean
+.PHONY: all cells config sizing check-rings signoff test clean
 
 all: check-rings signoff
 
@@ -21,6 +23,11 @@ build/cabrel/sweep.done: $(wildcard cabrel/*.tcl)
 # Regenerates the committed configuration after a change to the sweep.
 config:
 	tclsh cabrel/write_config.tcl > signoff/cabrel.toml
+
+# Regenerates flash5/sizing.param and doc/sizing.rst after a change to the
+# sizing script or to the kit.
+sizing:
+	$(PYTHON) flash5/sizing.py
 
 # GUARD RINGS
 check-rings: cells
@@ -43,7 +50,9 @@ signoff: cells
 test:
 	mkdir -p build
 	$(MAGIC) tests/run.tcl > build/test.log 2>&1; status=$$?; \
-	grep -E '^(==== |---- )|passed, .* failed$$' build/test.log; exit $$status
+	grep -E '^(==== |---- )|passed, .* failed$$' build/test.log; \
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -28,7 +28,7 @@ The first review worked through ordinary operation, the limits, errors and mode 
      - A preamp gain of 10 needs more gm/ID than the kit's slope factor of 1.45 to 1.96 allows. The pair gives a gain of 4.8 to 7, the latch's share of the offset doubles and mean plus 3σ reaches 9.2 to 10.5 mV.
      - high
      - The pair runs in weak inversion and the gain is taken from simulation at the worst point, about 6. The latch's own offset is held to 5 mV, each load to at least 60 µm² and the total sigma to 2.3 mV.
-     - The sizing script covers the budget side. It takes the gain and the effective slope factor from an ngspice operating point of the preamp at the 12 points and sizes the pair, the latch input pair and the loads from them. The measured side is not built yet. Step 4 adds the slice's operating point and gain bench (gain at least the sizing value, pair VSD at least 0.25 V at taps 1 and 31) and the offset bench. The plan names no step for the 200-sample Monte Carlo at tt against the 40-sample figure.
+     - The sizing script covers the budget side. It takes the gain and the effective slope factor from an ngspice operating point of the preamp at the 12 points and sizes the pair, the latch input pair and the loads from them. At the sizes it chose the gain is 5.8 to 6.6, but ID/(gm UT) is 2.9 to 3.3, so the pair runs in moderate and not in weak inversion. A pair wide enough for weak inversion at the same area breaks the capacitance budget of R4. The measured side is not built yet. Step 4 adds the slice's operating point and gain bench (gain at least the sizing value, pair VSD at least 0.25 V at taps 1 and 31) and the offset bench. The plan names no step for the 200-sample Monte Carlo at tt against the 40-sample figure.
    * - R3
      - A sigma estimated from 40 samples has a standard error of 11 %. The plan's σ = 3.0 mV with 1 mV of systematic offset sat at exactly 10 mV, so each of the 12 points failed with about even odds.
      - high
@@ -38,7 +38,7 @@ The first review worked through ordinary operation, the limits, errors and mode 
      - A step from code 1 to code 30 with 12.5 mV of margin. With 31 pairs of W/L = 120/0.5 on 80 kΩ, VDIV is still 10 to 14 mV short after 1 µs, so code 30 reads 29 and rate_msps is 0. At ss, −40 °C the divider is 109 kΩ.
      - high
      - The budget is set at 109 kΩ with at most 2.0 pF at VDIV, taken from the extracted layout. The pair is drawn long and narrow (24/2.5 left 0.3 mV in the same probe).
-     - The sizing script covers the budget side. It checks the input capacitance at VDIV against 2.0 pF at the divider's largest Thévenin resistance, as an estimate from simulation and not from extraction. The measured side is not built yet. Step 5 adds the speed bench, and step 7 runs it on the extracted layout at ss, −40 °C, 3.0 V and ff, 125 °C, 3.6 V and compares the extracted capacitance at VDIV with the estimate.
+     - The sizing script covers the budget side. It checks the input capacitance at VDIV against 2.0 pF, and the settling of VDIV and the preamp output in one period at the divider's largest Thévenin resistance, 108.7 kΩ at ss, −40 °C. Both are estimates from simulation and not from extraction. At the chosen sizes the capacitance is 1.975 pF. The measured side is not built yet. Step 5 adds the speed bench, and step 7 runs it on the extracted layout at ss, −40 °C, 3.0 V and ff, 125 °C, 3.6 V and compares the extracted capacitance at VDIV with the estimate.
    * - R5
      - The plan's CI table added to 284 core-minutes, 142 minutes on 2 cores, and setting up the models alone took 125 core-minutes.
      - high

@@ -1,0 +1,364 @@
+.. Written by flash5/sizing.py. Run `make sizing` after a change.
+
+Comparator and resistor sizes
+=============================
+
+flash5/sizing.py reads the kit's mismatch constants, runs an ngspice operating point
+and a small-signal analysis of every candidate preamp at each point of the offset row,
+and keeps the candidate of least drawn area that meets every limit below. The
+schematics and the layout scripts read the sizes from flash5/sizing.param.
+
+Method
+------
+
+- The candidates span the pair's unit width and length, the tail current and the
+  output common mode at tt and 27 C. Each preamp has an ABBA pair of four units a
+  side with its n-well on the common source and res_xhigh_po loads to VSS.
+- The tail follows the law of a weak-inversion constant-gm bias, a current
+  proportional to absolute temperature over the resistance of a res_xhigh_po
+  reference. The output common mode therefore scales with temperature, and the
+  resistor corners cancel in it.
+- Gain is the differential output over a 1 mV input step at the operating point.
+  ID/(gm UT) is the effective slope factor of the VDIV-side device. The load
+  term refers the mismatch of two loads through the output common mode over the gain.
+- The input capacitance is read from a 100 kHz ac run and includes the Miller
+  charge of the drain overlap. The VDIV node is charged with it for all 31
+  comparators, although a comparator far from its trip presents less.
+- ngspice leaves out the temperature coefficient of the res_xhigh_po body, so the
+  divider's Thevenin resistance is scaled by hand with the kit's tc1 and tc2.
+  The preamp's common mode and gain do not depend on it, because the loads and the
+  tail reference share it.
+- The settling check takes VDIV and the preamp output as two poles in series. The
+  preamp output is loaded by the latch input pair in reset, with source and drain
+  at VSS.
+- The schematic preamp is symmetric, so its systematic offset reads zero here.
+  The latch's and the layout's systematic offsets come from the slice benches.
+
+.. list-table:: Kit constants
+   :header-rows: 1
+
+   * - Constant
+     - Value
+   * - threshold mismatch, pfet_g5v0d10v5
+     - 12.00 mV um a device
+   * - threshold mismatch, nfet_g5v0d10v5
+     - 8.20 mV um a device
+   * - res_xhigh_po body
+     - 4.64 % um
+   * - res_xhigh_po head
+     - 6.30 % root um
+
+.. list-table:: Sizes
+   :header-rows: 1
+
+   * - Part
+     - Size
+     - Figure
+   * - input pair
+     - 4 x 2.5 / 6 um a side
+     - 2.191 mV sigma
+   * - tail
+     - 1 uA at tt and 27 C
+     - output common mode 0.5 V
+   * - loads
+     - 0.69 x 317.000 um, 1000 kohm
+     - 0.314 % sigma each
+   * - latch input pair
+     - 32 / 1 um
+     - 3.000 mV sigma of its own
+   * - ladder segment
+     - 2.85 x 5.7 um
+     - 0.691 and 0.772 mV sigma at taps 8 and 12
+   * - divider unit
+     - 2.85 x 139.635 um
+     - 0.2079 % sigma of the ratio
+
+.. list-table:: Offset at the worst point
+   :header-rows: 1
+
+   * - Contributor
+     - Sigma at the input (mV)
+   * - input pair
+     - 2.191
+   * - latch
+     - 0.490
+   * - loads
+     - 0.481
+   * - total, ff 125 C 3.0 V, tap 1
+     - 2.296, limit 2.3
+
+.. list-table:: Preamp at each point
+   :header-rows: 1
+
+   * - Point
+     - Tap
+     - Gain
+     - ID/(gm UT)
+     - Output common mode (V)
+     - Pair VSD (V)
+     - Tail headroom (V)
+     - Input capacitance (fF)
+     - Output time constant (ns)
+     - Sigma (mV)
+   * - tt -40 C 3.0 V
+     - 1
+     - 6.04
+     - 3.15
+     - 0.388
+     - 1.124
+     - 1.487
+     - 55.1
+     - 44.9
+     - 2.264
+   * - tt -40 C 3.0 V
+     - 31
+     - 6.03
+     - 3.16
+     - 0.388
+     - 1.873
+     - 0.739
+     - 54.7
+     - 44.7
+     - 2.265
+   * - tt -40 C 3.6 V
+     - 1
+     - 6.04
+     - 3.15
+     - 0.388
+     - 1.124
+     - 2.087
+     - 55.1
+     - 43.7
+     - 2.264
+   * - tt -40 C 3.6 V
+     - 31
+     - 6.03
+     - 3.16
+     - 0.388
+     - 1.873
+     - 1.339
+     - 54.7
+     - 43.5
+     - 2.265
+   * - tt 125 C 3.0 V
+     - 1
+     - 6.39
+     - 2.97
+     - 0.663
+     - 0.653
+     - 1.684
+     - 58.1
+     - 44.9
+     - 2.287
+   * - tt 125 C 3.0 V
+     - 31
+     - 6.41
+     - 2.97
+     - 0.663
+     - 1.401
+     - 0.936
+     - 57.4
+     - 44.7
+     - 2.287
+   * - tt 125 C 3.6 V
+     - 1
+     - 6.39
+     - 2.97
+     - 0.663
+     - 0.653
+     - 2.284
+     - 58.1
+     - 43.7
+     - 2.287
+   * - tt 125 C 3.6 V
+     - 31
+     - 6.41
+     - 2.97
+     - 0.663
+     - 1.401
+     - 1.536
+     - 57.4
+     - 43.5
+     - 2.287
+   * - ss -40 C 3.0 V
+     - 1
+     - 6.22
+     - 3.06
+     - 0.388
+     - 1.157
+     - 1.455
+     - 54.4
+     - 53.1
+     - 2.260
+   * - ss -40 C 3.0 V
+     - 31
+     - 6.21
+     - 3.06
+     - 0.388
+     - 1.905
+     - 0.707
+     - 54.0
+     - 52.9
+     - 2.261
+   * - ss -40 C 3.6 V
+     - 1
+     - 6.22
+     - 3.06
+     - 0.388
+     - 1.157
+     - 2.055
+     - 54.4
+     - 51.7
+     - 2.260
+   * - ss -40 C 3.6 V
+     - 31
+     - 6.21
+     - 3.06
+     - 0.388
+     - 1.905
+     - 1.307
+     - 54.0
+     - 51.5
+     - 2.261
+   * - ss 125 C 3.0 V
+     - 1
+     - 6.60
+     - 2.87
+     - 0.663
+     - 0.681
+     - 1.656
+     - 57.4
+     - 53.1
+     - 2.281
+   * - ss 125 C 3.0 V
+     - 31
+     - 6.62
+     - 2.87
+     - 0.663
+     - 1.429
+     - 0.908
+     - 56.8
+     - 52.9
+     - 2.281
+   * - ss 125 C 3.6 V
+     - 1
+     - 6.60
+     - 2.87
+     - 0.663
+     - 0.681
+     - 2.256
+     - 57.4
+     - 51.7
+     - 2.281
+   * - ss 125 C 3.6 V
+     - 31
+     - 6.62
+     - 2.87
+     - 0.663
+     - 1.429
+     - 1.508
+     - 56.8
+     - 51.5
+     - 2.281
+   * - ff -40 C 3.0 V
+     - 1
+     - 5.82
+     - 3.27
+     - 0.388
+     - 1.094
+     - 1.518
+     - 55.8
+     - 37.1
+     - 2.270
+   * - ff -40 C 3.0 V
+     - 31
+     - 5.81
+     - 3.28
+     - 0.388
+     - 1.842
+     - 0.770
+     - 55.5
+     - 37.0
+     - 2.270
+   * - ff -40 C 3.6 V
+     - 1
+     - 5.82
+     - 3.27
+     - 0.388
+     - 1.094
+     - 2.118
+     - 55.8
+     - 36.1
+     - 2.270
+   * - ff -40 C 3.6 V
+     - 31
+     - 5.81
+     - 3.28
+     - 0.388
+     - 1.842
+     - 1.370
+     - 55.5
+     - 36.0
+     - 2.270
+   * - ff 125 C 3.0 V
+     - 1
+     - 6.12
+     - 3.10
+     - 0.663
+     - 0.628
+     - 1.709
+     - 58.9
+     - 37.1
+     - 2.296
+   * - ff 125 C 3.0 V
+     - 31
+     - 6.15
+     - 3.09
+     - 0.663
+     - 1.376
+     - 0.961
+     - 58.1
+     - 36.9
+     - 2.295
+   * - ff 125 C 3.6 V
+     - 1
+     - 6.12
+     - 3.10
+     - 0.663
+     - 0.628
+     - 2.309
+     - 58.9
+     - 36.2
+     - 2.296
+   * - ff 125 C 3.6 V
+     - 31
+     - 6.15
+     - 3.09
+     - 0.663
+     - 1.376
+     - 1.561
+     - 58.1
+     - 36.0
+     - 2.295
+
+.. list-table:: Input node and trips
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - largest Thevenin resistance at VDIV
+     - 108.7 kohm
+     - 
+   * - capacitance at VDIV, 31 inputs and 0.15 pF of route
+     - 1.975 pF
+     - 2 pF
+   * - step left after one period, ss -40 C 3.0 V, tap 1
+     - 12.61 / 1000
+     - 15.62 / 1000
+   * - trip at 2.5 V, 3 sigma and 8.9 mV systematic
+     - 48.1 mV
+     - 60 mV
+   * - trip at 3 V, 3 sigma and 8.9 mV systematic
+     - 49.8 mV
+     - 60 mV

@@ -1,0 +1,4 @@
+# Limits cut off inside a corner table.
+kind = "analog"
+[[corner]]
+name = "tt

@@ -12,12 +12,13 @@ The project needs these tools on PATH, as the machine image provides them:
 - the SKY130A PDK in `$PDK_ROOT`
 - `signoff`, the sign-off command, which judges every layout, netlist and specification row
 - make and tclsh, from Debian's `make` and `tcl` packages
+- Debian's `python3` with the `python3-pytest` package, for the sizing script and its tests
 
 Two commands cover the work:
 
 | Command | What it does |
 |---|---|
-| `make test` | runs the unit tests in Magic and prints one line `N passed, N failed` |
+| `make test` | runs the unit tests in Magic, which print one line `N passed, N failed`, and the pytest cases of the sizing script |
 | `make` | builds every layout and netlist from source into build/, runs the guard-ring check on them, then runs `signoff run` on signoff/cabrel.toml and signoff/flash5.toml |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on items of signoff/pending, which lists every row, cell and fault of the specification that is not built or not met yet. `make` fails when the guard-ring check fails or either run ends in `SIGNOFF FAIL` or `SIGNOFF ERROR`.
@@ -27,13 +28,18 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `
 | Folder | Contents |
 |---|---|
 | cabrel/ | the Tcl package, the sweep of instances and the generator of signoff/cabrel.toml |
+| flash5/ | the sizing script and the sizes it writes, flash5/sizing.param |
 | benches/ | ngspice decks that signoff runs |
 | signoff/ | configurations, copies of the locked limits and the pending list |
-| tests/ | tcltest suites, cases/ for inputs we write, faults/ for fault patches |
-| doc/ | notes on the library and the design review |
+| tests/ | tcltest suites and pytest cases, cases/ for inputs we write, faults/ for fault patches |
+| doc/ | notes on the library, the converter's interface, its sizes and the design review |
 
 The locked specification lives outside the project and is copied in with `rsync -rl --exclude pending ../shared/lock/ .`.
 
 ## Changing the sweep
 
 The swept instances are listed once, in cabrel/sweep.tcl. After a change there, `make config` writes signoff/cabrel.toml afresh. The file is committed, and a unit test fails while it differs from what the generator writes.
+
+## Changing the sizes
+
+flash5/sizing.py derives the comparator, ladder and divider sizes from the kit's mismatch constants and an ngspice run of the preamp at every point of the offset row. `make sizing` writes flash5/sizing.param and doc/sizing.rst afresh. Both files are committed, and a test fails while either differs from what the script writes.
