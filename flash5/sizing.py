@@ -477,7 +477,7 @@ def simulate_point(root, point, candidates, reference, fits, widths, deck_width,
     deck = place / "preamp" / "run.sp"
     ut = UT_PER_K * (point["temp"] + 273.15)
     results = []
-    for k, candidate in enumerate(candidates):
+    for k in range(len(candidates)):
         taps = {}
         for tap in (1, SLICES):
             outa = take(sections, f"op{tap}", f"v(outa{k})", deck)
@@ -495,7 +495,6 @@ def simulate_point(root, point, candidates, reference, fits, widths, deck_width,
             phase = take(sections, f"ac{tap}", f"cph(v(outa{k})-v(outb{k}))", deck)
             output_ohm = gain / gm
             taps[tap] = {
-                "tail": candidate["tail"],
                 "output_ohm": output_ohm,
                 "output_f": math.tan(abs(math.remainder(phase, math.pi))) / (2 * math.pi * CIN_HZ * output_ohm),
                 "gain": gain,
@@ -527,7 +526,7 @@ def simulate_point(root, point, candidates, reference, fits, widths, deck_width,
 
 
 # CHOICE
-def evaluate(candidate, index, runs, constants, fits, widths, latch_w, load_w):
+def evaluate(candidate, index, runs, constants, fits, latch_w, load_w):
     avt = constants["avt_pmos"]
     pair = pair_sigma(avt, PAIR_UNITS * candidate["unit_w"], candidate["l"])
     latch_own = pair_sigma(avt, latch_w, LATCH_LENGTH_UM)
@@ -593,7 +592,7 @@ def choose(candidates, runs, constants, fits, widths):
     for index, candidate in enumerate(candidates):
         for latch_w in LATCH_WIDTHS_UM:
             for load_w in widths:
-                result = evaluate(candidate, index, runs, constants, fits, widths, latch_w, load_w)
+                result = evaluate(candidate, index, runs, constants, fits, latch_w, load_w)
                 if not misses(result):
                     feasible.append(result)
     if not feasible:

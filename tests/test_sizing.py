@@ -174,7 +174,7 @@ def test_budget_just_met():
 
 
 def test_budget_just_missed():
-    total, largest = sizing.total_sigma([("input pair", 1.92), ("latch", 1.44)])
+    total, _ = sizing.total_sigma([("input pair", 1.92), ("latch", 1.44)])
     assert total == pytest.approx(2.4)
     assert not sizing.within(total, sizing.SIGMA_LIMIT_MV)
 
