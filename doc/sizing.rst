@@ -85,7 +85,7 @@ Method
    * - loads
      - 0.481
    * - total, ff 125 C 3.0 V, tap 1
-     - 2.296, limit 2.3
+     - 2.296, limit 2.3, largest term input pair
 
 .. list-table:: Preamp at each point
    :header-rows: 1

@@ -324,19 +324,27 @@ def take(sections, section, name, deck):
         raise SizingError(f"sizing: ngspice printed no {name} in section {section} of {deck}") from None
 
 
+# Width in a SPICE name, 2.85 um as 2p85, as the kit names its subcircuits.
+def width_tag(w):
+    return f"{w:.2f}".replace(".", "p")
+
+
+def resistor_model(w):
+    return f"sky130_fd_pr__res_xhigh_po_{width_tag(w)}"
+
+
 # NOMINAL RUN
 def characterise_resistors(root, widths, folder):
     lines = ["res_xhigh_po heads and bodies at tt, 27 C"] + model_includes(root, "tt", "nom", "nom")
     lengths = (10.0, 100.0)
-    probes = []
+    names = []
     for w in widths:
-        model = f"sky130_fd_pr__res_xhigh_po_{w:.2f}".replace(".", "p")
         for l in lengths:
-            name = f"{w:.2f}_{l:.0f}".replace(".", "p")
-            lines += [f"Vr{name} a{name} 0 0.1", f"Xr{name} a{name} 0 0 {model} l={l}"]
-            probes.append((w, l, name))
+            name = f"{width_tag(w)}_{l:.0f}"
+            lines += [f"Vr{name} a{name} 0 0.1", f"Xr{name} a{name} 0 0 {resistor_model(w)} l={l}"]
+            names.append(name)
     lines += [".control", "op", "echo section resistors"]
-    for _, _, name in probes:
+    for name in names:
         lines.append(f"print i(vr{name}) v(xr{name}.x0.t1) v(xr{name}.x0.t2)")
     lines += [".endc", ".end"]
     sections = run_deck(folder, lines)
@@ -346,7 +354,7 @@ def characterise_resistors(root, widths, folder):
         bodies = []
         heads = []
         for l in lengths:
-            name = f"{w:.2f}_{l:.0f}".replace(".", "p")
+            name = f"{width_tag(w)}_{l:.0f}"
             current = -take(sections, "resistors", f"i(vr{name})", deck)
             t1 = take(sections, "resistors", f"v(xr{name}.x0.t1)", deck)
             t2 = take(sections, "resistors", f"v(xr{name}.x0.t2)", deck)
@@ -395,7 +403,7 @@ def preamp_candidates(avt, fits, deck_width):
 
 def preamp_deck(root, point, candidates, reference_l, reference_volts, deck_width):
     device = "sky130_fd_pr__pfet_g5v0d10v5"
-    load_model = f"sky130_fd_pr__res_xhigh_po_{deck_width:.2f}".replace(".", "p")
+    load_model = resistor_model(deck_width)
     lines = [f"preamp candidates at {point['corner']}"]
     lines += model_includes(root, point["process"], point["res"], point["cap"])
     lines += [
@@ -453,8 +461,8 @@ def divider_deck(root, point, fits, widths):
     lines = [f"divider at {point['corner']}"] + model_includes(root, point["process"], point["res"], point["cap"])
     lines.append("Vvin vin 0 3.0")
     for w in widths:
-        model = f"sky130_fd_pr__res_xhigh_po_{w:.2f}".replace(".", "p")
-        name = f"{w:.2f}".replace(".", "p")
+        model = resistor_model(w)
+        name = width_tag(w)
         l = resistor_length(fits[w], DIVIDER_UNIT_OHM)
         nodes = [f"vin"] + [f"d{name}_{j}" for j in range(1, DIVIDER_ABOVE)] + [f"out{name}"]
         for j in range(DIVIDER_ABOVE):
@@ -462,7 +470,7 @@ def divider_deck(root, point, fits, widths):
         lines += [f"Vsense{name} out{name} mid{name} 0 ac 1", f"Xb{name} mid{name} 0 0 {model} l={l:.3f}"]
     lines += [".control", f"set temp = {point['temp']:g}", "op", "echo section divider"]
     for w in widths:
-        name = f"{w:.2f}".replace(".", "p")
+        name = width_tag(w)
         lines.append(f"print v(out{name}) i(vsense{name})")
     lines += [".endc", ".end"]
     return lines
@@ -516,7 +524,7 @@ def simulate_point(root, point, candidates, reference, fits, widths, deck_width,
     deck = place / "divider" / "run.sp"
     thevenin = {}
     for w in widths:
-        name = f"{w:.2f}".replace(".", "p")
+        name = width_tag(w)
         out = take(sections, "divider", f"v(out{name})", deck)
         current = abs(take(sections, "divider", f"i(vsense{name})", deck))
         above = (3.0 - out) / current
@@ -747,7 +755,7 @@ def write_table(path, result):
     ])
     rows = [(name, f"{sigma:.3f}") for name, sigma in worst_point["contributors"]]
     rows.append((f"total, {worst_point['label']}, tap {worst_point['tap']}",
-                 f"{worst_point['total']:.3f}, limit {SIGMA_LIMIT_MV:g}"))
+                 f"{worst_point['total']:.3f}, limit {SIGMA_LIMIT_MV:g}, largest term {worst_point['largest']}"))
     lines += table("Offset at the worst point", ("Contributor", "Sigma at the input (mV)"), rows)
     rows = []
     for item in best["points"]:
