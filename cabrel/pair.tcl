@@ -48,18 +48,28 @@ proc cabrel::bus_labels {nets above track centres spans ring} {
     port_label B metal1 {*}[dict get $ring label] $index
 }
 
-# ABBA order of 2 x units gates, units even: A B B A A B B A ...
+# ABBA order of 2 x units gates, units even: A B B A A B B A ... When units is
+# a multiple of four, the order runs over pairs of gates that share a drain,
+# A A B B B B A A ..., so that the row ends in sources and both drains see the
+# same diffusion.
 proc cabrel::abba_order {units} {
     set order {}
     for {set j 0} {$j < 2 * $units} {incr j} {
-        lappend order [expr {($j % 4 == 0 || $j % 4 == 3) ? "A" : "B"}]
+        set k [expr {$units % 4 ? $j : $j / 2}]
+        lappend order [expr {($k % 4 == 0 || $k % 4 == 3) ? "A" : "B"}]
     }
     return $order
 }
 
-# Net of source or drain region k of the ABBA run (k = 0 .. 2 x units):
-# drains of A at every fourth region, sources in between, drains of B halfway.
-proc cabrel::abba_region_net {k} {
+# Net of source or drain region k of the ABBA run (k = 0 .. 2 x units).
+# Single gates: drains of A at every fourth region, sources in between, drains
+# of B halfway. Paired gates: sources at even regions, and each odd region the
+# drain of the two gates beside it.
+proc cabrel::abba_region_net {k units} {
+    if {$units % 4 == 0} {
+        if {$k % 2 == 0} { return S }
+        return D[lindex [abba_order $units] $k]
+    }
     if {$k % 2} { return S }
     return [expr {$k % 4 == 0 ? "DA" : "DB"}]
 }
@@ -88,12 +98,13 @@ proc cabrel::pair {args} {
     set xleft 0
     set xright [lindex $box 2]
 
-    # region nets, outer regions shorted to DA through the dummies
-    set nets [list DA]
+    # region nets, each outer region shorted to its neighbour through a dummy
+    set nets {}
     for {set k 0} {$k <= 2 * $units} {incr k} {
-        lappend nets [abba_region_net $k]
+        lappend nets [abba_region_net $k $units]
     }
-    lappend nets DA
+    set end [lindex $nets 0]
+    set nets [concat $end $nets $end]
 
     # SOURCE AND DRAIN BUSES
     set pitch [track_pitch]
@@ -139,7 +150,7 @@ proc cabrel::pair {args} {
         set left [lindex $nets $i]
         set right [lindex $nets $i+1]
         if {$side eq "D"} {
-            lassign {DA B DA} d g s
+            lassign [list $end B $end] d g s
         } else {
             lassign [list [expr {$left eq "S" ? $right : $left}] G$side S] d g s
         }

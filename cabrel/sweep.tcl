@@ -20,6 +20,7 @@ namespace eval cabrel {
         {pmos 2 1 2}
         {pmos 2 1 8}
         {pmos 7.5 2.5 4}
+        {pmos 2.5 6 4}
     }
 
     # mirror: type, unit W (um), unit L (um), ratio 1:N. The 8 x 4 um

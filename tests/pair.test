@@ -13,7 +13,7 @@ proc centroid_sum {devices gate} {
     return $sum
 }
 
-foreach {type units} {nmos 2 pmos 2 nmos 4 pmos 8} {
+foreach {type units end} {nmos 2 DA pmos 2 DA nmos 4 S pmos 8 S} {
     set name order_${type}_$units
     test pair-order-$type-$units "$type pair of $units units a side in ABBA order" -body {
         cabrel::build . sky130A pair -name $name -type $type -w 2 -l 1 -units $units
@@ -30,12 +30,29 @@ foreach {type units} {nmos 2 pmos 2 nmos 4 pmos 8} {
         lmap device [list [lindex $devices 0] [lindex $devices end]] {
             list [dict get $device gate] [dict get $device terms]
         }
-    } -result {{B {DA DA}} {B {DA DA}}}
+    } -result [list [list B [list $end $end]] [list B [list $end $end]]]
 }
 
-test pair-abba-order "order of 4 units a side" -body {
+test pair-abba-order "order of 4 units a side, gates paired on their drains" -body {
     cabrel::abba_order 4
-} -result {A B B A A B B A}
+} -result {A A B B B B A A}
+
+test pair-abba-order-single "order of 2 units a side, single gates" -body {
+    cabrel::abba_order 2
+} -result {A B B A}
+
+# With paired gates both drains cover the same number of inner regions, and
+# the row ends in sources.
+foreach units {4 8 12} {
+    test pair-drain-regions-$units "$units units a side give DA and DB equal regions" -body {
+        set regions {}
+        for {set k 0} {$k <= 2 * $units} {incr k} {
+            lappend regions [cabrel::abba_region_net $k $units]
+        }
+        list [llength [lsearch -all $regions DA]] [llength [lsearch -all $regions DB]] \
+            [lindex $regions 0] [lindex $regions end]
+    } -result [list [expr {$units / 2}] [expr {$units / 2}] S S]
+}
 
 # The centroid test must tell a broken order from a good one.
 test pair-centroid-unequal "ABAB has no common centroid" -body {

@@ -1,0 +1,6 @@
+.subckt nand2 A B Y VDD VSS
+Xpa Y A VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.8
+Xpb Y B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.8
+Xna Y A mid VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.8
+Xnb mid B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.8
+.ends

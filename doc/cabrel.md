@@ -48,11 +48,21 @@ The n-well of an nwell ring reaches 330 nm past the ring (diff/tap.19) and cover
 
 ## ABBA pair
 
-The pair is one row of 2U + 2 gates of W × L: a dummy, the units in the order A B B A A B B A and so on, and a dummy. U must be even, because in one row the positions of A and of B can only add up to the same sum when each side has an even number of units. The regions between the gates alternate between drains and the common source S:
+The pair is one row of 2U + 2 gates of W × L: a dummy, the units in ABBA order, and a dummy. U must be even, because in one row the positions of A and of B can only add up to the same sum when each side has an even number of units.
+
+When U is a multiple of four, the ABBA order runs over pairs of gates that share a drain, and the regions alternate between the common source S and a drain:
+
+    S  D  S  A  DA  A  S  B  DB  B  S  B  DB  B  S  A  DA  A  S  D  S
+
+Both drains then cover U/2 inner regions each, and the row ends in sources. Both dummies have their gate on B and both diffusions on S. The converter's preamp needs this, because the StrongARM latch kicks both preamp outputs by about 1 V when it starts to evaluate, and any capacitance that one output carries and the other does not turns that kick into offset. The earlier single-gate order gave the converter's slice a systematic offset of -8.3 mV in the offset bench at tt, 27 °C, and the paired order gives 0.1 mV, within the bisection step.
+
+For other even U the units are single gates in the order A B B A A B B A and so on, and the regions alternate between drains and the common source:
 
     DA  D  DA  A  S  B  DB  B  S  A  DA  A  S  B  DB  B  S  A  DA  D  DA
 
-Each A unit thus faces the opposite way to its neighbouring A unit, and likewise for B. Both dummies have their gate on B and both diffusions on DA, so they carry no current and lvs drops them as shorted devices. Each region is strapped in met1 to one of three met2 buses below the row (S, DA, DB), and each gate to one of two met2 buses above it (GA, GB). The dummy gates run out in met1 to the guard ring, which is a p-tap ring for nmos and an n-well ring for pmos. All ports are labelled on metal in the top cell.
+Here each A unit faces the opposite way to its neighbouring A unit, and likewise for B. The row ends in DA, so DA carries the two end regions and both dummies, with their gate on B and both diffusions on DA. Such a pair suits a bias or a static load but not a preamp in front of a clocked latch.
+
+In both orders the dummies carry no current and lvs drops them as shorted devices. Each region is strapped in met1 to one of three met2 buses below the row (S, DA, DB), and each gate to one of two met2 buses above it (GA, GB). The dummy gates run out in met1 to the guard ring, which is a p-tap ring for nmos and an n-well ring for pmos. All ports are labelled on metal in the top cell.
 
 ## Wide-swing cascode mirror
 
