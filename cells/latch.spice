@@ -4,8 +4,8 @@
 Xtail tail CLKB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
 
 * input pair
-Xinp left INP tail VDD sky130_fd_pr__pfet_g5v0d10v5 w=64 l=1
-Xinn right INN tail VDD sky130_fd_pr__pfet_g5v0d10v5 w=64 l=1
+Xinp left INP tail VDD sky130_fd_pr__pfet_g5v0d10v5 w=48 l=1
+Xinn right INN tail VDD sky130_fd_pr__pfet_g5v0d10v5 w=48 l=1
 
 * cross-coupled pairs
 Xpn OUTN OUTP left VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1

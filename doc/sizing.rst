@@ -29,8 +29,13 @@ Method
   The preamp's common mode and gain do not depend on it, because the loads and the
   tail reference share it.
 - The settling check takes VDIV and the preamp output as two poles in series. The
-  preamp output is loaded by the latch input pair in reset, with source and drain
-  at VSS.
+  preamp output is loaded by one input of the latch cell in reset, whose source
+  node floats about one threshold above the gate, so that the input pair is
+  weakly inverted and loads the preamp with most of its gate capacitance.
+- The latch cell is sized by the slice's offset study, and its input pair is
+  referred to the input through the preamp gain. The slice bench shows that the
+  latch's kick at the decision lowers that gain at ff and 125 C (see the
+  offset study), so the slice's Monte Carlo, not this term, judges the latch.
 - The schematic preamp is symmetric, so its systematic offset reads zero here.
   The latch's and the layout's systematic offsets come from the slice benches.
 
@@ -64,8 +69,8 @@ Method
      - 0.69 x 317.000 um, 1000 kohm
      - 0.314 % sigma each
    * - latch input pair
-     - 32 / 1 um
-     - 3.000 mV sigma of its own
+     - 48 / 1 um
+     - 2.449 mV sigma of its own
    * - ladder segment
      - 2.85 x 5.7 um
      - 0.691 and 0.772 mV sigma at taps 8 and 12
@@ -81,11 +86,11 @@ Method
    * - input pair
      - 2.191
    * - latch
-     - 0.490
+     - 0.400
    * - loads
      - 0.481
    * - total, ff 125 C 3.0 V, tap 1
-     - 2.296, limit 2.3, largest term input pair
+     - 2.278, limit 2.3, largest term input pair
 
 .. list-table:: Preamp at each point
    :header-rows: 1
@@ -108,8 +113,8 @@ Method
      - 1.124
      - 1.487
      - 55.1
-     - 44.9
-     - 2.264
+     - 55.6
+     - 2.246
    * - tt -40 C 3.0 V
      - 31
      - 6.03
@@ -118,8 +123,8 @@ Method
      - 1.873
      - 0.739
      - 54.7
-     - 44.7
-     - 2.265
+     - 55.4
+     - 2.246
    * - tt -40 C 3.6 V
      - 1
      - 6.04
@@ -128,8 +133,8 @@ Method
      - 1.124
      - 2.087
      - 55.1
-     - 43.7
-     - 2.264
+     - 53.8
+     - 2.246
    * - tt -40 C 3.6 V
      - 31
      - 6.03
@@ -138,8 +143,8 @@ Method
      - 1.873
      - 1.339
      - 54.7
-     - 43.5
-     - 2.265
+     - 53.6
+     - 2.246
    * - tt 125 C 3.0 V
      - 1
      - 6.39
@@ -148,8 +153,8 @@ Method
      - 0.653
      - 1.684
      - 58.1
-     - 44.9
-     - 2.287
+     - 55.6
+     - 2.271
    * - tt 125 C 3.0 V
      - 31
      - 6.41
@@ -158,8 +163,8 @@ Method
      - 1.401
      - 0.936
      - 57.4
-     - 44.7
-     - 2.287
+     - 55.4
+     - 2.271
    * - tt 125 C 3.6 V
      - 1
      - 6.39
@@ -168,8 +173,8 @@ Method
      - 0.653
      - 2.284
      - 58.1
-     - 43.7
-     - 2.287
+     - 53.8
+     - 2.271
    * - tt 125 C 3.6 V
      - 31
      - 6.41
@@ -178,8 +183,8 @@ Method
      - 1.401
      - 1.536
      - 57.4
-     - 43.5
-     - 2.287
+     - 53.7
+     - 2.271
    * - ss -40 C 3.0 V
      - 1
      - 6.22
@@ -188,8 +193,8 @@ Method
      - 1.157
      - 1.455
      - 54.4
-     - 53.1
-     - 2.260
+     - 65.5
+     - 2.243
    * - ss -40 C 3.0 V
      - 31
      - 6.21
@@ -198,8 +203,8 @@ Method
      - 1.905
      - 0.707
      - 54.0
-     - 52.9
-     - 2.261
+     - 65.3
+     - 2.243
    * - ss -40 C 3.6 V
      - 1
      - 6.22
@@ -208,8 +213,8 @@ Method
      - 1.157
      - 2.055
      - 54.4
-     - 51.7
-     - 2.260
+     - 63.3
+     - 2.243
    * - ss -40 C 3.6 V
      - 31
      - 6.21
@@ -218,8 +223,8 @@ Method
      - 1.905
      - 1.307
      - 54.0
-     - 51.5
-     - 2.261
+     - 63.1
+     - 2.243
    * - ss 125 C 3.0 V
      - 1
      - 6.60
@@ -228,8 +233,8 @@ Method
      - 0.681
      - 1.656
      - 57.4
-     - 53.1
-     - 2.281
+     - 65.5
+     - 2.266
    * - ss 125 C 3.0 V
      - 31
      - 6.62
@@ -238,8 +243,8 @@ Method
      - 1.429
      - 0.908
      - 56.8
-     - 52.9
-     - 2.281
+     - 65.3
+     - 2.266
    * - ss 125 C 3.6 V
      - 1
      - 6.60
@@ -248,8 +253,8 @@ Method
      - 0.681
      - 2.256
      - 57.4
-     - 51.7
-     - 2.281
+     - 63.4
+     - 2.266
    * - ss 125 C 3.6 V
      - 31
      - 6.62
@@ -258,8 +263,8 @@ Method
      - 1.429
      - 1.508
      - 56.8
-     - 51.5
-     - 2.281
+     - 63.2
+     - 2.266
    * - ff -40 C 3.0 V
      - 1
      - 5.82
@@ -268,8 +273,8 @@ Method
      - 1.094
      - 1.518
      - 55.8
-     - 37.1
-     - 2.270
+     - 46.2
+     - 2.251
    * - ff -40 C 3.0 V
      - 31
      - 5.81
@@ -278,8 +283,8 @@ Method
      - 1.842
      - 0.770
      - 55.5
-     - 37.0
-     - 2.270
+     - 46.1
+     - 2.251
    * - ff -40 C 3.6 V
      - 1
      - 5.82
@@ -288,8 +293,8 @@ Method
      - 1.094
      - 2.118
      - 55.8
-     - 36.1
-     - 2.270
+     - 44.7
+     - 2.251
    * - ff -40 C 3.6 V
      - 31
      - 5.81
@@ -298,8 +303,8 @@ Method
      - 1.842
      - 1.370
      - 55.5
-     - 36.0
-     - 2.270
+     - 44.5
+     - 2.251
    * - ff 125 C 3.0 V
      - 1
      - 6.12
@@ -308,8 +313,8 @@ Method
      - 0.628
      - 1.709
      - 58.9
-     - 37.1
-     - 2.296
+     - 46.2
+     - 2.278
    * - ff 125 C 3.0 V
      - 31
      - 6.15
@@ -318,8 +323,8 @@ Method
      - 1.376
      - 0.961
      - 58.1
-     - 36.9
-     - 2.295
+     - 46.1
+     - 2.278
    * - ff 125 C 3.6 V
      - 1
      - 6.12
@@ -328,8 +333,8 @@ Method
      - 0.628
      - 2.309
      - 58.9
-     - 36.2
-     - 2.296
+     - 44.8
+     - 2.278
    * - ff 125 C 3.6 V
      - 31
      - 6.15
@@ -338,8 +343,8 @@ Method
      - 1.376
      - 1.561
      - 58.1
-     - 36.0
-     - 2.295
+     - 44.6
+     - 2.278
 
 .. list-table:: Input node and trips
    :header-rows: 1
@@ -354,11 +359,11 @@ Method
      - 1.975 pF
      - 2 pF
    * - step left after one period, ss -40 C 3.0 V, tap 1
-     - 12.61 / 1000
+     - 13.66 / 1000
      - 15.62 / 1000
    * - trip at 2.5 V, 3 sigma and 8.9 mV systematic
-     - 48.1 mV
+     - 47.9 mV
      - 60 mV
    * - trip at 3 V, 3 sigma and 8.9 mV systematic
-     - 49.8 mV
+     - 49.6 mV
      - 60 mV

@@ -52,8 +52,6 @@ PAIR_UNIT_WIDTHS_UM = (1.5, 2.0, 2.5, 3.0, 3.5, 4.0, 5.0, 6.0, 7.5)
 PAIR_AREA_MAX_UM2 = 100.0
 OUTPUT_COMMON_MODES_V = (0.5, 0.6)
 TAIL_CURRENTS_A = (0.5e-6, 0.75e-6, 1.0e-6, 1.5e-6)
-LATCH_LENGTH_UM = 1.0
-LATCH_WIDTHS_UM = (12.0, 16.0, 24.0, 32.0, 48.0)
 LADDER_SQUARES = 2
 
 # Width of the loads and the tail reference in the deck. The load width
@@ -215,6 +213,32 @@ def model_includes(root, process, res, cap):
             raise SizingError(f"sizing: the kit has no {path}")
         lines.append(f".include {path}")
     return lines
+
+
+# LATCH CELL
+# The latch is a drawn cell. Its input pair is sized by the slice's offset
+# study, and the sizing takes it as it stands.
+def latch_input(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"sizing: no latch netlist {path}")
+    found = []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() in ("xinp", "xinn"):
+            sizes = dict(field.split("=", 1) for field in fields[5:] if "=" in field)
+            try:
+                found.append((float(sizes["w"]), float(sizes["l"])))
+            except (KeyError, ValueError):
+                raise SizingError(f"sizing: cannot read the size of {fields[0]} in {path}") from None
+    if len(found) != 2:
+        raise SizingError(f"sizing: {path} must hold Xinp and Xinn once each")
+    if found[0] != found[1]:
+        raise SizingError(f"sizing: the latch input devices in {path} differ, {found[0]} and {found[1]}")
+    w, l = found[0]
+    if not (w > 0 and l > 0):
+        raise SizingError(f"sizing: the latch input devices in {path} have no size")
+    return {"w": w, "l": l, "path": path}
 
 
 # BUDGET
@@ -401,7 +425,7 @@ def preamp_candidates(avt, fits, deck_width):
     return found
 
 
-def preamp_deck(root, point, candidates, reference_l, reference_volts, deck_width):
+def preamp_deck(root, point, candidates, reference_l, reference_volts, deck_width, latch):
     device = "sky130_fd_pr__pfet_g5v0d10v5"
     load_model = resistor_model(deck_width)
     lines = [f"preamp candidates at {point['corner']}"]
@@ -428,13 +452,14 @@ def preamp_deck(root, point, candidates, reference_l, reference_volts, deck_widt
             f"Xla{k} outa{k} 0 0 {load_model} l={candidate['deck_load_l']:.3f}",
             f"Xlb{k} outb{k} 0 0 {load_model} l={candidate['deck_load_l']:.3f}",
         ]
-    # Latch input devices as they sit through reset, source and drain at VSS,
-    # each gate at an output common mode, to load the preamp in the deck.
+    # The latch cell in reset, both inputs at an output common mode, loads
+    # each preamp output with one of its inputs.
+    lines.append(f".include {latch['path']}")
     for j, common in enumerate(OUTPUT_COMMON_MODES_V):
         bias = common * (point["temp"] + 273.15) / 300.15
-        for i, w in enumerate(LATCH_WIDTHS_UM):
-            lines += [f"Vprobe{j}_{i} gate{j}_{i} 0 {bias:.4f} ac 1",
-                      f"Xprobe{j}_{i} 0 gate{j}_{i} 0 vdd {device} w={w} l={LATCH_LENGTH_UM}"]
+        lines += [f"Vprobe{j} gate{j} 0 {bias:.4f} ac 1",
+                  f"Vother{j} other{j} 0 {bias:.4f}",
+                  f"Xprobe{j} gate{j} other{j} up{j} down{j} vdd vdd 0 latch"]
     lines += [".control", f"set temp = {point['temp']:g}", f"alter vdd dc = {point['vdd']:g}"]
     for tap in (1, SLICES):
         vdiv = VREFN_V + tap * LSB_V
@@ -451,8 +476,7 @@ def preamp_deck(root, point, candidates, reference_l, reference_volts, deck_widt
             lines.append(f"print imag(i(vin{k})) cph(v(outa{k})-v(outb{k}))")
     lines.append("echo section latch")
     for j in range(len(OUTPUT_COMMON_MODES_V)):
-        for i in range(len(LATCH_WIDTHS_UM)):
-            lines.append(f"print imag(i(vprobe{j}_{i}))")
+        lines.append(f"print imag(i(vprobe{j}))")
     lines += [".endc", ".end"]
     return lines
 
@@ -476,11 +500,11 @@ def divider_deck(root, point, fits, widths):
     return lines
 
 
-def simulate_point(root, point, candidates, reference, fits, widths, deck_width, folder):
+def simulate_point(root, point, candidates, reference, fits, widths, deck_width, latch, folder):
     law = body_temperature(root, point["res"])
     place = folder / f"{point['corner']}_{point['temp']:g}_{point['vdd']:g}".replace("-", "m")
     label = f"{point['corner']} {point['temp']:g} C {point['vdd']:.1f} V"
-    lines = preamp_deck(root, point, candidates, reference["l"], reference["volts"], deck_width)
+    lines = preamp_deck(root, point, candidates, reference["l"], reference["volts"], deck_width, latch)
     sections = run_deck(place / "preamp", lines)
     deck = place / "preamp" / "run.sp"
     ut = UT_PER_K * (point["temp"] + 273.15)
@@ -515,10 +539,9 @@ def simulate_point(root, point, candidates, reference, fits, widths, deck_width,
             }
         results.append(taps)
     omega = 2 * math.pi * CIN_HZ
-    latch = {}
+    loading = {}
     for j, common in enumerate(OUTPUT_COMMON_MODES_V):
-        for i, w in enumerate(LATCH_WIDTHS_UM):
-            latch[(common, w)] = abs(take(sections, "latch", f"imag(i(vprobe{j}_{i}))", deck)) / omega
+        loading[common] = abs(take(sections, "latch", f"imag(i(vprobe{j}))", deck)) / omega
 
     sections = run_deck(place / "divider", divider_deck(root, point, fits, widths))
     deck = place / "divider" / "run.sp"
@@ -530,21 +553,21 @@ def simulate_point(root, point, candidates, reference, fits, widths, deck_width,
         above = (3.0 - out) / current
         below = out / current
         thevenin[w] = above * below / (above + below) * body_factor(law, point["temp"])
-    return {"point": point, "label": label, "candidates": results, "thevenin": thevenin, "latch": latch}
+    return {"point": point, "label": label, "candidates": results, "thevenin": thevenin, "latch": loading}
 
 
 # CHOICE
-def evaluate(candidate, index, runs, constants, fits, latch_w, load_w):
+def evaluate(candidate, index, runs, constants, fits, latch, load_w):
     avt = constants["avt_pmos"]
     pair = pair_sigma(avt, PAIR_UNITS * candidate["unit_w"], candidate["l"])
-    latch_own = pair_sigma(avt, latch_w, LATCH_LENGTH_UM)
+    latch_own = pair_sigma(avt, latch["w"], latch["l"])
     load_l = resistor_length(fits[load_w], candidate["load_ohm"])
     load = segment_sigma(constants, fits[load_w], load_w, load_l)
     points = []
     for run in runs:
         thevenin = max(run["thevenin"].values())
         for tap, figures in run["candidates"][index].items():
-            output_tau = figures["output_ohm"] * (figures["output_f"] + run["latch"][(candidate["common"], latch_w)])
+            output_tau = figures["output_ohm"] * (figures["output_f"] + run["latch"][candidate["common"]])
             contributors = [
                 ("input pair", pair),
                 ("latch", latch_own / figures["gain"]),
@@ -559,7 +582,7 @@ def evaluate(candidate, index, runs, constants, fits, latch_w, load_w):
         item["residual"] = residual(item["thevenin"] * cvdiv, item["output_tau"], PERIOD_S)
     return {
         "candidate": candidate,
-        "latch_w": latch_w,
+        "latch": latch,
         "load_w": load_w,
         "pair": pair,
         "latch_own": latch_own,
@@ -571,7 +594,7 @@ def evaluate(candidate, index, runs, constants, fits, latch_w, load_w):
         "cvdiv": cvdiv,
         "thevenin": max(item["thevenin"] for item in points),
         "area": 2 * PAIR_UNITS * candidate["unit_w"] * candidate["l"]
-        + 2 * latch_w * LATCH_LENGTH_UM + 2 * load_w * load_l,
+        + 2 * load_w * load_l,
     }
 
 
@@ -595,14 +618,13 @@ def misses(result):
     return found
 
 
-def choose(candidates, runs, constants, fits, widths):
+def choose(candidates, runs, constants, fits, widths, latch):
     feasible = []
     for index, candidate in enumerate(candidates):
-        for latch_w in LATCH_WIDTHS_UM:
-            for load_w in widths:
-                result = evaluate(candidate, index, runs, constants, fits, latch_w, load_w)
-                if not misses(result):
-                    feasible.append(result)
+        for load_w in widths:
+            result = evaluate(candidate, index, runs, constants, fits, latch, load_w)
+            if not misses(result):
+                feasible.append(result)
     if not feasible:
         raise SizingError("sizing: no candidate meets the comparator budget")
     return least(feasible)
@@ -612,7 +634,7 @@ def choose(candidates, runs, constants, fits, widths):
 # candidates does not decide a tie.
 def least(results):
     return min(results, key=lambda item: (round(item["area"], 6), item["worst"]["total"],
-                                          item["candidate"]["l"], item["latch_w"], item["load_w"]))
+                                          item["candidate"]["l"], item["load_w"]))
 
 
 def choose_ladder(constants, fits, widths):
@@ -663,8 +685,8 @@ def parameter_rows(best, ladder, divider):
         ("tail_i", candidate["tail"], "A at tt and 27 C"),
         ("load_w", best["load_w"], "um, res_xhigh_po"),
         ("load_l", round(best["load_l"], 3), "um"),
-        ("latch_in_w", best["latch_w"], "um, latch input pair"),
-        ("latch_in_l", LATCH_LENGTH_UM, "um"),
+        ("latch_in_w", best["latch"]["w"], "um, latch input pair, as drawn in cells/latch.spice"),
+        ("latch_in_l", best["latch"]["l"], "um"),
         ("ladder_w", ladder["w"], "um, res_xhigh_po segment"),
         ("ladder_l", round(ladder["l"], 3), "um"),
         ("divider_w", divider["w"], "um, res_xhigh_po unit"),
@@ -727,8 +749,13 @@ def write_table(path, result):
         "  The preamp's common mode and gain do not depend on it, because the loads and the",
         "  tail reference share it.",
         "- The settling check takes VDIV and the preamp output as two poles in series. The",
-        "  preamp output is loaded by the latch input pair in reset, with source and drain",
-        "  at VSS.",
+        "  preamp output is loaded by one input of the latch cell in reset, whose source",
+        "  node floats about one threshold above the gate, so that the input pair is",
+        "  weakly inverted and loads the preamp with most of its gate capacitance.",
+        "- The latch cell is sized by the slice's offset study, and its input pair is",
+        "  referred to the input through the preamp gain. The slice bench shows that the",
+        "  latch's kick at the decision lowers that gain at ff and 125 C (see the",
+        "  offset study), so the slice's Monte Carlo, not this term, judges the latch.",
         "- The schematic preamp is symmetric, so its systematic offset reads zero here.",
         "  The latch's and the layout's systematic offsets come from the slice benches.",
         "",
@@ -746,7 +773,7 @@ def write_table(path, result):
          f"output common mode {candidate['common']:g} V"),
         ("loads", f"{best['load_w']:g} x {best['load_l']:.3f} um, {candidate['load_ohm'] / 1e3:.0f} kohm",
          f"{100 * best['load_sigma']:.3f} % sigma each"),
-        ("latch input pair", f"{best['latch_w']:g} / {LATCH_LENGTH_UM:g} um",
+        ("latch input pair", f"{best['latch']['w']:g} / {best['latch']['l']:g} um",
          f"{best['latch_own']:.3f} mV sigma of its own"),
         ("ladder segment", f"{ladder['w']:g} x {ladder['l']:g} um",
          f"{ladder['taps'][8]:.3f} and {ladder['taps'][12]:.3f} mV sigma at taps 8 and 12"),
@@ -793,17 +820,18 @@ def resistors(root, folder):
     return widths, fits, deck_width, reference
 
 
-def size(kit, pdk_root, limits, folder, jobs):
+def size(kit, pdk_root, limits, folder, jobs, latch_path):
     root = kit_root(pdk_root, kit)
+    latch = latch_input(latch_path)
     constants = mismatch_constants(root)
     points = corner_points(limits)
     widths, fits, deck_width, reference = resistors(root, folder / "resistors")
     candidates = preamp_candidates(constants["avt_pmos"], fits, deck_width)
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = [pool.submit(simulate_point, root, point, candidates, reference, fits, widths,
-                               deck_width, folder / "points") for point in points]
+                               deck_width, latch, folder / "points") for point in points]
         runs = [future.result() for future in futures]
-    best = choose(candidates, runs, constants, fits, widths)
+    best = choose(candidates, runs, constants, fits, widths, latch)
     ladder = choose_ladder(constants, fits, widths)
     divider = choose_divider(constants, fits, widths)
     trips = trip_budget(best["worst"]["total"], ladder, divider)
@@ -817,11 +845,13 @@ def main(argv=None):
     parser.add_argument("--limits", default=str(ROOT / "signoff" / "flash5.limits.toml"))
     parser.add_argument("--parameters", default=str(ROOT / "flash5" / "sizing.param"))
     parser.add_argument("--table", default=str(ROOT / "doc" / "sizing.rst"))
+    parser.add_argument("--latch", default=str(ROOT / "cells" / "latch.spice"))
     parser.add_argument("--scratch", default=str(ROOT / "build" / "sizing"))
     parser.add_argument("--jobs", type=int, default=min(4, os.cpu_count() or 1))
     options = parser.parse_args(argv)
     try:
-        result = size(options.kit, options.pdk_root, options.limits, Path(options.scratch), options.jobs)
+        result = size(options.kit, options.pdk_root, options.limits, Path(options.scratch), options.jobs,
+                      options.latch)
         write_parameters(options.parameters, result["best"], result["ladder"], result["divider"])
         write_table(options.table, result)
     except SizingError as error:

@@ -240,8 +240,8 @@ def test_each_limit_just_past(change, miss):
     assert sizing.misses(result(**change)) == [miss]
 
 
-def ranked(area, total, l=6.0, latch_w=32.0, load_w=0.69):
-    return {"area": area, "worst": {"total": total}, "candidate": {"l": l}, "latch_w": latch_w, "load_w": load_w}
+def ranked(area, total, l=6.0, load_w=0.69):
+    return {"area": area, "worst": {"total": total}, "candidate": {"l": l}, "load_w": load_w}
 
 
 def test_least_area_in_both_orders():
@@ -316,6 +316,54 @@ def test_trip_budget_just_met_and_missed():
         sizing.trip_budget(2.3, *trip_case(at_limit * 1.01))
 
 
+# LATCH CELL
+LATCH_LINES = [
+    ".subckt latch INP INN OUTP OUTN CLKB VDD VSS",
+    "Xinp left INP tail VDD sky130_fd_pr__pfet_g5v0d10v5 w={inp} l=1",
+    "Xinn right INN tail VDD sky130_fd_pr__pfet_g5v0d10v5 w={inn} l=1",
+    ".ends",
+]
+
+
+def latch_file(tmp_path, inp="48", inn="48", drop=None):
+    lines = [line.format(inp=inp, inn=inn) for line in LATCH_LINES if not (drop and line.startswith(drop))]
+    path = tmp_path / "latch.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_latch_input_read(tmp_path):
+    latch = sizing.latch_input(latch_file(tmp_path))
+    assert (latch["w"], latch["l"]) == (48.0, 1.0)
+
+
+def test_latch_input_of_the_cell():
+    latch = sizing.latch_input(ROOT / "cells" / "latch.spice")
+    assert latch["w"] == committed_parameters()["latch_in_w"]
+    assert latch["l"] == committed_parameters()["latch_in_l"]
+
+
+@pytest.mark.parametrize("inp, inn", [("48", "32"), ("32", "48")])
+def test_latch_input_unequal_fails(tmp_path, inp, inn):
+    with pytest.raises(sizing.SizingError, match="differ"):
+        sizing.latch_input(latch_file(tmp_path, inp, inn))
+
+
+@pytest.mark.parametrize("inp, drop, message", [
+    ("4x8", None, "cannot read"),
+    ("48", "Xinn", "once each"),
+    ("0", None, "no size"),
+])
+def test_latch_input_garbled_fails(tmp_path, inp, drop, message):
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.latch_input(latch_file(tmp_path, inp, inp if drop is None else "48", drop))
+
+
+def test_latch_input_missing_fails(tmp_path):
+    with pytest.raises(sizing.SizingError, match="no latch netlist"):
+        sizing.latch_input(tmp_path / "absent.spice")
+
+
 # SECOND SIMULATIONS
 @pytest.fixture(scope="module")
 def chosen(tmp_path_factory):
@@ -333,16 +381,19 @@ def chosen(tmp_path_factory):
     }
     candidate["deck_load_l"] = sizing.resistor_length(fitted[deck_width], candidate["load_ohm"])
     point = [item for item in sizing.corner_points(LIMITS) if item["corner"] == "tt"][0]
-    run = sizing.simulate_point(root, point, [candidate], reference, fitted, widths, deck_width, folder / "points")
+    latch = sizing.latch_input(ROOT / "cells" / "latch.spice")
+    run = sizing.simulate_point(root, point, [candidate], reference, fitted, widths, deck_width, latch,
+                                folder / "points")
     return {"root": root, "point": point, "candidate": candidate, "reference": reference,
-            "deck_width": deck_width, "figures": run["candidates"][0][1], "folder": folder}
+            "deck_width": deck_width, "latch": latch, "figures": run["candidates"][0][1], "folder": folder}
 
 
 def second_deck(chosen, body):
     lines = sizing.preamp_deck(chosen["root"], chosen["point"], [chosen["candidate"]],
-                               chosen["reference"]["l"], chosen["reference"]["volts"], chosen["deck_width"])
+                               chosen["reference"]["l"], chosen["reference"]["volts"], chosen["deck_width"],
+                               chosen["latch"])
     lines = lines[:lines.index(".control")]
-    return [line for line in lines if not line.startswith(("Vprobe", "Xprobe"))] + body
+    return [line for line in lines if not line.startswith(("Vprobe", "Vother", "Xprobe"))] + body
 
 
 def run(folder, lines):
