@@ -13,11 +13,16 @@ SHELL := /bin/bash
 all: check-rings signoff
 
 # LAYOUTS AND NETLISTS
-cells: build/cabrel/sweep.done
+cells: build/cabrel/sweep.done build/cells/cells.done
 
 build/cabrel/sweep.done: $(wildcard cabrel/*.tcl)
 	mkdir -p build/cabrel
 	$(MAGIC) cabrel/make_sweep.tcl > build/cabrel/sweep.log 2>&1 || { tail -20 build/cabrel/sweep.log; exit 1; }
+	touch $@
+
+build/cells/cells.done: $(wildcard cabrel/*.tcl) $(wildcard cells/*.tcl)
+	mkdir -p build/cells
+	$(MAGIC) cells/make_cells.tcl > build/cells/cells.log 2>&1 || { tail -20 build/cells/cells.log; exit 1; }
 	touch $@
 
 # Regenerates the committed configuration after a change to the sweep.
