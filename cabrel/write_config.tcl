@@ -5,6 +5,7 @@ namespace eval cabrel {}
 foreach part {rules params sweep pelgrom resistor ladder divider} {
     source [file join $home $part.tcl]
 }
+source [file join [file dirname $home] cells cells.tcl]
 
 if {![info exists env(PDK_ROOT)]} {
     puts stderr "write_config: PDK_ROOT is not set"
@@ -38,6 +39,14 @@ foreach cell [cabrel::sweep] {
     puts {[[cell]]}
     puts "name = \"$name\""
     puts "ports = \"[cabrel::ports $part $options]\""
+}
+foreach name [cells::names] {
+    puts ""
+    puts {[[cell]]}
+    puts "name = \"$name\""
+    puts "layout = \"build/cells/$name.mag\""
+    puts "schematic = \"cells/$name.spice\""
+    puts "ports = \"[dict get $cells::ports $name]\""
 }
 
 puts ""
@@ -178,6 +187,31 @@ row name [quoted divider_range_error] \
     min -0.1 max 0.1 unit [quoted LSB] reason $divider_reason
 sigma_row divider_sigma "sigma of the ratio error of $divider at VIN of 3.0 V" \
     divider_ratio.ratio_error_3v0_pct $divider $ratio $ratio_share % $divider_reason
+
+# LEAF CELLS
+puts ""
+puts "# LEAF CELLS"
+bench latch_decision
+row name [quoted latch_decision] \
+    about [quoted "decision time of latch with a quarter LSB after the smallest preamp gain, each way round, from CLKB falling to the rising output"] \
+    figure [quoted latch_decision.decision_ns] cell [quoted latch] \
+    max 20 unit [quoted ns] {corners} {["ss"]} \
+    reason [quoted "the slow corner, as the converter's speed budget asks"] \
+    at {{temp = [-40, 125]}}
+foreach {cell edges states} {
+    inverter "into one nand2 input, both output edges" "A low and A high"
+    nand2 "into an inverter, each input toggling with the other high, both output edges" "all four input states"
+} {
+    bench ${cell}_delay
+    row name [quoted ${cell}_delay] \
+        about [quoted "delay of $cell $edges, from the 50 % point of a 1 ns input edge to the 50 % point of the output"] \
+        figure [quoted ${cell}_delay.delay_ns] cell [quoted $cell] \
+        max 5 unit [quoted ns]
+    row name [quoted ${cell}_levels] \
+        about [quoted "settled outputs of $cell not within 10 % of the right rail, over $states"] \
+        figure [quoted ${cell}_delay.wrong_levels] cell [quoted $cell] \
+        min 0 max 0
+}
 
 # FAULTS
 # The centroid of the pair is checked by the unit tests alone, because
