@@ -22,7 +22,7 @@ The device procs below the parts are used by every part:
 |---|---|
 | `finger_row` | a row of gates across one diffusion strip, shared source and drain regions, a contact and li strip on each region except those left bare |
 | `gate_contact` | poly carried from a gate to a poly contact, with li, mcon and a met1 pad stacked on it |
-| `sd_strap` | mcon down a source or drain contact and a met1 strap to a bus below the row |
+| `sd_strap` | mcon down a source or drain contact and a met1 strap to a bus below or above the row |
 | `via1` | a via1 with its met1 and met2 pads |
 | `tap_strip` | tap diffusion with a row of contacts, li and met1 over its length |
 | `guard_ring` | four tap strips around a box, and for an n-well ring one n-well over all of it |
@@ -152,6 +152,102 @@ The divider holds A + B equal units of W × L in one column, A in series from TO
 ### Unit length of the converter's divider
 
 The converter's divider is 4:1 with units of 100 kΩ, 2.85 µm wide ("cabrel and the flash5 supply-sense converter", section Divider). At the nominal sheet resistance of 2000 Ω per square, weff is 2.794 µm and the two heads take 2 × 188.2 / 4.204 = 89.53 Ω, which leaves 99910.47 Ω for the body. That is leff = 99910.47 × 2.794 / 2000 = 139.5749 µm and L = 139.6341 µm, 139.635 µm on the grid. At that L the model gives 100000.63 Ω. The divider cell is divider_a4_b1_w2p85_l139p635, 145.685 × 24.37 µm.
+
+## Leaf cells
+
+The converter's 3.3 V leaf cells are drawn by hand with the device procs, one Tcl file each in cells/. `make cells` runs cells/make_cells.tcl in Magic, which writes build/cells/NAME.mag. The schematics are the committed cells/NAME.spice, and every device is a g5v0d10v5 device at the netlist's W and L. signoff/cabrel.toml lists each cell with its own layout, schematic and ports.
+
+| Cell | Ports | Drawn size | Devices |
+|---|---|---|---|
+| inverter | A Y VDD VSS | 2.03 × 5.22 µm | pmos 2 / 0.8 µm, nmos 1 / 0.8 µm |
+| nand2 | A B Y VDD VSS | 3.11 × 6.22 µm | two pmos 2 / 0.8 µm in parallel, two nmos 2 / 0.8 µm in series |
+| latch | INP INN OUTP OUTN CLKB VDD VSS | 24.82 × 23.61 µm | PMOS-input StrongARM, 11 devices drawn as 30 fingers and 2 dummies |
+
+The drawn size is the bounding box of all layers, the n-well included. signoff gives the cells 10.97, 19.92 and 592.83 µm² with their implants.
+
+| Cell | Port | Layer | Where |
+|---|---|---|---|
+| inverter | A | met1 | gate pad between the rows |
+| | Y | met1 | drain strap between the rows |
+| nand2 | A, B | met1 | gate pads between the rows |
+| | Y | met2 | jog over the A pad |
+| latch | INP, INN | met2 | their buses above the input row, on the centre line |
+| | OUTP, OUTN | met2 | their buses between the cross-coupled rows, on the centre line |
+| | CLKB | met2 | bus below the VDD strip, on the centre line |
+| all | VDD, VSS | met1 | n-tap strip at the top, p-tap strip at the bottom |
+
+### Body ties
+
+Every cell has a p-tap strip along its bottom edge for VSS and an n-tap strip along its top edge for VDD, each 290 nm tall, contacted along its length and covered by li and met1 (`cabrel::supply_strips`). One n-well starts 340 nm above the nmos diffusion (diff/tap.9) and covers the pmos rows and the VDD strip, with 330 nm to spare (diff/tap.17 and diff/tap.19). The nmos bodies are the substrate, tied to VSS by the bottom strip, and the pmos bodies are the well, tied to VDD by the top strip.
+
+In the latch the VDD strip lies more than 15 µm from the cross-coupled pmos, further than LU.3 allows. A second n-tap of the strip's width therefore runs up the centre line between the two cross-coupled halves. It reaches VDD through the well.
+
+### Inverter and NAND
+
+Both cells have the nmos row above the VSS strip and the pmos row below the VDD strip. Each gate is one poly line through both rows, with its contact in the 670 nm gap between them (`cabrel::pmos_bottom`). An input pad carries no strap, so it is grown to the 0.083 µm² of met1.6.
+
+- In the inverter the two drains lie one above the other, and one met1 strap joins them.
+- In the NAND the nmos row reads Y, A, mid, B, VSS and the pmos row VDD, A, Y, B, VDD. The middle region of the nmos stack keeps its contact, which puts the gates of both rows on the same pitch. Y crosses the A pad in met2 at pad height.
+
+### Latch
+
+The latch is drawn about the centre line x = 0. Its right half is the mirror image of its left half with INP and INN, OUTP and OUTN, and left and right exchanged. Each row is written once as its left half, and `cabrel::mirrored` and `cabrel::mirror_image` give the rest.
+
+| Band, from the bottom | Contents |
+|---|---|
+| VSS strip | |
+| nmos | resets of 1 / 0.8 µm outside, cross-coupled nmos of 2 × 4 / 1 µm inside |
+| gap | CLKB on the reset pads, then OUTN, the cross-coupled gate pads and OUTP |
+| pmos | cross-coupled pmos of 2 × 4 / 1 µm on the nmos gates' poly, n-tap on the centre line |
+| drain buses | left, tail and right |
+| input pair | 8 fingers of 8 / 1 µm a side and a dummy at each end |
+| gate buses | INP and INN |
+| tail | 2 fingers of 1 / 2 µm, then the CLKB bus and the VDD strip |
+
+- The input row reads D A A B B B B A A B B A A A A B B D, with A on INP and B on INN. Each half is a common centroid of its own, and the two halves are mirror images, so both inputs have their centroid on the centre line. Gates are paired on their drains, so the regions alternate between tail and a drain, each drain covers four regions and the row ends in tail.
+- Each dummy has its gate strapped to the tail regions on both sides of it, and lvs drops it as a shorted device. With the dummies' gates on VDD, lvs kept them as an extra pfet.
+- Each cross-coupled half is an nmos and a pmos row of two fingers around one drain, on the same two poly lines, as in an inverter. Its drain strap runs straight from the nmos to the pmos.
+- Every strap that rises through the drain buses stands at a gate centre of the input row, where no strap of the input row comes down. The cross-coupled rows therefore end at the two gates beside the centre, and the resets at the nearest gates that leave 300 nm (diff/tap.15a) to them.
+- CLKB runs from the reset pads up both sides of the cell to the tail pads.
+
+Nets that are each other's images must both cross the centre line, so their wiring cannot lie in mirror places. Each such pair instead gets straps of the same length, each crossing the other's bus once. Every drain strap of the input row reaches the left bus, every input gate strap the INN bus, every cross-coupled source strap the right bus, and the resets' OUTN and OUTP straps both reach the OUTP bus. The cross-coupled gate pads sit midway between OUTN below and OUTP above. The tail bus lies between left and right, so each drain bus has tail on one side. With tail above both, a run of signoff on the leaf cells alone gave the right bus 16.95 fF against 15.70 fF on the left.
+
+tests/cells.test extracts the latch and checks that its 32 devices are their own mirror image with the nets exchanged, and that INP and INN have their centroid on the centre line. Moving one device by one grid step fails the first check.
+
+### Rows
+
+| Row | Figure | Limit | Corners |
+|---|---|---|---|
+| latch_decision | decision_ns, from CLKB falling to the rising output, with a quarter LSB after the preamp gain, each way round | at most 20 ns | ss, at −40 °C and 125 °C |
+| inverter_delay | delay_ns of the falling and the rising output, into one NAND input with the other high | at most 5 ns | tt, ss, ff |
+| inverter_levels | wrong_levels, settled outputs not within 10 % of their rail, for A low and high | 0 | tt, ss, ff |
+| nand2_delay | delay_ns of both output edges for each input with the other high, into an inverter | at most 5 ns | tt, ss, ff |
+| nand2_levels | wrong_levels over all four input states | 0 | tt, ss, ff |
+
+Delays run from the 50 % point of a 1 ns input edge to the 50 % point of the output. The settled levels are read 0.1 ns before the next input edge or the end of the run.
+
+From `signoff run signoff/cabrel.toml`, on the extracted layout:
+
+| Row | tt | ss | ff |
+|---|---|---|---|
+| latch_decision, OUTP and OUTN rising | | 8.56 and 8.84 ns at −40 °C, 10.97 and 11.09 ns at 125 °C | |
+| inverter_delay, output falling and rising | 0.24 and 0.35 ns | 0.33 and 0.41 ns | 0.18 and 0.30 ns |
+| nand2_delay, A rising, B falling, B rising, A falling | 0.18, 0.44, 0.17 and 0.37 ns | 0.27, 0.52, 0.26 and 0.44 ns | 0.12, 0.38, 0.10 and 0.31 ns |
+| inverter_levels, nand2_levels | 0 | 0 | 0 |
+
+The same run extracts 130.7 fF of wiring in the latch. Summed over its capacitors to other nets, left carries 16.17 fF and right 16.65 fF, OUTP 8.19 fF and OUTN 8.11 fF, INP 13.47 fF and INN 13.95 fF.
+
+On its schematic the latch decides in 5.37 ns at ss and −40 °C and in 7.03 ns at 125 °C, both ways round (`signoff sim` with `--schematic`). We reran the deck that signoff wrote for ss at −40 °C with ngspice and the project's two init lines, removing capacitors from the latch's extracted netlist.
+
+| Removed | OUTP rising | OUTN rising |
+|---|---|---|
+| nothing | 8.56 ns | 8.84 ns |
+| all of the latch's wiring | 7.03 ns | 7.03 ns |
+| wiring on left and right | 7.58 ns | 7.72 ns |
+| wiring on OUTP and OUTN | 7.92 ns | 7.90 ns |
+| wiring on tail | 8.26 ns | 8.55 ns |
+
+The drawn junctions and the inverters' wiring account for the step from 5.37 to 7.03 ns. The latch's own wiring adds 1.5 to 1.8 ns, most of it on left and right. The 0.28 ns between the two ways comes from the wiring on OUTP and OUTN.
 
 ## Parameter limits
 
@@ -341,9 +437,14 @@ It prints one line a block, then `rings: N ok, N failed, T s`, and exits 1 if an
 - For the mirror, `make test` reads back the gates in row order, the reference and output cascodes' common centroid and their 1:N count, the dummies on S, two middle nodes a unit, the netlist against the extracted devices and each refused parameter, and counts Magic's rule errors on every swept mirror.
 - `make check-rings` runs the guard-ring check on every swept instance, and tests/rings.test runs it on drawn cases: a ring deleted, cut by one contact and by one grid step, of the wrong type, without its well, across its block, at the edge of its box and of the 20 µm window, two blocks with unequal margins in both orders of the list, and missing or garbled layouts and lists.
 - `make test` reads each swept ladder and divider back from extraction: every segment, unit and dummy with its model, l and terminals in column order, the dummies at both ends and on their nets, the divider's B units in the middle, each tap on its own port and its own met2 track to the right edge, SH as the first met2 above and below every tap track near its via, in its middle and at the edge, the netlist against the extracted devices, and Magic's rule count.
+- `signoff run signoff/cabrel.toml` also runs drc, lvs against the committed netlists and extraction on the three leaf cells, and their five rows. tests/cells.test checks the finger split, the mirrored row lists, the placement of the resets, the growth of a lone pad and the latch's mirror symmetry read back from extraction.
 - The fault pair_aabb_order draws the units as AABB. Extraction and lvs still match, and the centroid tests catch it.
 
 ## Open points
+
+- The latch's mirror image pairs carry unequal wiring where their buses must lie at different heights. The extracted latch puts 0.48 fF more on right than on left and 0.08 fF more on OUTP than on OUTN, and OUTP rises 0.28 ns sooner than OUTN at ss and −40 °C. No row here measures the latch's own offset.
+- On the extracted layout the latch takes 11.09 ns at ss and 125 °C against 7.03 ns on its schematic, whose devices carry no junction areas.
+- Magic warns that each dummy of the latch's input row is missing a terminal, because both its diffusions are on tail.
 
 - ngspice applies no temperature coefficient to the body of the kit's res_xhigh_po, whose value depends on node voltages. The DC deck that tests/extracted.test writes drew 6.06 µA through the ladder at 27 °C and, run once more at 125 °C, 6.08 µA, against about 8 µA at 125 °C in "cabrel and the flash5 supply-sense converter", section Ladder, from a coefficient near −2.5 × 10⁻³ per kelvin. Ratios do not depend on it. The references' load at 125 °C does.
 - The kit's substrate term in the res_xhigh_po model acts on the voltage of the terminal r1 alone, so the divider's systematic error depends on which end of each unit the netlist calls r1. The extracted divider reads +1.59 mV at 2.5 V, where "Design review of the flash5 plan" lists −1.3 mV among the figures it found sound.
