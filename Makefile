@@ -8,7 +8,7 @@ PYTHON := /usr/bin/python3
 CONFIGS := cabrel flash5
 SHELL := /bin/bash
 
-.PHONY: all cells config sizing check-rings signoff test clean
+.PHONY: all cells config sizing study check-rings signoff test test-layout clean
 
 all: check-rings signoff
 
@@ -34,6 +34,11 @@ config:
 sizing:
 	$(PYTHON) flash5/sizing.py
 
+# Regenerates doc/offset_study.rst, offset against tap voltage at every point
+# of the offset row. It runs 2,400 slice simulations, about 15 minutes on 8 cores.
+study:
+	$(PYTHON) flash5/offset_study.py
+
 # GUARD RINGS
 check-rings: cells
 	mkdir -p build/rings
@@ -52,11 +57,18 @@ signoff: cells
 	done; \
 	exit $$status
 
-test:
+test: cells
 	mkdir -p build
 	$(MAGIC) tests/run.tcl > build/test.log 2>&1; status=$$?; \
 	grep -E '^(==== |---- )|passed, .* failed$$' build/test.log; \
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests || status=1; \
+	exit $$status
+
+# The Magic suite alone, for the layout faults.
+test-layout: cells
+	mkdir -p build
+	$(MAGIC) tests/run.tcl > build/test.log 2>&1; status=$$?; \
+	grep -E '^(==== |---- )|passed, .* failed$$' build/test.log; \
 	exit $$status
 
 clean:

@@ -223,5 +223,5 @@ puts {[[fault]]}
 puts {name = "pair_aabb_order"}
 puts {patch = "tests/faults/pair_aabb_order.patch"}
 puts {build = "make cells"}
-puts {command = "make test"}
+puts {command = "make test-layout"}
 puts {says = "pair-centroid"}

@@ -35,7 +35,7 @@ proc cells::riser {x contact yend y} {
 #   CLKB on the resets' pads, then OUTN, the cross-coupled pads and OUTP
 #   cross-coupled pmos (2 x 4 / 1 um) on the same poly lines as the nmos
 #   left, tail and right buses
-#   input pair (8 x 8 / 1 um a side) in common centroid, a dummy at each end
+#   input pair (8 x 6 / 1 um a side) in common centroid, a dummy at each end
 #   with its gate on its tail diffusions
 #   INP and INN buses
 #   tail device (2 x 1 / 2 um), CLKB bus, VDD strip
@@ -44,7 +44,7 @@ proc cells::latch {} {
     set l [cabrel::length_nm latch l 1 500 20000]
     set lreset [cabrel::length_nm latch l 0.8 500 20000]
     set ltail [cabrel::length_nm latch l 2 500 20000]
-    set win [cabrel::finger_width latch 64 8]
+    set win [cabrel::finger_width latch 48 8]
     set wcross [cabrel::finger_width latch 8 2]
     set wreset [cabrel::finger_width latch 1 1]
     set wtail [cabrel::finger_width latch 2 2]

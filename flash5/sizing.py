@@ -683,6 +683,7 @@ def parameter_rows(best, ladder, divider):
         ("pair_unit_w", candidate["unit_w"], "um"),
         ("pair_l", candidate["l"], "um"),
         ("tail_i", candidate["tail"], "A at tt and 27 C"),
+        ("common_v", candidate["common"], "V, preamp output common mode at tt and 27 C"),
         ("load_w", best["load_w"], "um, res_xhigh_po"),
         ("load_l", round(best["load_l"], 3), "um"),
         ("latch_in_w", best["latch"]["w"], "um, latch input pair, as drawn in cells/latch.spice"),

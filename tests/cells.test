@@ -2,7 +2,7 @@ source [file join $root cells cells.tcl]
 
 # FINGERS
 foreach {case w fingers result} {
-    latch-input     64      8   8000
+    latch-input     48      8   6000
     smallest        0.84    2   420
     most            26.88   64  420
     single          1       1   1000

@@ -1,0 +1,4 @@
+[[spec]]
+name = "offset"
+figure = "offset.offset_mv"
+samples = 40

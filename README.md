@@ -18,7 +18,7 @@ Two commands cover the work:
 
 | Command | What it does |
 |---|---|
-| `make test` | runs the unit tests in Magic, which print one line `N passed, N failed`, and the pytest cases of the sizing script |
+| `make test` | builds the layouts, runs the unit tests in Magic, which print one line `N passed, N failed`, and the pytest cases of the sizing script, the comparator slice's benches and the offset study |
 | `make` | builds every layout and netlist from source into build/, runs the guard-ring check on them, then runs `signoff run` on signoff/cabrel.toml and signoff/flash5.toml |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on items of signoff/pending, which lists every row, cell and fault of the specification that is not built or not met yet. `make` fails when the guard-ring check fails or either run ends in `SIGNOFF FAIL` or `SIGNOFF ERROR`.
@@ -28,11 +28,11 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `
 | Folder | Contents |
 |---|---|
 | cabrel/ | the Tcl package, the sweep of instances and the generator of signoff/cabrel.toml |
-| flash5/ | the sizing script and the sizes it writes, flash5/sizing.param |
+| flash5/ | the comparator slice's schematic, the sizing script with the sizes it writes in flash5/sizing.param, and the offset study |
 | benches/ | ngspice decks that signoff runs |
 | signoff/ | configurations, copies of the locked limits and the pending list |
 | tests/ | tcltest suites and pytest cases, cases/ for inputs we write, faults/ for fault patches |
-| doc/ | notes on the library, the converter's interface, its sizes and the design review |
+| doc/ | notes on the library, the converter's interface, its sizes, the comparator slice, the offset study and the design review |
 
 The locked specification lives outside the project and is copied in with `rsync -rl --exclude pending ../shared/lock/ .`.
 
@@ -43,3 +43,7 @@ The swept instances are listed once, in cabrel/sweep.tcl. After a change there, 
 ## Changing the sizes
 
 flash5/sizing.py derives the comparator, ladder and divider sizes from the kit's mismatch constants and an ngspice run of the preamp at every point of the offset row. `make sizing` writes flash5/sizing.param and doc/sizing.rst afresh. Both files are committed, and a test fails while either differs from what the script writes.
+
+## Offset study
+
+flash5/offset_study.py runs the offset bench on the slice schematic at taps 1, 8, 16, 24 and 31 with 40 samples at each point of the offset row, and writes doc/offset_study.rst. benches/offset.sp runs at the tap with the largest sigma, and a test fails while the two disagree. `make study` runs it again after a change to the slice.

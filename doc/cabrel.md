@@ -161,9 +161,9 @@ The converter's 3.3 V leaf cells are drawn by hand with the device procs, one Tc
 |---|---|---|---|
 | inverter | A Y VDD VSS | 2.03 × 5.22 µm | pmos 2 / 0.8 µm, nmos 1 / 0.8 µm |
 | nand2 | A B Y VDD VSS | 3.11 × 6.22 µm | two pmos 2 / 0.8 µm in parallel, two nmos 2 / 0.8 µm in series |
-| latch | INP INN OUTP OUTN CLKB VDD VSS | 24.82 × 23.61 µm | PMOS-input StrongARM, 11 devices drawn as 30 fingers and 2 dummies |
+| latch | INP INN OUTP OUTN CLKB VDD VSS | 24.82 × 21.61 µm | PMOS-input StrongARM, 11 devices drawn as 30 fingers and 2 dummies |
 
-The drawn size is the bounding box of all layers, the n-well included. signoff gives the cells 10.97, 19.92 and 592.83 µm² with their implants.
+The drawn size is the bounding box of all layers, the n-well included. signoff gives the cells 10.97, 19.92 and 543.19 µm² with their implants.
 
 | Cell | Port | Layer | Where |
 |---|---|---|---|
@@ -200,7 +200,7 @@ The latch is drawn about the centre line x = 0. Its right half is the mirror ima
 | gap | CLKB on the reset pads, then OUTN, the cross-coupled gate pads and OUTP |
 | pmos | cross-coupled pmos of 2 × 4 / 1 µm on the nmos gates' poly, n-tap on the centre line |
 | drain buses | left, tail and right |
-| input pair | 8 fingers of 8 / 1 µm a side and a dummy at each end |
+| input pair | 8 fingers of 6 / 1 µm a side and a dummy at each end |
 | gate buses | INP and INN |
 | tail | 2 fingers of 1 / 2 µm, then the CLKB bus and the VDD strip |
 
@@ -230,24 +230,14 @@ From `signoff run signoff/cabrel.toml`, on the extracted layout:
 
 | Row | tt | ss | ff |
 |---|---|---|---|
-| latch_decision, OUTP and OUTN rising | | 8.56 and 8.84 ns at −40 °C, 10.97 and 11.09 ns at 125 °C | |
+| latch_decision, OUTP and OUTN rising | | 7.48 and 7.70 ns at −40 °C, 9.67 and 9.77 ns at 125 °C | |
 | inverter_delay, output falling and rising | 0.24 and 0.35 ns | 0.33 and 0.41 ns | 0.18 and 0.30 ns |
 | nand2_delay, A rising, B falling, B rising, A falling | 0.18, 0.44, 0.17 and 0.37 ns | 0.27, 0.52, 0.26 and 0.44 ns | 0.12, 0.38, 0.10 and 0.31 ns |
 | inverter_levels, nand2_levels | 0 | 0 | 0 |
 
-The same run extracts 130.7 fF of wiring in the latch. Summed over its capacitors to other nets, left carries 16.17 fF and right 16.65 fF, OUTP 8.19 fF and OUTN 8.11 fF, INP 13.47 fF and INN 13.95 fF.
+The same run extracts 117.86 fF of wiring in the latch. Summed over its capacitors to other nets, left carries 14.29 fF and right 14.73 fF, OUTP 8.19 fF and OUTN 8.11 fF, INP 11.68 fF and INN 12.18 fF.
 
-On its schematic the latch decides in 5.37 ns at ss and −40 °C and in 7.03 ns at 125 °C, both ways round (`signoff sim` with `--schematic`). We reran the deck that signoff wrote for ss at −40 °C with ngspice and the project's two init lines, removing capacitors from the latch's extracted netlist.
-
-| Removed | OUTP rising | OUTN rising |
-|---|---|---|
-| nothing | 8.56 ns | 8.84 ns |
-| all of the latch's wiring | 7.03 ns | 7.03 ns |
-| wiring on left and right | 7.58 ns | 7.72 ns |
-| wiring on OUTP and OUTN | 7.92 ns | 7.90 ns |
-| wiring on tail | 8.26 ns | 8.55 ns |
-
-The drawn junctions and the inverters' wiring account for the step from 5.37 to 7.03 ns. The latch's own wiring adds 1.5 to 1.8 ns, most of it on left and right. The 0.28 ns between the two ways comes from the wiring on OUTP and OUTN.
+On its schematic the latch decides in 4.69 ns at ss and −40 °C and in 6.22 ns at 125 °C, both ways round (`signoff sim` with `--schematic`). A first drawing with input devices of 64 / 1 µm decided in 8.56 and 8.84 ns against 5.37 ns on its schematic. Rerunning signoff's deck for ss at −40 °C with capacitors removed from its extracted netlist gave 7.03 ns both ways with none of the latch's wiring. The rest of the step from the schematic comes from the drawn junctions, which the schematic's devices lack (the kit sets ad, as, pd and ps to 0), and from the inverters' wiring. Of the latch's own wiring, left and right cost most, and the wiring on OUTP and OUTN makes the two ways differ by 0.28 ns. We have not repeated this for the 48 / 1 µm drawing.
 
 ## Parameter limits
 
