@@ -20,12 +20,13 @@ build/cabrel/sweep.done: $(wildcard cabrel/*.tcl)
 	$(MAGIC) cabrel/make_sweep.tcl > build/cabrel/sweep.log 2>&1 || { tail -20 build/cabrel/sweep.log; exit 1; }
 	touch $@
 
-build/cells/cells.done: $(wildcard cabrel/*.tcl) $(wildcard cells/*.tcl)
+build/cells/cells.done: $(wildcard cabrel/*.tcl cells/*.tcl)
 	mkdir -p build/cells
-	$(MAGIC) cells/make_cells.tcl > build/cells/cells.log 2>&1 || { tail -20 build/cells/cells.log; exit 1; }
+	$(MAGIC) cells/make_cells.tcl > build/cells/make.log 2>&1 || { tail -20 build/cells/make.log; exit 1; }
 	touch $@
 
-# Regenerates the committed configuration after a change to the sweep.
+# Regenerates the committed configuration after a change to the sweep or
+# to a leaf cell's ports.
 config:
 	tclsh cabrel/write_config.tcl > signoff/cabrel.toml
 

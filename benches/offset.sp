@@ -6,12 +6,12 @@ Comparator offset, trip point of one slice found by bisection
 
 * The kit's res_xhigh_po body falls to zero resistance near 1.8 kV across a
 * 317 um load, which gives the slice a false operating point with the preamp
-* some 2,600 V below ground. ngspice reached it by gmin stepping, and by
-* Newton from the state a decision left, for two samples of the offset study
-* at tt and 125 C. So gmin stepping gives way to source stepping, every
-* decision starts from a reset circuit, and a run whose preamp output starts
+* some 2,600 V below ground. ngspice's first Newton try and its gmin
+* stepping both reached it, for two samples of the offset study at tt and
+* 125 C, at three taps. Every operating point is therefore found by source
+* stepping alone, from a reset circuit, and a run whose preamp output starts
 * outside the supply prints no figure.
-.option gminsteps = 0
+.option noopiter gminsteps = 0
 
 * SUPPLY AND INPUTS
 Vdd vdd 0 {vdd}

@@ -4,9 +4,9 @@ Slice operating point, gain and headroom at taps 1 and 31
 
 * The kit's res_xhigh_po body falls to zero resistance near 1.8 kV across a
 * 317 um load, which gives the slice a false operating point with the preamp
-* some 2,600 V below ground. gmin stepping reached it in the offset study, so
-* it gives way to source stepping here too.
-.option gminsteps = 0
+* some 2,600 V below ground. The operating point is found by source stepping
+* alone, as in the offset bench.
+.option noopiter gminsteps = 0
 
 * SUPPLY AND INPUTS
 * The latch is held in reset, where it loads the preamp through the whole

@@ -18,14 +18,9 @@ proc cabrel::build {folder kit part args} {
     file mkdir $folder
     file delete -- [file join $folder $name.mag] [file join $folder $name.spice]
     set record [$part {*}$args]
-    save_cell $folder $name
-    write_netlist $record [file join $folder $name.spice]
-    return $record
-}
 
-# Magic takes a path given to save as a new cell name, so save from inside
-# the folder, and check that the file is really there.
-proc cabrel::save_cell {folder name} {
+    # Magic takes a path given to save as a new cell name, so save from
+    # inside the folder, and check that the file is really there.
     set here [pwd]
     cd $folder
     set failed [catch {save $name} message]
@@ -34,6 +29,8 @@ proc cabrel::save_cell {folder name} {
     if {$failed || ![file exists $mag]} {
         error "cabrel: Magic did not save $mag $message"
     }
+    write_netlist $record [file join $folder $name.spice]
+    return $record
 }
 
 # Every swept instance into folder.

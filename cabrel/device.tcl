@@ -76,14 +76,12 @@ proc cabrel::finger_row {type x0 y0 w l gates {bare {}}} {
                 bbox [list $x0 [expr {$y1 - [rule poly.8]}] $x2 [expr {$y2 + [rule poly.8]}]]]
 }
 
-# Source or drain region of a row strapped to met1, metal running down or up
-# to yend.
-proc cabrel::sd_strap {cx cy1 cy2 yend} {
+# Source or drain region of a row strapped to met1, metal running down to ybottom.
+proc cabrel::sd_strap {cx cy1 cy2 ybottom} {
     set half [expr {[rule licon.1] / 2}]
     rect viali [expr {$cx - $half}] $cy1 [expr {$cx + $half}] $cy2
     set wide [via1_half]
-    rect metal1 [expr {$cx - $wide}] [expr {min($yend, $cy1 - [rule m1.5])}] \
-        [expr {$cx + $wide}] [expr {max($yend, $cy2 + [rule m1.5])}]
+    rect metal1 [expr {$cx - $wide}] $ybottom [expr {$cx + $wide}] [expr {$cy2 + [rule m1.5]}]
 }
 
 # GATE CONTACT

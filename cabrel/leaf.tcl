@@ -1,107 +1,157 @@
-# FINGERS
-# Width in nm of each of n equal fingers of a device W um wide. Every finger
-# must lie on the kit's grid and be no narrower than its smallest device.
+# Width in nm of each of n equal fingers of a device w um wide.
 proc cabrel::finger_width {part w fingers} {
     variable device
     set total [length_nm $part w $w $device(w.min) $device(w.max)]
     set n [count $part fingers $fingers 1 64]
     if {$total % ($n * $device(grid))} {
-        error "cabrel: $part -w $w um does not split into $n fingers on the 0.005 um grid"
+        error "cabrel: $part -w $w um does not split into $n equal fingers on the 0.005 um grid"
     }
     set each [expr {$total / $n}]
     if {$each < $device(w.min)} {
-        error "cabrel: $part -w $w um in $n fingers gives [expr {$each / 1000.0}] um a finger, below the minimum of [expr {$device(w.min) / 1000.0}] um"
+        error "cabrel: $part -w $w um in $n fingers is [expr {$each / 1000.0}] um a finger, below the minimum of [expr {$device(w.min) / 1000.0}] um"
     }
     return $each
 }
 
-# MIRRORED ROW
-# The mirror image of a list of nets read along a row: the list reversed,
-# with every net renamed through swap, a list of pairs that exchange under
-# the mirror. A net that swap does not name is its own image.
-proc cabrel::mirror_image {nets swap} {
-    if {[llength $swap] % 2} {
-        error "cabrel: mirror_image takes net pairs, got '$swap'"
+# Units of a pair along one row, 2 x units of them, where the row must map
+# onto itself with A and B exchanged when mirrored about its centre. The left
+# half runs A B B A A B B A ..., the right half is its mirror image with A and
+# B exchanged. Both sides then share one centroid only when each half holds a
+# whole number of A B B A groups, so units must be a multiple of four.
+proc cabrel::mirrored_order {units} {
+    set units [count order units $units 4 64]
+    if {$units % 4} {
+        error "cabrel: a mirrored order needs a multiple of four units a side, got $units"
     }
-    set image [dict create]
-    foreach {a b} $swap {
-        if {$a eq $b || [dict exists $image $a] || [dict exists $image $b]} {
-            error "cabrel: mirror_image names net '$a' or '$b' twice"
+    set half {}
+    for {set k 0} {$k < $units} {incr k} {
+        lappend half [expr {$k % 4 == 0 || $k % 4 == 3 ? "A" : "B"}]
+    }
+    return [concat $half [lreverse [string map {A B B A} $half]]]
+}
+
+# Source or drain region strapped to met1, metal running up to ytop.
+proc cabrel::sd_strap_up {cx cy1 cy2 ytop} {
+    set half [expr {[rule licon.1] / 2}]
+    rect viali [expr {$cx - $half}] $cy1 [expr {$cx + $half}] $cy2
+    set wide [via1_half]
+    rect metal1 [expr {$cx - $wide}] [expr {$cy1 - [rule m1.5]}] [expr {$cx + $wide}] $ytop
+}
+
+# CROSSED BUSES
+# Two met2 buses from xleft to xright that exchange tracks at xc. The first
+# runs at y1 left of xc and at y2 right of it, the second the other way round.
+# The second stays in met2; the first passes under it in met1, between two
+# via1 one via pad and one met2 spacing either side of the second's vertical.
+proc cabrel::crossed_buses {xleft xright xc y1 y2} {
+    set half [track_half]
+    set wide [via1_half]
+    set pad [via1_pad]
+    set step [expr {$pad + [rule m2.2] + $wide}]
+    set p1 [expr {$xc - $step}]
+    set p2 [expr {$xc + $step}]
+    set low [expr {min($y1, $y2)}]
+    set high [expr {max($y1, $y2)}]
+
+    # first bus
+    rect metal2 $xleft [expr {$y1 - $half}] $p1 [expr {$y1 + $half}]
+    via1 $p1 $y1
+    rect metal1 [expr {$p1 - $wide}] [expr {$low - $pad}] [expr {$p1 + $wide}] [expr {$high + $pad}]
+    rect metal1 [expr {$p1 - $wide}] [expr {$y2 - $pad}] [expr {$p2 + $wide}] [expr {$y2 + $pad}]
+    via1 $p2 $y2
+    rect metal2 $p2 [expr {$y2 - $half}] $xright [expr {$y2 + $half}]
+
+    # second bus
+    rect metal2 $xleft [expr {$y2 - $half}] [expr {$xc + $wide}] [expr {$y2 + $half}]
+    rect metal2 [expr {$xc - $wide}] [expr {$low - $half}] [expr {$xc + $wide}] [expr {$high + $half}]
+    rect metal2 [expr {$xc - $wide}] [expr {$y1 - $half}] $xright [expr {$y1 + $half}]
+    return [list [expr {$p1 - $wide}] [expr {$p2 + $wide}]]
+}
+
+# CMOS STACK
+# An nmos row at y0 and a pmos row the gap above it on the same gates, each
+# gate joined in poly across the gap and contacted just above the nmos row.
+# Returns both rows and the gate pads.
+proc cabrel::cmos_stack {x0 y0 wn wp l gates gap} {
+    set top [expr {$y0 + $wn}]
+    set bottom [expr {$top + $gap}]
+    set nmos [finger_row nmos $x0 $y0 $wn $l $gates]
+    set pmos [finger_row pmos $x0 $bottom $wp $l $gates]
+    set pads {}
+    foreach span [dict get $nmos gates] {
+        lappend pads [gate_contact {*}$span $top]
+        lassign $span gx1 gx2
+        rect poly $gx1 $top $gx2 $bottom
+    }
+    return [dict create nmos $nmos pmos $pmos pads $pads]
+}
+
+# Magic takes a path given to save as a new cell name, so save from inside
+# the folder, and check that the file is really there.
+proc cabrel::save_cell {folder name} {
+    file mkdir $folder
+    file delete -- [file join $folder $name.mag]
+    set here [pwd]
+    cd $folder
+    set failed [catch {save $name} message]
+    cd $here
+    set mag [file join $folder $name.mag]
+    if {$failed || ![file exists $mag]} {
+        error "cabrel: Magic did not save $mag $message"
+    }
+    return $mag
+}
+
+# Length along x of a finger row without bare regions.
+proc cabrel::row_width {l gates} {
+    return [expr {2 * [sd_end] + $gates * $l + ($gates - 1) * [sd_inner]}]
+}
+
+# Tap strip of a cell's edge with its contacts kept clear of the corners,
+# as a guard ring keeps them.
+proc cabrel::edge_strap {type x1 y1 x2 y2} {
+    tap_strip $type $x1 $y1 $x2 $y2 [expr {[ring_width] + [rule licon.7]}]
+}
+
+# Length along the gate of a gate pad that carries a port and nothing else.
+# The pad that gate_contact paints is under met1.6's 0.083 um2.
+proc cabrel::pad_length {} {
+    return 400
+}
+
+# The hand-drawn leaf cells. cells/NAME.tcl draws each one, and
+# cells/NAME.spice holds its netlist.
+proc cabrel::leaf_cells {} {
+    return {latch inverter nand2}
+}
+
+# Ports of subcircuit name in a SPICE file, in their order.
+proc cabrel::subckt_ports {path name} {
+    if {[catch {open $path} in]} {
+        error "cabrel: cannot read $path"
+    }
+    set lines [split [read $in] \n]
+    close $in
+    for {set k 0} {$k < [llength $lines]} {incr k} {
+        if {![regexp -nocase {^\s*\.subckt\s+(\S+)(.*)$} [lindex $lines $k] -> cell rest]} {
+            continue
         }
-        dict set image $a $b
-        dict set image $b $a
+        if {$cell ne $name} { continue }
+        if {[string match {+*} [string trimleft [lindex $lines $k+1]]]} {
+            error "cabrel: $path continues the .subckt line of $name, which is not read"
+        }
+        set ports {}
+        foreach word $rest {
+            if {[string match *=* $word]} { break }
+            if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $word]} {
+                error "cabrel: $path has a port '$word' of $name that is not a net name"
+            }
+            lappend ports $word
+        }
+        if {![llength $ports]} {
+            error "cabrel: $path gives $name no ports"
+        }
+        return $ports
     }
-    return [lmap net [lreverse $nets] {
-        expr {[dict exists $image $net] ? [dict get $image $net] : $net}
-    }]
-}
-
-# A whole row from its left half and the half's mirror image. With odd set,
-# the last net of the half lies on the centre line, must be its own image,
-# and is not repeated.
-proc cabrel::mirrored {half swap {odd 0}} {
-    if {!$odd} {
-        return [concat $half [mirror_image $half $swap]]
-    }
-    set centre [lindex $half end]
-    if {[mirror_image [list $centre] $swap] ne [list $centre]} {
-        error "cabrel: net '$centre' on the centre line must be its own image"
-    }
-    return [concat $half [mirror_image [lrange $half 0 end-1] $swap]]
-}
-
-# SUPPLY STRIPS
-# A p-tap strip for VSS whose bottom edge is vss_y and an n-tap strip for
-# VDD whose bottom edge is vdd_y, both from x1 to x2, and one n-well from
-# well_y up over the VDD strip. Returns each strip and a label point on its
-# bare met1.
-proc cabrel::supply_strips {x1 x2 vss_y vdd_y well_y} {
-    set t [ring_width]
-    set stop [rule licon.7]
-    tap_strip ptap $x1 $vss_y $x2 [expr {$vss_y + $t}] $stop
-    tap_strip nwell $x1 $vdd_y $x2 [expr {$vdd_y + $t}] $stop
-    set e [rule difftap.19]
-    rect nwell [expr {$x1 - $e}] $well_y [expr {$x2 + $e}] [expr {$vdd_y + $t + $e}]
-    set x [mid $x1 $x2]
-    set inset [expr {[rule licon.5c] / 2}]
-    return [dict create \
-        vss [list $x1 $vss_y $x2 [expr {$vss_y + $t}]] \
-        vdd [list $x1 $vdd_y $x2 [expr {$vdd_y + $t}]] \
-        vss_label [list $x [expr {$vss_y + $inset}]] \
-        vdd_label [list $x [expr {$vdd_y + $t - $inset}]]]
-}
-
-# Vertical met1 of a strap's width centred on x.
-proc cabrel::strap {x y1 y2} {
-    set half [via1_half]
-    rect metal1 [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
-}
-
-# A point on the bare met1 of a gate pad, above its mcon.
-proc cabrel::pad_label_point {pad} {
-    lassign $pad x1 y1 x2 y2
-    return [list [mid $x1 $x2] [expr {$y2 - [rule m1.5] / 2}]]
-}
-
-# A gate pad that carries no strap grown upwards in met1 to the smallest
-# area of met1.6. Returns the pad as grown.
-proc cabrel::pad_to_area {pad} {
-    lassign $pad x1 y1 x2 y2
-    set width [expr {$x2 - $x1}]
-    set height [expr {(([rule m1.6] + $width - 1) / $width + 4) / 5 * 5}]
-    if {$y2 - $y1 < $height} {
-        set y2 [expr {$y1 + $height}]
-        rect metal1 $x1 $y1 $x2 $y2
-    }
-    return [list $x1 $y1 $x2 $y2]
-}
-
-# Bottom of a pmos row above an nmos row whose top is ny2, with gate
-# contacts between them. The n-well stands diff/tap.9 off the nmos and
-# encloses the pmos by diff/tap.17, and each poly contact keeps its
-# clearance to both diffusions.
-proc cabrel::pmos_bottom {ny2} {
-    set contact [expr {2 * max([rule licon.14], [rule licon.9]) + [rule licon.1]}]
-    set well [expr {[rule difftap.9] + [rule difftap.17]}]
-    return [expr {$ny2 + max($contact, $well)}]
+    error "cabrel: $path has no subcircuit $name"
 }

@@ -2,10 +2,10 @@
 
 set home [file dirname [file normalize [info script]]]
 namespace eval cabrel {}
-foreach part {rules params sweep pelgrom resistor ladder divider} {
+set root [file dirname $home]
+foreach part {rules params sweep pelgrom resistor ladder divider leaf} {
     source [file join $home $part.tcl]
 }
-source [file join [file dirname $home] cells cells.tcl]
 
 if {![info exists env(PDK_ROOT)]} {
     puts stderr "write_config: PDK_ROOT is not set"
@@ -40,13 +40,19 @@ foreach cell [cabrel::sweep] {
     puts "name = \"$name\""
     puts "ports = \"[cabrel::ports $part $options]\""
 }
-foreach name [cells::names] {
+
+foreach cell [cabrel::leaf_cells] {
+    set schematic cells/$cell.spice
+    if {[catch {cabrel::subckt_ports [file join $root $schematic] $cell} ports]} {
+        puts stderr "write_config: $ports"
+        exit 1
+    }
     puts ""
     puts {[[cell]]}
-    puts "name = \"$name\""
-    puts "layout = \"build/cells/$name.mag\""
-    puts "schematic = \"cells/$name.spice\""
-    puts "ports = \"[dict get $cells::ports $name]\""
+    puts "name = \"$cell\""
+    puts "layout = \"build/cells/$cell.mag\""
+    puts "schematic = \"$schematic\""
+    puts "ports = \"[join $ports]\""
 }
 
 puts ""
@@ -189,26 +195,24 @@ sigma_row divider_sigma "sigma of the ratio error of $divider at VIN of 3.0 V" \
     divider_ratio.ratio_error_3v0_pct $divider $ratio $ratio_share % $divider_reason
 
 # LEAF CELLS
+# The inverter and the NAND2 load each other as they do in the slice. The
+# latch is held at the slow corner alone, at both ends of its temperatures.
 puts ""
 puts "# LEAF CELLS"
 bench latch_decision
 row name [quoted latch_decision] \
-    about [quoted "decision time of latch with a quarter LSB after the smallest preamp gain, each way round, from CLKB falling to the rising output"] \
+    about [quoted "decision time of latch from the falling edge of CLKB with a quarter LSB after the preamp gain"] \
     figure [quoted latch_decision.decision_ns] cell [quoted latch] \
-    max 20 unit [quoted ns] {corners} {["ss"]} \
-    reason [quoted "the slow corner, as the converter's speed budget asks"] \
-    at {{temp = [-40, 125]}}
-foreach {cell edges states} {
-    inverter "into one nand2 input, both output edges" "A low and A high"
-    nand2 "into an inverter, each input toggling with the other high, both output edges" "all four input states"
-} {
+    {corners} {["ss"]} at {{temp = [-40, 125]}} \
+    max 20 unit [quoted ns] reason [quoted "the slow corner, as the converter's speed budget asks"]
+foreach {cell load} {inverter "one NAND2 input, the other input high" nand2 "one inverter, each input toggling with the other high"} {
     bench ${cell}_delay
     row name [quoted ${cell}_delay] \
-        about [quoted "delay of $cell $edges, from the 50 % point of a 1 ns input edge to the 50 % point of the output"] \
+        about [quoted "delay of $cell into $load, 50 % of a 1 ns input edge to 50 % of the output, both edges"] \
         figure [quoted ${cell}_delay.delay_ns] cell [quoted $cell] \
         max 5 unit [quoted ns]
     row name [quoted ${cell}_levels] \
-        about [quoted "settled outputs of $cell not within 10 % of the right rail, over $states"] \
+        about [quoted "settled input states of $cell whose output is not within 10 % of the right rail"] \
         figure [quoted ${cell}_delay.wrong_levels] cell [quoted $cell] \
         min 0 max 0
 }

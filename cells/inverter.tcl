@@ -1,45 +1,53 @@
 namespace eval cells {}
 
 # INVERTER
-# One nmos and one pmos gate on a shared poly line, the gate contact in the
-# gap between the rows, the drains joined straight across it.
+# nmos below and pmos above on one gate, the output strapped between their
+# drains, a p-tap strip on VSS below and an n-tap strip on VDD above.
 proc cells::inverter {} {
-    set l [cabrel::length_nm inverter l 0.8 500 20000]
-    set wn [cabrel::finger_width inverter 1 1]
-    set wp [cabrel::finger_width inverter 2 1]
-    cabrel::new_cell inverter
-    set t [cabrel::ring_width]
+    set l 800
+    set wn 1000
+    set wp 2000
+    set gap 1200
+    set stack [cabrel::cmos_stack 0 0 $wn $wp $l 1 $gap]
+    set nmos [dict get $stack nmos]
+    set pmos [dict get $stack pmos]
+    lassign [dict get $nmos sd] source drain
+    lassign [dict get $nmos contact] ny1 ny2
+    lassign [dict get $pmos contact] py1 py2
+    set ptop [expr {$wn + $gap + $wp}]
+    lassign [dict get $nmos bbox] x1 - x2
+    set well [cabrel::rule difftap.17]
 
-    # ROWS
-    set ny1 [expr {$t + [cabrel::rule difftap.15b]}]
-    set nrow [cabrel::finger_row nmos 0 $ny1 $wn $l 1]
-    set ny2 [expr {$ny1 + $wn}]
-    lassign [lindex [dict get $nrow gates] 0] gx1 gx2
-    set pad [cabrel::pad_to_area [cabrel::gate_contact $gx1 $gx2 $ny2]]
-    set py1 [cabrel::pmos_bottom $ny2]
-    set prow [cabrel::finger_row pmos 0 $py1 $wp $l 1]
-    set py2 [expr {$py1 + $wp}]
-    cabrel::rect poly $gx1 $ny2 $gx2 $py1
+    # BODY TIES
+    set width [cabrel::ring_width]
+    set xl [expr {$x1 - $well}]
+    set xr [expr {$x2 + $well}]
+    set vss_top [expr {-[cabrel::rule difftap.15b]}]
+    set vss_bottom [expr {$vss_top - $width}]
+    cabrel::edge_strap ptap $xl $vss_bottom $xr $vss_top
+    set vdd_bottom [expr {$ptop + [cabrel::rule difftap.3]}]
+    set vdd_top [expr {$vdd_bottom + $width}]
+    cabrel::edge_strap nwell $x1 $vdd_bottom $x2 $vdd_top
+    cabrel::rect nwell $xl [expr {$wn + $gap - $well}] $xr [expr {$vdd_top + [cabrel::rule difftap.19]}]
 
-    # SUPPLIES
-    lassign [dict get $nrow bbox] x1 - x2
-    set vdd_y [expr {$py2 + [cabrel::rule difftap.3]}]
-    set well_y [expr {$ny2 + [cabrel::rule difftap.9]}]
-    set strips [cabrel::supply_strips $x1 $x2 0 $vdd_y $well_y]
-
-    # STRAPS
-    lassign [dict get $nrow sd] vss y
-    lassign [dict get $nrow contact] ncy1 ncy2
-    lassign [dict get $prow contact] pcy1 pcy2
-    cabrel::sd_strap $vss $ncy1 $ncy2 [expr {$t / 2}]
-    cabrel::sd_strap $y $ncy1 $ncy2 $pcy1
-    cabrel::sd_strap $y $pcy1 $pcy2 $ncy2
-    cabrel::sd_strap [lindex [dict get $prow sd] 0] $pcy1 $pcy2 [expr {$vdd_y + $t / 2}]
+    # SOURCES AND OUTPUT
+    cabrel::sd_strap $source $ny1 $ny2 $vss_bottom
+    cabrel::sd_strap_up $source $py1 $py2 $vdd_top
+    cabrel::sd_strap $drain $ny1 $ny2 [expr {$ny1 - [cabrel::rule m1.5]}]
+    cabrel::sd_strap_up $drain $py1 $py2 [expr {$py2 + [cabrel::rule m1.5]}]
+    set wide [cabrel::via1_half]
+    cabrel::rect metal1 [expr {$drain - $wide}] $ny2 [expr {$drain + $wide}] $py1
 
     # PORTS
-    cells::port_label inverter A metal1 {*}[cabrel::pad_label_point $pad]
-    cells::port_label inverter Y metal1 $y [cabrel::mid $ny2 $py1]
-    cells::port_label inverter VDD metal1 {*}[dict get $strips vdd_label]
-    cells::port_label inverter VSS metal1 {*}[dict get $strips vss_label]
-    return [dict create name inverter ports [dict get $cells::ports inverter]]
+    # The gate pad alone is under met1's smallest area, so it runs on up the gap.
+    lassign [lindex [dict get $stack pads] 0] ax1 ay1 ax2 ay2
+    set ay2 [expr {$ay1 + [cabrel::pad_length]}]
+    cabrel::rect metal1 $ax1 $ay1 $ax2 $ay2
+    set edge [expr {[cabrel::rule licon.5c] / 2}]
+    cabrel::port_label A metal1 [cabrel::mid $ax1 $ax2] [expr {$ay2 - $edge}] 1
+    cabrel::port_label Y metal1 $drain [cabrel::mid $ny2 $py1] 2
+    set xm [cabrel::mid $xl $xr]
+    cabrel::port_label VDD metal1 $xm [expr {$vdd_top - $edge}] 3
+    cabrel::port_label VSS metal1 $xm [expr {$vss_bottom + $edge}] 4
+    return [dict create name inverter ports {A Y VDD VSS}]
 }

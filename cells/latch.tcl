@@ -1,269 +1,250 @@
-namespace eval cells {
-    # Nets that exchange places under the latch's mirror.
-    variable latch_swap {INP INN OUTP OUTN left right}
+namespace eval cells {}
+
+# The latch is drawn about x = 0. Each block of the left half is drawn once
+# with side 1 and once with side -1, which mirrors it onto the right half,
+# where INP, OUTN and left become INN, OUTP and right.
+
+proc cells::span {side x1 x2} {
+    return [lsort -integer [list [expr {$side * $x1}] [expr {$side * $x2}]]]
 }
 
-# Drawn length of a finger row along x.
-proc cells::row_length {gates l} {
-    return [expr {2 * [cabrel::sd_end] + $gates * $l + ($gates - 1) * [cabrel::sd_inner]}]
+proc cells::side_rect {side layer x1 y1 x2 y2} {
+    lassign [span $side $x1 $x2] a b
+    cabrel::rect $layer $a $y1 $b $y2
 }
 
-# The centre of the region nearest x = 0 among those at or left of limit.
-proc cells::nearest_left {centres limit} {
-    set best ""
-    foreach x $centres {
-        if {$x <= $limit && ($best eq "" || $x > $best)} { set best $x }
+# A finger row whose left edge lies at x0 in the left half. Returns the
+# region centres and gate spans in left-half coordinates, left to right as
+# seen in the left half.
+proc cells::side_row {side type x0 y0 w l gates} {
+    set width [cabrel::row_width $l $gates]
+    set start [expr {$side > 0 ? $x0 : -($x0 + $width)}]
+    set row [cabrel::finger_row $type $start $y0 $w $l $gates]
+    if {$side < 0} {
+        dict set row sd [lreverse [lmap x [dict get $row sd] { expr {-$x} }]]
+        dict set row gates [lreverse [lmap span [dict get $row gates] {
+            lassign $span a b
+            list [expr {-$b}] [expr {-$a}]
+        }]]
     }
-    if {$best eq ""} {
-        error "cells: no gate of the input row lies left of $limit nm"
-    }
-    return $best
+    return $row
 }
 
-# A source or drain region strapped to yend, with a via1 onto the bus at y.
-proc cells::riser {x contact yend y} {
-    cabrel::sd_strap $x {*}$contact $yend
-    cabrel::via1 $x $y
+# Gate contact of a left-half gate span; returns the pad in actual
+# coordinates.
+proc cells::side_pad {side span top} {
+    return [cabrel::gate_contact {*}[span $side {*}$span] $top]
 }
 
-# STRONGARM LATCH
-# Drawn about the centre line x = 0. The right half is the mirror image of
-# the left half with INP and INN, OUTP and OUTN, left and right exchanged.
-# From the bottom up:
-#   VSS strip
-#   resets (1 / 0.8 um) outside, cross-coupled nmos (2 x 4 / 1 um) inside
-#   CLKB on the resets' pads, then OUTN, the cross-coupled pads and OUTP
-#   cross-coupled pmos (2 x 4 / 1 um) on the same poly lines as the nmos
-#   left, tail and right buses
-#   input pair (8 x 6 / 1 um a side) in common centroid, a dummy at each end
-#   with its gate on its tail diffusions
-#   INP and INN buses
-#   tail device (2 x 1 / 2 um), CLKB bus, VDD strip
+proc cells::strap_to_track {pad y} {
+    lassign $pad px1 py1 px2 py2
+    set half [cabrel::track_half]
+    cabrel::rect metal1 $px1 [expr {min($py1, $y - $half)}] $px2 [expr {max($py2, $y + $half)}]
+    cabrel::via1 [cabrel::mid $px1 $px2] $y
+}
+
+# LATCH
 proc cells::latch {} {
-    variable latch_swap
-    set l [cabrel::length_nm latch l 1 500 20000]
-    set lreset [cabrel::length_nm latch l 0.8 500 20000]
-    set ltail [cabrel::length_nm latch l 2 500 20000]
-    set win [cabrel::finger_width latch 48 8]
-    set wcross [cabrel::finger_width latch 8 2]
-    set wreset [cabrel::finger_width latch 1 1]
-    set wtail [cabrel::finger_width latch 2 2]
-    cabrel::new_cell latch
+    set units 4
+    set order [cabrel::mirrored_order $units]
+    set in_gates [expr {4 * $units + 2}]
+    set in_l 1000
+    set in_w [cabrel::finger_width latch 48 [expr {2 * $units}]]
+    set cross_l 1000
+    set cross_w [cabrel::finger_width latch 8 1]
+    set tail_l 2000
+    set tail_w [cabrel::finger_width latch 2 2]
+    set reset_l 800
+    set reset_w [cabrel::finger_width latch 1 1]
+    set gap 2000
 
-    set t [cabrel::ring_width]
     set pitch [cabrel::track_pitch]
     set half [cabrel::track_half]
     set wide [cabrel::via1_half]
-    set space [cabrel::rule m1.2]
-    set inset [expr {[cabrel::rule licon.5c] + [cabrel::rule licon.1] / 2}]
-    set clear [expr {max([cabrel::rule licon.14], [cabrel::rule licon.9])}]
-    set cut [cabrel::rule licon.1]
+    set margin [cabrel::via1_pad]
+    set m15 [cabrel::rule m1.5]
+    set end [expr {[cabrel::rule licon.5c] + [cabrel::rule licon.1] / 2}]
+    set strip [cabrel::ring_width]
 
-    # ROW NETS
-    set input_gates [concat tail [cabrel::mirrored {INP INP INN INN INN INN INP INP} $latch_swap] tail]
-    set input_regions [concat tail \
-        [cabrel::mirrored {tail left tail right tail right tail left tail} $latch_swap 1] tail]
-    set cross_regions [list {VSS OUTN VSS} {left OUTN left}]
-    set cross_gates {OUTP OUTP}
-    set reset_regions {left VSS OUTN}
-
-    # HEIGHTS
-    set reset_y [expr {$t + [cabrel::rule difftap.15b]}]
-    set ny2 [expr {$reset_y + $wcross}]
-    set outn_y [expr {$ny2 + $half}]
-    set outp_y [expr {$outn_y + $pitch}]
-    # The pads' contacts sit midway between OUTN and OUTP and keep their
-    # clearance to both diffusions as if the nmos ended at cross_base.
-    set cross_base [expr {$outn_y + $pitch / 2 - $clear - $cut / 2}]
-    set py1 [expr {max($ny2 + [cabrel::rule difftap.9] + [cabrel::rule difftap.17], \
-                       $cross_base + 2 * $clear + $cut)}]
-    set py2 [expr {$py1 + $wcross}]
-    set left_y [expr {$py2 + $half}]
-    set tail_y [expr {$left_y + $pitch}]
-    set right_y [expr {$tail_y + $pitch}]
-    set iy1 [expr {$right_y + $half}]
-    set iy2 [expr {$iy1 + $win}]
+    # LEVELS
+    # nmos at the bottom, the cross-coupled pmos and the tail the gap above
+    # them, then four met2 buses (VDD, right, left, tail from the bottom up),
+    # the input row and its two gate buses.
+    set n_top $cross_w
+    set p_bottom [expr {$n_top + $gap}]
+    set p_top [expr {$p_bottom + $cross_w}]
+    set vdd_bus [expr {$p_top + $pitch}]
+    set low_bus [expr {$vdd_bus + $pitch}]
+    set own_bus [expr {$low_bus + $pitch}]
+    set tail_bus [expr {$own_bus + $pitch}]
+    set in_bottom [expr {$tail_bus + $pitch}]
+    set in_top [expr {$in_bottom + $in_w}]
 
     # INPUT ROW
-    set gates [llength $input_gates]
-    set input [cabrel::finger_row pmos [expr {-[row_length $gates $l] / 2}] $iy1 $win $l $gates]
-    set input_centres [dict get $input sd]
-    set input_contact [dict get $input contact]
-    set gate_centres [lmap span [dict get $input gates] { cabrel::mid {*}$span }]
-    set input_pads [lmap span [dict get $input gates] { cabrel::gate_contact {*}$span $iy2 }]
-    set inp_y [expr {[lindex $input_pads 0 3] + $pitch - $half}]
-    set inn_y [expr {$inp_y + $pitch}]
-
-    # TAIL ROW
-    # Its VDD straps start a met1 spacing above the INN vias.
-    set ty1 [expr {$inn_y + $half + $space + [cabrel::rule m1.5] - [cabrel::rule licon.5a]}]
-    set tail [cabrel::finger_row pmos [expr {-[row_length 2 $ltail] / 2}] $ty1 $wtail $ltail 2]
-    set ty2 [expr {$ty1 + $wtail}]
-    set tail_pads [lmap span [dict get $tail gates] { cabrel::gate_contact {*}$span $ty2 }]
-    set clock_high [expr {[lindex $tail_pads 0 3] + $pitch - $half}]
-    set vdd_y [expr {$clock_high + $half + $space}]
-
-    # PLACES ALONG X
-    # Every strap that rises through the bus band stands at a gate centre of
-    # the input row, where no strap of the input row comes down. The
-    # cross-coupled rows end at the gates either side of the centre, and the
-    # resets' outer regions at the nearest gates that leave diff/tap.15a to
-    # the cross-coupled rows.
-    set cross_length [row_length 2 $l]
-    set reset_length [row_length 2 $lreset]
-    set cross_x0 [expr {[lindex $gate_centres [expr {$gates / 2 - 1}]] + $inset - $cross_length}]
-    set reach [expr {$cross_x0 - [cabrel::rule difftap.15a] - $reset_length + $inset}]
-    set reset_x0 [expr {[nearest_left $gate_centres $reach] - $inset}]
-    set edge [expr {[lindex $input_centres end] + 2 * $wide + $space}]
-
-    # CROSS-COUPLED AND RESET ROWS
-    # Each half in turn, the right one mirrored with its nets exchanged.
-    set sides {}
-    foreach side {left right} {
-        if {$side eq "left"} {
-            set cx $cross_x0
-            set rx $reset_x0
-            set nets_n [lindex $cross_regions 0]
-            set nets_p [lindex $cross_regions 1]
-            set nets_g $cross_gates
-            set nets_r $reset_regions
+    # A dummy at each end, then units of two gates around a drain, sources
+    # shared. Drains of the left half's own side run to the nearer bus.
+    set in_x0 [expr {-[cabrel::row_width $in_l $in_gates] / 2}]
+    set row [cabrel::finger_row pmos $in_x0 $in_bottom $in_w $in_l $in_gates]
+    set sd [dict get $row sd]
+    lassign [dict get $row contact] cy1 cy2
+    for {set k 0} {$k < [llength $sd]} {incr k} {
+        set x [lindex $sd $k]
+        if {$k % 2 || $k == 0 || $k == [llength $sd] - 1} {
+            set y $tail_bus
         } else {
-            set cx [expr {-$cross_x0 - $cross_length}]
-            set rx [expr {-$reset_x0 - $reset_length}]
-            set nets_n [cabrel::mirror_image [lindex $cross_regions 0] $latch_swap]
-            set nets_p [cabrel::mirror_image [lindex $cross_regions 1] $latch_swap]
-            set nets_g [cabrel::mirror_image $cross_gates $latch_swap]
-            set nets_r [cabrel::mirror_image $reset_regions $latch_swap]
+            set unit [lindex $order [expr {($k - 2) / 2}]]
+            set y [expr {($unit eq "A") == ($x < 0) ? $own_bus : $low_bus}]
         }
-        set nrow [cabrel::finger_row nmos $cx $reset_y $wcross $l 2]
-        set prow [cabrel::finger_row pmos $cx $py1 $wcross $l 2]
-        set rrow [cabrel::finger_row nmos $rx $reset_y $wreset $lreset 2]
-        set pads {}
-        foreach span [dict get $nrow gates] {
-            lassign $span gx1 gx2
-            cabrel::rect poly $gx1 $ny2 $gx2 $py1
-            lappend pads [cabrel::gate_contact $gx1 $gx2 $cross_base]
+        cabrel::sd_strap $x $cy1 $cy2 [expr {$y - $half}]
+        cabrel::via1 $x $y
+    }
+    set pads {}
+    foreach span [dict get $row gates] {
+        lappend pads [cabrel::gate_contact {*}$span $in_top]
+    }
+    set gate_near [expr {[lindex $pads 0 3] + $pitch - $half}]
+    set gate_far [expr {$gate_near + $pitch}]
+    foreach pad [lrange $pads 1 end-1] unit [concat {*}[lmap u $order { list $u $u }]] {
+        set x [cabrel::mid [lindex $pad 0] [lindex $pad 2]]
+        strap_to_track $pad [expr {($unit eq "A") == ($x < 0) ? $gate_near : $gate_far}]
+    }
+    # lvs drops a dummy only when its gate sits on its diffusion's net too,
+    # so each dummy pad joins the strap of the end region below it.
+    foreach dummy [list [lindex $pads 0] [lindex $pads end]] x [list [lindex $sd 0] [lindex $sd end]] {
+        lassign $dummy px1 py1 px2 py2
+        cabrel::rect metal1 [expr {min($px1, $x - $wide)}] [expr {$cy2 + $m15}] [expr {max($px2, $x + $wide)}] $py2
+    }
+    set first [cabrel::mid [lindex $pads 1 0] [lindex $pads 1 2]]
+    cabrel::crossed_buses [expr {$first - $margin}] [expr {$margin - $first}] 0 $gate_near $gate_far
+    set own [lindex $sd 2]
+    cabrel::crossed_buses [expr {$own - $margin}] [expr {$margin - $own}] 0 $own_bus $low_bus
+    cabrel::rect metal2 [expr {[lindex $sd 0] - $margin}] [expr {$tail_bus - $half}] \
+        [expr {[lindex $sd end] + $margin}] [expr {$tail_bus + $half}]
+
+    # TAIL
+    # Two fingers with VDD in the middle. Each drain jogs out to the input
+    # row's nearest source strap and runs up with it to the tail bus.
+    set tail [cabrel::finger_row pmos [expr {-[cabrel::row_width $tail_l 2] / 2}] $p_bottom $tail_w $tail_l 2]
+    lassign [dict get $tail sd] tail_left supply tail_right
+    lassign [dict get $tail contact] ty1 ty2
+    cabrel::sd_strap_up $supply $ty1 $ty2 [expr {$vdd_bus + $half}]
+    cabrel::via1 $supply $vdd_bus
+    for {set k 1} {$k < [llength $sd]} {incr k 2} {
+        if {[lindex $sd $k] < $tail_left} { set jog [lindex $sd $k] }
+    }
+    foreach side {1 -1} {
+        set drain [expr {$side * $tail_left}]
+        cabrel::sd_strap_up $drain $ty1 $ty2 [expr {$ty2 + $m15}]
+        side_rect $side metal1 [expr {$jog - $wide}] [expr {$ty1 - $m15}] [expr {$tail_left + $wide}] [expr {$ty2 + $m15}]
+        side_rect $side metal1 [expr {$jog - $wide}] [expr {$ty1 - $m15}] [expr {$jog + $wide}] [expr {$tail_bus + $half}]
+    }
+    set tail_pads [lmap span [dict get $tail gates] { cabrel::gate_contact {*}$span [expr {$p_bottom + $tail_w}] }]
+
+    # CROSS-COUPLED PAIRS AND RESET
+    # Each side is one column of an nmos under a pmos on one gate, and a row
+    # of two reset nmos beside it. The pmos source sits under the input row's
+    # outermost drain of its own side and rises to meet its strap.
+    set cross_x0 [expr {$own - $end}]
+    set cross_width [cabrel::row_width $cross_l 1]
+    set outer $own
+    set inner [expr {$cross_x0 + $cross_width - $end}]
+    set reset_x0 [expr {$cross_x0 + $cross_width + [cabrel::rule difftap.15a]}]
+    set reset_width [cabrel::row_width $reset_l 2]
+    set well [cabrel::rule difftap.17]
+    set side_tap [expr {$in_x0 - [cabrel::ring_space nwell]}]
+    set vss_top [expr {-[cabrel::rule difftap.15b]}]
+    set vss_bottom [expr {$vss_top - $strip}]
+
+    set cross_pads {}
+    set reset_pads {}
+    foreach side {1 -1} {
+        set start [expr {$side > 0 ? $cross_x0 : -($cross_x0 + $cross_width)}]
+        set stack [cabrel::cmos_stack $start 0 $cross_w $cross_w $cross_l 1 $gap]
+        lassign [dict get $stack nmos contact] ny1 ny2
+        lassign [dict get $stack pmos contact] py1 py2
+        lappend cross_pads [lindex [dict get $stack pads] 0]
+        cabrel::sd_strap [expr {$side * $outer}] $ny1 $ny2 $vss_bottom
+        cabrel::sd_strap_up [expr {$side * $outer}] $py1 $py2 [expr {$own_bus + $half}]
+        cabrel::sd_strap [expr {$side * $inner}] $ny1 $ny2 [expr {$ny1 - $m15}]
+        cabrel::sd_strap_up [expr {$side * $inner}] $py1 $py2 [expr {$py2 + $m15}]
+        side_rect $side metal1 [expr {$inner - $wide}] $ny2 [expr {$inner + $wide}] $py1
+
+        set reset [side_row $side nmos $reset_x0 0 $reset_w $reset_l 2]
+        lassign [dict get $reset sd] output ground own_node
+        lassign [dict get $reset contact] ry1 ry2
+        cabrel::sd_strap [expr {$side * $output}] $ry1 $ry2 [expr {$ry1 - $m15}]
+        side_rect $side metal1 [expr {$inner - $wide}] [expr {$ry1 - $m15}] [expr {$output + $wide}] [expr {$ry2 + $m15}]
+        cabrel::sd_strap [expr {$side * $ground}] $ry1 $ry2 $vss_bottom
+        cabrel::sd_strap_up [expr {$side * $own_node}] $ry1 $ry2 [expr {$own_bus + $half}]
+        cabrel::via1 [expr {$side * $own_node}] $own_bus
+        foreach span [dict get $reset gates] {
+            lappend reset_pads [side_pad $side $span $reset_w]
         }
-        set reset_pads [lmap span [dict get $rrow gates] {
-            cabrel::gate_contact {*}$span [expr {$reset_y + $wreset}]
-        }]
-        lappend sides [dict create nrow $nrow prow $prow rrow $rrow pads $pads \
-            reset_pads $reset_pads nets_n $nets_n nets_p $nets_p nets_g $nets_g nets_r $nets_r]
     }
 
-    # SUPPLIES
-    set well_y [expr {$ny2 + [cabrel::rule difftap.9]}]
-    set strips [cabrel::supply_strips [expr {-$edge - $half}] [expr {$edge + $half}] 0 $vdd_y $well_y]
+    # GATE TRACKS IN THE GAP
+    # Each output runs from its drain strap on the upper track to the centre,
+    # crosses, and reaches the other side's gate on the lower track.
+    set cross_near [expr {[lindex $cross_pads 0 3] + $pitch - $half}]
+    set cross_far [expr {$cross_near + $pitch}]
+    foreach side {1 -1} pad $cross_pads {
+        strap_to_track $pad $cross_near
+        cabrel::via1 [expr {$side * $inner}] $cross_far
+    }
+    set gate_x [cabrel::mid [lindex $cross_pads 0 0] [lindex $cross_pads 0 2]]
+    cabrel::crossed_buses [expr {$gate_x - $margin}] [expr {$margin - $gate_x}] 0 $cross_far $cross_near
 
-    # The VDD strip lies too far from the cross-coupled pmos for the 15 um
-    # of LU.3, so an n-tap also runs between their two halves.
-    cabrel::tap_strip nwell [expr {-$t / 2}] $py1 [expr {$t / 2}] $py2 [cabrel::rule licon.7]
+    # CLKB TRACK
+    set clkb [expr {[lindex $reset_pads 0 3] + $pitch - $half}]
+    foreach pad [concat $reset_pads $tail_pads] {
+        strap_to_track $pad $clkb
+    }
+    set reach 0
+    foreach pad $reset_pads {
+        set reach [expr {max($reach, abs([cabrel::mid [lindex $pad 0] [lindex $pad 2]]))}]
+    }
+    cabrel::rect metal2 [expr {-$reach - $margin}] [expr {$clkb - $half}] [expr {$reach + $margin}] [expr {$clkb + $half}]
 
-    # BUSES
-    set bus_y [dict create OUTN $outn_y OUTP $outp_y left $left_y right $right_y tail $tail_y \
-        INP $inp_y INN $inn_y]
-    set input_end [expr {[lindex $input_centres end] + $half}]
-    set gate_end [expr {[lindex $gate_centres end-1] + $half}]
-    set reset_end [expr {-$reset_x0 - $inset + $half}]
-    foreach {net end} [list OUTN $reset_end OUTP $reset_end left $input_end right $input_end \
-            tail $input_end INP $gate_end INN $gate_end] {
-        set y [dict get $bus_y $net]
-        cabrel::rect metal2 -$end [expr {$y - $half}] $end [expr {$y + $half}]
+    # BODY TIES
+    # A p-tap strip on VSS below everything. The n-well holds an n-tap strip
+    # on VDD above the gate buses and one down each side, which the VDD bus
+    # and the input row's dummy gates reach.
+    set tap_top [expr {$gate_far + $half + [cabrel::rule m1.2]}]
+    set tap_x1 [expr {$side_tap - $strip}]
+    set well_x [expr {$tap_x1 - [cabrel::rule difftap.19]}]
+    cabrel::edge_strap ptap $well_x $vss_bottom [expr {-$well_x}] $vss_top
+    cabrel::edge_strap nwell $tap_x1 $tap_top [expr {-$tap_x1}] [expr {$tap_top + $strip}]
+    foreach side {1 -1} {
+        lassign [span $side $tap_x1 $side_tap] a b
+        cabrel::edge_strap nwell $a $p_bottom $b $tap_top
     }
-    set clock_low [expr {$reset_y + $wreset + $clear + $cut / 2}]
-    foreach y [list $clock_low $clock_high] {
-        cabrel::rect metal2 -$edge [expr {$y - $half}] $edge [expr {$y + $half}]
-        cabrel::via1 -$edge $y
-        cabrel::via1 $edge $y
-    }
-    foreach x [list -$edge $edge] {
-        cabrel::strap $x $clock_low $clock_high
-    }
-
-    # STRAPS OF THE INPUT ROW
-    # The drain straps all reach down to the left bus and the gate straps
-    # all up to the INN bus, so that both nets of each pair carry the same
-    # met1 and cross the other's bus once.
-    foreach x $input_centres net $input_regions {
-        set y [dict get $bus_y $net]
-        riser $x $input_contact [expr {$net eq "tail" ? $y - $half : $left_y - $half}] $y
-    }
-    set k 0
-    foreach pad $input_pads net $input_gates {
-        lassign $pad px1 pad_bottom px2 pad_top
-        if {$net eq "tail"} {
-            lassign [lrange $input_centres $k [expr {$k + 1}]] left right
-            cabrel::rect metal1 [expr {$left - $wide}] [lindex $input_contact 1] [expr {$right + $wide}] $pad_top
-        } else {
-            cabrel::rect metal1 $px1 $pad_bottom $px2 [expr {$inn_y + $half}]
-            cabrel::via1 [cabrel::mid $px1 $px2] [dict get $bus_y $net]
-        }
-        incr k
-    }
-
-    # STRAPS OF THE TAIL ROW
-    lassign [dict get $tail sd] vdd_left tail_drain vdd_right
-    set tail_contact [dict get $tail contact]
-    foreach x [list $vdd_left $vdd_right] {
-        cabrel::sd_strap $x {*}$tail_contact [expr {$vdd_y + $t / 2}]
-    }
-    cabrel::sd_strap $tail_drain {*}$tail_contact [lindex $input_contact 0]
-    foreach pad $tail_pads {
-        lassign $pad px1 pad_bottom px2 pad_top
-        cabrel::rect metal1 $px1 $pad_bottom $px2 [expr {$clock_high + $half}]
-        cabrel::via1 [cabrel::mid $px1 $px2] $clock_high
-    }
-
-    # STRAPS OF THE HALVES
-    # Drains of the cross-coupled pair run straight from nmos to pmos. OUTN
-    # lies below the gate pads and OUTP above them, so each pad reaches its
-    # bus over the same length. The resets' OUTN and OUTP straps both reach
-    # the OUTP bus, and their left and right straps the right bus.
-    foreach side $sides {
-        dict with side {
-            set ncontact [dict get $nrow contact]
-            set pcontact [dict get $prow contact]
-            foreach x [dict get $nrow sd] net $nets_n {
-                if {$net eq "VSS"} {
-                    cabrel::sd_strap $x {*}$ncontact [expr {$t / 2}]
-                } else {
-                    cabrel::sd_strap $x {*}$ncontact [lindex $pcontact 0]
-                    riser $x $pcontact [lindex $ncontact 1] [dict get $bus_y $net]
-                }
-            }
-            foreach x [dict get $prow sd] net $nets_p {
-                if {$net in {left right}} {
-                    riser $x $pcontact [expr {$right_y + $half}] [dict get $bus_y $net]
-                }
-            }
-            foreach pad $pads net $nets_g {
-                lassign $pad px1 pad_bottom px2 pad_top
-                set y [dict get $bus_y $net]
-                cabrel::rect metal1 $px1 [expr {min($pad_bottom, $y - $half)}] $px2 [expr {max($pad_top, $y + $half)}]
-                cabrel::via1 [cabrel::mid $px1 $px2] $y
-            }
-            set rcontact [dict get $rrow contact]
-            foreach x [dict get $rrow sd] net $nets_r {
-                switch -- $net {
-                    VSS { cabrel::sd_strap $x {*}$rcontact [expr {$t / 2}] }
-                    OUTN - OUTP { riser $x $rcontact [expr {$outp_y + $half}] [dict get $bus_y $net] }
-                    default { riser $x $rcontact [expr {$right_y + $half}] [dict get $bus_y $net] }
-                }
-            }
-            foreach pad $reset_pads {
-                lassign $pad px1 - px2
-                cabrel::via1 [cabrel::mid $px1 $px2] $clock_low
-            }
-        }
+    cabrel::rect nwell $well_x [expr {$p_bottom - $well}] [expr {-$well_x}] \
+        [expr {$tap_top + $strip + [cabrel::rule difftap.19]}]
+    set tap_centre [expr {$tap_x1 + $strip / 2}]
+    cabrel::rect metal2 $tap_x1 [expr {$vdd_bus - $half}] [expr {-$tap_x1}] [expr {$vdd_bus + $half}]
+    foreach side {1 -1} {
+        cabrel::via1 [expr {$side * $tap_centre}] $vdd_bus
     }
 
     # PORTS
-    cells::port_label latch INP metal2 0 $inp_y
-    cells::port_label latch INN metal2 0 $inn_y
-    cells::port_label latch OUTP metal2 0 $outp_y
-    cells::port_label latch OUTN metal2 0 $outn_y
-    cells::port_label latch CLKB metal2 0 $clock_high
-    cells::port_label latch VDD metal1 {*}[dict get $strips vdd_label]
-    cells::port_label latch VSS metal1 {*}[dict get $strips vss_label]
-    return [dict create name latch ports [dict get $cells::ports latch]]
+    set label [lindex $sd 3]
+    set edge [expr {[cabrel::rule licon.5c] / 2}]
+    set gap_label [expr {$n_top + [cabrel::rule licon.9]}]
+    cabrel::port_label INP metal2 $label $gate_near 1
+    cabrel::port_label INN metal2 [expr {-$label}] $gate_near 2
+    cabrel::port_label OUTP metal1 [expr {-$inner}] $gap_label 3
+    cabrel::port_label OUTN metal1 $inner $gap_label 4
+    cabrel::port_label CLKB metal2 0 $clkb 5
+    cabrel::port_label VDD metal1 0 [expr {$tap_top + $strip - $edge}] 6
+    cabrel::port_label VSS metal1 0 [expr {$vss_bottom + $edge}] 7
+
+    # The inner nets carry their schematic names, so that a bench can probe
+    # them on the extracted layout.
+    foreach name {left right} x [list $label [expr {-$label}]] {
+        box values [cabrel::um $x] [cabrel::um $own_bus] [cabrel::um $x] [cabrel::um $own_bus]
+        label $name c metal2
+    }
+    box values [cabrel::um $own] [cabrel::um $tail_bus] [cabrel::um $own] [cabrel::um $tail_bus]
+    label tail c metal2
+    return [dict create name latch ports {INP INN OUTP OUTN CLKB VDD VSS}]
 }

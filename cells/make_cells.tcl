@@ -1,12 +1,20 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root cabrel]
 package require cabrel
-source [file join $root cells cells.tcl]
 
-foreach name [cells::names] {
-    if {[catch {cells::build [file join $root build cells] sky130A $name} message]} {
-        puts stderr $message
-        exit 1
+set folder [file join $root build cells]
+
+if {[catch {
+    cabrel::require_kit sky130A
+    foreach cell [cabrel::leaf_cells] {
+        source [file join $root cells $cell.tcl]
+        cabrel::new_cell $cell
+        cells::$cell
+        cabrel::save_cell $folder $cell
+        puts "cells: wrote [file join $folder $cell.mag]"
     }
+} message]} {
+    puts stderr $message
+    exit 1
 }
 quit -noprompt

@@ -1,62 +1,66 @@
 namespace eval cells {}
 
 # NAND2
-# Two gates on shared poly lines, A on the left and B on the right. The nmos
-# row is the series stack Y, A, mid, B, VSS, its middle region contacted so
-# that its gates line up with the pmos row VDD, A, Y, B, VDD. Y crosses over
-# the A pad in met2.
+# Two nmos in series below and two pmos in parallel above on the same two
+# gates. The output joins the nmos drain at the left end of the row to the
+# pmos drain between the gates over a met1 bridge above the gate pads.
 proc cells::nand2 {} {
-    set l [cabrel::length_nm nand2 l 0.8 500 20000]
-    set wn [cabrel::finger_width nand2 2 1]
-    set wp [cabrel::finger_width nand2 2 1]
-    cabrel::new_cell nand2
-    set t [cabrel::ring_width]
+    set l 800
+    set w 2000
+    set gap 1200
+    set stack [cabrel::cmos_stack 0 0 $w $w $l 2 $gap]
+    set nmos [dict get $stack nmos]
+    set pmos [dict get $stack pmos]
+    lassign [dict get $nmos sd] output series source
+    lassign [dict get $pmos sd] left middle right
+    lassign [dict get $nmos contact] ny1 ny2
+    lassign [dict get $pmos contact] py1 py2
+    set ptop [expr {$w + $gap + $w}]
+    lassign [dict get $nmos bbox] x1 - x2
+    set well [cabrel::rule difftap.17]
 
-    # ROWS
-    set ny1 [expr {$t + [cabrel::rule difftap.15b]}]
-    set nrow [cabrel::finger_row nmos 0 $ny1 $wn $l 2]
-    set ny2 [expr {$ny1 + $wn}]
-    set py1 [cabrel::pmos_bottom $ny2]
-    set prow [cabrel::finger_row pmos 0 $py1 $wp $l 2]
-    set py2 [expr {$py1 + $wp}]
-    set pads {}
-    foreach span [dict get $nrow gates] {
-        lassign $span gx1 gx2
-        lappend pads [cabrel::pad_to_area [cabrel::gate_contact $gx1 $gx2 $ny2]]
-        cabrel::rect poly $gx1 $ny2 $gx2 $py1
-    }
+    # BODY TIES
+    set width [cabrel::ring_width]
+    set xl [expr {$x1 - $well}]
+    set xr [expr {$x2 + $well}]
+    set vss_top [expr {-[cabrel::rule difftap.15b]}]
+    set vss_bottom [expr {$vss_top - $width}]
+    cabrel::edge_strap ptap $xl $vss_bottom $xr $vss_top
+    set vdd_bottom [expr {$ptop + [cabrel::rule difftap.3]}]
+    set vdd_top [expr {$vdd_bottom + $width}]
+    cabrel::edge_strap nwell $x1 $vdd_bottom $x2 $vdd_top
+    cabrel::rect nwell $xl [expr {$w + $gap - $well}] $xr [expr {$vdd_top + [cabrel::rule difftap.19]}]
 
     # SUPPLIES
-    lassign [dict get $nrow bbox] x1 - x2
-    set vdd_y [expr {$py2 + [cabrel::rule difftap.3]}]
-    set well_y [expr {$ny2 + [cabrel::rule difftap.9]}]
-    set strips [cabrel::supply_strips $x1 $x2 0 $vdd_y $well_y]
-
-    # STRAPS
-    lassign [dict get $nrow sd] left middle right
-    lassign [dict get $nrow contact] ncy1 ncy2
-    lassign [dict get $prow contact] pcy1 pcy2
-    cabrel::sd_strap $right $ncy1 $ncy2 [expr {$t / 2}]
-    foreach x [list $left $right] {
-        cabrel::sd_strap $x $pcy1 $pcy2 [expr {$vdd_y + $t / 2}]
-    }
+    cabrel::sd_strap $source $ny1 $ny2 $vss_bottom
+    cabrel::sd_strap_up $left $py1 $py2 $vdd_top
+    cabrel::sd_strap_up $right $py1 $py2 $vdd_top
 
     # OUTPUT
-    # The jog sits at the height of the pads, a met1 spacing below the pmos
-    # VDD strap that stands over the nmos Y region.
-    set jog [expr {$pcy1 - [cabrel::rule m1.5] - [cabrel::rule m1.2] - [cabrel::via1_pad]}]
-    set half [cabrel::via1_half]
-    cabrel::sd_strap $left $ncy1 $ncy2 [expr {$jog + [cabrel::via1_pad]}]
-    cabrel::sd_strap $middle $pcy1 $pcy2 [expr {$jog - [cabrel::via1_pad]}]
-    cabrel::via1 $left $jog
-    cabrel::via1 $middle $jog
-    cabrel::rect metal2 $left [expr {$jog - $half}] $middle [expr {$jog + $half}]
+    # The node between the two nmos keeps its contact and li, so that both
+    # rows have the same gate positions.
+    set pads [dict get $stack pads]
+    set m1 [cabrel::rule m1.2]
+    set wide [cabrel::via1_half]
+    set pad_top [expr {[lindex $pads 0 1] + [cabrel::pad_length]}]
+    set bridge [expr {$pad_top + $m1}]
+    set bridge_top [expr {$bridge + 2 * $wide}]
+    cabrel::sd_strap_up $output $ny1 $ny2 $bridge_top
+    cabrel::sd_strap $middle $py1 $py2 $bridge
+    cabrel::rect metal1 [expr {$output - $wide}] $bridge [expr {$middle + $wide}] $bridge_top
 
     # PORTS
-    cells::port_label nand2 A metal1 {*}[cabrel::pad_label_point [lindex $pads 0]]
-    cells::port_label nand2 B metal1 {*}[cabrel::pad_label_point [lindex $pads 1]]
-    cells::port_label nand2 Y metal2 [cabrel::mid $left $middle] $jog
-    cells::port_label nand2 VDD metal1 {*}[dict get $strips vdd_label]
-    cells::port_label nand2 VSS metal1 {*}[dict get $strips vss_label]
-    return [dict create name nand2 ports [dict get $cells::ports nand2]]
+    set edge [expr {[cabrel::rule licon.5c] / 2}]
+    set index 1
+    foreach pad $pads name {A B} {
+        lassign $pad px1 py1 px2
+        cabrel::rect metal1 $px1 $py1 $px2 $pad_top
+        cabrel::port_label $name metal1 [cabrel::mid $px1 $px2] [expr {$pad_top - $edge}] $index
+        incr index
+    }
+    cabrel::port_label Y metal1 [cabrel::mid $output $middle] [cabrel::mid $bridge $bridge_top] 3
+    set xm [cabrel::mid $xl $xr]
+    cabrel::port_label VDD metal1 $xm [expr {$vdd_top - $edge}] 4
+    cabrel::port_label VSS metal1 $xm [expr {$vss_bottom + $edge}] 5
+    return [dict create name nand2 ports {A B Y VDD VSS}]
 }

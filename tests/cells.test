@@ -1,177 +1,266 @@
-source [file join $root cells cells.tcl]
-
 # FINGERS
-foreach {case w fingers result} {
-    latch-input     48      8   6000
-    smallest        0.84    2   420
-    most            26.88   64  420
-    single          1       1   1000
-} {
-    test fingers-$case "$w um in $fingers fingers" -body {
-        cabrel::finger_width leaf $w $fingers
-    } -result $result
-}
+test cells-fingers-input "48 um in 8 fingers is 6 um a finger" -body {
+    cabrel::finger_width latch 48 8
+} -result 6000
+
+test cells-fingers-smallest "0.84 um in 2 fingers is the smallest finger" -body {
+    cabrel::finger_width latch 0.84 2
+} -result 420
 
 foreach {case w fingers pattern} {
-    below-minimum   0.83    2       {*0.415 um a finger, below the minimum of 0.42 um}
-    off-grid        0.845   2       {*does not split into 2 fingers on the 0.005 um grid}
-    none            1       0       {*-fingers 0 is outside 1 to 64}
-    too-many        26.88   65      {*-fingers 65 is outside 1 to 64}
-    fraction        1       2.5     {*-fingers must be a whole number, got '2.5'}
-    garbled-width   8u      2       {*-w must be a length in um, got '8u'}
-    width-below     0.415   1       {*-w 0.415 um is below the minimum of 0.42 um}
+    below       0.83    2       {*0.415 um a finger, below the minimum of 0.42 um}
+    off-grid    0.835   2       {*does not split into 2 equal fingers*}
+    unequal     1       3       {*does not split into 3 equal fingers*}
+    none        8       0       {*-fingers 0 is outside 1 to 64}
+    too-many    64      65      {*-fingers 65 is outside 1 to 64}
+    garbled-w   64u     8       {*-w must be a length in um, got '64u'}
+    garbled-n   64      two     {*-fingers must be a whole number, got 'two'}
 } {
-    test fingers-refuse-$case "$w um in $fingers fingers is refused" -body {
-        list [catch {cabrel::finger_width leaf $w $fingers} message] [string match $pattern $message]
+    test cells-fingers-$case "$w um in $fingers fingers is refused" -body {
+        list [catch {cabrel::finger_width latch $w $fingers} message] [string match $pattern $message]
     } -result {1 1}
 }
 
-# MIRROR IMAGES
-test mirror-image-swapped "a half reversed with its nets exchanged" -body {
-    cabrel::mirror_image {left VSS OUTN} {INP INN OUTP OUTN left right}
-} -result {OUTP VSS right}
+# MIRRORED ORDER
+# The order must map onto itself with A and B exchanged when reversed, and
+# both sides must share one centroid.
+proc order_mirrored {order} {
+    expr {[lreverse [string map {A B B A} $order]] eq $order}
+}
 
-test mirrored-input-row "the latch's input gates, each half a common centroid" -body {
-    cabrel::mirrored {A A B B B B A A} {A B}
-} -result {A A B B B B A A B B A A A A B B}
+proc order_centroids {order} {
+    set sums {A 0 B 0}
+    set k 0
+    foreach unit $order {
+        dict incr sums $unit $k
+        incr k
+    }
+    dict values $sums
+}
 
-test mirrored-centre "a net on the centre line is not repeated" -body {
-    cabrel::mirrored {S DA S DB S} {DA DB} 1
-} -result {S DA S DB S DA S DB S}
+test cells-order-four "four units a side" -body {
+    cabrel::mirrored_order 4
+} -result {A B B A B A A B}
 
-foreach {case arguments pattern} {
-    centre-swapped  {{S DA} {DA DB} 1}  {*net 'DA' on the centre line must be its own image}
-    odd-pairs       {{A B} {A B C}}     {*takes net pairs, got 'A B C'}
-    named-twice     {{A B} {A B A C}}   {*names net 'A' or 'C' twice}
-    self-pair       {{A B} {A A}}       {*names net 'A' or 'A' twice}
+foreach units {4 8 64} {
+    test cells-order-$units "$units units a side mirror onto each other with one centroid" -body {
+        set order [cabrel::mirrored_order $units]
+        lassign [order_centroids $order] a b
+        list [llength $order] [order_mirrored $order] [expr {$a == $b}]
+    } -result [list [expr {2 * $units}] 1 1]
+}
+
+test cells-order-checks-see-abba "the ABBA order of the pair is no mirrored order" -body {
+    order_mirrored [cabrel::abba_order 4]
+} -result 0
+
+test cells-order-checks-see-centroid "A B A B ... is mirrored but has two centroids" -body {
+    lassign [order_centroids {A B A B A B A B}] a b
+    list [order_mirrored {A B A B A B A B}] [expr {$a == $b}]
+} -result {1 0}
+
+foreach {units pattern} {
+    2       {*-units 2 is outside 4 to 64}
+    6       {*needs a multiple of four units a side, got 6}
+    68      {*-units 68 is outside 4 to 64}
+    4x      {*-units must be a whole number, got '4x'}
 } {
-    test mirrored-refuse-$case "mirrored refuses $arguments" -body {
-        list [catch {cabrel::mirrored {*}$arguments} message] [string match $pattern $message]
+    test cells-order-refuse-$units "$units units a side is refused" -body {
+        list [catch {cabrel::mirrored_order $units} message] [string match $pattern $message]
     } -result {1 1}
 }
 
-# PLACES ALONG X
-foreach {case centres limit result} {
-    at-limit        {-3840 -2560 -1280}     -2560   -2560
-    just-past       {-3840 -2560 -1280}     -2565   -3840
-    either-order    {-1280 -3840 -2560}     -1300   -2560
-    other-order     {-2560 -1280 -3840}     -1300   -2560
+# PORTS FROM THE NETLISTS
+foreach {cell ports} {
+    latch       {INP INN OUTP OUTN CLKB VDD VSS}
+    inverter    {A Y VDD VSS}
+    nand2       {A B Y VDD VSS}
 } {
-    test nearest-left-$case "nearest region at or left of $limit" -body {
-        cells::nearest_left $centres $limit
-    } -result $result
+    test cells-ports-$cell "the ports of $cell in its netlist's order" -body {
+        cabrel::subckt_ports [file join $root cells $cell.spice] $cell
+    } -result $ports
 }
 
-test nearest-left-none "no region left of the limit is refused" -body {
-    list [catch {cells::nearest_left {-1280 -640} -1285} message] $message
-} -result {1 {cells: no gate of the input row lies left of -1285 nm}}
+test cells-ports-parameters "parameters after the ports are no ports" -body {
+    cabrel::subckt_ports [file join $root tests cases leaf_netlists.spice] sized
+} -result {A B}
 
-# PAD AREA
-# A 230 nm pad must reach 83000 nm2: 360 nm tall is 82800 nm2, one grid step
-# short.
-test pad-area-grown "a lone pad grows to the least height on the grid" -body {
-    scratch_cell pad_area
-    cabrel::pad_to_area {0 0 230 290}
-} -result {0 0 230 365}
+foreach {name pattern} {
+    bare        {*gives bare no ports}
+    odd         {*has a port 'B\{' of odd that is not a net name}
+    continued   {*continues the .subckt line of continued, which is not read}
+    absent      {*has no subcircuit absent}
+} {
+    test cells-ports-$name "subcircuit $name fails" -body {
+        list [catch {cabrel::subckt_ports [file join $root tests cases leaf_netlists.spice] $name} message] \
+            [string match $pattern $message]
+    } -result {1 1}
+}
 
-test pad-area-kept "a pad already large enough is kept" -body {
-    scratch_cell pad_area
-    cabrel::pad_to_area {0 0 300 300}
-} -result {0 0 300 300}
+test cells-ports-missing "a missing netlist fails" -body {
+    list [catch {cabrel::subckt_ports [file join $root tests cases no_such.spice] latch} message] $message
+} -result [list 1 "cabrel: cannot read [file join $root tests cases no_such.spice]"]
 
-# BUILD
-test cells-build-unknown "a leaf cell that does not exist is refused" -body {
-    list [catch {cells::build . sky130A nor2} message] $message
-} -result {1 {cells: no leaf cell named 'nor2'; the cells are inverter, nand2, latch}}
+# CROSSED BUSES
+proc crossed_ends {} {
+    set ends {}
+    foreach {x y} {-2900 0 2900 600 -2900 600 2900 0} {
+        lappend ends [net_at metal2 $x $y]
+    }
+    return $ends
+}
 
-test cells-build-nokit "a leaf cell for the kit nokit is refused" -body {
-    file delete inverter.mag
-    list [catch {cells::build . nokit inverter} message] [file exists inverter.mag] $message
-} -result {1 0 {cabrel: kit 'nokit' is not supported; cabrel draws for sky130A only}}
+test cells-crossed "each bus reaches the other track across the centre, and the two stay apart" -body {
+    scratch_cell crossed
+    cabrel::crossed_buses -3000 3000 0 0 600
+    lassign [crossed_ends] first_left first_right second_left second_right
+    list [expr {$first_left eq $first_right}] [expr {$second_left eq $second_right}] \
+        [expr {$first_left ne $second_left}] [drc_count crossed]
+} -result {1 1 1 0}
 
-test cells-port-unknown "a label for a port the cell does not have is refused" -body {
-    scratch_cell port_unknown
-    list [catch {cells::port_label latch CLK metal2 0 0} message] $message
-} -result {1 {cells: latch has no port CLK}}
+test cells-crossed-short "a via where the buses cross joins them" -body {
+    scratch_cell crossed_short
+    cabrel::crossed_buses -3000 3000 0 0 600
+    cabrel::via1 0 600
+    lassign [crossed_ends] first_left - second_left
+    expr {$first_left eq $second_left}
+} -result 1
 
 # LATCH SYMMETRY
-# Read back from extraction. Each device is keyed by the lower left corner of
-# its gate, in Magic's 5 nm units, its model, gate, terminals and size. The
-# mirror of a device about x = 0 has its corner at -x - l.
-proc device_keys {devices} {
-    lsort [lmap device $devices {
-        list [dict get $device x] [dict get $device y] [dict get $device model] \
-            [dict get $device gate] [dict get $device terms] [dict get $device w] [dict get $device l]
-    }]
-}
+# Read back from the extracted latch: every device has a mirror image about
+# x = 0, on the same row, with INP, OUTP and left exchanged for INN, OUTN and
+# right on its gate and its terminals, and each net has as much diffusion as
+# its image. Magic books a region shared by two devices on one of them, so
+# the diffusion is summed over each net.
+set latch_swap {INP INN OUTP OUTN left right}
 
-proc mirrored_keys {devices swap} {
-    lsort [lmap device $devices {
-        list [expr {-[dict get $device x] - [dict get $device l] / 5}] [dict get $device y] \
-            [dict get $device model] [cabrel::mirror_image [dict get $device gate] $swap] \
-            [lsort [cabrel::mirror_image [dict get $device terms] $swap]] \
-            [dict get $device w] [dict get $device l]
-    }]
-}
-
-# The extracted names of tail, left and right, from the input devices.
-proc latch_inner_nets {devices} {
-    set drains {}
-    foreach gate {INP INN} {
-        set terms {}
-        foreach device $devices {
-            if {[dict get $device gate] eq $gate} { lappend terms {*}[dict get $device terms] }
-        }
-        lappend drains [lsort -unique $terms]
+proc swap_net {swap net} {
+    foreach {a b} $swap {
+        if {$net eq $a} { return $b }
+        if {$net eq $b} { return $a }
     }
-    lassign $drains inp inn
-    set tail [lmap net $inp { expr {$net in $inn ? $net : [continue]} }]
-    if {[llength $tail] != 1} { error "no single tail net in $inp and $inn" }
-    set left [lsearch -inline -not -exact $inp $tail]
-    set right [lsearch -inline -not -exact $inn $tail]
-    return [list $tail $left $right]
+    return $net
 }
 
-test latch-mirror "the latch is its own mirror image with its nets exchanged" -body {
-    cells::build . sky130A latch
-    set devices [ext_devices [extract_cell latch]]
-    lassign [latch_inner_nets $devices] tail left right
-    set swap [list INP INN OUTP OUTN $left $right]
-    list [llength $devices] [expr {[device_keys $devices] eq [mirrored_keys $devices $swap]}]
-} -result {32 1}
+proc mirror_image_of {device swap} {
+    dict set device x [expr {-([dict get $device x] + [dict get $device l] / 5)}]
+    dict set device gate [swap_net $swap [dict get $device gate]]
+    dict set device terms [lsort [lmap net [dict get $device terms] { swap_net $swap $net }]]
+    return $device
+}
 
-test latch-input-centroid "INP and INN fingers share their centroid on the centre line" -body {
-    set devices [ext_devices [extract_cell latch]]
-    set sums {}
-    foreach gate {INP INN} {
-        set sum 0
-        set count 0
-        foreach device $devices {
-            if {[dict get $device gate] eq $gate} {
-                incr sum [expr {2 * [dict get $device x] + [dict get $device l] / 5}]
-                incr count
-            }
+proc device_key {device} {
+    lmap key {model x y gate terms w l} { dict get $device $key }
+}
+
+proc mirror_misfits {devices swap} {
+    set keys [lmap device $devices { device_key $device }]
+    set misfits {}
+    foreach device $devices {
+        if {[device_key [mirror_image_of $device $swap]] ni $keys} {
+            lappend misfits [device_key $device]
         }
-        lappend sums $count $sum
+    }
+    return $misfits
+}
+
+# Area and perimeter of diffusion on each net, over all device terminals.
+proc net_diffusion {devices} {
+    set sums [dict create]
+    foreach device $devices {
+        foreach term [dict get $device diffusion] {
+            lassign $term net attr
+            if {![regexp {^([0-9]+),([0-9]+)$} $attr -> area perimeter]} {
+                if {$attr ne "0"} { error "unread diffusion '$attr' on $net" }
+                lassign {0 0} area perimeter
+            }
+            lassign [expr {[dict exists $sums $net] ? [dict get $sums $net] : {0 0}}] a p
+            dict set sums $net [list [expr {$a + $area}] [expr {$p + $perimeter}]]
+        }
     }
     return $sums
-} -result {8 0 8 0}
-
-# The mirror test must tell an asymmetric latch from a symmetric one.
-foreach {case shift} {moved-left -1 moved-right 1} {
-    test latch-mirror-$case "one device 5 nm off its place breaks the mirror" -body {
-        set devices [ext_devices [extract_cell latch]]
-        set moved [lindex $devices 0]
-        dict incr moved x $shift
-        set devices [lreplace $devices 0 0 $moved]
-        lassign [latch_inner_nets $devices] tail left right
-        expr {[device_keys $devices] eq [mirrored_keys $devices [list INP INN OUTP OUTN $left $right]]}
-    } -result 0
 }
 
-test latch-inner-nets-garbled "input devices without a shared tail are refused" -body {
-    set devices [list \
-        [dict create gate INP terms {a b}] \
-        [dict create gate INN terms {c d}]]
-    list [catch {latch_inner_nets $devices} message] $message
-} -result {1 {no single tail net in a b and c d}}
+# Pairs of nets whose diffusion differs from their image's.
+proc diffusion_misfits {devices swap} {
+    set sums [net_diffusion $devices]
+    set misfits {}
+    foreach {a b} $swap {
+        set left [expr {[dict exists $sums $a] ? [dict get $sums $a] : {0 0}}]
+        set right [expr {[dict exists $sums $b] ? [dict get $sums $b] : {0 0}}]
+        if {$left ne $right} { lappend misfits [list $a $left $b $right] }
+    }
+    return $misfits
+}
+
+proc gate_centroid {devices gate} {
+    set sum 0
+    foreach device $devices {
+        if {[dict get $device gate] eq $gate} {
+            incr sum [expr {2 * [dict get $device x] + [dict get $device l] / 5}]
+        }
+    }
+    return $sum
+}
+
+source [file join $root cells latch.tcl]
+cabrel::new_cell latch
+cells::latch
+cabrel::save_cell . latch
+set latch_devices [ext_devices [extract_cell latch]]
+
+test cells-latch-mirrored "every device of the latch has its mirror image" -body {
+    list [llength $latch_devices] [mirror_misfits $latch_devices $latch_swap]
+} -result {28 {}}
+
+test cells-latch-diffusion "left and right, OUTP and OUTN carry equal diffusion" -body {
+    set sums [net_diffusion $latch_devices]
+    list [diffusion_misfits $latch_devices $latch_swap] [expr {[lindex [dict get $sums left] 0] > 0}] \
+        [expr {[lindex [dict get $sums OUTP] 0] > 0}]
+} -result {{} 1 1}
+
+test cells-latch-centroid "INP and INN share one centroid on the centre line" -body {
+    list [gate_centroid $latch_devices INP] [gate_centroid $latch_devices INN]
+} -result {0 0}
+
+test cells-latch-nets "the extracted latch holds the schematic's nets and no other" -body {
+    ext_nets [extract_cell latch]
+} -result [lsort {INP INN OUTP OUTN CLKB VDD VSS left right tail}]
+
+# The symmetry checks must see one device moved by a grid step, whichever of
+# the pair moves, a net left unexchanged, unequal diffusion on either side
+# and a garbled diffusion figure.
+set pair_devices [list \
+    [dict create model m x -300 y 0 gate INP terms {VDD left} w 1000 l 1000 diffusion {{VDD 1,2} {left 3,4}}] \
+    [dict create model m x 100 y 0 gate INN terms {VDD right} w 1000 l 1000 diffusion {{VDD 1,2} {right 3,4}}]]
+
+test cells-mirror-check-good "two mirrored devices fit" -body {
+    list [mirror_misfits $pair_devices $latch_swap] [diffusion_misfits $pair_devices $latch_swap]
+} -result {{} {}}
+
+foreach moved {0 1} {
+    test cells-mirror-check-moved-$moved "device $moved moved by 5 nm misfits" -body {
+        set devices $pair_devices
+        lset devices $moved [dict replace [lindex $devices $moved] x [expr {[dict get [lindex $devices $moved] x] + 1}]]
+        llength [mirror_misfits $devices $latch_swap]
+    } -result 2
+
+    test cells-mirror-check-diffusion-$moved "more diffusion on device $moved misfits" -body {
+        set devices $pair_devices
+        set net [lindex {left right} $moved]
+        lset devices $moved [dict replace [lindex $devices $moved] diffusion [list {VDD 1,2} [list $net 3,5]]]
+        diffusion_misfits $devices $latch_swap
+    } -result [list [expr {$moved ? {left {3 4} right {3 5}} : {left {3 5} right {3 4}}}]]
+}
+
+test cells-mirror-check-net "a drain left unexchanged misfits" -body {
+    set devices $pair_devices
+    lset devices 1 [dict replace [lindex $devices 1] terms {VDD left}]
+    llength [mirror_misfits $devices $latch_swap]
+} -result 2
+
+test cells-mirror-check-garbled "a garbled diffusion figure fails" -body {
+    set devices $pair_devices
+    lset devices 1 [dict replace [lindex $devices 1] diffusion {{VDD 1,2} {right 3;4}}]
+    diffusion_misfits $devices $latch_swap
+} -returnCodes error -result {unread diffusion '3;4' on right}

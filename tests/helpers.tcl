@@ -69,9 +69,10 @@ proc extract_cell {name} {
 }
 
 # Devices of an .ext file: x, y, model, substrate, gate, terminals, l and w
-# in nm. A resistor's body stands as its gate, and the kit's width-named
-# resistors carry no w. l is the one Magic's netlist gives, which adds the
-# offset of the model's parameters line (l=l+32 for res_xhigh_po).
+# in nm, and each terminal's net with its diffusion area and perimeter. A
+# resistor's body stands as its gate, and the kit's width-named resistors
+# carry no w. l is the one Magic's netlist gives, which adds the offset of
+# the model's parameters line (l=l+32 for res_xhigh_po).
 proc ext_devices {lines} {
     set offset [dict create]
     foreach line $lines {
@@ -100,13 +101,17 @@ proc ext_devices {lines} {
         set sub [lindex $rest 0]
         set gate [lindex $rest 1]
         set terms {}
-        foreach {net length attr} [lrange $rest 4 end] { lappend terms $net }
+        set diffusion {}
+        foreach {net length attr} [lrange $rest 4 end] {
+            lappend terms $net
+            lappend diffusion [list $net $attr]
+        }
         if {[llength $terms] != 2} { error "not two terminals in device line: $line" }
         set w [expr {[dict exists $params w] ? [dict get $params w] * 5 : ""}]
         set l [dict get $params l]
         if {[dict exists $offset $model]} { incr l [dict get $offset $model] }
         lappend devices [dict create x $x y $y model $model sub $sub gate $gate \
-            terms [lsort $terms] l [expr {$l * 5}] w $w]
+            terms [lsort $terms] l [expr {$l * 5}] w $w diffusion [lsort $diffusion]]
     }
     return [lsort -integer -index 1 $devices]
 }

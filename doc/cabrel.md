@@ -22,7 +22,7 @@ The device procs below the parts are used by every part:
 |---|---|
 | `finger_row` | a row of gates across one diffusion strip, shared source and drain regions, a contact and li strip on each region except those left bare |
 | `gate_contact` | poly carried from a gate to a poly contact, with li, mcon and a met1 pad stacked on it |
-| `sd_strap` | mcon down a source or drain contact and a met1 strap to a bus below or above the row |
+| `sd_strap` | mcon down a source or drain contact and a met1 strap to a bus below the row |
 | `via1` | a via1 with its met1 and met2 pads |
 | `tap_strip` | tap diffusion with a row of contacts, li and met1 over its length |
 | `guard_ring` | four tap strips around a box, and for an n-well ring one n-well over all of it |
@@ -152,92 +152,6 @@ The divider holds A + B equal units of W × L in one column, A in series from TO
 ### Unit length of the converter's divider
 
 The converter's divider is 4:1 with units of 100 kΩ, 2.85 µm wide ("cabrel and the flash5 supply-sense converter", section Divider). At the nominal sheet resistance of 2000 Ω per square, weff is 2.794 µm and the two heads take 2 × 188.2 / 4.204 = 89.53 Ω, which leaves 99910.47 Ω for the body. That is leff = 99910.47 × 2.794 / 2000 = 139.5749 µm and L = 139.6341 µm, 139.635 µm on the grid. At that L the model gives 100000.63 Ω. The divider cell is divider_a4_b1_w2p85_l139p635, 145.685 × 24.37 µm.
-
-## Leaf cells
-
-The converter's 3.3 V leaf cells are drawn by hand with the device procs, one Tcl file each in cells/. `make cells` runs cells/make_cells.tcl in Magic, which writes build/cells/NAME.mag. The schematics are the committed cells/NAME.spice, and every device is a g5v0d10v5 device at the netlist's W and L. signoff/cabrel.toml lists each cell with its own layout, schematic and ports.
-
-| Cell | Ports | Drawn size | Devices |
-|---|---|---|---|
-| inverter | A Y VDD VSS | 2.03 × 5.22 µm | pmos 2 / 0.8 µm, nmos 1 / 0.8 µm |
-| nand2 | A B Y VDD VSS | 3.11 × 6.22 µm | two pmos 2 / 0.8 µm in parallel, two nmos 2 / 0.8 µm in series |
-| latch | INP INN OUTP OUTN CLKB VDD VSS | 24.82 × 21.61 µm | PMOS-input StrongARM, 11 devices drawn as 30 fingers and 2 dummies |
-
-The drawn size is the bounding box of all layers, the n-well included. signoff gives the cells 10.97, 19.92 and 543.19 µm² with their implants.
-
-| Cell | Port | Layer | Where |
-|---|---|---|---|
-| inverter | A | met1 | gate pad between the rows |
-| | Y | met1 | drain strap between the rows |
-| nand2 | A, B | met1 | gate pads between the rows |
-| | Y | met2 | jog over the A pad |
-| latch | INP, INN | met2 | their buses above the input row, on the centre line |
-| | OUTP, OUTN | met2 | their buses between the cross-coupled rows, on the centre line |
-| | CLKB | met2 | bus below the VDD strip, on the centre line |
-| all | VDD, VSS | met1 | n-tap strip at the top, p-tap strip at the bottom |
-
-### Body ties
-
-Every cell has a p-tap strip along its bottom edge for VSS and an n-tap strip along its top edge for VDD, each 290 nm tall, contacted along its length and covered by li and met1 (`cabrel::supply_strips`). One n-well starts 340 nm above the nmos diffusion (diff/tap.9) and covers the pmos rows and the VDD strip, with 330 nm to spare (diff/tap.17 and diff/tap.19). The nmos bodies are the substrate, tied to VSS by the bottom strip, and the pmos bodies are the well, tied to VDD by the top strip.
-
-In the latch the VDD strip lies more than 15 µm from the cross-coupled pmos, further than LU.3 allows. A second n-tap of the strip's width therefore runs up the centre line between the two cross-coupled halves. It reaches VDD through the well.
-
-### Inverter and NAND
-
-Both cells have the nmos row above the VSS strip and the pmos row below the VDD strip. Each gate is one poly line through both rows, with its contact in the 670 nm gap between them (`cabrel::pmos_bottom`). An input pad carries no strap, so it is grown to the 0.083 µm² of met1.6.
-
-- In the inverter the two drains lie one above the other, and one met1 strap joins them.
-- In the NAND the nmos row reads Y, A, mid, B, VSS and the pmos row VDD, A, Y, B, VDD. The middle region of the nmos stack keeps its contact, which puts the gates of both rows on the same pitch. Y crosses the A pad in met2 at pad height.
-
-### Latch
-
-The latch is drawn about the centre line x = 0. Its right half is the mirror image of its left half with INP and INN, OUTP and OUTN, and left and right exchanged. Each row is written once as its left half, and `cabrel::mirrored` and `cabrel::mirror_image` give the rest.
-
-| Band, from the bottom | Contents |
-|---|---|
-| VSS strip | |
-| nmos | resets of 1 / 0.8 µm outside, cross-coupled nmos of 2 × 4 / 1 µm inside |
-| gap | CLKB on the reset pads, then OUTN, the cross-coupled gate pads and OUTP |
-| pmos | cross-coupled pmos of 2 × 4 / 1 µm on the nmos gates' poly, n-tap on the centre line |
-| drain buses | left, tail and right |
-| input pair | 8 fingers of 6 / 1 µm a side and a dummy at each end |
-| gate buses | INP and INN |
-| tail | 2 fingers of 1 / 2 µm, then the CLKB bus and the VDD strip |
-
-- The input row reads D A A B B B B A A B B A A A A B B D, with A on INP and B on INN. Each half is a common centroid of its own, and the two halves are mirror images, so both inputs have their centroid on the centre line. Gates are paired on their drains, so the regions alternate between tail and a drain, each drain covers four regions and the row ends in tail.
-- Each dummy has its gate strapped to the tail regions on both sides of it, and lvs drops it as a shorted device. With the dummies' gates on VDD, lvs kept them as an extra pfet.
-- Each cross-coupled half is an nmos and a pmos row of two fingers around one drain, on the same two poly lines, as in an inverter. Its drain strap runs straight from the nmos to the pmos.
-- Every strap that rises through the drain buses stands at a gate centre of the input row, where no strap of the input row comes down. The cross-coupled rows therefore end at the two gates beside the centre, and the resets at the nearest gates that leave 300 nm (diff/tap.15a) to them.
-- CLKB runs from the reset pads up both sides of the cell to the tail pads.
-
-Nets that are each other's images must both cross the centre line, so their wiring cannot lie in mirror places. Each such pair instead gets straps of the same length, each crossing the other's bus once. Every drain strap of the input row reaches the left bus, every input gate strap the INN bus, every cross-coupled source strap the right bus, and the resets' OUTN and OUTP straps both reach the OUTP bus. The cross-coupled gate pads sit midway between OUTN below and OUTP above. The tail bus lies between left and right, so each drain bus has tail on one side. With tail above both, a run of signoff on the leaf cells alone gave the right bus 16.95 fF against 15.70 fF on the left.
-
-tests/cells.test extracts the latch and checks that its 32 devices are their own mirror image with the nets exchanged, and that INP and INN have their centroid on the centre line. Moving one device by one grid step fails the first check.
-
-### Rows
-
-| Row | Figure | Limit | Corners |
-|---|---|---|---|
-| latch_decision | decision_ns, from CLKB falling to the rising output, with a quarter LSB after the preamp gain, each way round | at most 20 ns | ss, at −40 °C and 125 °C |
-| inverter_delay | delay_ns of the falling and the rising output, into one NAND input with the other high | at most 5 ns | tt, ss, ff |
-| inverter_levels | wrong_levels, settled outputs not within 10 % of their rail, for A low and high | 0 | tt, ss, ff |
-| nand2_delay | delay_ns of both output edges for each input with the other high, into an inverter | at most 5 ns | tt, ss, ff |
-| nand2_levels | wrong_levels over all four input states | 0 | tt, ss, ff |
-
-Delays run from the 50 % point of a 1 ns input edge to the 50 % point of the output. The settled levels are read 0.1 ns before the next input edge or the end of the run.
-
-From `signoff run signoff/cabrel.toml`, on the extracted layout:
-
-| Row | tt | ss | ff |
-|---|---|---|---|
-| latch_decision, OUTP and OUTN rising | | 7.48 and 7.70 ns at −40 °C, 9.67 and 9.77 ns at 125 °C | |
-| inverter_delay, output falling and rising | 0.24 and 0.35 ns | 0.33 and 0.41 ns | 0.18 and 0.30 ns |
-| nand2_delay, A rising, B falling, B rising, A falling | 0.18, 0.44, 0.17 and 0.37 ns | 0.27, 0.52, 0.26 and 0.44 ns | 0.12, 0.38, 0.10 and 0.31 ns |
-| inverter_levels, nand2_levels | 0 | 0 | 0 |
-
-The same run extracts 117.86 fF of wiring in the latch. Summed over its capacitors to other nets, left carries 14.29 fF and right 14.73 fF, OUTP 8.19 fF and OUTN 8.11 fF, INP 11.68 fF and INN 12.18 fF.
-
-On its schematic the latch decides in 4.69 ns at ss and −40 °C and in 6.22 ns at 125 °C, both ways round (`signoff sim` with `--schematic`). A first drawing with input devices of 64 / 1 µm decided in 8.56 and 8.84 ns against 5.37 ns on its schematic. Rerunning signoff's deck for ss at −40 °C with capacitors removed from its extracted netlist gave 7.03 ns both ways with none of the latch's wiring. The rest of the step from the schematic comes from the drawn junctions, which the schematic's devices lack (the kit sets ad, as, pd and ps to 0), and from the inverters' wiring. Of the latch's own wiring, left and right cost most, and the wiring on OUTP and OUTN makes the two ways differ by 0.28 ns. We have not repeated this for the 48 / 1 µm drawing.
 
 ## Parameter limits
 
@@ -369,6 +283,121 @@ tests/extracted.test builds the converter's ladder and divider, extracts them wi
 
 The test holds the voltages to 0.5 mV and 0.2 % and the currents to 0.2 %. The remaining differences come from the model's substrate term, which lowers the resistance of a unit as its terminal rises above the substrate.
 
+## Leaf cells
+
+The latch, the inverter and the NAND2 of the comparator slice are drawn by hand with the device procs, one file each under cells/, against the netlists cells/latch.spice, cells/inverter.spice and cells/nand2.spice. Every device is an nfet_g5v0d10v5 or a pfet_g5v0d10v5. `make cells` draws them into build/cells/ with cells/make_cells.tcl, and signoff/cabrel.toml lists each with its own layout, schematic and ports, which write_config.tcl reads from the netlist.
+
+| Cell | Ports | Drawn size | signoff area |
+|---|---|---|---|
+| latch | INP INN OUTP OUTN CLKB VDD VSS | 25.11 × 30.085 µm | 773.57 µm² |
+| inverter | A Y VDD VSS | 2.03 × 5.75 µm | 17.53 µm² |
+| nand2 | A B Y VDD VSS | 3.11 × 6.75 µm | 28.03 µm² |
+
+The drawn size is the cell's bounding box in Magic. The area is signoff's figure, which also counts the implants and the thick-oxide marker that Magic grows around the diffusion when it writes GDS.
+
+The leaf procs in cabrel/leaf.tcl add to the device procs:
+
+| Proc | What it does |
+|---|---|
+| `cmos_stack` | an nmos row and a pmos row on the same gates, joined in poly across the gap and contacted just above the nmos row |
+| `crossed_buses` | two met2 buses that exchange tracks at a given x |
+| `mirrored_order` | the unit order of a pair in one row that maps onto itself, A and B exchanged, when mirrored |
+| `finger_width` | the width of each of N equal fingers, refused off the grid or under the kit's smallest width |
+| `sd_strap_up` | a source or drain strap that runs up instead of down |
+| `edge_strap` | a tap strip whose contacts stop short of its ends, as in a guard ring |
+| `row_width` | the length of a finger row without bare regions |
+| `save_cell` | saves the cell in Magic into a folder and checks that the file is there |
+| `leaf_cells`, `subckt_ports` | the leaf cells' names, and the ports of a subcircuit, in order, from its netlist |
+
+### Inverter and NAND2
+
+Both gates are one nmos row with a pmos row 1.2 µm above it on the same gates, from `cmos_stack`.
+
+- The inverter's output is one met1 strap from the nmos drain up to the pmos drain.
+- In the NAND2 the node between the two nmos keeps its contact and li, so that both rows have the same gate positions. Y joins the nmos drain at the left end of the row to the pmos drain between the gates on a met1 bridge above the gate pads.
+- A gate pad that carries only a port runs 0.4 µm along its gate, because the pad alone is under met1.6's smallest area.
+
+| Port | Layer | Where |
+|---|---|---|
+| A, B | met1 | gate pads in the gap |
+| Y | met1 | output strap in the gap (inverter), bridge (NAND2) |
+| VDD | met1 | n-tap strip at the top |
+| VSS | met1 | p-tap strip at the bottom |
+
+### Latch
+
+The latch is drawn about x = 0. Every block of the left half is drawn a second time mirrored onto the right half, where INP, OUTN and left become INN, OUTP and right. From the bottom up:
+
+- a p-tap strip on VSS
+- on each side a column of the 8 / 1 µm nmos under the 8 / 1 µm pmos of the cross-coupled pairs on one gate, 2 µm apart, with the gate contacted in the gap
+- beside each column, toward the centre, a row of two 1 / 0.8 µm reset nmos with the regions OUTN, VSS and left (OUTP, VSS and right on the right)
+- the tail at the centre, two fingers of 1 / 2 µm with VDD between them
+- four met2 buses: VDD, the other side's drain, the own side's drain and tail
+- the input row
+- the INP and INN gate buses and an n-tap strip on VDD
+
+The input row holds 18 gates of 6 / 1 µm: a dummy, eight units of two gates around a drain, and a dummy. The units run A B B A B A A B, with A on INP and drain left, B on INN and drain right. Mirrored, A falls on B, and both sides have their centroid on the centre line. A mirrored order of this kind needs a multiple of four units a side, which 48 µm in fingers of 6 µm gives. Each dummy has its gate and both diffusions on tail, and lvs drops it as shorted. A dummy gate on VDD made lvs count a sixth pfet that the netlist does not hold.
+
+The two drain buses exchange tracks at the centre, so each drain strap on one side reaches the nearer bus and its image on the other side does too. The INP and INN buses and the outputs' two tracks in the gap cross in the same way. At each crossing one net dips into met1 between two via1, and the net that does is INP, left and OUTN. Those crossings are the only place where the halves differ. In the netlist that signoff extracts from the latch, the capacitors on each net add up to 12.19 fF on INP against 12.05 fF on INN, 14.98 fF on left against 14.91 fF on right and 9.12 fF on OUTN against 8.98 fF on OUTP.
+
+- Each column's pmos source sits under the outermost drain of its own side in the input row and rises to join that drain's strap.
+- Each reset row's OUTN region joins the column's output strap in met1, and its left region rises to the own side's bus.
+- Each tail drain jogs out to the input row's nearest source strap and rises with it to the tail bus.
+- CLKB runs on a met2 track across the reset rows. The reset gates strap up to it and the tail gates down to it.
+- The inner nets left, right and tail carry labels that are not ports, so that a bench can probe them on the extracted layout.
+
+| Port | Layer | Where |
+|---|---|---|
+| INP | met2 | INP bus, left half |
+| INN | met2 | INN bus, right half |
+| OUTP, OUTN | met1 | output straps in the gap |
+| CLKB | met2 | CLKB track at the centre |
+| VDD | met1 | n-tap strip at the top |
+| VSS | met1 | p-tap strip at the bottom |
+
+### Body ties
+
+- The inverter and the NAND2 have a p-tap strip on VSS 0.37 µm below the nmos row (diff/tap.15b) and an n-tap strip on VDD 0.27 µm above the pmos row (diff/tap.3), in an n-well that reaches 0.33 µm past the pmos and the tap (diff/tap.17 and 19). The source straps run straight to the strips.
+- In the latch the n-well covers everything from the pmos columns up. It holds an n-tap strip above the gate buses and one down each side, 0.27 µm from the input row, and the VDD bus ends on the side strips in via1. The p-tap strip runs along the bottom, under the nmos.
+- The contacts of every strip stop 0.41 µm short of its ends, as a guard ring's do.
+
+### Rows
+
+| Row | Bench | Figure | Limit | Corners |
+|---|---|---|---|---|
+| latch_decision | benches/latch_decision.sp | decision time, each latch of the bench | 20 ns at most | ss at −40 °C and 125 °C, the slow corner, as the converter's speed budget asks |
+| inverter_delay | benches/inverter_delay.sp | 50 % of a 1 ns input edge to 50 % of the output, both output edges | 5 ns at most | tt, ss, ff |
+| inverter_levels | benches/inverter_delay.sp | settled input states whose output lies more than 10 % of VDD from the right rail | 0 | tt, ss, ff |
+| nand2_delay | benches/nand2_delay.sp | as for the inverter, each input toggling with the other high | 5 ns at most | tt, ss, ff |
+| nand2_levels | benches/nand2_delay.sp | as for the inverter, over the four input states | 0 | tt, ss, ff |
+
+The inverter drives one NAND2 input with the other input high, and the NAND2 drives one inverter, as in the slice.
+
+From `signoff run signoff/cabrel.toml`, on the extracted layout:
+
+| Row | tt | ss | ff |
+|---|---|---|---|
+| inverter_delay, output rising and falling | 0.352 and 0.246 ns | 0.417 and 0.337 ns | 0.297 and 0.184 ns |
+| nand2_delay, A: output falling and rising | 0.180 and 0.367 ns | 0.273 and 0.438 ns | 0.120 and 0.312 ns |
+| nand2_delay, B: output rising and falling | 0.441 and 0.165 ns | 0.523 and 0.261 ns | 0.375 and 0.103 ns |
+| inverter_levels, nand2_levels | 0 | 0 | 0 |
+
+The verdict of that run is OPEN on the guard rings' lvs alone.
+
+The latch decides in 7.61 and 7.66 ns at ss and −40 °C, and in 9.89 and 9.92 ns at ss and 125 °C. On the schematic, `signoff sim signoff/flash5.toml latch_decision --corner ss --schematic`, run while that configuration listed the bench, gave 4.69 and 6.22 ns. The schematic carries no source and drain areas. The extracted netlist carries them, and its capacitors add up to 21.9 fF on tail, 14.9 fF on left and on right, 12.1 fF on INP and on INN and 9.0 fF on OUTP and on OUTN.
+
+### Unit tests
+
+tests/cells.test checks the leaf procs and reads the extracted latch back:
+
+- `finger_width` at 48 µm in 8 and at the smallest finger, and refused just under it, off the grid, in unequal fingers, with 0 or 65 fingers and with garbled values
+- `mirrored_order` at 4, 8 and 64 units a side, mirrored with one centroid, and refused at 2, 6, 68 and a garbled count
+- `subckt_ports` on the three netlists and on cases in tests/cases/leaf_netlists.spice: parameters after the ports, no ports, a garbled port, a continued line, a missing subcircuit and a missing file
+- `crossed_buses`, each bus joined end to end and apart from the other, clean in Magic's rules, and joined once a via is painted at the crossing
+- the latch: every one of its 28 extracted devices has its mirror image with the nets exchanged, left and right and OUTP and OUTN carry equal diffusion, INP and INN have one centroid on the centre line, and the cell holds the schematic's nets only
+
+The symmetry checks themselves are tested on a pair of devices with either device moved by one grid step, a net left unexchanged, more diffusion on either side and a garbled diffusion figure.
+
 ## Guard-ring check
 
 The guard-ring check reads a ring list and, for every block on it, looks for a closed ring of the listed tap type around the block's box. The list is written by hand beside the layouts it guards and never by the code that draws the rings, so a deleted ring leaves its requirement behind. cabrel/sweep.rings is the list for the swept instances: each nmos pair's devices in a ptap ring, each pmos pair's devices in an nwell ring, and each guard ring on its own around its box `box 0 0 W H`.
@@ -427,14 +456,10 @@ It prints one line a block, then `rings: N ok, N failed, T s`, and exits 1 if an
 - For the mirror, `make test` reads back the gates in row order, the reference and output cascodes' common centroid and their 1:N count, the dummies on S, two middle nodes a unit, the netlist against the extracted devices and each refused parameter, and counts Magic's rule errors on every swept mirror.
 - `make check-rings` runs the guard-ring check on every swept instance, and tests/rings.test runs it on drawn cases: a ring deleted, cut by one contact and by one grid step, of the wrong type, without its well, across its block, at the edge of its box and of the 20 µm window, two blocks with unequal margins in both orders of the list, and missing or garbled layouts and lists.
 - `make test` reads each swept ladder and divider back from extraction: every segment, unit and dummy with its model, l and terminals in column order, the dummies at both ends and on their nets, the divider's B units in the middle, each tap on its own port and its own met2 track to the right edge, SH as the first met2 above and below every tap track near its via, in its middle and at the edge, the netlist against the extracted devices, and Magic's rule count.
-- `signoff run signoff/cabrel.toml` also runs drc, lvs against the committed netlists and extraction on the three leaf cells, and their five rows. tests/cells.test checks the finger split, the mirrored row lists, the placement of the resets, the growth of a lone pad and the latch's mirror symmetry read back from extraction.
+- `signoff run signoff/cabrel.toml` runs drc, lvs and extraction on the latch, the inverter and the NAND2 against their committed netlists, and their rows on the extracted layout. tests/cells.test holds the latch's symmetry and the leaf procs.
 - The fault pair_aabb_order draws the units as AABB. Extraction and lvs still match, and the centroid tests catch it.
 
 ## Open points
-
-- The latch's mirror image pairs carry unequal wiring where their buses must lie at different heights. The extracted latch puts 0.48 fF more on right than on left and 0.08 fF more on OUTP than on OUTN, and OUTP rises 0.28 ns sooner than OUTN at ss and −40 °C. No row here measures the latch's own offset.
-- On the extracted layout the latch takes 11.09 ns at ss and 125 °C against 7.03 ns on its schematic, whose devices carry no junction areas.
-- Magic warns that each dummy of the latch's input row is missing a terminal, because both its diffusions are on tail.
 
 - ngspice applies no temperature coefficient to the body of the kit's res_xhigh_po, whose value depends on node voltages. The DC deck that tests/extracted.test writes drew 6.06 µA through the ladder at 27 °C and, run once more at 125 °C, 6.08 µA, against about 8 µA at 125 °C in "cabrel and the flash5 supply-sense converter", section Ladder, from a coefficient near −2.5 × 10⁻³ per kelvin. Ratios do not depend on it. The references' load at 125 °C does.
 - The kit's substrate term in the res_xhigh_po model acts on the voltage of the terminal r1 alone, so the divider's systematic error depends on which end of each unit the netlist calls r1. The extracted divider reads +1.59 mV at 2.5 V, where "Design review of the flash5 plan" lists −1.3 mV among the figures it found sound.
