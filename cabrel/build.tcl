@@ -18,9 +18,16 @@ proc cabrel::build {folder kit part args} {
     file mkdir $folder
     file delete -- [file join $folder $name.mag] [file join $folder $name.spice]
     set record [$part {*}$args]
+    save_cell $folder $name
+    write_netlist $record [file join $folder $name.spice]
+    return $record
+}
 
-    # Magic takes a path given to save as a new cell name, so save from
-    # inside the folder, and check that the file is really there.
+# Magic takes a path given to save as a new cell name, so save from inside
+# the folder, and check that the file is really there.
+proc cabrel::save_cell {folder name} {
+    file mkdir $folder
+    file delete -- [file join $folder $name.mag]
     set here [pwd]
     cd $folder
     set failed [catch {save $name} message]
@@ -29,8 +36,7 @@ proc cabrel::build {folder kit part args} {
     if {$failed || ![file exists $mag]} {
         error "cabrel: Magic did not save $mag $message"
     }
-    write_netlist $record [file join $folder $name.spice]
-    return $record
+    return $mag
 }
 
 # Every swept instance into folder.

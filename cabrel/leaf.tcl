@@ -86,20 +86,24 @@ proc cabrel::cmos_stack {x0 y0 wn wp l gates gap} {
     return [dict create nmos $nmos pmos $pmos pads $pads]
 }
 
-# Magic takes a path given to save as a new cell name, so save from inside
-# the folder, and check that the file is really there.
-proc cabrel::save_cell {folder name} {
-    file mkdir $folder
-    file delete -- [file join $folder $name.mag]
-    set here [pwd]
-    cd $folder
-    set failed [catch {save $name} message]
-    cd $here
-    set mag [file join $folder $name.mag]
-    if {$failed || ![file exists $mag]} {
-        error "cabrel: Magic did not save $mag $message"
-    }
-    return $mag
+# BODY TIES OF A STACK
+# A p-tap strip on VSS below the nmos row and an n-tap strip on VDD above the
+# pmos row, with the n-well over the pmos row and its strip. The rows span
+# x1 to x2 and the pmos row spans pmos_bottom to pmos_top. Returns the outer
+# edges of both strips and of the well.
+proc cabrel::stack_ties {x1 x2 pmos_bottom pmos_top} {
+    set well [rule difftap.17]
+    set width [ring_width]
+    set xl [expr {$x1 - $well}]
+    set xr [expr {$x2 + $well}]
+    set vss_top [expr {-[rule difftap.15b]}]
+    set vss_bottom [expr {$vss_top - $width}]
+    edge_strap ptap $xl $vss_bottom $xr $vss_top
+    set vdd_bottom [expr {$pmos_top + [rule difftap.3]}]
+    set vdd_top [expr {$vdd_bottom + $width}]
+    edge_strap nwell $x1 $vdd_bottom $x2 $vdd_top
+    rect nwell $xl [expr {$pmos_bottom - $well}] $xr [expr {$vdd_top + [rule difftap.19]}]
+    return [dict create vss_bottom $vss_bottom vdd_top $vdd_top xl $xl xr $xr]
 }
 
 # Length along x of a finger row without bare regions.

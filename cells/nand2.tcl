@@ -17,19 +17,10 @@ proc cells::nand2 {} {
     lassign [dict get $pmos contact] py1 py2
     set ptop [expr {$w + $gap + $w}]
     lassign [dict get $nmos bbox] x1 - x2
-    set well [cabrel::rule difftap.17]
 
     # BODY TIES
-    set width [cabrel::ring_width]
-    set xl [expr {$x1 - $well}]
-    set xr [expr {$x2 + $well}]
-    set vss_top [expr {-[cabrel::rule difftap.15b]}]
-    set vss_bottom [expr {$vss_top - $width}]
-    cabrel::edge_strap ptap $xl $vss_bottom $xr $vss_top
-    set vdd_bottom [expr {$ptop + [cabrel::rule difftap.3]}]
-    set vdd_top [expr {$vdd_bottom + $width}]
-    cabrel::edge_strap nwell $x1 $vdd_bottom $x2 $vdd_top
-    cabrel::rect nwell $xl [expr {$w + $gap - $well}] $xr [expr {$vdd_top + [cabrel::rule difftap.19]}]
+    set ties [cabrel::stack_ties $x1 $x2 [expr {$w + $gap}] $ptop]
+    dict with ties {}
 
     # SUPPLIES
     cabrel::sd_strap $source $ny1 $ny2 $vss_bottom

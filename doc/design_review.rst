@@ -3,7 +3,7 @@ Design review
 
 This note keeps the faults that "Design review of the flash5 plan" found in the flash5 plan. For each it gives the case that fails, the severity the review gave it, the fix that "cabrel and the flash5 supply-sense converter" now carries, and the test or run that covers it. The last column says what exists in the project now. Where nothing exists yet it names the step of the plan's Order of work that adds it.
 
-The project now holds the cabrel primitives (the ABBA pair, the cascoded mirror, the ladder, the divider and the guard rings) with their rows in the cabrel configuration, the DC hand check of the extracted ladder and divider in tests/extracted.test, and the guard-ring check. The sizing script flash5/sizing.py, with its cases in tests/test_sizing.py, comes in the same change as this note. No part of the converter beyond the primitives exists.
+The project now holds the cabrel primitives (the ABBA pair, the cascoded mirror, the ladder, the divider and the guard rings) with their rows in the cabrel configuration, the DC hand check of the extracted ladder and divider in tests/extracted.test, the guard-ring check and the sizing script flash5/sizing.py. It also holds the drawn latch, inverter and NAND2 cells and the comparator slice's schematic with its offset, operating point and hold benches, described in "Comparator slice". The slice is not laid out, and no other part of the converter exists yet.
 
 First review
 ------------
@@ -23,17 +23,17 @@ The first review worked through ordinary operation, the limits, errors and mode 
      - The PMOS-input latch resets its outputs to VSS, so a bare NAND SR latch goes to Q = Q̄ = 1 in every reset phase and in PD. The encoder then reads 31 a few gate delays after the register edge, and a register clock 0.3 to 1 ns late at ff, −40 °C, 3.6 V stores it.
      - high
      - An inverter on each latch output ahead of the NAND SR latch, so both NAND inputs sit high in reset and PD and the SR latch holds its decision.
-     - Not built yet. Step 4 adds the slice bench that holds t_k through the low phase and PD at ff, −40 °C, 3.6 V and ss, 125 °C, 3.0 V. Step 5 adds the flash5 run with the register clock 1 ns late.
+     - The slice has the inverters. benches/hold.sp clocks it through reset phases and 2 µs of PD at ff, −40 °C, 3.6 V and ss, 125 °C, 3.0 V, and the stretch row hold_changes counts the decisions Q loses, 0 at both points. tests/test_comparator.py shows that the bench counts lost decisions on a copy of the slice without the inverters. Step 5 adds the flash5 run with the register clock 1 ns late.
    * - R2
      - A preamp gain of 10 needs more gm/ID than the kit's slope factor of 1.45 to 1.96 allows. The pair gives a gain of 4.8 to 7, the latch's share of the offset doubles and mean plus 3σ reaches 9.2 to 10.5 mV.
      - high
      - The pair runs in weak inversion and the gain is taken from simulation at the worst point, about 6. The latch's own offset is held to 5 mV, each load to at least 60 µm² and the total sigma to 2.3 mV.
-     - The sizing script covers the budget side. It takes the gain and the effective slope factor from an ngspice operating point of the preamp at the 12 points and sizes the pair, the latch input pair and the loads from them. At the sizes it chose the gain is 5.8 to 6.6, but ID/(gm UT) is 2.9 to 3.3, so the pair runs in moderate and not in weak inversion. A pair wide enough for weak inversion at the same area breaks the capacitance budget of R4. The measured side is not built yet. Step 4 adds the slice's operating point and gain bench (gain at least the sizing value, pair VSD at least 0.25 V at taps 1 and 31) and the offset bench. The plan names no step for the 200-sample Monte Carlo at tt against the 40-sample figure.
+     - The sizing script covers the budget side. It takes the gain and the effective slope factor from an ngspice operating point of the preamp at the 12 points and sizes the pair, the latch input pair and the loads from them. At the sizes it chose the gain is 5.8 to 6.6, but ID/(gm UT) is 2.9 to 3.3, so the pair runs in moderate and not in weak inversion. A pair wide enough for weak inversion at the same area breaks the capacitance budget of R4. benches/slice_op.sp measures the slice at taps 1 and 31 at all 12 points, and its stretch rows hold the gain to at least 5.81, the least gain the sizing used, and the pair VSD to at least 0.25 V. The offset row runs on the slice schematic at all 12 points. The slice bench also shows that the latch's kick lowers the gain through which the latch's own mismatch is referred, to about 2.7 at ff, 125 °C, 3.6 V, as "Comparator slice" records. The plan names no step for the 200-sample Monte Carlo of the trips at tt. A 300-sample run of the offset bench at tt stands beside the 40-sample figures in "Comparator slice".
    * - R3
      - A sigma estimated from 40 samples has a standard error of 11 %. The plan's σ = 3.0 mV with 1 mV of systematic offset sat at exactly 10 mV, so each of the 12 points failed with about even odds.
      - high
      - Total σ at most 2.3 mV and systematic offset under 1 mV at 125 °C, which puts the statistic near 7.6 mV. The tail term is dropped because its mismatch is common mode, and the oxide term because the kit switches it off.
-     - The sizing script covers the budget side, with cases at 2.3 mV, which passes, and 2.4 mV, which fails. The rows offset_p and offset_n hold the extracted pair's sigma over 40 samples to its Pelgrom figure, for the pair alone. The measured side is not built yet. Step 4 adds the offset bench of the slice, and step 7 runs the offset row on the extracted slice at ss and ff, 125 °C.
+     - The sizing script covers the budget side, with cases at 2.3 mV, which passes, and 2.4 mV, which fails. The rows offset_p and offset_n hold the extracted pair's sigma over 40 samples to its Pelgrom figure, for the pair alone. benches/offset.sp finds the trip of one slice by bisection, and the offset row runs on the slice schematic with 40 samples at all 12 points. Step 7 runs it on the extracted slice.
    * - R4
      - A step from code 1 to code 30 with 12.5 mV of margin. With 31 pairs of W/L = 120/0.5 on 80 kΩ, VDIV is still 10 to 14 mV short after 1 µs, so code 30 reads 29 and rate_msps is 0. At ss, −40 °C the divider is 109 kΩ.
      - high

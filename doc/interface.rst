@@ -107,8 +107,7 @@ Invariants
 Not built yet
 -------------
 
-No part of flash5 beyond the cabrel primitives exists yet. The pair, the mirror, the ladder and the divider are drawn and checked as cabrel parts, the ladder and the divider at the converter's sizes. flash5/sizing.py has chosen the sizes of the comparator slice, listed in doc/sizing.rst, but no comparator slice, encoder, register, wake-up counter, bias cell or power-on reset exists.
+The pair, the mirror, the ladder and the divider are drawn and checked as cabrel parts, the ladder and the divider at the converter's sizes. The comparator slice exists as a schematic, flash5/comparator.spice, with its latch, inverter and NAND2 drawn as cells and its benches on the schematic ("Comparator slice"). No encoder, register, wake-up counter, bias cell or power-on reset exists, and the slice is not laid out.
 
-- Step 4 of the plan's Order of work builds the comparator slice with its latch, inverters and SR latch.
 - Step 5 builds the encoder slice, the flip-flop of the output registers, the bias cell and the flash5 schematic with power-down and the wake-up counter.
 - The Order of work names no step for the power-on reset. Its pending entry stands with the bias cell of step 5.

@@ -29,13 +29,13 @@ Method
   The preamp's common mode and gain do not depend on it, because the loads and the
   tail reference share it.
 - The settling check takes VDIV and the preamp output as two poles in series. The
-  preamp output is loaded by one input of the latch cell in reset, whose source
-  node floats about one threshold above the gate, so that the input pair is
-  weakly inverted and loads the preamp with most of its gate capacitance.
-- The latch cell is sized by the slice's offset study, and its input pair is
-  referred to the input through the preamp gain. The slice bench shows that the
-  latch's kick at the decision lowers that gain at ff and 125 C (see the
-  offset study), so the slice's Monte Carlo, not this term, judges the latch.
+  preamp output is loaded by one input of the latch cell in reset, whose common
+  source node floats there about one threshold above the gates.
+- The latch cell's input pair was chosen on the slice benches (see "Comparator
+  slice"), and the sizing reads it from cells/latch.spice. Its term here is
+  referred through the preamp gain. The latch's kick at the decision lowers that
+  gain to about 2.7 at ff, 125 C and 3.6 V, so the slice's Monte Carlo, not
+  this term, judges the latch.
 - The schematic preamp is symmetric, so its systematic offset reads zero here.
   The latch's and the layout's systematic offsets come from the slice benches.
 

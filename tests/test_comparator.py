@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT / "flash5"))
 
 import offset_study  # noqa: E402
 import sizing  # noqa: E402
+from test_sizing import committed_parameters as parameters  # noqa: E402
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "")
 INIT = tomllib.loads((ROOT / "signoff" / "flash5.toml").read_text())["spice"]["init"]
@@ -31,13 +32,6 @@ CORNERS = {
 }
 
 
-def parameters():
-    values = {}
-    for line in (ROOT / "flash5" / "sizing.param").read_text().splitlines():
-        found = re.match(r"^\.param\s+(\w+)\s*=\s*(\S+)", line)
-        if found:
-            values[found.group(1)] = float(found.group(2))
-    return values
 
 
 # DECKS

@@ -11,8 +11,8 @@ The project needs these tools on PATH, as the machine image provides them:
 - Magic 8.3, netgen, ngspice and KLayout
 - the SKY130A PDK in `$PDK_ROOT`
 - `signoff`, the sign-off command, which judges every layout, netlist and specification row
-- make and tclsh, from Debian's `make` and `tcl` packages
-- Debian's `python3` with the `python3-pytest` package, for the sizing script and its tests
+- make, patch and tclsh, from Debian's `make`, `patch` and `tcl` packages
+- Debian's `python3` with the `python3-pytest` package, for the sizing script, the offset study and their tests
 
 Two commands cover the work:
 

@@ -306,7 +306,7 @@ The leaf procs in cabrel/leaf.tcl add to the device procs:
 | `sd_strap_up` | a source or drain strap that runs up instead of down |
 | `edge_strap` | a tap strip whose contacts stop short of its ends, as in a guard ring |
 | `row_width` | the length of a finger row without bare regions |
-| `save_cell` | saves the cell in Magic into a folder and checks that the file is there |
+| `stack_ties` | the VSS and VDD tap strips and the n-well around an nmos row under a pmos row |
 | `leaf_cells`, `subckt_ports` | the leaf cells' names, and the ports of a subcircuit, in order, from its netlist |
 
 ### Inverter and NAND2
