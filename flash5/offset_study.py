@@ -91,10 +91,11 @@ def write_table(path, results):
         "Offset against tap voltage",
         "==========================",
         "",
-        f"We ran benches/offset.sp on the slice schematic at taps {', '.join(map(str, TAPS))},",
+        f"We ran benches/offset.sp on the slice schematic at taps {', '.join(map(str, TAPS[:-1]))} and {TAPS[-1]},",
         f"with {SAMPLES} mismatch samples at each point of the offset row, and read the",
         "mean and sigma of each set. The largest sigma sets the tap at which the offset",
-        "bench runs.",
+        "bench runs, and a tie goes to the lower tap. The bisection finds each trip to",
+        "within 0.1 mV, so sigmas that differ by less do not tell two taps apart.",
         "",
         f"The largest sigma is {worst['sigma']:.3f} mV at tap {worst['tap']}, {worst['corner']}, "
         f"{worst['temp']:g} C and {worst['vdd']:g} V.",
