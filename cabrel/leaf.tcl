@@ -25,7 +25,7 @@ proc cabrel::mirrored_order {units} {
     }
     set half {}
     for {set k 0} {$k < $units} {incr k} {
-        lappend half [expr {$k % 4 == 0 || $k % 4 == 3 ? "A" : "B"}]
+        lappend half [abba_side $k]
     }
     return [concat $half [lreverse [string map {A B B A} $half]]]
 }

@@ -56,9 +56,14 @@ proc cabrel::abba_order {units} {
     set order {}
     for {set j 0} {$j < 2 * $units} {incr j} {
         set k [expr {$units % 4 ? $j : $j / 2}]
-        lappend order [expr {($k % 4 == 0 || $k % 4 == 3) ? "A" : "B"}]
+        lappend order [abba_side $k]
     }
     return $order
+}
+
+# Side of position k in the repeating group A B B A.
+proc cabrel::abba_side {k} {
+    return [expr {($k % 4 == 0 || $k % 4 == 3) ? "A" : "B"}]
 }
 
 # Net of source or drain region k of the ABBA run (k = 0 .. 2 x units).
