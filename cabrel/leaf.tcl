@@ -90,7 +90,7 @@ proc cabrel::cmos_stack {x0 y0 wn wp l gates gap} {
 # A p-tap strip on VSS below the nmos row and an n-tap strip on VDD above the
 # pmos row, with the n-well over the pmos row and its strip. The rows span
 # x1 to x2 and the pmos row spans pmos_bottom to pmos_top. Returns the outer
-# edges of both strips and of the well.
+# edges of both strips, the well's sides and the well's box.
 proc cabrel::stack_ties {x1 x2 pmos_bottom pmos_top} {
     set well [rule difftap.17]
     set width [ring_width]
@@ -102,8 +102,9 @@ proc cabrel::stack_ties {x1 x2 pmos_bottom pmos_top} {
     set vdd_bottom [expr {$pmos_top + [rule difftap.3]}]
     set vdd_top [expr {$vdd_bottom + $width}]
     edge_strap nwell $x1 $vdd_bottom $x2 $vdd_top
-    rect nwell $xl [expr {$pmos_bottom - $well}] $xr [expr {$vdd_top + [rule difftap.19]}]
-    return [dict create vss_bottom $vss_bottom vdd_top $vdd_top xl $xl xr $xr]
+    set well_box [list $xl [expr {$pmos_bottom - $well}] $xr [expr {$vdd_top + [rule difftap.19]}]]
+    rect nwell {*}$well_box
+    return [dict create vss_bottom $vss_bottom vdd_top $vdd_top xl $xl xr $xr well_box $well_box]
 }
 
 # Length along x of a finger row without bare regions.
@@ -126,7 +127,7 @@ proc cabrel::pad_length {} {
 # The hand-drawn leaf cells. cells/NAME.tcl draws each one, and
 # cells/NAME.spice holds its netlist.
 proc cabrel::leaf_cells {} {
-    return {latch inverter nand2}
+    return {latch inverter nand2 nand3 nor2}
 }
 
 # Ports of subcircuit name in a SPICE file, in their order.

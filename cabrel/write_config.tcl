@@ -205,7 +205,12 @@ row name [quoted latch_decision] \
     figure [quoted latch_decision.decision_ns] cell [quoted latch] \
     {corners} {["ss"]} at {{temp = [-40, 125]}} \
     max 20 unit [quoted ns] reason [quoted "the slow corner, as the converter's speed budget asks"]
-foreach {cell load} {inverter "one NAND2 input, the other input high" nand2 "one inverter, each input toggling with the other high"} {
+foreach {cell load} {
+    inverter "one NAND2 input, the other input high"
+    nand2 "one inverter, each input toggling with the other high"
+    nand3 "one inverter, each input toggling with the others high"
+    nor2 "one inverter, each input toggling with the other low"
+} {
     bench ${cell}_delay
     row name [quoted ${cell}_delay] \
         about [quoted "delay of $cell into $load, 50 % of a 1 ns input edge to 50 % of the output, both edges"] \

@@ -37,8 +37,9 @@ proc cells::inverter {} {
     set edge [expr {[cabrel::rule licon.5c] / 2}]
     cabrel::port_label A metal1 [cabrel::mid $ax1 $ax2] [expr {$ay2 - $edge}] 1
     cabrel::port_label Y metal1 $drain [cabrel::mid $ny2 $py1] 2
+    set pins [dict create A [list [cabrel::mid $ax1 $ax2] [cabrel::mid $ay1 $ay2]] Y [list $drain [cabrel::mid $ny2 $py1]]]
     set xm [cabrel::mid $xl $xr]
     cabrel::port_label VDD metal1 $xm [expr {$vdd_top - $edge}] 3
     cabrel::port_label VSS metal1 $xm [expr {$vss_bottom + $edge}] 4
-    return [dict create name inverter ports {A Y VDD VSS}]
+    return [dict create name inverter ports {A Y VDD VSS} pins $pins ties $ties]
 }

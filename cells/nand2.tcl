@@ -42,16 +42,19 @@ proc cells::nand2 {} {
 
     # PORTS
     set edge [expr {[cabrel::rule licon.5c] / 2}]
+    set pins [dict create]
     set index 1
     foreach pad $pads name {A B} {
         lassign $pad px1 py1 px2
         cabrel::rect metal1 $px1 $py1 $px2 $pad_top
         cabrel::port_label $name metal1 [cabrel::mid $px1 $px2] [expr {$pad_top - $edge}] $index
+        dict set pins $name [list [cabrel::mid $px1 $px2] [cabrel::mid $py1 $pad_top]]
         incr index
     }
     cabrel::port_label Y metal1 [cabrel::mid $output $middle] [cabrel::mid $bridge $bridge_top] 3
+    dict set pins Y [list $output [cabrel::mid $bridge $bridge_top]]
     set xm [cabrel::mid $xl $xr]
     cabrel::port_label VDD metal1 $xm [expr {$vdd_top - $edge}] 4
     cabrel::port_label VSS metal1 $xm [expr {$vss_bottom + $edge}] 5
-    return [dict create name nand2 ports {A B Y VDD VSS}]
+    return [dict create name nand2 ports {A B Y VDD VSS} pins $pins ties $ties]
 }

@@ -1,0 +1,62 @@
+namespace eval cells {}
+
+# NOR2
+# Two nmos in parallel below and two pmos in series above on the same two
+# gates. The output joins the nmos drain between the gates to the pmos drain
+# at the right end of the row over a met1 bridge above the gate pads.
+proc cells::nor2 {} {
+    set l 800
+    set wn 1000
+    set wp 4000
+    set gap 1200
+    set stack [cabrel::cmos_stack 0 0 $wn $wp $l 2 $gap]
+    set nmos [dict get $stack nmos]
+    set pmos [dict get $stack pmos]
+    lassign [dict get $nmos sd] left output right
+    lassign [dict get $pmos sd] supply series drain
+    lassign [dict get $nmos contact] ny1 ny2
+    lassign [dict get $pmos contact] py1 py2
+    set ptop [expr {$wn + $gap + $wp}]
+    lassign [dict get $nmos bbox] x1 - x2
+
+    # BODY TIES
+    set ties [cabrel::stack_ties $x1 $x2 [expr {$wn + $gap}] $ptop]
+    dict with ties {}
+
+    # SUPPLIES
+    cabrel::sd_strap $left $ny1 $ny2 $vss_bottom
+    cabrel::sd_strap $right $ny1 $ny2 $vss_bottom
+    cabrel::sd_strap_up $supply $py1 $py2 $vdd_top
+
+    # OUTPUT
+    # The node between the two pmos keeps its contact and li, so that both
+    # rows have the same gate positions.
+    set pads [dict get $stack pads]
+    set m1 [cabrel::rule m1.2]
+    set wide [cabrel::via1_half]
+    set pad_top [expr {[lindex $pads 0 1] + [cabrel::pad_length]}]
+    set bridge [expr {$pad_top + $m1}]
+    set bridge_top [expr {$bridge + 2 * $wide}]
+    cabrel::sd_strap_up $output $ny1 $ny2 $bridge_top
+    cabrel::sd_strap $drain $py1 $py2 $bridge
+    cabrel::rect metal1 [expr {$output - $wide}] $bridge [expr {$drain + $wide}] $bridge_top
+
+    # PORTS
+    set edge [expr {[cabrel::rule licon.5c] / 2}]
+    set pins [dict create]
+    set index 1
+    foreach pad $pads name {A B} {
+        lassign $pad px1 py1 px2
+        cabrel::rect metal1 $px1 $py1 $px2 $pad_top
+        cabrel::port_label $name metal1 [cabrel::mid $px1 $px2] [expr {$pad_top - $edge}] $index
+        dict set pins $name [list [cabrel::mid $px1 $px2] [cabrel::mid $py1 $pad_top]]
+        incr index
+    }
+    set middle_of_bridge [cabrel::mid $bridge $bridge_top]
+    cabrel::port_label Y metal1 [cabrel::mid $output $drain] $middle_of_bridge 3
+    dict set pins Y [list $output $middle_of_bridge]
+    set xm [cabrel::mid $xl $xr]
+    cabrel::port_label VDD metal1 $xm [expr {$vdd_top - $edge}] 4
+    cabrel::port_label VSS metal1 $xm [expr {$vss_bottom + $edge}] 5
+    return [dict create name nor2 ports {A B Y VDD VSS} pins $pins ties $ties]
+}
