@@ -130,6 +130,13 @@ proc cabrel::leaf_cells {} {
     return {latch inverter nand2 nand3 nor2}
 }
 
+# Tiles placed from the leaf cells, each with the leaf cells it holds.
+# cells/NAME.tcl draws each one, and its netlist is cells/NAME.spice with
+# the netlists of those leaf cells.
+proc cabrel::leaf_tiles {} {
+    return {encoder_slice {nand2 nand3 nor2 inverter}}
+}
+
 # Ports of subcircuit name in a SPICE file, in their order.
 proc cabrel::subckt_ports {path name} {
     if {[catch {open $path} in]} {

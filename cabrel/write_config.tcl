@@ -55,6 +55,24 @@ foreach cell [cabrel::leaf_cells] {
     puts "ports = \"[join $ports]\""
 }
 
+foreach {tile parts} [cabrel::leaf_tiles] {
+    set schematic cells/$tile.spice
+    if {[catch {cabrel::subckt_ports [file join $root $schematic] $tile} ports]} {
+        puts stderr "write_config: $ports"
+        exit 1
+    }
+    puts ""
+    puts {[[cell]]}
+    puts "name = \"$tile\""
+    puts "layout = \"build/cells/$tile.mag\""
+    puts "schematic = \["
+    foreach file [concat [list $schematic] [lmap part $parts { string cat cells/$part.spice }]] {
+        puts "    \"$file\","
+    }
+    puts "\]"
+    puts "ports = \"[join $ports]\""
+}
+
 puts ""
 puts "# OFFSET OF THE PAIR"
 lassign $cabrel::sigma_band low high
