@@ -75,6 +75,9 @@ foreach {cell ports} {
     latch       {INP INN OUTP OUTN CLKB VDD VSS}
     inverter    {A Y VDD VSS}
     nand2       {A B Y VDD VSS}
+    nand3       {A B C Y VDD VSS}
+    nor2        {A B Y VDD VSS}
+    encoder_slice {TL T TH CBH I0 I1 I2 I3 I4 S0 S1 S2 S3 S4 C CB H HB O0 O1 O2 O3 O4 VDD VSS}
 } {
     test cells-ports-$cell "the ports of $cell in its netlist's order" -body {
         cabrel::subckt_ports [file join $root cells $cell.spice] $cell
@@ -264,3 +267,99 @@ test cells-mirror-check-garbled "a garbled diffusion figure fails" -body {
     lset devices 1 [dict replace [lindex $devices 1] diffusion {{VDD 1,2} {right 3;4}}]
     diffusion_misfits $devices $latch_swap
 } -returnCodes error -result {unread diffusion '3;4' on right}
+
+# DRAWN GATE LENGTH
+# Every device of the digital cells is off in power-down at some input, so
+# each is drawn at 0.8 um or longer, for leakage at 125 C.
+proc short_devices {devices least} {
+    if {![llength $devices]} { error "no devices to check" }
+    set short {}
+    foreach device $devices {
+        set l [dict get $device l]
+        if {![string is integer -strict $l]} { error "unread length '$l' of [dict get $device gate]" }
+        if {$l < $least} { lappend short [list [dict get $device gate] $l] }
+    }
+    return $short
+}
+
+source [file join $root cells encoder_slice.tcl]
+cabrel::new_cell encoder_slice
+set slice [cells::encoder_slice]
+foreach cell {inverter nand2 nand3 nor2 encoder_slice} {
+    load $cell
+    cabrel::save_cell . $cell
+}
+load encoder_slice
+flatten encoder_slice_flat
+load encoder_slice_flat
+cabrel::save_cell . encoder_slice_flat
+
+foreach {cell count} {inverter 2 nand2 4 nand3 6 nor2 4 latch 28 encoder_slice_flat 56} {
+    test cells-length-$cell "every device of $cell is 0.8 um long or more" -body {
+        set devices [ext_devices [extract_cell $cell]]
+        list [llength $devices] [short_devices $devices 800]
+    } -result [list $count {}]
+}
+
+foreach cell {inverter nand2 nand3 nor2 encoder_slice} {
+    test cells-drawn-ports-$cell "the drawn $cell has its netlist's ports" -body {
+        expr {[ext_ports [extract_cell $cell]] eq [lsort [cabrel::subckt_ports [file join $root cells $cell.spice] $cell]]}
+    } -result 1
+}
+
+set long [dict create gate A l 800]
+set short [dict create gate B l 795]
+
+test cells-length-check-limit "0.8 um passes and 0.795 um fails" -body {
+    list [short_devices [list $long] 800] [short_devices [list $short] 800]
+} -result {{} {{B 795}}}
+
+test cells-length-check-order "the short device is found first or last" -body {
+    list [short_devices [list $short $long] 800] [short_devices [list $long $short] 800]
+} -result {{{B 795}} {{B 795}}}
+
+test cells-length-check-none "no devices fail" -body {
+    short_devices {} 800
+} -returnCodes error -result {no devices to check}
+
+test cells-length-check-garbled "a garbled length fails" -body {
+    short_devices [list [dict create gate C l 0.8u]] 800
+} -returnCodes error -result {unread length '0.8u' of C}
+
+# ENCODER SLICE EDGES
+# Abutted tiles join I to O and CB to CBH at the same x, so each port's metal
+# must reach its edge where the table puts it.
+proc edge_point {slice port side} {
+    lassign [dict get $slice labels $port] layer x y
+    switch -- $side {
+        bottom { return [list $layer $x 0] }
+        top { return [list $layer $x [expr {[dict get $slice height] - 5}]] }
+        left { return [list $layer 0 $y] }
+        right { return [list $layer [expr {[dict get $slice width] - 5}] $y] }
+    }
+}
+
+load encoder_slice
+foreach {side names} {
+    bottom {TL I0 I1 I2 I3 I4 CB}
+    top {TH O0 O1 O2 O3 O4 CBH VDD VSS}
+    left {T}
+    right {C H HB S0 S1 S2 S3 S4}
+} {
+    foreach port $names {
+        test cells-slice-edge-$port "$port reaches the $side edge" -body {
+            net_at {*}[edge_point $slice $port $side]
+        } -result $port
+    }
+}
+
+foreach {below above} {I0 O0 I1 O1 I2 O2 I3 O3 I4 O4 CB CBH VSS VSS VDD VDD} {
+    test cells-slice-abut-$below "$below on the bottom edge meets $above of the tile below it" -body {
+        lassign [dict get $slice labels $above] layer x
+        net_at $layer $x 0
+    } -result $below
+}
+
+test cells-slice-height "the tile is at most 40 um tall" -body {
+    expr {[dict get $slice height] <= 40000}
+} -result 1
