@@ -18,8 +18,8 @@ proc cells::track_via {x y} {
 # One row of leaf cells between two routing channels, met1 tracks along the
 # row and met2 columns across it. VSS and VDD run as met2 rails up the left
 # side, and the ports that the rows above and below meet sit on the top and
-# bottom edges. The cells are drawn afresh from their procs for their pins;
-# make_cells has saved the same cells before.
+# bottom edges. The proc draws the leaf cells afresh to learn their pins,
+# and make_cells has saved the same cells before it.
 proc cells::encoder_slice {} {
     set tile [cellname list self]
     set half [cabrel::via1_half]

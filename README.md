@@ -2,7 +2,7 @@
 
 cabrel is a Tcl library for Magic 8.3 that draws SKY130 leaf cells with its own geometry procs and tiles them into matched analog structures. Every part comes out as a Magic layout and a SPICE subcircuit with the same ports, so each one is held to DRC and LVS on its own. flash5 is the 5-bit supply-sense flash converter that the project builds with it.
 
-The library now draws thick-oxide nmos and pmos fingers, res_xhigh_po segments, tap strips and guard rings, and tiles them into the common-centroid ABBA pair, the wide-swing cascode mirror, the resistor ladder and the input divider. It also holds the guard-ring check. The slice's latch, inverter and NAND2 are drawn by hand with its procs. doc/cabrel.md describes the parts, their checks and their rows in signoff/cabrel.toml.
+The library now draws thick-oxide nmos and pmos fingers, res_xhigh_po segments, tap strips and guard rings, and tiles them into the common-centroid ABBA pair, the wide-swing cascode mirror, the resistor ladder and the input divider. It also holds the guard-ring check. The slice's latch, inverter and NAND2 and the encoder's NAND3 and NOR2 are drawn by hand with its procs, and the encoder slice is tiled from these gates. doc/cabrel.md describes the parts, their checks and their rows in signoff/cabrel.toml.
 
 ## Set-up
 

@@ -285,13 +285,16 @@ The test holds the voltages to 0.5 mV and 0.2 % and the currents to 0.2 %. The r
 
 ## Leaf cells
 
-The latch, the inverter and the NAND2 of the comparator slice are drawn by hand with the device procs, one file each under cells/, against the netlists cells/latch.spice, cells/inverter.spice and cells/nand2.spice. Every device is an nfet_g5v0d10v5 or a pfet_g5v0d10v5. `make cells` draws them into build/cells/ with cells/make_cells.tcl, and signoff/cabrel.toml lists each with its own layout, schematic and ports, which write_config.tcl reads from the netlist.
+The latch, the inverter and the NAND2 of the comparator slice and the NAND3 and NOR2 of the encoder are drawn by hand with the device procs, one file each under cells/, against the netlists cells/latch.spice, cells/inverter.spice, cells/nand2.spice, cells/nand3.spice and cells/nor2.spice. Every device is an nfet_g5v0d10v5 or a pfet_g5v0d10v5. `make cells` draws them into build/cells/ with cells/make_cells.tcl, and signoff/cabrel.toml lists each with its own layout, schematic and ports, which write_config.tcl reads from the netlist.
 
 | Cell | Ports | Drawn size | signoff area |
 |---|---|---|---|
 | latch | INP INN OUTP OUTN CLKB VDD VSS | 25.11 × 30.085 µm | 773.57 µm² |
 | inverter | A Y VDD VSS | 2.03 × 5.75 µm | 17.53 µm² |
 | nand2 | A B Y VDD VSS | 3.11 × 6.75 µm | 28.03 µm² |
+| nand3 | A B C Y VDD VSS | 4.19 × 6.75 µm | 35.62 µm² |
+| nor2 | A B Y VDD VSS | 3.11 × 7.75 µm | 32.02 µm² |
+| encoder_slice | see below | 49.87 × 11.62 µm | 581.12 µm² |
 
 The drawn size is the cell's bounding box in Magic. The area is signoff's figure, which also counts the implants and the thick-oxide marker that Magic grows around the diffusion when it writes GDS.
 
@@ -308,6 +311,7 @@ The leaf procs in cabrel/leaf.tcl add to the device procs:
 | `row_width` | the length of a finger row without bare regions |
 | `stack_ties` | the VSS and VDD tap strips and the n-well around an nmos row under a pmos row |
 | `leaf_cells`, `subckt_ports` | the leaf cells' names, and the ports of a subcircuit, in order, from its netlist |
+| `leaf_tiles` | the tiles placed from leaf cells, each with the leaf cells it holds |
 
 ### Inverter and NAND2
 
@@ -323,6 +327,37 @@ Both gates are one nmos row with a pmos row 1.2 µm above it on the same gates, 
 | Y | met1 | output strap in the gap (inverter), bridge (NAND2) |
 | VDD | met1 | n-tap strip at the top |
 | VSS | met1 | p-tap strip at the bottom |
+
+Each gate's proc returns its pins, a point on each port's met1 where a via1 lands, and the outer edges of its strips and well from `stack_ties`. The encoder slice places the gates from these.
+
+### NAND3 and NOR2
+
+Both follow the NAND2, all devices at L = 0.8 µm.
+
+- The NAND3 has three 2 / 0.8 µm nmos in series under three 2 / 0.8 µm pmos in parallel. Both nodes between the nmos keep their contacts and li. Y joins the nmos drain at the left end of the row to both pmos drains on one met1 bridge above the three gate pads.
+- The NOR2 has two 1 / 0.8 µm nmos in parallel under two 4 / 0.8 µm pmos in series. The node between the pmos keeps its contact and li. Y joins the nmos drain between the gates to the pmos drain at the right end of the row on a met1 bridge above the gate pads.
+- The ports lie as in the NAND2, with C on the third gate pad of the NAND3.
+
+### Encoder slice
+
+The tile of one encoder row places the drawn gates as subcell instances, named as in cells/encoder_slice.spice, in one row between two routing channels. The row runs low, high, outer, majority, complement, hot and line, then nor0 and or0 to nor4 and or4. The gates share one p-tap strip. A met1 VDD rail runs at the height of the NOR2's n-tap strip, and met1 fills it down to the lower strips of the other gates. One n-well covers all the pmos rows. A thick-oxide n-well keeps 0.43 µm from n diffusion (hvdifftap.18), 0.1 µm more than a gate keeps inside its own edge. So a gate with 2 µm nmos stands 0.1 µm from a neighbour with 1 µm nmos, whose well starts 1 µm lower, and the strip, li and fill are carried across the gap.
+
+The channel below the row holds four met1 tracks and the channel above it six, on a 0.4 µm pitch. Met2 columns join each pin and each edge port to its net's track, and a via1 with its longer met1 pad along the track stands at each end. No column carries two nets, so columns never meet in a channel. I0 to I4 and CB have no track: each is one column from its pin to the bottom edge. Every track keeps half a met2 spacing from the top and bottom edges, so abutted tiles keep theirs. The inner nets low, high, outer and n0 to n4 carry labels that are not ports.
+
+The bank stacks the tiles in one column, and the tile is 11.62 µm tall in that direction and 49.87 µm wide. VSS and VDD run as 1 µm met2 rails from the bottom edge to the top edge at the left, where abutted tiles join them.
+
+| Port | Layer | Where |
+|---|---|---|
+| TL, I0 to I4, CB | met2 | bottom edge |
+| TH, O0 to O4, CBH | met2 | top edge, O0 to O4 at the x of I0 to I4 and CBH at the x of CB |
+| T | met1 | left edge, on the lower channel's first track |
+| C, H, HB | met1 | right edge, on the lower channel |
+| S0 to S4 | met1 | right edge, on the upper channel |
+| VSS, VDD | met2 | rails at the left, from 0.3 µm and 1.58 µm of the edge |
+
+TL and TH stand at different x, so an abutted tile meets neither. The level above joins them to T of the rows below and above, and ties S0 to S4.
+
+The schematic of the tile's [[cell]] entry is cells/encoder_slice.spice with the netlists of the four gates, which write_config.tcl takes from `leaf_tiles`. lvs matches the hierarchical schematic against Magic's flattened extraction, 56 devices and 25 ports. The tile has no bench of its own here.
 
 ### Latch
 
@@ -370,8 +405,12 @@ The two drain buses exchange tracks at the centre, so each drain strap on one si
 | inverter_levels | benches/inverter_delay.sp | settled input states whose output lies more than 10 % of VDD from the right rail | 0 | tt, ss, ff |
 | nand2_delay | benches/nand2_delay.sp | as for the inverter, each input toggling with the other high | 5 ns at most | tt, ss, ff |
 | nand2_levels | benches/nand2_delay.sp | as for the inverter, over the four input states | 0 | tt, ss, ff |
+| nand3_delay | benches/nand3_delay.sp | as for the inverter, each input toggling with the other two high | 5 ns at most | tt, ss, ff |
+| nand3_levels | benches/nand3_delay.sp | as for the inverter, over the eight input states | 0 | tt, ss, ff |
+| nor2_delay | benches/nor2_delay.sp | as for the inverter, each input toggling with the other low | 5 ns at most | tt, ss, ff |
+| nor2_levels | benches/nor2_delay.sp | as for the inverter, over the four input states | 0 | tt, ss, ff |
 
-The inverter drives one NAND2 input with the other input high, and the NAND2 drives one inverter, as in the slice.
+The inverter drives one NAND2 input with the other input high, and the NAND2 drives one inverter, as in the slice. The NAND3 and the NOR2 each drive one inverter.
 
 From `signoff run signoff/cabrel.toml`, on the extracted layout:
 
@@ -380,7 +419,12 @@ From `signoff run signoff/cabrel.toml`, on the extracted layout:
 | inverter_delay, output rising and falling | 0.352 and 0.246 ns | 0.417 and 0.337 ns | 0.297 and 0.184 ns |
 | nand2_delay, A: output falling and rising | 0.180 and 0.367 ns | 0.273 and 0.438 ns | 0.120 and 0.312 ns |
 | nand2_delay, B: output rising and falling | 0.441 and 0.165 ns | 0.523 and 0.261 ns | 0.375 and 0.103 ns |
-| inverter_levels, nand2_levels | 0 | 0 | 0 |
+| nand3_delay, A: output falling and rising | 0.251 and 0.393 ns | 0.371 and 0.473 ns | 0.175 and 0.330 ns |
+| nand3_delay, B: output falling and rising | 0.250 and 0.464 ns | 0.391 and 0.556 ns | 0.167 and 0.391 ns |
+| nand3_delay, C: output falling and rising | 0.241 and 0.512 ns | 0.394 and 0.615 ns | 0.152 and 0.436 ns |
+| nor2_delay, A: output rising and falling | 0.328 and 0.378 ns | 0.427 and 0.496 ns | 0.253 and 0.299 ns |
+| nor2_delay, B: output falling and rising | 0.270 and 0.324 ns | 0.370 and 0.396 ns | 0.204 and 0.266 ns |
+| inverter_levels, nand2_levels, nand3_levels, nor2_levels | 0 | 0 | 0 |
 
 The verdict of that run is OPEN on the guard rings' lvs alone.
 
@@ -392,11 +436,14 @@ tests/cells.test checks the leaf procs and reads the extracted latch back:
 
 - `finger_width` at 48 µm in 8 and at the smallest finger, and refused just under it, off the grid, in unequal fingers, with 0 or 65 fingers and with garbled values
 - `mirrored_order` at 4, 8 and 64 units a side, mirrored with one centroid, and refused at 2, 6, 68 and a garbled count
-- `subckt_ports` on the three netlists and on cases in tests/cases/leaf_netlists.spice: parameters after the ports, no ports, a garbled port, a continued line, a missing subcircuit and a missing file
+- `subckt_ports` on the netlists of the leaf cells and the encoder slice, and on cases in tests/cases/leaf_netlists.spice: parameters after the ports, no ports, a garbled port, a continued line, a missing subcircuit and a missing file
 - `crossed_buses`, each bus joined end to end and apart from the other, clean in Magic's rules, and joined once a via is painted at the crossing
+- the drawn ports of the inverter, the NAND2, the NAND3, the NOR2 and the encoder slice, against their netlists
+- every device of the inverter, the NAND2, the NAND3, the NOR2, the latch and the flattened encoder slice drawn at 0.8 µm or longer, with their device counts
+- the encoder slice: each port's metal reaches the edge where it belongs, I0 to I4, CB and VSS and VDD on the bottom edge carry the nets of O0 to O4, CBH and VSS and VDD above them, and the tile is at most 40 µm tall
 - the latch: every one of its 28 extracted devices has its mirror image with the nets exchanged, left and right and OUTP and OUTN carry equal diffusion, INP and INN have one centroid on the centre line, and the cell holds the schematic's nets only
 
-The symmetry checks themselves are tested on a pair of devices with either device moved by one grid step, a net left unexchanged, more diffusion on either side and a garbled diffusion figure.
+The symmetry checks themselves are tested on a pair of devices with either device moved by one grid step, a net left unexchanged, more diffusion on either side and a garbled diffusion figure. The length check is tested at 0.8 µm and 0.795 µm, with the short device first and last, on no devices and on a garbled length.
 
 ## Guard-ring check
 
