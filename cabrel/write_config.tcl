@@ -240,6 +240,28 @@ foreach {cell load} {
         min 0 max 0
 }
 
+# ENCODER
+# The slice bench reads every state of one slice's inputs. Its post script
+# builds the 32 rows of flash5's encoder from those states and runs every
+# code with every single bubble through them.
+puts ""
+puts "# ENCODER"
+bench encoder_slice
+puts {post = "python3 benches/post/encoder.py"}
+row name [quoted encoder_levels] \
+    about [quoted "outputs of encoder_slice in its 16 input states that are not within 10 % of a rail"] \
+    figure [quoted encoder_slice.encoder_levels] cell [quoted encoder_slice] \
+    min 0 max 0
+foreach {name about} {
+    hot "every code and every single bubble through 32 rows, patterns without exactly one hot line"
+    code "every code and every single bubble through 32 rows, patterns whose CODE is not the count of corrected bits"
+    flags "every code and every single bubble through 32 rows, patterns whose flags differ from the decode of CODE"
+} {
+    row name [quoted encoder_$name] about [quoted $about] \
+        figure [quoted encoder_slice.encoder_$name] cell [quoted encoder_slice] \
+        min 0 max 0
+}
+
 # FAULTS
 # The centroid of the pair is checked by the unit tests alone, because
 # extraction and lvs see the same devices in any order.
