@@ -1,7 +1,8 @@
 Bias cell start-up from a VDD ramp of 1 us and of 1 ms
 
-* With the trapezoidal rule the current of the tail's drain source rings
-* from step to step by up to 30 % of its value, so every transient uses Gear.
+* With the trapezoidal rule the current of the tail's drain source swings
+* by about 15 % either way from one step to the next, so every transient
+* uses Gear.
 .option method=gear
 .param rise = 1u
 

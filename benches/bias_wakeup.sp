@@ -1,7 +1,8 @@
 Bias cell wake-up after PD falls, tail current and power-down current
 
-* With the trapezoidal rule the current of the tail's drain source rings
-* from step to step by up to 30 % of its value, so every transient uses Gear.
+* With the trapezoidal rule the current of the tail's drain source swings
+* by about 15 % either way from one step to the next, so every transient
+* uses Gear.
 .option method=gear
 
 * SUPPLY AND PD
@@ -33,7 +34,8 @@ Xstand_in stand_in_sense 0 0 sky130_fd_pr__res_xhigh_po_0p69 l=317
 op
 let tail_ua = 1e6 * i(vtail)
 let stand_in_ua = 1e6 * i(vstand_in)
-print tail_ua stand_in_ua
+let supply_ua = 1e6 * i(vcell)
+print tail_ua stand_in_ua supply_ua
 set tail_ua = "$&tail_ua"
 let supply = v(vdd)
 set supply = "$&supply"
