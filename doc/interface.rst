@@ -98,16 +98,13 @@ Invariants
 - CODE, BYPASS and RATIO23 change together on one falling edge. For any single bubble in the thermometer bits the flags equal the decode of CODE (R7, S3). A double bubble can break that agreement. Code 8 with t_7 and t_10 flipped reads CODE 15 with BYPASS high. The encoder bench is to record such cases and hold no limit on them.
 - The safe state is CODE 31 with BYPASS and RATIO23 low. It selects the 1/2 ratio, which cannot overstress the pre-regulator at any VIN.
 - PD forces the output registers to the safe state asynchronously (R6). The force needs no clock and holds through a VDD ramp with PD high. While PD is high the bias is off, the clock is gated at the CLK pin and the comparators sit in reset.
-- After PD falls, a wake-up counter holds the force for N falling edges of CLK (R6). N is to be set by the bias wake-up at ss and −40 °C. That simulation has not been run and N is not chosen yet.
+- After PD falls, a wake-up counter holds the force until the Nth falling edge of CLK, which registers the first real code (R6). N is 7. The bias tails settle within 1 % in 3.78 µs at ss, −40 °C, 3.0 V (row bias_wakeup), and in about 4.1 µs with the bias resistor's temperature law applied by hand ("Bias cell"). The seventh edge takes a decision made at least 6 µs after the retimed PD falls, which leaves more than one clock period of margin.
 - From the PD rising edge plus the force delay to the Nth wake-up edge the outputs show only the safe state, and after that edge only the right CODE and flags (S2, T3).
 - A power-on reset does what PD does whenever VDD is too low, also with PD low. It forces the safe state and restarts the wake-up counter (S1, T1). It is a VDD level detector with hysteresis, not a pulse, so it also acts on a dip that does not reach 0 V.
-- The detector releases between about 2.7 V and 3.0 V at every one of the 12 points (T1). The lower bound is the lowest VDD at which comparator 31 still has tail headroom at ss and −40 °C, and the upper bound is the lowest VDD of the specification. The release level therefore needs a real reference. If the detector compares against VREFP, a missing VREFP reads as low VDD.
-- If the detector stays on in power-down, its current counts against pd_current. If PD switches it off, it settles within the N wake-up edges.
+- The detector releases between about 2.7 V and 3.0 V at every one of the 12 points (T1). The lower bound is the lowest VDD at which comparator 31 still has tail headroom at ss and −40 °C, and the upper bound is the lowest VDD of the specification. The detector compares a fraction of VDD with VREFP, and a VREFP below an nmos threshold reads as low VDD. It releases near 2.87 V and asserts near 2.71 V ("Control logic and power-on reset").
+- The detector stays on in power-down, so its current counts against pd_current. It also holds the bias off while it asserts.
 
 Not built yet
 -------------
 
-The pair, the mirror, the ladder and the divider are drawn and checked as cabrel parts, the ladder and the divider at the converter's sizes. The comparator slice exists as a schematic, flash5/comparator.spice, with its latch, inverter and NAND2 drawn as cells and its benches on the schematic ("Comparator slice"). No encoder, register, wake-up counter, bias cell or power-on reset exists, and the slice is not laid out.
-
-- Step 5 builds the encoder slice, the flip-flop of the output registers, the bias cell and the flash5 schematic with power-down and the wake-up counter.
-- The Order of work names no step for the power-on reset. Its pending entry stands with the bias cell of step 5.
+The pair, the mirror, the ladder and the divider are drawn and checked as cabrel parts, the ladder and the divider at the converter's sizes. The comparator slice exists as a schematic, flash5/comparator.spice, with its latch, inverter and NAND2 drawn as cells ("Comparator slice"). The encoder slice, the NAND3, the NOR2 and the flip-flop are drawn as cells, and the encoder array, the bias cell and the control logic with the power-on reset and the output registers exist as schematics ("Bias cell", "Control logic and power-on reset"). The flash5 schematic that joins them is the next step, and the slice, bias and control logic are not laid out.

@@ -1,0 +1,52 @@
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tests"))
+sys.path.insert(0, str(ROOT / "benches" / "post"))
+
+import power_on  # noqa: E402
+from test_comparator import compose, run  # noqa: E402
+
+CELLS = [
+    ROOT / "flash5" / "control.spice",
+    ROOT / "flash5" / "bias.spice",
+    ROOT / "build" / "cabrel" / "mirror_p_w8_l4_n4.spice",
+    ROOT / "cells" / "dff.spice",
+    ROOT / "cells" / "nand2.spice",
+    ROOT / "cells" / "nor2.spice",
+    ROOT / "cells" / "inverter.spice",
+]
+
+
+# WAKE-UP COUNT
+# The counter's last stage rises on edge N - 1, so edge N takes the first
+# real code. The interface note states N.
+def test_counter_stages_give_the_stated_count():
+    stages = re.findall(r"^Xstage\d+ ", (ROOT / "flash5" / "control.spice").read_text(), flags=re.MULTILINE)
+    stated = re.search(r"N is (\d+)\.", (ROOT / "doc" / "interface.rst").read_text())
+    assert stated, "doc/interface.rst states no N"
+    assert len(stages) + 1 == int(stated.group(1))
+
+
+# POWER DIP WITHOUT THE RESET
+# The dip to 2.2 V at ss and -40 C on a copy of the control logic that
+# leaves the power-on reset out. The run stops 7 us after VDD is back.
+def test_dip_catches_control_without_reset(tmp_path):
+    copy = tmp_path / "copy"
+    (copy / "flash5").mkdir(parents=True)
+    shutil.copy(ROOT / "flash5" / "control.spice", copy / "flash5")
+    done = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / "control_no_reset.patch")],
+                          cwd=copy, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    cells = [copy / "flash5" / "control.spice"] + CELLS[1:]
+    edits = [(".param low = 3.0", ".param low = 2.2"), ("{ramp + 40u} 0 10n", "{ramp + 30u} 0 10n")]
+    deck = compose(ROOT / "benches" / "power_on.sp", "ss", cells, edits=edits, temp=-40)
+    folder = tmp_path / "run"
+    status, output = run(folder, deck)
+    assert status == 0, output[-2000:]
+    samples = power_on.read_samples((folder / "outputs.txt").read_text())
+    assert power_on.bad_samples(samples) > 0
