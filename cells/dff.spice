@@ -16,8 +16,8 @@ Xmfp af CK a VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.8
 * Transparent while CK is low.
 Xsn b CKB c VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8
 Xsp b CK c VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.8
-Xslave c SN d VDD VSS nand2
-Xsfeed d RN cf VDD VSS nand2
+Xslave c SN e VDD VSS nand2
+Xsfeed e RN cf VDD VSS nand2
 Xsfn cf CK c VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8
 Xsfp cf CKB c VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.8
 
