@@ -11,7 +11,13 @@ proc cabrel::rect {layer x1 y1 x2 y2} {
 
 # Start a cell afresh. A cell of the same name drawn earlier in this Magic
 # session stays in memory, so load alone would paint over its old geometry.
+# A cell not in memory yet is created empty first, because load would read a
+# cell of that name from the kit's libraries on Magic's search path (the
+# SRAM macros hold a dff).
 proc cabrel::new_cell {name} {
+    if {[cellname list exists $name] eq "0"} {
+        cellname create $name
+    }
     load $name -silent
     select top cell
     select clear
