@@ -126,7 +126,7 @@ proc cabrel::pad_length {} {
 # The hand-drawn leaf cells. cells/NAME.tcl draws each one, and
 # cells/NAME.spice holds its netlist.
 proc cabrel::leaf_cells {} {
-    return {latch inverter nand2}
+    return {latch inverter nand2 dff}
 }
 
 # Ports of subcircuit name in a SPICE file, in their order.

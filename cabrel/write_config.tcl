@@ -41,6 +41,9 @@ foreach cell [cabrel::sweep] {
     puts "ports = \"[cabrel::ports $part $options]\""
 }
 
+# Leaf cells built of other leaf cells, with the netlists they instantiate.
+set subcells {dff {nand2 inverter}}
+
 foreach cell [cabrel::leaf_cells] {
     set schematic cells/$cell.spice
     if {[catch {cabrel::subckt_ports [file join $root $schematic] $cell} ports]} {
@@ -51,7 +54,12 @@ foreach cell [cabrel::leaf_cells] {
     puts {[[cell]]}
     puts "name = \"$cell\""
     puts "layout = \"build/cells/$cell.mag\""
-    puts "schematic = \"$schematic\""
+    if {[dict exists $subcells $cell]} {
+        set netlists [lmap part [concat $cell [dict get $subcells $cell]] { format {"cells/%s.spice"} $part }]
+        puts "schematic = \[[join $netlists {, }]\]"
+    } else {
+        puts "schematic = \"$schematic\""
+    }
     puts "ports = \"[join $ports]\""
 }
 
