@@ -225,6 +225,24 @@ foreach {cell load} {inverter "one NAND2 input, the other input high" nand2 "one
         min 0 max 0
 }
 
+# FLIP-FLOP
+# Q drives one inverter. The clock runs at 1 MHz with 1 ns edges.
+puts ""
+puts "# FLIP-FLOP"
+bench dff_logic
+row name [quoted dff_errors] \
+    about [quoted "checks of dff that fail: capture of D 0 1 1 0 1 0, Q still on rising edges, setup and hold of 1 ns, SN and RN forces within 5 ns and held across clock edges"] \
+    figure [quoted dff_logic.dff_errors] cell [quoted dff] \
+    min 0 max 0
+row name [quoted dff_clock_q] \
+    about [quoted "delay of dff from 50 % of the falling edge of CK to 50 % of Q, the larger of both Q edges"] \
+    figure [quoted dff_logic.clock_q_ns] cell [quoted dff] \
+    max 5 unit [quoted ns]
+row name [quoted dff_force] \
+    about [quoted "delay of dff from 50 % of a falling edge of SN or RN to 50 % of Q, the largest of four, CK high and low"] \
+    figure [quoted dff_logic.force_ns] cell [quoted dff] \
+    max 5 unit [quoted ns]
+
 # FAULTS
 # The centroid of the pair is checked by the unit tests alone, because
 # extraction and lvs see the same devices in any order.
