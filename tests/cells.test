@@ -75,6 +75,7 @@ foreach {cell ports} {
     latch       {INP INN OUTP OUTN CLKB VDD VSS}
     inverter    {A Y VDD VSS}
     nand2       {A B Y VDD VSS}
+    dff         {D CK SN RN Q VDD VSS}
 } {
     test cells-ports-$cell "the ports of $cell in its netlist's order" -body {
         cabrel::subckt_ports [file join $root cells $cell.spice] $cell
