@@ -7,9 +7,9 @@ namespace eval cells {}
 # inverter. A region strap rises from the nmos row or falls from the pmos
 # row to a met2 track, and a gate strap runs from its pad up or down over
 # its own gate. Tracks 1 to 4 lie in the gap between the rows. Track 0 lies
-# just above the narrow nmos rows, below the gate pads, where only their
-# regions and gate straps reach it. CK, SN and RN reach only gates and run
-# on tracks 5 to 7 over the pmos row.
+# just above the narrow nmos rows and below their gate pads, where only
+# their regions and the gate straps reach it. CK, SN and RN reach only gates
+# and run on tracks 5 to 7 over the pmos row.
 #
 # Each transmission-gate pair shares its gates between the rows, so its two
 # outer regions carry different nets in the two rows: D and af in the master,
@@ -43,7 +43,6 @@ proc cells::dff {} {
     set pitch [cabrel::track_pitch]
     set half [cabrel::track_half]
     set wide [cabrel::via1_half]
-    set m15 [cabrel::rule m1.5]
 
     # LEVELS
     # Tracks 0 and 1 sit just above the contacts of the narrow and the wide
@@ -109,7 +108,8 @@ proc cells::dff {} {
 
     # BODY TIES
     set ties [cabrel::stack_ties 0 $x2 $p_bottom $p_top]
-    dict with ties {}
+    set xl [dict get $ties xl]
+    set xr [dict get $ties xr]
 
     # TRACKS
     # The inputs run to the left edge and Q to the right edge.
