@@ -127,7 +127,7 @@ proc cabrel::pad_length {} {
 # The hand-drawn leaf cells. cells/NAME.tcl draws each one, and
 # cells/NAME.spice holds its netlist.
 proc cabrel::leaf_cells {} {
-    return {latch inverter nand2 nand3 nor2}
+    return {latch inverter nand2 nand3 nor2 dff}
 }
 
 # Tiles placed from the leaf cells, each with the leaf cells it holds.

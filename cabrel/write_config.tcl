@@ -41,6 +41,9 @@ foreach cell [cabrel::sweep] {
     puts "ports = \"[cabrel::ports $part $options]\""
 }
 
+# Leaf cells built of other leaf cells, with the netlists they instantiate.
+set subcells {dff {nand2 inverter}}
+
 foreach cell [cabrel::leaf_cells] {
     set schematic cells/$cell.spice
     if {[catch {cabrel::subckt_ports [file join $root $schematic] $cell} ports]} {
@@ -51,7 +54,12 @@ foreach cell [cabrel::leaf_cells] {
     puts {[[cell]]}
     puts "name = \"$cell\""
     puts "layout = \"build/cells/$cell.mag\""
-    puts "schematic = \"$schematic\""
+    if {[dict exists $subcells $cell]} {
+        set netlists [lmap part [concat $cell [dict get $subcells $cell]] { format {"cells/%s.spice"} $part }]
+        puts "schematic = \[[join $netlists {, }]\]"
+    } else {
+        puts "schematic = \"$schematic\""
+    }
     puts "ports = \"[join $ports]\""
 }
 
@@ -239,6 +247,24 @@ foreach {cell load} {
         figure [quoted ${cell}_delay.wrong_levels] cell [quoted $cell] \
         min 0 max 0
 }
+
+# FLIP-FLOP
+# Q drives one inverter. The clock runs at 1 MHz with 1 ns edges.
+puts ""
+puts "# FLIP-FLOP"
+bench dff_logic
+row name [quoted dff_errors] \
+    about [quoted "checks of dff that fail: capture of D 0 1 1 0 1 0, Q still on rising edges, setup and hold of 1 ns, SN and RN forces within 5 ns and held across clock edges"] \
+    figure [quoted dff_logic.dff_errors] cell [quoted dff] \
+    min 0 max 0
+row name [quoted dff_clock_q] \
+    about [quoted "delay of dff from 50 % of the falling edge of CK to 50 % of Q, the larger of both Q edges"] \
+    figure [quoted dff_logic.clock_q_ns] cell [quoted dff] \
+    max 5 unit [quoted ns]
+row name [quoted dff_force] \
+    about [quoted "delay of dff from 50 % of a falling edge of SN or RN to 50 % of Q, the largest of four, CK high and low"] \
+    figure [quoted dff_logic.force_ns] cell [quoted dff] \
+    max 5 unit [quoted ns]
 
 # ENCODER
 # The slice bench reads every state of one slice's inputs. Its post script

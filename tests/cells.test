@@ -78,6 +78,7 @@ foreach {cell ports} {
     nand3       {A B C Y VDD VSS}
     nor2        {A B Y VDD VSS}
     encoder_slice {TL T TH CBH I0 I1 I2 I3 I4 S0 S1 S2 S3 S4 C CB H HB O0 O1 O2 O3 O4 VDD VSS}
+    dff         {D CK SN RN Q VDD VSS}
 } {
     test cells-ports-$cell "the ports of $cell in its netlist's order" -body {
         cabrel::subckt_ports [file join $root cells $cell.spice] $cell
