@@ -129,5 +129,6 @@ let force_ns = vecmax(force) * 1e9
 print dff_errors
 print clock_q_ns
 print force_ns
+print deepest_pct
 .endc
 .end

@@ -261,6 +261,10 @@ row name [quoted dff_clock_q] \
     about [quoted "delay of dff from 50 % of the falling edge of CK to 50 % of Q, the larger of both Q edges"] \
     figure [quoted dff_logic.clock_q_ns] cell [quoted dff] \
     max 5 unit [quoted ns]
+row name [quoted dff_stray] \
+    about [quoted "largest excursion of Q of dff from its rail between the edges that may move it, as a share of VDD"] \
+    figure [quoted dff_logic.deepest_pct] cell [quoted dff] \
+    min 0 max 5 unit [quoted %]
 row name [quoted dff_force] \
     about [quoted "delay of dff from 50 % of a falling edge of SN or RN to 50 % of Q, the largest of four, CK high and low"] \
     figure [quoted dff_logic.force_ns] cell [quoted dff] \

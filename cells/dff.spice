@@ -21,5 +21,9 @@ Xsfeed e RN cf VDD VSS nand2
 Xsfn cf CK c VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8
 Xsfp cf CKB c VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.8
 
-Xout c Q VDD VSS inverter
+* OUTPUT
+* Q comes from cf, which SN and RN set through one NAND2 whatever the
+* clock does. Taken from c, Q dipped by a tenth of VDD at each falling edge
+* under SN, while c followed the master's old value for a gate delay.
+Xout cf Q VDD VSS inverter
 .ends

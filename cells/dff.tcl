@@ -30,7 +30,7 @@ proc cells::dff_blocks {} {
         {1000 {{CKB 0} {CK 5}} {{{b 2} {cf 3}} {{c 0} {c 0}} {{cf 1} {b 2}}}}
         {2000 {{c 0} {SN 6} {RN 7} {e 2}}
             {{{e 2} VDD} {- {e 2}} {VSS VDD} {- {cf 3}} {{cf 1 3} VDD}}}
-        {1000 {{c 0}} {{VSS VDD} {{Q 2} {Q 2}}}}
+        {1000 {{cf 1}} {{VSS VDD} {{Q 2} {Q 2}}}}
     }
 }
 

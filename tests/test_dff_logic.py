@@ -1,4 +1,6 @@
 import re
+import shutil
+import subprocess
 
 import pytest
 
@@ -201,3 +203,26 @@ def test_schematic_passes(tmp_path):
     assert found["dff_errors"] == 0
     assert 0 < found["clock_q_ns"] < 5
     assert 0 < found["force_ns"] < 5
+    assert found["deepest_pct"] < 5
+
+
+# STRAY OF Q
+# The row dff_stray holds the excursion of Q from its rail to 5 % of VDD.
+@pytest.mark.parametrize("dip, past", [(0.04, False), (0.06, True)])
+def test_stray_either_side_of_five_percent(tmp_path, dip, past):
+    found = standing(tmp_path, dip=dip)
+    assert (found["deepest_pct"] > 5) == past
+    assert found["dff_errors"] == 0
+
+
+# A copy of the cell that takes Q from c dips under SN at each falling edge,
+# by 9 % of VDD on the schematic at tt.
+def test_output_from_slave_input_strays(tmp_path):
+    copy = tmp_path / "copy"
+    (copy / "cells").mkdir(parents=True)
+    shutil.copy(ROOT / "cells" / "dff.spice", copy / "cells")
+    done = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / "dff_output_from_c.patch")],
+                          cwd=copy, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    found = bench(tmp_path / "run", [copy / "cells" / "dff.spice"] + SCHEMATIC[1:])
+    assert found["deepest_pct"] > 5
