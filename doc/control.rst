@@ -61,3 +61,56 @@ The detector compares S, a fraction of VDD, with VREFP.
 - The comparator is an nmos pair with a res_xhigh_po tail and a pmos mirror load. The device on VREFP conducts at any VDD at which the logic works, so it pulls the output low, towards the reset, whenever S is below VREFP, and there is no range of VDD in which the output floats.
 - A missing VREFP must read as low VDD. An nmos on VREFP holds a node low against a quarter copy of the comparator's current, and the reset asserts while that node is high, which it is for a VREFP below an nmos threshold.
 - The detector stays on in power-down, so its current counts against pd_current. It draws about 290 nA at 3.6 V, 190 nA of it in the divider, and the row por_supply holds it to 500 nA, half of the pd_current limit.
+
+Detector levels
+---------------
+
+benches/por_levels.sp raises VDD from 0 V at 10 mV/µs to the point's VDD, reads the current there, and lowers it again from that level. A DC sweep was tried first, but its Newton steps jumped between the detector's two states near the assert level. The table is from `signoff sim signoff/flash5.toml por_levels --schematic`, with VREFP at 1.1 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature
+     - Release
+     - Assert at 3.0 V / 3.6 V
+     - Current at 3.0 V / 3.6 V
+   * - tt
+     - −40 °C
+     - 2.873 V
+     - 2.717 / 2.712 V
+     - 211 / 286 nA
+   * - tt
+     - 125 °C
+     - 2.864 V
+     - 2.713 / 2.709 V
+     - 252 / 329 nA
+   * - ss
+     - −40 °C
+     - 2.879 V
+     - 2.713 / 2.707 V
+     - 178 / 242 nA
+   * - ss
+     - 125 °C
+     - 2.869 V
+     - 2.710 / 2.705 V
+     - 215 / 281 nA
+   * - ff
+     - −40 °C
+     - 2.868 V
+     - 2.720 / 2.716 V
+     - 254 / 345 nA
+   * - ff
+     - 125 °C
+     - 2.860 V
+     - 2.716 / 2.712 V
+     - 300 / 393 nA
+
+The release lies between 2.860 and 2.879 V at all 12 points, inside the window of 2.7 V to 3.0 V, and the assert level between 2.705 and 2.720 V. The assert level moves by a few millivolts with the point's VDD, because the falling run starts from it and so falls at a slightly different rate. Comparator 31 of the slice schematic still decides at 2.2 V at ss and −40 °C (offset bench at tap 31 with the bench's stand-in bias, `--at vdd=2.2`), and fails to give a figure at 2.0 V, so both levels keep more than 0.5 V above the VDD at which codes go wrong. Mismatch of the detector's pair is not simulated.
+
+Power-on benches
+----------------
+
+benches/power_on.sp runs the reduced deck: the bias cell with 31 tail loads and one measured tail, the control logic and the output registers, with PD low and VIN at 5.5 V. The encoder is left out, because its 1,798 transistors would make the 1 ms ramp several times longer and it holds no state. The registers' inputs stand in for it and for the comparators. They show code 7 with BYPASS high until the measured tail carries 0.4 µA and VDD is above 2.3 V, and code 31 after, so a force that lifts before the bias runs shows as BYPASS high. At 5.5 V the right output is the safe state itself, so the post script benches/post/power_on.py counts every sample, 10 ns apart, in which VDD is above 1.5 V and the outputs are not CODE 31 with both flags low or lie between 10 % and 90 % of VDD. Below 1.5 V, half the least VDD of the specification, the logic has too little gain to hold a level. At ss and −40 °C the forced registers reach full levels near 1.3 V on the 1 µs ramp.
+
+VDD rises from 0 V in the ramp time, stays 11 µs, falls in 1 µs to the low level, stays 10 µs there and returns in 1 µs. The runs use Gear integration with steps of at most 10 ns. With the trapezoidal rule and 50 ns steps the bias cell fell back to zero current after its start-up kick at ss and −40 °C, and with Gear and 50 ns steps a flag register flipped on a rising clock edge at ff and −40 °C. Neither showed with 1 ns or 10 ns steps.

@@ -3,7 +3,7 @@ Design review
 
 This note keeps the faults that "Design review of the flash5 plan" found in the flash5 plan. For each it gives the case that fails, the severity the review gave it, the fix that "cabrel and the flash5 supply-sense converter" now carries, and the test or run that covers it. The last column says what exists in the project now. Where nothing exists yet it names the step of the plan's Order of work that adds it.
 
-The project now holds the cabrel primitives (the ABBA pair, the cascoded mirror, the ladder, the divider and the guard rings) with their rows in the cabrel configuration, the DC hand check of the extracted ladder and divider in tests/extracted.test, the guard-ring check and the sizing script flash5/sizing.py. It also holds the drawn latch, inverter and NAND2 cells and the comparator slice's schematic with its offset, operating point and hold benches, described in "Comparator slice". The slice is not laid out, and no other part of the converter exists yet.
+The project now holds the cabrel primitives (the ABBA pair, the cascoded mirror, the ladder, the divider and the guard rings) with their rows in the cabrel configuration, the DC hand check of the extracted ladder and divider in tests/extracted.test, the guard-ring check and the sizing script flash5/sizing.py. It also holds the drawn latch, inverter, NAND2, NAND3, NOR2, flip-flop and encoder slice cells, the comparator slice's schematic with its offset, operating point and hold benches ("Comparator slice"), the encoder array ("Encoder"), the bias cell ("Bias cell") and the control logic with the power-on reset and the output registers ("Control logic and power-on reset"). None of the schematics is laid out, and the flash5 schematic that joins them does not exist yet.
 
 First review
 ------------
@@ -23,7 +23,7 @@ The first review worked through ordinary operation, the limits, errors and mode 
      - The PMOS-input latch resets its outputs to VSS, so a bare NAND SR latch goes to Q = Q̄ = 1 in every reset phase and in PD. The encoder then reads 31 a few gate delays after the register edge, and a register clock 0.3 to 1 ns late at ff, −40 °C, 3.6 V stores it.
      - high
      - An inverter on each latch output ahead of the NAND SR latch, so both NAND inputs sit high in reset and PD and the SR latch holds its decision.
-     - The slice has the inverters. benches/hold.sp clocks it through reset phases and 2 µs of PD at ff, −40 °C, 3.6 V and ss, 125 °C, 3.0 V, and the stretch row hold_changes counts the decisions Q loses, 0 at both points. tests/test_comparator.py shows that the bench counts lost decisions on a copy of the slice without the inverters. Step 5 adds the flash5 run with the register clock 1 ns late.
+     - The slice has the inverters. benches/hold.sp clocks it through reset phases and 2 µs of PD at ff, −40 °C, 3.6 V and ss, 125 °C, 3.0 V, and the stretch row hold_changes counts the decisions Q loses, 0 at both points. tests/test_comparator.py shows that the bench counts lost decisions on a copy of the slice without the inverters. The flip-flop bench benches/dff_logic.sp changes D 1 ns after a falling edge, the register clock 1 ns late against the data, and the cell keeps the old value at the three corners (row dff_errors). The flash5 run with the register clock 1 ns late needs the flash5 schematic.
    * - R2
      - A preamp gain of 10 needs more gm/ID than the kit's slope factor of 1.45 to 1.96 allows. The pair gives a gain of 4.8 to 7, the latch's share of the offset doubles and mean plus 3σ reaches 9.2 to 10.5 mV.
      - high
@@ -48,12 +48,12 @@ The first review worked through ordinary operation, the limits, errors and mode 
      - PD rising 2 ns after a CLK edge captures half-made decisions and holds them through power-down. On exit the latches decide while the tails still slew, and at VIN = 2.4 V both flags read 0. After a VDD ramp, separately registered flags could both read 1.
      - high
      - PD forces the output registers asynchronously to the safe state, CODE 31 with both flags low. A wake-up counter holds the force for N falling edges after PD falls. PD is retimed to the falling edge at the CLK pin, and the retimed PD gates the clock ahead of its buffer and switches the bias.
-     - Not built yet. Step 5 adds the pdmode bench for the pd_mode row, with PD edges at three clock phases at all 12 points, and the VDD ramp with PD high.
+     - The force, the PD latch at the CLK pin, the clock gate and the wake-up counter of N = 7 edges are in flash5/control.spice, and the bias wake-up that sets N is the row bias_wakeup. The pdmode bench with PD edges at three clock phases at all 12 points needs the flash5 schematic and is not built yet, nor is the VDD ramp with PD high.
    * - R7
      - Flags decoded behind the code registers glitch when all five code bits change between codes 15 and 16, at VIN = 3.5 V, and send false ratio requests.
      - medium
      - Both flags are decoded in the encoder from the corrected bits c_8 and c_12 and registered with CODE on the same edge.
-     - Not built yet. Step 5 adds the transistor-level runs across codes 15/16, 7/8 and 11/12, and step 6 the Icarus check of the same transitions. Both check that the flags never pulse and always equal the decode of CODE.
+     - flash5/encoder.spice decodes both flags from c_8 and c_12 beside the code chains, and the encoder rows hold the flags to the decode of CODE for every code and single bubble at the three corners ("Encoder"). That check is static. The transistor-level runs across codes 15/16, 7/8 and 11/12 that show the registered flags never pulse need the flash5 schematic, and step 6 adds the Icarus check.
    * - R8
      - Ramp steps of 1/4 LSB quantise the DNL to 0.25 LSB, so a code 1.70 LSB wide reads +0.50 and passes. Trips read on a 15.6 mV grid judge a window of −62.5 to +46.9 mV.
      - medium
@@ -63,7 +63,7 @@ The first review worked through ordinary operation, the limits, errors and mode 
      - At ff, 125 °C, 3.6 V and L = 0.5 µm an off nfet_g5v0d10v5 leaks 2.2 nA/µm at W = 0.42 µm and 1.18 nA/µm at 1 µm. The plan's 2,000 µm allowance, drawn as 1 µm devices, leaks 2.35 µA against the 1 µA row.
      - medium
      - Leakage is budgeted device by device. Every device that is off in PD is drawn at L = 0.8 µm or longer, and the clock is gated ahead of its buffer.
-     - Not built yet. Step 5 adds the pdown bench, run at ff, 125 °C, 3.6 V and compared once with a one-device deck.
+     - Every device of the encoder, the flip-flop, the gates and the control logic is at L = 0.8 µm or longer, which tests/cells.test checks for the drawn cells, and the clock is gated ahead of its buffers. The power-on reset stays on in power-down and draws up to 393 nA at ff, 125 °C, 3.6 V (row por_supply). The pdown bench on the flash5 schematic, compared once with a one-device deck, is not built yet.
    * - R10
      - The rate row as first worded gave 3.0 MS/s when only 1.0 MS/s failed, and a WHEN measure that found no edge voided the run.
      - medium
@@ -95,17 +95,17 @@ The second review read the plan against the specification and simulated nothing.
      - With PD tied low and VDD ramping from 0 V, nothing forces the safe state. The wake-up counter can power up expired and the output registers with BYPASS = 1, which holds until CLK runs. At VIN = 5.5 V that asks the pre-regulator to bypass, the overstress the safe state exists to prevent.
      - high
      - A power-on reset forces the safe state and restarts the wake-up counter as PD does, so CODE stays 31 with both flags low until the bias is up.
-     - Not built yet. The fast and slow VDD ramps with PD low at every corner belong to the power-on reset, for which the plan's Order of work names no step. T1 widens the test.
+     - benches/power_on.sp runs the reduced deck of the bias, the control logic with the power-on reset and the output registers, with PD low and VIN at 5.5 V. The registers' inputs show code 7 with BYPASS high until a tail copy carries current, so a force that lifts early shows. VDD rises from 0 V in 1 µs at both temperatures of the three corners (row power_ramp) and in 1 ms at ss, −40 °C (row power_ramp_slow), and every sample above 1.5 V must be the safe state. tests/test_control.py shows that the bench counts bad outputs on a copy of the control logic without the reset.
    * - S2
      - pd_mode counted only codes that were neither the safe state nor right. A wake-up counter that sticks, or a bias that never restarts so that every latch resolves high, holds the safe state for ever and passes.
      - high
      - The pdmode bench uses a VIN whose code is not 31 and counts any safe-state output after the N wake-up edges as bad, comparing CODE and both flags.
-     - Not built yet. Step 5 adds the pdmode bench at all 12 points and the fault that holds the wake-up counter.
+     - Not built yet. The pdmode bench at all 12 points and the fault that holds the wake-up counter need the flash5 schematic.
    * - S3
      - The encoder of the first plan, h_k = t(k−1)·t_k·¬t(k+1), does not absorb every single bubble. With t_1 to t_17 high except t_15, h_14 and h_17 are both hot and CODE reads 14 | 17 = 31. With t_1 to t_6 and t_8 high, CODE reads 6 while flags taken from t_8 give RATIO23 = 1. The plan's sections Transfer function and Encoder and outputs also disagreed on where the flags came from.
      - high
      - Each bit is corrected to c_k, the majority of t(k−1), t_k and t(k+1), with t_0 = 1 and t_32 = 0. The one-hot lines are h_k = c_k·¬c(k+1), and both flags come from c_8 and c_12 and are registered with CODE on one edge.
-     - Not built yet. Step 5 adds the encoder slice bench over every code with every single bubble, and step 6 the Icarus run of the same. The flash5 interface note states the rule.
+     - benches/encoder_slice.sp reads every input state of the extracted encoder slice at the three corners, and its post script runs every code with every single bubble through the 32 rows of flash5/encoder.spice. The rows encoder_hot, encoder_code and encoder_flags are 0 at all three. tests/test_encoder.py holds the script to a transistor-level run of the whole array for seven patterns, both cases of S3 among them, and shows that it counts two hot lines and a flag that disagrees with CODE. Step 6 adds the Icarus run.
 
 Review of the changes
 ---------------------
@@ -125,7 +125,7 @@ The review of the changes worked cases through the fixes of S1 to S3 and through
      - With PD low and VIN at 5.5 V, VDD dips from 3.3 V to 0.5 V for 10 µs. A reset that fires only on a ramp from 0 V, or a pulse whose capacitor still holds charge, stays quiet and S1 returns. A release at 2.2 V on a 1 ms ramp leaves comparators 20 to 31 without tail current, so CODE is wrong.
      - high
      - A VDD level detector with hysteresis restarts the counter whenever VDD is low. It releases above about 2.7 V and below 3.0 V at all 12 points against a real reference, a missing VREFP reads as low VDD, and its current in PD is budgeted.
-     - Not built yet. The Order of work names no step for the power-on reset, and its DC sweep through the detector at every point, the 1 µs and 1 ms ramps and the dips to 0.5 V and 2.2 V with PD low need the bias cell and the flash5 schematic of step 5.
+     - The detector of flash5/control.spice compares a fraction of VDD with VREFP. benches/por_levels.sp ramps VDD at 10 mV/µs through it at all 12 points. It releases at 2.860 to 2.879 V and asserts at 2.705 to 2.720 V (rows por_release and por_assert). A slow transient stands in for the DC sweep, because Newton steps jumped between the detector's two states near the assert level. benches/power_on.sp dips VDD to 0.5 V and to 2.2 V for 10 µs with PD low at both temperatures of the three corners (rows power_dip_deep and power_dip_shallow). The whole-converter runs need the flash5 schematic.
    * - T2
      - The confirmation pair spans ±1/64 LSB around each preamp's zero crossing, which leaves out the latch offset and the kick. A systematic latch offset of 2.4 mV at a gain of 6 moves every trip 0.40 mV the same way, all 31 pairs miss and the ramp takes 218 to 249 conversions, more than plain bisection.
      - high
@@ -140,7 +140,7 @@ The review of the changes worked cases through the fixes of S1 to S3 and through
      - A 1 ms VDD ramp of the whole converter at 1 MHz is 1,000 conversions, about 40 minutes a run and 400 to 500 core-minutes at 12 points.
      - medium
      - The detector is swept at DC at every point, the 1 ms ramp runs on a reduced deck, and the whole converter runs only the last 30 µs of it, from 50 mV below the release level.
-     - The plan's CI cost table carries the change. The 2-core timing of step 5 measures it, and it is not run yet.
+     - The reduced deck holds about 500 transistors, most of them in the 13 flip-flops, and its 1 ms ramp costs about 20 minutes a run on one core at a step of 10 ns. CI therefore runs it at ss, −40 °C only, and "Control logic and power-on reset" gives the other corners from one run each. The whole-converter runs are not built yet.
    * - T5
      - The step-control check at tt sees 1.4 mV of settling residue against 7.4 mV at ss, −40 °C, so agreement at tt proves nothing where the errors arise. "Must agree" had no tolerance.
      - medium

@@ -2,7 +2,9 @@
 
 cabrel is a Tcl library for Magic 8.3 that draws SKY130 leaf cells with its own geometry procs and tiles them into matched analog structures. Every part comes out as a Magic layout and a SPICE subcircuit with the same ports, so each one is held to DRC and LVS on its own. flash5 is the 5-bit supply-sense flash converter that the project builds with it.
 
-The library now draws thick-oxide nmos and pmos fingers, res_xhigh_po segments, tap strips and guard rings, and tiles them into the common-centroid ABBA pair, the wide-swing cascode mirror, the resistor ladder and the input divider. It also holds the guard-ring check. The slice's latch, inverter and NAND2 and the encoder's NAND3 and NOR2 are drawn by hand with its procs, and the encoder slice is tiled from these gates. doc/cabrel.md describes the parts, their checks and their rows in signoff/cabrel.toml.
+The library now draws thick-oxide nmos and pmos fingers, res_xhigh_po segments, tap strips and guard rings, and tiles them into the common-centroid ABBA pair, the wide-swing cascode mirror, the resistor ladder and the input divider. It also holds the guard-ring check. The slice's latch, inverter and NAND2, the encoder's NAND3 and NOR2 and the registers' flip-flop are drawn by hand with its procs, and the encoder slice is tiled from these gates. doc/cabrel.md describes the parts, their checks and their rows in signoff/cabrel.toml.
+
+flash5 exists as schematics of its parts: the comparator slice, the encoder array, the bias cell and the control logic with the power-on reset and the output registers. Each has its benches in signoff/flash5.toml. The converter's top-level schematic and its layout are not built yet.
 
 ## Set-up
 
@@ -18,7 +20,7 @@ Two commands cover the work:
 
 | Command | What it does |
 |---|---|
-| `make test` | builds the layouts, runs the unit tests in Magic, which print one line `N passed, N failed`, and the pytest cases of the sizing script, the comparator slice's benches and the offset study |
+| `make test` | builds the layouts, runs the unit tests in Magic, which print one line `N passed, N failed`, and the pytest cases of the sizing script, the offset study, the benches and their post scripts |
 | `make` | builds every layout and netlist from source into build/, runs the guard-ring check on them, then runs `signoff run` on signoff/cabrel.toml and signoff/flash5.toml |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on items of signoff/pending, which lists every row, cell and fault of the specification that is not built or not met yet. `make` fails when the guard-ring check fails or either run ends in `SIGNOFF FAIL` or `SIGNOFF ERROR`.
@@ -29,11 +31,11 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `
 |---|---|
 | cabrel/ | the Tcl package, the sweep of instances and the generator of signoff/cabrel.toml |
 | cells/ | the leaf cells' netlists and the Tcl that draws each of them |
-| flash5/ | the comparator slice's schematic, the sizing script with the sizes it writes in flash5/sizing.param, and the offset study |
-| benches/ | ngspice decks that signoff runs |
+| flash5/ | the schematics of the comparator slice, the encoder array, the bias cell and the control logic, the sizing script with the sizes it writes in flash5/sizing.param, the offset study and the writer of the encoder array |
+| benches/ | ngspice decks that signoff runs, and post/ for the scripts that judge their output |
 | signoff/ | configurations, copies of the locked limits and the pending list |
 | tests/ | tcltest suites and pytest cases, cases/ for inputs we write, faults/ for fault patches |
-| doc/ | notes on the library, the converter's interface, its sizes, the comparator slice, the offset study and the design review |
+| doc/ | notes on the library, the converter's interface, its sizes, the comparator slice, the offset study, the encoder, the bias cell, the control logic and the design review |
 
 The locked specification lives outside the project and is copied in with `rsync -rl --exclude pending ../shared/lock/ .`.
 
@@ -48,3 +50,7 @@ flash5/sizing.py derives the comparator, ladder and divider sizes from the kit's
 ## Offset study
 
 flash5/offset_study.py runs the offset bench on the slice schematic at taps 1, 8, 16, 24 and 31 with 40 samples at each point of the offset row, and writes doc/offset_study.rst. benches/offset.sp runs at the tap with the largest sigma, and a test fails while the two disagree. `make study` runs it again after a change to the slice.
+
+## Encoder array
+
+flash5/encoder.py writes the 32 rows of the encoder into flash5/encoder.spice. The file is committed, and a test fails while it differs from what the script writes. doc/encoder_bubbles.rst is written by `python3 benches/post/encoder.py --log LOG --doc doc/encoder_bubbles.rst` from the log of `signoff sim signoff/cabrel.toml encoder_slice --corner tt`.

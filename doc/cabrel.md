@@ -285,7 +285,7 @@ The test holds the voltages to 0.5 mV and 0.2 % and the currents to 0.2 %. The r
 
 ## Leaf cells
 
-The latch, the inverter and the NAND2 of the comparator slice and the NAND3 and NOR2 of the encoder are drawn by hand with the device procs, one file each under cells/, against the netlists cells/latch.spice, cells/inverter.spice, cells/nand2.spice, cells/nand3.spice and cells/nor2.spice. Every device is an nfet_g5v0d10v5 or a pfet_g5v0d10v5. `make cells` draws them into build/cells/ with cells/make_cells.tcl, and signoff/cabrel.toml lists each with its own layout, schematic and ports, which write_config.tcl reads from the netlist.
+The latch, the inverter and the NAND2 of the comparator slice, the NAND3 and NOR2 of the encoder and the flip-flop of the output registers are drawn by hand with the device procs, one file each under cells/, against the netlists cells/latch.spice, cells/inverter.spice, cells/nand2.spice, cells/nand3.spice, cells/nor2.spice and cells/dff.spice. Every device is an nfet_g5v0d10v5 or a pfet_g5v0d10v5. `make cells` draws them into build/cells/ with cells/make_cells.tcl, and signoff/cabrel.toml lists each with its own layout, schematic and ports, which write_config.tcl reads from the netlist.
 
 | Cell | Ports | Drawn size | signoff area |
 |---|---|---|---|
@@ -295,6 +295,7 @@ The latch, the inverter and the NAND2 of the comparator slice and the NAND3 and 
 | nand3 | A B C Y VDD VSS | 4.19 × 6.75 µm | 35.62 µm² |
 | nor2 | A B Y VDD VSS | 3.11 × 7.75 µm | 32.02 µm² |
 | encoder_slice | see below | 49.87 × 11.62 µm | 581.12 µm² |
+| dff | D CK SN RN Q VDD VSS | 19.02 × 7.53 µm | 155.32 µm² |
 
 The drawn size is the cell's bounding box in Magic. The area is signoff's figure, which also counts the implants and the thick-oxide marker that Magic grows around the diffusion when it writes GDS.
 
@@ -359,6 +360,14 @@ TL and TH stand at different x, so an abutted tile meets neither. The level abov
 
 The schematic of the tile's [[cell]] entry is cells/encoder_slice.spice with the netlists of the four gates, which write_config.tcl takes from `leaf_tiles`. lvs matches the hierarchical schematic against Magic's flattened extraction, 56 devices and 25 ports. The tile has no bench of its own here.
 
+### Flip-flop
+
+The flip-flop takes D on the falling edge of CK. It is a master-slave pair of transmission-gate latches, each closed by two NAND2 gates, with an inverter for CKB and one for Q. SN low forces Q high and RN low forces Q low without a clock, which is how the output registers go to the safe state. SN and RN each reach one NAND2 of each latch.
+
+- Q is driven from cf, the output of the slave's feedback NAND2, and not from c, the slave's input node. SN and RN set cf through one gate whatever the clock does. Taken from c, Q dipped by 9 % to 11 % of VDD at each falling edge while SN held it high, because c followed the master's old value for a gate delay after the edge. The row dff_stray now reads under 0.2 %.
+- The cell is drawn flat in one row of six blocks, each an nmos row under a pmos row on shared gates, with met2 tracks between and above the rows. D, CK, SN and RN are met2 ports at the left edge and Q at the right edge.
+- The netlist once named an inner node d, which SPICE takes for the port D. tests/test_netlists.py now checks that no two nets of a cell's subcircuit differ only in case.
+
 ### Latch
 
 The latch is drawn about x = 0. Every block of the left half is drawn a second time mirrored onto the right half, where INP, OUTN and left become INN, OUTP and right. From the bottom up:
@@ -409,6 +418,12 @@ The two drain buses exchange tracks at the centre, so each drain strap on one si
 | nand3_levels | benches/nand3_delay.sp | as for the inverter, over the eight input states | 0 | tt, ss, ff |
 | nor2_delay | benches/nor2_delay.sp | as for the inverter, each input toggling with the other low | 5 ns at most | tt, ss, ff |
 | nor2_levels | benches/nor2_delay.sp | as for the inverter, over the four input states | 0 | tt, ss, ff |
+| dff_errors | benches/dff_logic.sp | failed checks of capture, Q still on rising edges, setup and hold of 1 ns, and SN and RN forces held across clock edges | 0 | tt, ss, ff |
+| dff_clock_q | benches/dff_logic.sp | falling edge of CK to Q, the slower Q edge | 5 ns at most | tt, ss, ff |
+| dff_stray | benches/dff_logic.sp | largest excursion of Q from its rail between the edges that may move it | 5 % of VDD at most | tt, ss, ff |
+| dff_force | benches/dff_logic.sp | falling edge of SN or RN to Q, CK high and low | 5 ns at most | tt, ss, ff |
+| encoder_levels | benches/encoder_slice.sp | slice outputs in its 16 input states more than 10 % of VDD from a rail | 0 | tt, ss, ff |
+| encoder_hot, encoder_code, encoder_flags | benches/encoder_slice.sp with benches/post/encoder.py | patterns of every code with every single bubble through 32 rows without one hot line, with a wrong CODE, or with flags that differ from the decode of CODE | 0 | tt, ss, ff |
 
 The inverter drives one NAND2 input with the other input high, and the NAND2 drives one inverter, as in the slice. The NAND3 and the NOR2 each drive one inverter.
 
@@ -426,7 +441,15 @@ From `signoff run signoff/cabrel.toml`, on the extracted layout:
 | nor2_delay, B: output falling and rising | 0.270 and 0.324 ns | 0.370 and 0.396 ns | 0.204 and 0.266 ns |
 | inverter_levels, nand2_levels, nand3_levels, nor2_levels | 0 | 0 | 0 |
 
-The verdict of that run is OPEN on the guard rings' lvs alone.
+The verdict of that run is OPEN on the guard rings' lvs alone. The flip-flop and encoder rows below come from `signoff sim signoff/cabrel.toml dff_logic` and `signoff sim signoff/cabrel.toml encoder_slice` on the extracted layout, after Q was moved to cf.
+
+| Row | tt | ss | ff |
+|---|---|---|---|
+| dff_errors | 0 | 0 | 0 |
+| dff_clock_q | 1.432 ns | 2.001 ns | 1.086 ns |
+| dff_stray | 0.12 % | 0.17 % | 0.08 % |
+| dff_force | 1.070 ns | 1.468 ns | 0.826 ns |
+| encoder_levels, encoder_hot, encoder_code, encoder_flags | 0 | 0 | 0 |
 
 The latch decides in 7.61 and 7.66 ns at ss and −40 °C, and in 9.89 and 9.92 ns at ss and 125 °C. On the schematic, `signoff sim signoff/flash5.toml latch_decision --corner ss --schematic`, run while that configuration listed the bench, gave 4.69 and 6.22 ns. The schematic carries no source and drain areas. The extracted netlist carries them, and its capacitors add up to 21.9 fF on tail, 14.9 fF on left and on right, 12.1 fF on INP and on INN and 9.0 fF on OUTP and on OUTN.
 
