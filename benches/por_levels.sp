@@ -5,7 +5,7 @@ Power-on reset, assert and release levels of VDD
 * was not used because its Newton steps jump between the detector's two
 * states near the assert level.
 Vdd vdd 0 pwl(0 0 {vdd * 100u} {vdd})
-Vrefp vrefp 0 1.1
+Vrefp vrefp 0 pwl(0 1.1)
 Xdut vrefp por vdd 0 por
 
 .control
@@ -29,8 +29,24 @@ tran 0.1u 360u
 let falling = v(por) - 0.5 * v(vdd)
 meas tran falling_level find v(vdd) when falling=0 rise=1
 set assert = "$&falling_level"
+* MISSING VREFP
+* VREFP falls from 1.1 V in 1 us with VDD steady at the point's level, to
+* 0.3 V, where the ladder holds an open VREFP when VREFN is present, and to
+* 0 V. The reset must assert in both runs.
+set missing = 0
+foreach floor 0.3 0
+    alter @vdd[pwl] = [ 0 $top 30u $top ]
+    alter @vrefp[pwl] = [ 0 1.1 10u 1.1 11u $floor 30u $floor ]
+    tran 0.1u 30u
+    let held = v(por)[length(v(por)) - 1] gt 0.9 * v(vdd)[length(v(vdd)) - 1]
+    if held = 0
+        let next = $missing + 1
+        set missing = "$&next"
+    end
+end
 echo release_v = $release
 echo assert_v = $assert
 echo supply_na = $supply
+echo vrefp_missing_errors = $missing
 .endc
 .end

@@ -108,6 +108,9 @@ benches/por_levels.sp raises VDD from 0 V at 10 mV/µs to the point's VDD, reads
 
 The release lies between 2.860 and 2.879 V at all 12 points, inside the window of 2.7 V to 3.0 V, and the assert level between 2.705 and 2.720 V. The assert level moves by a few millivolts with the point's VDD, because the falling run starts from it and so falls at a slightly different rate. Comparator 31 of the slice schematic still decides at 2.2 V at ss and −40 °C (offset bench at tap 31 with the bench's stand-in bias, `--at vdd=2.2`), and fails to give a figure at 2.0 V, so both levels keep more than 0.5 V above the VDD at which codes go wrong. Mismatch of the detector's pair is not simulated.
 
+- With VDD steady at the point's level, VREFP falling from 1.1 V to 0.3 V, where the ladder holds an open VREFP while VREFN is present, or to 0 V asserts the reset at all 12 points (row por_vrefp_missing).
+- tests/test_control.py reads a stand-in detector with known levels back through the bench, and holds the schematic's levels at tt to the divider's ratios by hand, 13/5 and 5/2 of VREFP, within 2 %.
+
 Power-on benches
 ----------------
 
