@@ -117,3 +117,44 @@ Power-on benches
 benches/power_on.sp runs the reduced deck: the bias cell with 31 tail loads and one measured tail, the control logic and the output registers, with PD low and VIN at 5.5 V. The encoder is left out, because its 1,798 transistors would make the 1 ms ramp several times longer and it holds no state. The registers' inputs stand in for it and for the comparators. They show code 7 with BYPASS high until the measured tail carries 0.4 µA and VDD is above 2.3 V, and code 31 after, so a force that lifts before the bias runs shows as BYPASS high. At 5.5 V the right output is the safe state itself, so the post script benches/post/power_on.py counts every sample, 10 ns apart, in which VDD is above 1.5 V and the outputs are not CODE 31 with both flags low or lie between 10 % and 90 % of VDD. Below 1.5 V, half the least VDD of the specification, the logic has too little gain to hold a level. At ss and −40 °C the forced registers reach full levels near 1.3 V on the 1 µs ramp.
 
 VDD rises from 0 V in the ramp time, stays 11 µs, falls in 1 µs to the low level, stays 10 µs there and returns in 1 µs. The runs use Gear integration with steps of at most 10 ns. With the trapezoidal rule and 50 ns steps the bias cell fell back to zero current after its start-up kick at ss and −40 °C, and with Gear and 50 ns steps a flag register flipped on a rising clock edge at ff and −40 °C. Neither showed with 1 ns or 10 ns steps.
+
+Every run counted no sample other than the safe state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stimulus
+     - Points
+     - bad_outputs
+     - Run
+   * - VDD from 0 V in 1 µs, then a step to 3.0 V (row power_ramp)
+     - tt, ss and ff at −40 °C and 125 °C
+     - 0 at all six
+     - `signoff sim signoff/flash5.toml power_on --schematic --at ramp=1e-6 --at low=0.5,2.2,3.0 --at temp=-40,125`
+   * - VDD from 0 V in 1 µs, then a dip to 0.5 V for 10 µs (row power_dip_deep)
+     - tt, ss and ff at −40 °C and 125 °C
+     - 0 at all six
+     - the same run
+   * - VDD from 0 V in 1 µs, then a dip to 2.2 V for 10 µs (row power_dip_shallow)
+     - tt, ss and ff at −40 °C and 125 °C
+     - 0 at all six
+     - the same run
+   * - VDD from 0 V in 1 ms (row power_ramp_slow)
+     - ss at −40 °C
+     - 0
+     - the CI run of `signoff run signoff/flash5.toml`
+   * - VDD from 0 V in 1 ms
+     - tt at 27 °C, ss at 125 °C, ff at −40 °C
+     - 0 at all three
+     - `signoff sim signoff/flash5.toml power_on --schematic --corner C --at temp=T --at ramp=1e-3 --at low=3.0`, one run each
+
+A 1 ms ramp took 17 to 21 minutes a run on one core with other runs beside it. The 41 µs of a 1 µs ramp run took 7,933 time steps at ff and −40 °C, and a 1 ms ramp needs about 200,000 at that rate. CI therefore runs it at ss and −40 °C only, where the bias starts slowest and the logic wakes latest. tests/test_control.py runs the dip to 2.2 V at ss and −40 °C on a copy of the control logic without the reset (tests/faults/control_no_reset.patch), and the bench counts bad outputs there.
+
+What stays open
+---------------
+
+- None of the cells here is laid out, so every row is a stretch row on the schematic.
+- The whole-converter power-on runs, the 1 µs ramp and the last 30 µs of the 1 ms ramp from 50 mV below release, need the flash5 schematic.
+- The encoder and the comparators are stood in for by the registers' inputs, with the code at the comparators' failure taken as code 7 below 2.3 V. Comparator 31 was run down to 2.0 V on the slice schematic with the bench's stand-in bias, not with the bias cell.
+- Mismatch is not simulated in the detector or the bias cell.
+- N was chosen from the bias cell's wake-up with the resistor's temperature law applied by hand in one run. The second simulation with that law, which the plan puts after the flash5 schematic, is to confirm it.
