@@ -167,3 +167,37 @@ proc cabrel::subckt_ports {path name} {
     }
     error "cabrel: $path has no subcircuit $name"
 }
+
+# GATE PORTS
+# Input pins of a logic gate on its gate pads, each pad run up in met1 to
+# pad_top and labelled in order from 1. Returns the point of each pin.
+proc cabrel::gate_inputs {pads names pad_top} {
+    set edge [expr {[rule licon.5c] / 2}]
+    set pins [dict create]
+    set index 1
+    foreach pad $pads name $names {
+        lassign $pad px1 py1 px2
+        rect metal1 $px1 $py1 $px2 $pad_top
+        port_label $name metal1 [mid $px1 $px2] [expr {$pad_top - $edge}] $index
+        dict set pins $name [list [mid $px1 $px2] [mid $py1 $pad_top]]
+        incr index
+    }
+    return $pins
+}
+
+# Top of a gate's input pins, and the bottom and top of the met1 bridge that
+# carries its output above them.
+proc cabrel::gate_bridge {pads} {
+    set pad_top [expr {[lindex $pads 0 1] + [pad_length]}]
+    set bridge [expr {$pad_top + [rule m1.2]}]
+    return [list $pad_top $bridge [expr {$bridge + 2 * [via1_half]}]]
+}
+
+# VDD and VSS labels on a gate's tie strips, numbered index and index + 1.
+proc cabrel::rail_labels {ties index} {
+    dict with ties {}
+    set edge [expr {[rule licon.5c] / 2}]
+    set xm [mid $xl $xr]
+    port_label VDD metal1 $xm [expr {$vdd_top - $edge}] $index
+    port_label VSS metal1 $xm [expr {$vss_bottom + $edge}] [expr {$index + 1}]
+}

@@ -31,15 +31,10 @@ proc cells::inverter {} {
 
     # PORTS
     # The gate pad alone is under met1's smallest area, so it runs on up the gap.
-    lassign [lindex [dict get $stack pads] 0] ax1 ay1 ax2 ay2
-    set ay2 [expr {$ay1 + [cabrel::pad_length]}]
-    cabrel::rect metal1 $ax1 $ay1 $ax2 $ay2
-    set edge [expr {[cabrel::rule licon.5c] / 2}]
-    cabrel::port_label A metal1 [cabrel::mid $ax1 $ax2] [expr {$ay2 - $edge}] 1
+    set pads [dict get $stack pads]
+    set pins [cabrel::gate_inputs $pads {A} [lindex [cabrel::gate_bridge $pads] 0]]
     cabrel::port_label Y metal1 $drain [cabrel::mid $ny2 $py1] 2
-    set pins [dict create A [list [cabrel::mid $ax1 $ax2] [cabrel::mid $ay1 $ay2]] Y [list $drain [cabrel::mid $ny2 $py1]]]
-    set xm [cabrel::mid $xl $xr]
-    cabrel::port_label VDD metal1 $xm [expr {$vdd_top - $edge}] 3
-    cabrel::port_label VSS metal1 $xm [expr {$vss_bottom + $edge}] 4
+    dict set pins Y [list $drain [cabrel::mid $ny2 $py1]]
+    cabrel::rail_labels $ties 3
     return [dict create name inverter ports {A Y VDD VSS} pins $pins ties $ties]
 }
