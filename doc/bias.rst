@@ -112,7 +112,9 @@ as the sizing assumed.
 Every transistor is thick oxide at L of 0.8 µm or more, so every device that
 is off in power-down meets the leakage rule. The cell holds no ideal element.
 It draws 4.0 µA at tt and 27 °C (four legs of 1 µA), 2.7 µA at ss and −40 °C
-and 6.3 µA at ff, 125 °C and 3.6 V, within the plan's 4 µA and 8 µA.
+and 6.3 µA at ff, 125 °C and 3.6 V, within the 4 µA and 8 µA that "cabrel
+and the flash5 supply-sense converter" (section Supply current) gives the
+bias cell and the mirror legs.
 
 Start-up
 --------

@@ -19,7 +19,7 @@ A probe run of the whole column at transistor level took 300 s for 64 patterns a
 
 - tests/test_encoder.py runs the whole column at transistor level at tt for seven patterns, codes 0, 11, 12 and 31, code 17 with t_15 low and code 6 with t_8 high (both cases of S3), and code 8 with t_7 and t_10 flipped. Code, flags and hot lines read as the post script predicts from the slice's states.
 - The same tests show that the script counts two hot lines (a slice that ignores the row above), wrong codes (no majority, or two code bits swapped in the array), a RATIO23 taken from c_9, and that a garbled, short or missing log fails.
-- doc/encoder_bubbles.rst gives the code of every pair of flips among the four bits nearest each code's edge, 176 patterns. 148 of them give one hot line and flags that agree with CODE. The plan's case, code 8 with t_7 and t_10 flipped, reads CODE 15 with BYPASS high.
+- doc/encoder_bubbles.rst gives the code of every pair of flips among the four bits nearest each code's edge, 176 patterns. 148 of them give one hot line and flags that agree with CODE. Code 8 with t_7 and t_10 flipped, the case that "cabrel and the flash5 supply-sense converter" gives in its section Transfer function, reads CODE 15 with BYPASS high.
 
 What the bench leaves out
 -------------------------

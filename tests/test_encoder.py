@@ -176,9 +176,9 @@ def test_plan_double_bubble_reads_fifteen_with_bypass():
 
 # SECOND SIMULATION
 # The post script's figures come from one slice's states. Here the whole
-# array runs at transistor level at tt for a few patterns, among them both
-# cases of S3 and the plan's double bubble, and must read as the script
-# predicts.
+# array runs at transistor level at tt for a few patterns, among them code
+# 17 with t_15 low, code 6 with t_8 high and code 8 with t_7 and t_10
+# flipped, and must read as the script predicts.
 SECOND_PATTERNS = [
     (0, ()),
     (31, ()),
