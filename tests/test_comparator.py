@@ -190,13 +190,19 @@ def test_deliberate_step_by_ramp(deliberate):
 
 
 # HOLD
-def patched_cells(folder, patch):
+# A copy of one project file with a fault patch applied.
+def patched_copy(folder, patch, relative):
     copy = folder / "copy"
-    (copy / "flash5").mkdir(parents=True)
-    shutil.copy(ROOT / "flash5" / "comparator.spice", copy / "flash5")
+    target = copy / relative
+    target.parent.mkdir(parents=True, exist_ok=True)
+    shutil.copy(ROOT / relative, target)
     done = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
-    return [copy / "flash5" / "comparator.spice"] + CELLS[1:]
+    return target
+
+
+def patched_cells(folder, patch):
+    return [patched_copy(folder, patch, "flash5/comparator.spice")] + CELLS[1:]
 
 
 @pytest.mark.parametrize("corner", ["ff", "ss"])

@@ -1,6 +1,4 @@
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -9,7 +7,7 @@ sys.path.insert(0, str(ROOT / "tests"))
 sys.path.insert(0, str(ROOT / "benches" / "post"))
 
 import power_on  # noqa: E402
-from test_comparator import compose, run  # noqa: E402
+from test_comparator import compose, patched_copy, run  # noqa: E402
 
 CELLS = [
     ROOT / "flash5" / "control.spice",
@@ -36,13 +34,8 @@ def test_counter_stages_give_the_stated_count():
 # The dip to 2.2 V at ss and -40 C on a copy of the control logic that
 # leaves the power-on reset out. The run stops 7 us after VDD is back.
 def test_dip_catches_control_without_reset(tmp_path):
-    copy = tmp_path / "copy"
-    (copy / "flash5").mkdir(parents=True)
-    shutil.copy(ROOT / "flash5" / "control.spice", copy / "flash5")
-    done = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / "control_no_reset.patch")],
-                          cwd=copy, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    cells = [copy / "flash5" / "control.spice"] + CELLS[1:]
+    patch = ROOT / "tests" / "faults" / "control_no_reset.patch"
+    cells = [patched_copy(tmp_path, patch, "flash5/control.spice")] + CELLS[1:]
     edits = [(".param low = 3.0", ".param low = 2.2"), ("{ramp + 40u} 0 10n", "{ramp + 30u} 0 10n")]
     deck = compose(ROOT / "benches" / "power_on.sp", "ss", cells, edits=edits, temp=-40)
     folder = tmp_path / "run"

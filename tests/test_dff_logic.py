@@ -1,10 +1,8 @@
 import re
-import shutil
-import subprocess
 
 import pytest
 
-from test_comparator import ROOT, compose, figures, run
+from test_comparator import ROOT, compose, figures, patched_copy, run
 
 BENCH = ROOT / "benches" / "dff_logic.sp"
 INVERTER = ROOT / "cells" / "inverter.spice"
@@ -218,11 +216,6 @@ def test_stray_either_side_of_five_percent(tmp_path, dip, past):
 # A copy of the cell that takes Q from c dips under SN at each falling edge,
 # by 9 % of VDD on the schematic at tt.
 def test_output_from_slave_input_strays(tmp_path):
-    copy = tmp_path / "copy"
-    (copy / "cells").mkdir(parents=True)
-    shutil.copy(ROOT / "cells" / "dff.spice", copy / "cells")
-    done = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / "dff_output_from_c.patch")],
-                          cwd=copy, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    found = bench(tmp_path / "run", [copy / "cells" / "dff.spice"] + SCHEMATIC[1:])
+    patch = ROOT / "tests" / "faults" / "dff_output_from_c.patch"
+    found = bench(tmp_path / "run", [patched_copy(tmp_path, patch, "cells/dff.spice")] + SCHEMATIC[1:])
     assert found["deepest_pct"] > 5
