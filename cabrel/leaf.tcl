@@ -130,11 +130,16 @@ proc cabrel::leaf_cells {} {
     return {latch inverter nand2 nand3 nor2 dff}
 }
 
-# Tiles placed from the leaf cells, each with the leaf cells it holds.
-# cells/NAME.tcl draws each one, and its netlist is cells/NAME.spice with
-# the netlists of those leaf cells.
+# Tiles placed from the leaf cells, drawn after them. cells/NAME.tcl draws
+# each one, and cells/NAME.spice holds its netlist.
 proc cabrel::leaf_tiles {} {
-    return {encoder_slice {nand2 nand3 nor2 inverter}}
+    return {encoder_slice}
+}
+
+# Leaf cells and tiles whose netlists instantiate leaf cells, each with the
+# cells it instantiates.
+proc cabrel::leaf_parts {} {
+    return {dff {nand2 inverter} encoder_slice {nand2 nand3 nor2 inverter}}
 }
 
 # Ports of subcircuit name in a SPICE file, in their order.

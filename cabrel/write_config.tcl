@@ -41,10 +41,10 @@ foreach cell [cabrel::sweep] {
     puts "ports = \"[cabrel::ports $part $options]\""
 }
 
-# Leaf cells built of other leaf cells, with the netlists they instantiate.
-set subcells {dff {nand2 inverter}}
-
-foreach cell [cabrel::leaf_cells] {
+# A cell whose netlist instantiates other leaf cells lists their netlists
+# after its own.
+set parts [cabrel::leaf_parts]
+foreach cell [concat [cabrel::leaf_cells] [cabrel::leaf_tiles]] {
     set schematic cells/$cell.spice
     if {[catch {cabrel::subckt_ports [file join $root $schematic] $cell} ports]} {
         puts stderr "write_config: $ports"
@@ -54,30 +54,15 @@ foreach cell [cabrel::leaf_cells] {
     puts {[[cell]]}
     puts "name = \"$cell\""
     puts "layout = \"build/cells/$cell.mag\""
-    if {[dict exists $subcells $cell]} {
-        set netlists [lmap part [concat $cell [dict get $subcells $cell]] { format {"cells/%s.spice"} $part }]
-        puts "schematic = \[[join $netlists {, }]\]"
+    if {[dict exists $parts $cell]} {
+        puts "schematic = \["
+        foreach part [concat $cell [dict get $parts $cell]] {
+            puts "    \"cells/$part.spice\","
+        }
+        puts "\]"
     } else {
         puts "schematic = \"$schematic\""
     }
-    puts "ports = \"[join $ports]\""
-}
-
-foreach {tile parts} [cabrel::leaf_tiles] {
-    set schematic cells/$tile.spice
-    if {[catch {cabrel::subckt_ports [file join $root $schematic] $tile} ports]} {
-        puts stderr "write_config: $ports"
-        exit 1
-    }
-    puts ""
-    puts {[[cell]]}
-    puts "name = \"$tile\""
-    puts "layout = \"build/cells/$tile.mag\""
-    puts "schematic = \["
-    foreach file [concat [list $schematic] [lmap part $parts { string cat cells/$part.spice }]] {
-        puts "    \"$file\","
-    }
-    puts "\]"
     puts "ports = \"[join $ports]\""
 }
 

@@ -6,7 +6,7 @@ set folder [file join $root build cells]
 
 if {[catch {
     cabrel::require_kit sky130A
-    foreach cell [concat [cabrel::leaf_cells] [dict keys [cabrel::leaf_tiles]]] {
+    foreach cell [concat [cabrel::leaf_cells] [cabrel::leaf_tiles]] {
         source [file join $root cells $cell.tcl]
         cabrel::new_cell $cell
         cells::$cell

@@ -312,7 +312,9 @@ The leaf procs in cabrel/leaf.tcl add to the device procs:
 | `row_width` | the length of a finger row without bare regions |
 | `stack_ties` | the VSS and VDD tap strips and the n-well around an nmos row under a pmos row |
 | `leaf_cells`, `subckt_ports` | the leaf cells' names, and the ports of a subcircuit, in order, from its netlist |
-| `leaf_tiles` | the tiles placed from leaf cells, each with the leaf cells it holds |
+| `leaf_tiles` | the tiles placed from leaf cells, drawn after them |
+| `leaf_parts` | the leaf cells and tiles whose netlists instantiate leaf cells, each with the cells it instantiates |
+| `gate_inputs`, `gate_bridge`, `rail_labels` | a logic gate's input pins on its gate pads, the met1 bridge of its output above them, and its VDD and VSS labels |
 
 ### Inverter and NAND2
 
@@ -358,7 +360,7 @@ The bank stacks the tiles in one column, and the tile is 11.62 µm tall in that 
 
 TL and TH stand at different x, so an abutted tile meets neither. The level above joins them to T of the rows below and above, and ties S0 to S4.
 
-The schematic of the tile's [[cell]] entry is cells/encoder_slice.spice with the netlists of the four gates, which write_config.tcl takes from `leaf_tiles`. lvs matches the hierarchical schematic against Magic's flattened extraction, 56 devices and 25 ports. The tile has no bench of its own here.
+The schematic of the tile's [[cell]] entry is cells/encoder_slice.spice with the netlists of the four gates, which write_config.tcl takes from `leaf_parts`, as it does for the flip-flop. lvs matches the hierarchical schematic against Magic's flattened extraction, 56 devices and 25 ports. The tile has no bench of its own here.
 
 ### Flip-flop
 
