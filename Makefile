@@ -8,7 +8,7 @@ PYTHON := /usr/bin/python3
 CONFIGS := cabrel flash5
 SHELL := /bin/bash
 
-.PHONY: all cells config sizing study check-rings signoff test test-layout clean
+.PHONY: all cells config sizing study converter check-rings signoff test test-layout clean
 
 all: check-rings signoff
 
@@ -39,6 +39,15 @@ sizing:
 # of the offset row. It runs 2,400 slice simulations, about 15 minutes on 8 cores.
 study:
 	$(PYTHON) flash5/offset_study.py
+
+# Runs the ramp and speed benches of the flash5 schematic at the 12 points
+# of their rows, outside CI. It takes several core-hours, so give it every
+# core the machine has with CORES.
+CORES ?= $(shell nproc)
+converter: cells
+	mkdir -p build/converter
+	signoff sim signoff/converter.toml ramp speed --schematic -j $(CORES) --out build/converter \
+		--at temp=-40,125 --at vdd=3.0,3.6 2>&1 | tee build/converter/sim.out
 
 # GUARD RINGS
 check-rings: cells

@@ -55,7 +55,8 @@ def case_clashes(path):
     return clashes
 
 
-@pytest.mark.parametrize("path", sorted((ROOT / "cells").glob("*.spice")), ids=lambda path: path.name)
+@pytest.mark.parametrize("path", sorted((ROOT / "cells").glob("*.spice")) + sorted((ROOT / "flash5").glob("*.spice")),
+                         ids=lambda path: path.name)
 def test_cell_nets_differ_in_more_than_case(path):
     assert subcircuit_nets(path)
     assert case_clashes(path) == {}

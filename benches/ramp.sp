@@ -1,0 +1,22 @@
+Ramp of flash5 at 1 MS/s, VIN set between conversions by benches/ramp_search.py
+
+* SOLVER
+* KLU, checked against the default solver at one point in doc/converter.rst.
+.option klu
+
+* SUPPLY, REFERENCES AND CLOCK
+Vdd vdd 0 {vdd}
+Vrefp vrefp 0 1.1
+Vrefn vrefn 0 0.3
+Vclk clk 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
+
+* PD falls in the first low phase of CLK, so the operating point starts from
+* the safe state with the bias off and the wake-up counter cleared.
+Vpd pd 0 pwl(0 {vdd} 0.2u {vdd} 0.21u 0)
+Vin vin 0 dc 1.5625
+
+Xdut vin vrefp vrefn clk pd code0 code1 code2 code3 code4 bypass ratio23 vdd 0 flash5
+
+* The search stops the run once every transition is found.
+.tran 50n 210u 0 50n
+.end
