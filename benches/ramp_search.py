@@ -15,6 +15,7 @@ STEP_V = figures.STEP_V
 FLOOR_V = figures.FLOOR_V
 CODES = figures.CODES
 CALIBRATION = (8, 12)
+WIDEN_STEPS = 8
 
 PERIOD = 1e-6
 FIRST_EDGE = 0.5e-6
@@ -85,9 +86,36 @@ class Search:
             return
         found = self.bracket(k, (low + high) / 2)
         if found is None:
-            found = self.bracket(k, estimate)
+            found = yield from self.widen(k, (low + high) / 2)
+        yield from self.bisect(k, *found)
+
+    # A transition beyond the centres of codes 0 or 31, or one that a large
+    # offset moved past its neighbours, has no bracket yet. Half-LSB steps
+    # outward from the nearest conversion find one.
+    def widen(self, k, near):
+        for _ in range(WIDEN_STEPS):
+            below = [vin for vin, code in self.known() if code < k]
+            above = [vin for vin, code in self.known() if code >= k]
+            if not below:
+                vin = round(min(self.known())[0] - LSB_V / 2, 9)
+            elif not above:
+                vin = round(max(self.known())[0] + LSB_V / 2, 9)
+            else:
+                found = self.bracket(k, near)
+                if found is not None:
+                    return found
+                near = (max(below) + min(above)) / 2
+                found = self.bracket(k, near)
+                if found is not None:
+                    return found
+                raise SearchError(f"ramp: no conversion brackets transition {k}")
+            yield [vin]
+        raise SearchError(f"ramp: no conversion brackets transition {k}")
+
+    def calibrate(self, k):
+        found = self.bracket(k, centre(k) - LSB_V / 2)
         if found is None:
-            raise SearchError(f"ramp: no conversion brackets transition {k}")
+            found = yield from self.widen(k, centre(k) - LSB_V / 2)
         yield from self.bisect(k, *found)
 
     def density(self):
@@ -101,19 +129,11 @@ class Search:
             if first <= 0 < second:
                 return left + (right - left) * (-first) / (second - first)
         found = self.bracket(k, centre(k) - LSB_V / 2)
-        if found is None:
-            raise SearchError(f"ramp: no conversion brackets transition {k}")
-        return sum(found) / 2
+        return sum(found) / 2 if found else centre(k) - LSB_V / 2
 
     def phases(self):
         yield [self.density()]
-        tasks = []
-        for k in CALIBRATION:
-            found = self.bracket(k, centre(k) - LSB_V / 2)
-            if found is None:
-                raise SearchError(f"ramp: the centres of codes {k - 1} and {k} do not bracket transition {k}")
-            tasks.append(self.bisect(k, *found))
-        yield tasks
+        yield [self.calibrate(k) for k in CALIBRATION]
         gaps = [sum(self.transitions[k]) / 2 - self.crossing(k) for k in CALIBRATION]
         gap = sum(gaps) / len(gaps)
         yield [self.confirm(k, self.crossing(k) + gap) for k in range(1, CODES) if k not in CALIBRATION]

@@ -216,7 +216,7 @@ def found_within(search, trips):
     for k in figures.TRANSITIONS:
         low, high = search.transitions[k]
         assert high - low <= STEP * (1 + 1e-6)
-        assert low < trips[k] <= high
+        assert low <= trips[k] < high
 
 
 def test_search_finds_trips_half_a_millivolt_above_the_crossings():
@@ -406,3 +406,27 @@ def test_driver_fails_on_an_ngspice_error(tmp_path):
     scheduler = search_module.Scheduler(search)
     with pytest.raises(search_module.SearchError):
         search_module.simulate(deck, tmp_path, tmp_path / "ramp.log", search, scheduler)
+
+
+def test_search_finds_a_first_trip_below_the_centre_of_code_zero():
+    crossings = {k: ideal(k) - 0.15 for k in figures.TRANSITIONS}
+    trips = {k: crossings[k] + 0.002 for k in figures.TRANSITIONS}
+    search, slots = run_search(Model(trips, crossings))
+    found_within(search, trips)
+    assert slots < figures.LIMIT
+
+
+def test_search_finds_a_last_trip_above_the_centre_of_code_thirty_one():
+    crossings = {k: ideal(k) + 0.15 for k in figures.TRANSITIONS}
+    trips = {k: crossings[k] - 0.002 for k in figures.TRANSITIONS}
+    search, slots = run_search(Model(trips, crossings))
+    found_within(search, trips)
+    assert slots < figures.LIMIT
+
+
+def test_search_follows_a_crossing_that_the_density_pass_did_not_see():
+    crossings = {k: ideal(k) for k in figures.TRANSITIONS}
+    crossings[1] = ideal(1) - 0.2
+    trips = dict(crossings)
+    search, slots = run_search(Model(trips, crossings))
+    found_within(search, trips)
