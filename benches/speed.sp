@@ -16,7 +16,10 @@ Vclk clk 0 pwl(0 0 4.990000e-07 0 5.010000e-07 {vdd} 9.990000e-07 {vdd} 1.001000
 Vin vin 0 pwl(0 3.562500 6.518000e-06 3.562500 6.520000e-06 1.687500 7.518000e-06 1.687500 7.520000e-06 5.312500 8.518000e-06 5.312500 8.520000e-06 2.562500 9.518000e-06 2.562500 9.520000e-06 4.437500 1.051800e-05 4.437500 1.052000e-05 3.062500 1.151800e-05 3.062500 1.152000e-05 1.937500 1.251800e-05 1.937500 1.252000e-05 4.937500 1.351800e-05 4.937500 1.352000e-05 3.562500 1.451800e-05 3.562500 1.452000e-05 1.687500 1.518467e-05 1.687500 1.518667e-05 5.312500 1.585133e-05 5.312500 1.585333e-05 2.562500 1.651800e-05 2.562500 1.652000e-05 4.437500 1.718467e-05 4.437500 1.718667e-05 3.062500 1.785133e-05 3.062500 1.785333e-05 1.937500 1.851800e-05 1.937500 1.852000e-05 4.937500 1.918467e-05 4.937500 1.918667e-05 3.562500 1.985133e-05 3.562500 1.985333e-05 1.687500 2.035133e-05 1.687500 2.035333e-05 5.312500 2.085133e-05 5.312500 2.085333e-05 2.562500 2.135133e-05 2.562500 2.135333e-05 4.437500 2.185133e-05 4.437500 2.185333e-05 3.062500 2.235133e-05 3.062500 2.235333e-05 1.937500 2.285133e-05 1.937500 2.285333e-05 4.937500 2.335133e-05 4.937500 2.335333e-05 3.562500 2.385133e-05 3.562500 2.385333e-05 1.687500 2.418467e-05 1.687500 2.418667e-05 5.312500 2.451800e-05 5.312500 2.452000e-05 2.562500 2.485133e-05 2.562500 2.485333e-05 4.437500 2.518467e-05 4.437500 2.518667e-05 3.062500 2.551800e-05 3.062500 2.552000e-05 1.937500 2.585133e-05 1.937500 2.585333e-05 4.937500 2.618467e-05 4.937500 2.618667e-05 3.562500)
 
 Xdut vin vrefp vrefn clk pd code0 code1 code2 code3 code4 bypass ratio23 vdd 0 flash5
-.tran 50n 2.6933e-05 0 50n
+
+* A maximum step of 50 ns changed 3 of the 32 codes at ff, -40 C, 3.6 V
+* against a step of 12.5 ns, the code of 1.0 MS/s among them.
+.tran 12.5n 2.6933e-05 0 12.5n
 
 .control
 save time v(code0) v(code1) v(code2) v(code3) v(code4) v(bypass) v(ratio23) v(vdd)
