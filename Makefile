@@ -41,8 +41,8 @@ study:
 	$(PYTHON) flash5/offset_study.py
 
 # Runs the ramp and speed benches of the flash5 schematic at the 12 points
-# of their rows, outside CI. It takes several core-hours, so give it every
-# core the machine has with CORES.
+# of their rows, outside CI. It takes several core-hours, and each run holds
+# about 1.8 GB, so CORES sets how many run at once.
 CORES ?= $(shell nproc)
 converter: cells
 	mkdir -p build/converter

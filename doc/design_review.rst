@@ -3,7 +3,7 @@ Design review
 
 This note keeps the faults that "Design review of the flash5 plan" found in the flash5 plan. For each it gives the case that fails, the severity the review gave it, the fix that "cabrel and the flash5 supply-sense converter" now carries, and the test or run that covers it. The last column says what exists in the project now. Where nothing exists yet it names the step of the plan's Order of work that adds it.
 
-The project now holds the cabrel primitives (the ABBA pair, the cascoded mirror, the ladder, the divider and the guard rings) with their rows in the cabrel configuration, the DC hand check of the extracted ladder and divider in tests/extracted.test, the guard-ring check and the sizing script flash5/sizing.py. It also holds the drawn latch, inverter, NAND2, NAND3, NOR2, flip-flop and encoder slice cells, the comparator slice's schematic with its offset, operating point and hold benches ("Comparator slice"), the encoder array ("Encoder"), the bias cell ("Bias cell") and the control logic with the power-on reset and the output registers ("Control logic and power-on reset"). None of the schematics is laid out, and the flash5 schematic that joins them does not exist yet.
+The project now holds the cabrel primitives (the ABBA pair, the cascoded mirror, the ladder, the divider and the guard rings) with their rows in the cabrel configuration, the DC hand check of the extracted ladder and divider in tests/extracted.test, the guard-ring check and the sizing script flash5/sizing.py. It also holds the drawn latch, inverter, NAND2, NAND3, NOR2, flip-flop and encoder slice cells, the comparator slice's schematic with its offset, operating point and hold benches ("Comparator slice"), the encoder array ("Encoder"), the bias cell ("Bias cell") and the control logic with the power-on reset and the output registers ("Control logic and power-on reset"). The top-level schematic flash5/flash5.spice joins them, with its ramp and speed benches ("Whole converter"). None of the schematics is laid out.
 
 First review
 ------------
@@ -23,7 +23,7 @@ The first review worked through ordinary operation, the limits, errors and mode 
      - The PMOS-input latch resets its outputs to VSS, so a bare NAND SR latch goes to Q = Q̄ = 1 in every reset phase and in PD. The encoder then reads 31 a few gate delays after the register edge, and a register clock 0.3 to 1 ns late at ff, −40 °C, 3.6 V stores it.
      - high
      - An inverter on each latch output ahead of the NAND SR latch, so both NAND inputs sit high in reset and PD and the SR latch holds its decision.
-     - The slice has the inverters. benches/hold.sp clocks it through reset phases and 2 µs of PD at ff, −40 °C, 3.6 V and ss, 125 °C, 3.0 V, and the stretch row hold_changes counts the decisions Q loses, 0 at both points. tests/test_comparator.py shows that the bench counts lost decisions on a copy of the slice without the inverters. The flip-flop bench benches/dff_logic.sp changes D 1 ns after a falling edge, the register clock 1 ns late against the data, and the cell keeps the old value at the three corners (row dff_errors). The flash5 run with the register clock 1 ns late needs the flash5 schematic.
+     - The slice has the inverters. benches/hold.sp clocks it through reset phases and 2 µs of PD at ff, −40 °C, 3.6 V and ss, 125 °C, 3.0 V, and the stretch row hold_changes counts the decisions Q loses, 0 at both points. tests/test_comparator.py shows that the bench counts lost decisions on a copy of the slice without the inverters. The flip-flop bench benches/dff_logic.sp changes D 1 ns after a falling edge, the register clock 1 ns late against the data, and the cell keeps the old value at the three corners (row dff_errors). The flash5 run with the register clock 1 ns late is not run yet.
    * - R2
      - A preamp gain of 10 needs more gm/ID than the kit's slope factor of 1.45 to 1.96 allows. The pair gives a gain of 4.8 to 7, the latch's share of the offset doubles and mean plus 3σ reaches 9.2 to 10.5 mV.
      - high
@@ -38,27 +38,27 @@ The first review worked through ordinary operation, the limits, errors and mode 
      - A step from code 1 to code 30 with 12.5 mV of margin. With 31 pairs of W/L = 120/0.5 on 80 kΩ, VDIV is still 10 to 14 mV short after 1 µs, so code 30 reads 29 and rate_msps is 0. At ss, −40 °C the divider is 109 kΩ.
      - high
      - The budget is set at 109 kΩ with at most 2.0 pF at VDIV, taken from the extracted layout. The pair is drawn long and narrow (24/2.5 left 0.3 mV in the same probe).
-     - The sizing script covers the budget side. It checks the input capacitance at VDIV against 2.0 pF, and the settling of VDIV and the preamp output in one period at the divider's largest Thévenin resistance, 108.7 kΩ at ss, −40 °C. Both are estimates from simulation and not from extraction. At the chosen sizes the capacitance is 1.975 pF. The measured side is not built yet. Step 5 adds the speed bench, and step 7 runs it on the extracted layout at ss, −40 °C, 3.0 V and ff, 125 °C, 3.6 V and compares the extracted capacitance at VDIV with the estimate.
+     - The sizing script covers the budget side. It checks the input capacitance at VDIV against 2.0 pF, and the settling of VDIV and the preamp output in one period at the divider's largest Thévenin resistance, 108.7 kΩ at ss, −40 °C. At the chosen sizes the capacitance is 1.975 pF, an estimate from simulation. benches/speed.sp runs the step pattern with codes 1 and 30 on the flash5 schematic at 1.0, 1.5, 2.0 and 3.0 MS/s, at the 12 points ("Whole converter"). Codes 1 and 30 are right at 1.0 MS/s at ss, −40 °C, 3.0 V and at ff, 125 °C, 3.6 V. rate_msps is 0 at ss, 125 °C at both supplies, where code 1 reads 2, because the kick of the latches moves VDIV and not because VDIV settles too slowly. The run on the extracted layout and the comparison of the extracted capacitance at VDIV with the estimate wait for the layout.
    * - R5
      - The plan's CI table added to 284 core-minutes, 142 minutes on 2 cores, and setting up the models alone took 125 core-minutes.
      - high
      - ngspice's ``set ngbehavior=hsa`` and ``set ng_nomodcheck``, which cut the set-up of the 650-inverter probe from 44 s to 10 s. The offset trip found by bisection, the faults aimed at cheap rows and lvs, and a budget table for 2 cores.
-     - Both lines are in ``[spice] init`` of the flash5 configuration. The 2-core timing of ``signoff run`` under ``taskset -c 0,1`` is not run yet. Step 5 measures it on the flash5 schematic benches and step 7 again after layout.
+     - Both lines are in ``[spice] init`` of the flash5 configuration, and signoff sets them again with one ngspice thread a run. "Whole converter" gives the measured cost: a ramp run costs about 18 core-minutes and a speed run about 4, so the 12 points of both take about 130 minutes on 2 cores, and each run holds 1.8 GB. The ramp and speed benches therefore run outside CI from signoff/converter.toml, and their rows stay open. The timing after layout is not run yet.
    * - R6
      - PD rising 2 ns after a CLK edge captures half-made decisions and holds them through power-down. On exit the latches decide while the tails still slew, and at VIN = 2.4 V both flags read 0. After a VDD ramp, separately registered flags could both read 1.
      - high
      - PD forces the output registers asynchronously to the safe state, CODE 31 with both flags low. A wake-up counter holds the force for N falling edges after PD falls. PD is retimed to the falling edge at the CLK pin, and the retimed PD gates the clock ahead of its buffer and switches the bias.
-     - The force, the PD latch at the CLK pin, the clock gate and the wake-up counter of N = 7 edges are in flash5/control.spice, and the bias wake-up that sets N is the row bias_wakeup. The pdmode bench with PD edges at three clock phases at all 12 points needs the flash5 schematic and is not built yet, nor is the VDD ramp with PD high.
+     - The force, the PD latch at the CLK pin, the clock gate and the wake-up counter of N = 7 edges are in flash5/control.spice, and the bias wake-up that sets N is the row bias_wakeup. The pdmode bench with PD edges at three clock phases at all 12 points is not built yet, nor is the VDD ramp with PD high.
    * - R7
      - Flags decoded behind the code registers glitch when all five code bits change between codes 15 and 16, at VIN = 3.5 V, and send false ratio requests.
      - medium
      - Both flags are decoded in the encoder from the corrected bits c_8 and c_12 and registered with CODE on the same edge.
-     - flash5/encoder.spice decodes both flags from c_8 and c_12 beside the code chains, and the encoder rows hold the flags to the decode of CODE for every code and single bubble at the three corners ("Encoder"). That check is static. The transistor-level runs across codes 15/16, 7/8 and 11/12 that show the registered flags never pulse need the flash5 schematic, and step 6 adds the Icarus check.
+     - flash5/encoder.spice decodes both flags from c_8 and c_12 beside the code chains, and the encoder rows hold the flags to the decode of CODE for every code and single bubble at the three corners ("Encoder"). That check is static. The transistor-level runs across codes 15/16, 7/8 and 11/12 that show the registered flags never pulse are not run yet, and step 6 adds the Icarus check.
    * - R8
      - Ramp steps of 1/4 LSB quantise the DNL to 0.25 LSB, so a code 1.70 LSB wide reads +0.50 and passes. Trips read on a 15.6 mV grid judge a window of −62.5 to +46.9 mV.
      - medium
      - Every transition is found to 1/32 LSB, by a density pass for missing codes and brackets and then bisection, in at most 200 conversions.
-     - Not built yet. Step 5 adds the ramp bench with post-processing cases for code 16 at 1.70 LSB and a trip at −61 mV, both of which must fail.
+     - benches/ramp.sp with benches/ramp_search.py finds every transition to 1/32 LSB at 1 MS/s, and benches/post/ramp.py prints the figures from two conversions 1/32 LSB apart for each. tests/test_ramp.py holds a code 1.70 LSB wide and trips at −61 mV and +61 mV, which fail, a code exactly 1.5 LSB wide and trips at −59 mV and +59 mV, which pass, a missing code, a non-monotonic pair and a run at the limit of 200 conversions. On the flash5 schematic DNL lies within ±0.2 LSB, no code is missing and both trips lie within ±40 mV at the points that finished, but INL reaches −0.57 LSB at ff, −40 °C, 3.6 V ("Whole converter").
    * - R9
      - At ff, 125 °C, 3.6 V and L = 0.5 µm an off nfet_g5v0d10v5 leaks 2.2 nA/µm at W = 0.42 µm and 1.18 nA/µm at 1 µm. The plan's 2,000 µm allowance, drawn as 1 µm devices, leaks 2.35 µA against the 1 µA row.
      - medium
@@ -68,7 +68,7 @@ The first review worked through ordinary operation, the limits, errors and mode 
      - The rate row as first worded gave 3.0 MS/s when only 1.0 MS/s failed, and a WHEN measure that found no edge voided the run.
      - medium
      - rate_msps is the highest rate up to which every tried rate is right, and codes are read with measures at fixed times.
-     - Not built yet. Step 5 adds the speed bench with post-processing cases in which (fail, pass, pass, pass) gives 0 and (pass, fail, pass, pass) gives 1.0.
+     - benches/post/speed.py reads each code at a fixed time, 2 ns before the next rising edge, and tests/test_ramp.py holds (fail, pass, pass, pass), which gives 0, (pass, fail, pass, pass), which gives 1.0, a flag that disagrees with its code, and a run that ends before its last read.
    * - R11
      - Ladder segments of 1.41 × 2.82 µm have σ = 2.3 %, which moves tap 12 by 23 mV at VIN at three sigma. The plan's trip sum was also misadded, and with σ = 3.0 mV the 3.0 V trip used 59 mV of its ±60 mV.
      - medium
@@ -100,7 +100,7 @@ The second review read the plan against the specification and simulated nothing.
      - pd_mode counted only codes that were neither the safe state nor right. A wake-up counter that sticks, or a bias that never restarts so that every latch resolves high, holds the safe state for ever and passes.
      - high
      - The pdmode bench uses a VIN whose code is not 31 and counts any safe-state output after the N wake-up edges as bad, comparing CODE and both flags.
-     - Not built yet. The pdmode bench at all 12 points and the fault that holds the wake-up counter need the flash5 schematic.
+     - Not built yet. The pdmode bench at all 12 points and the fault that holds the wake-up counter are not built yet.
    * - S3
      - The encoder of the first plan, h_k = t(k−1)·t_k·¬t(k+1), does not absorb every single bubble. With t_1 to t_17 high except t_15, h_14 and h_17 are both hot and CODE reads 14 | 17 = 31. With t_1 to t_6 and t_8 high, CODE reads 6 while flags taken from t_8 give RATIO23 = 1. The plan's sections Transfer function and Encoder and outputs also disagreed on where the flags came from.
      - high
@@ -125,12 +125,12 @@ The review of the changes worked cases through the fixes of S1 to S3 and through
      - With PD low and VIN at 5.5 V, VDD dips from 3.3 V to 0.5 V for 10 µs. A reset that fires only on a ramp from 0 V, or a pulse whose capacitor still holds charge, stays quiet and S1 returns. A release at 2.2 V on a 1 ms ramp leaves comparators 20 to 31 without tail current, so CODE is wrong.
      - high
      - A VDD level detector with hysteresis restarts the counter whenever VDD is low. It releases above about 2.7 V and below 3.0 V at all 12 points against a real reference, a missing VREFP reads as low VDD, and its current in PD is budgeted.
-     - The detector of flash5/control.spice compares a fraction of VDD with VREFP. benches/por_levels.sp ramps VDD at 10 mV/µs through it at all 12 points. It releases at 2.860 to 2.879 V and asserts at 2.705 to 2.720 V (rows por_release and por_assert). A slow transient stands in for the DC sweep, because Newton steps jumped between the detector's two states near the assert level. benches/power_on.sp dips VDD to 0.5 V and to 2.2 V for 10 µs with PD low at both temperatures of the three corners (rows power_dip_deep and power_dip_shallow). The whole-converter runs need the flash5 schematic.
+     - The detector of flash5/control.spice compares a fraction of VDD with VREFP. benches/por_levels.sp ramps VDD at 10 mV/µs through it at all 12 points. It releases at 2.860 to 2.879 V and asserts at 2.705 to 2.720 V (rows por_release and por_assert). A slow transient stands in for the DC sweep, because Newton steps jumped between the detector's two states near the assert level. benches/power_on.sp dips VDD to 0.5 V and to 2.2 V for 10 µs with PD low at both temperatures of the three corners (rows power_dip_deep and power_dip_shallow). The whole-converter runs are not run yet.
    * - T2
      - The confirmation pair spans ±1/64 LSB around each preamp's zero crossing, which leaves out the latch offset and the kick. A systematic latch offset of 2.4 mV at a gain of 6 moves every trip 0.40 mV the same way, all 31 pairs miss and the ramp takes 218 to 249 conversions, more than plain bisection.
      - high
      - Transitions 8 and 12 are bisected first and every estimate is shifted by their mean gap. On a miss the pair steps before bisecting, a pair confirms only with a code below k under it and at least k over it, and the run fails at 200 conversions.
-     - Not built yet. Step 5 adds the ramp bench with a post-processing case that puts every trip 0.5 mV above its zero crossing, and every run prints its conversion count.
+     - benches/ramp_search.py bisects transitions 8 and 12 first, shifts every other crossing by their mean gap, steps a pair that misses and then bisects, and fails at 200 conversions. In tests/test_ramp.py a converter with every trip 0.5 mV above its crossing takes 103 conversions, and one with trips spread −3 mV to +4 mV from the crossings takes 132. Every run prints its conversion count in its report. On the flash5 schematic the runs took 169 to 177 conversions at −40 °C, because the kick on VDIV makes the gap drift towards both ends of the range.
    * - T3
      - At the centre of code 20 the safe-state flags are also the right flags, so flag registers built without the asynchronous force pass pdmode at all 12 points. Registers with no force at all hold the last right code in PD, and the old rule accepted that too.
      - medium
@@ -145,4 +145,4 @@ The review of the changes worked cases through the fixes of S1 to S3 and through
      - The step-control check at tt sees 1.4 mV of settling residue against 7.4 mV at ss, −40 °C, so agreement at tt proves nothing where the errors arise. "Must agree" had no tolerance.
      - medium
      - The check runs at ss, −40 °C, 3.0 V and ff, −40 °C, 3.6 V, with identical codes and transitions within 1/32 LSB.
-     - Not built yet. Step 5 adds the speed and ramp benches, and the comparison runs once on them with its result written into the project's notes.
+     - The comparison ran on the flash5 schematic ("Whole converter"). The ramp's first 44 conversions, the density pass and the bisection of transitions 8 and 12, read the same codes with a maximum step of 12.5 ns as with 50 ns at both points, and the two transitions agree to the last digit. The speed bench agreed at ss, −40 °C, 3.0 V, but at ff, −40 °C, 3.6 V three of its 32 codes differed, the code of 1.0 MS/s among them, so benches/speed.sp now steps at most 12.5 ns. The check of that step against 3.1 ns and of the ramp's later conversions is not run.

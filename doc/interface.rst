@@ -107,4 +107,4 @@ Invariants
 Not built yet
 -------------
 
-The pair, the mirror, the ladder and the divider are drawn and checked as cabrel parts, the ladder and the divider at the converter's sizes. The comparator slice exists as a schematic, flash5/comparator.spice, with its latch, inverter and NAND2 drawn as cells ("Comparator slice"). The encoder slice, the NAND3, the NOR2 and the flip-flop are drawn as cells, and the encoder array, the bias cell and the control logic with the power-on reset and the output registers exist as schematics ("Bias cell", "Control logic and power-on reset"). The flash5 schematic that joins them is the next step, and the slice, bias and control logic are not laid out.
+The pair, the mirror, the ladder and the divider are drawn and checked as cabrel parts, the ladder and the divider at the converter's sizes. The comparator slice exists as a schematic, flash5/comparator.spice, with its latch, inverter and NAND2 drawn as cells ("Comparator slice"). The encoder slice, the NAND3, the NOR2 and the flip-flop are drawn as cells, and the encoder array, the bias cell and the control logic with the power-on reset and the output registers exist as schematics ("Bias cell", "Control logic and power-on reset"). flash5/flash5.spice joins them with the ladder and the divider ("Whole converter"). The slice, the bias cell, the control logic and the top level are not laid out.

@@ -1,0 +1,373 @@
+Whole converter
+===============
+
+flash5/flash5.spice is the top level of flash5. It joins cabrel's divider and ladder at the converter's sizes, 31 comparator slices, the encoder array, the output registers, the control logic with the power-on reset and the bias cell. Its ports are those of "flash5 interface", with CODE[4:0] written CODE0 to CODE4. The schematic holds no ideal element. The references, VIN and the clock are sources of the benches.
+
+.. list-table:: Parts of the top level
+   :header-rows: 1
+
+   * - Instance
+     - Subcircuit
+     - Nets
+     - Transistors
+   * - Xdivider
+     - divider_a4_b1_w2p85_l139p635
+     - VIN to VDIV to VSS, 4 : 1
+     - 0 (7 res_xhigh_po)
+   * - Xladder
+     - ladder_w2p85_l5p7_s32
+     - VREFN to VREFP, taps TAP1 to TAP31
+     - 0 (34 res_xhigh_po)
+   * - Xcomparator1 to Xcomparator31
+     - comparator
+     - INP on VDIV, INN on TAPk, Q on Tk
+     - 35 each, 1,085 in all
+   * - Xencoder
+     - encoder
+     - T1 to T31 in, D0 to D4, BYPASSD and RATIO23D out
+     - 1,798
+   * - Xoutputs
+     - outputs
+     - the seven registers, clocked by CK, forced by FORCEB
+     - 196
+   * - Xcontrol
+     - control
+     - CLK, PD and VREFP in, CLKB, CK, BIASPD, FORCEB and POR out
+     - 245
+   * - Xbias
+     - bias
+     - BIASPD in, VBP and VBC out
+     - 49
+
+In all the converter has 3,373 transistors, 108 res_xhigh_po resistors and the 13 MIM units of the power-on reset. ngspice solves 18,709 equations for it, about five a transistor, because the kit's device models add inner nodes (their body resistor network among them). One ngspice process holds about 1.8 GB.
+
+Ramp bench
+----------
+
+The ramp bench finds every transition of the 32 codes to 1/32 LSB, at 1 MS/s, in one ngspice session. benches/ramp.sp holds the stimulus: VDD, the references at 1.1 V and 0.3 V, CLK at 1 MHz, PD high for the first 0.2 µs so that the operating point starts in the safe state, and VIN as a DC source. benches/ramp_search.py runs the session through a pipe. It stops the transient between conversions, sets VIN and reads the outputs, and it chooses every VIN from the codes already read. benches/post/ramp.py turns its log into figures.
+
+Conversion slots
+~~~~~~~~~~~~~~~~
+
+The seventh falling edge after PD falls registers the first real code (N = 7), so the search starts one period later, on the eighth rising edge, and a wake-up that needs one edge more shows as wrong codes. Each slot takes one clock period.
+
+.. list-table:: One slot
+   :header-rows: 1
+
+   * - Time
+     - Action
+   * - 30 ns after the rising edge before the slot's edge
+     - VIN steps to the slot's value, so VDIV settles for one period through the real divider
+   * - 2 ns before the slot's rising edge
+     - the differential output of all 31 preamps is read
+   * - 2 ns before the next rising edge
+     - CODE and both flags are read, registered on the falling edge after the slot's edge
+
+A slot's code is therefore known only when the VIN of the slot after it is already set. The search runs independent tasks side by side, so that each slot serves a task that is not waiting for a code, and fills a slot with a repeat of the last VIN only where every task waits.
+
+Search
+~~~~~~
+
+#. A density pass converts the centre of every code, 32 conversions. It finds missing codes, brackets every transition and reads each preamp near its tap.
+#. Transitions 8 and 12 are found by bisection from their brackets, five conversions each, side by side.
+#. For every comparator the preamp's zero crossing is interpolated between the two code centres around it. The mean gap between the bisected transitions 8 and 12 and their crossings holds the latch offset and the kick, which the preamp reading leaves out, so every other crossing is shifted by it.
+#. A pair of conversions 1/64 LSB either side of each shifted estimate confirms transition k when the lower reads a code below k and the upper at least k.
+#. On a miss the pair steps by 1/32 LSB the way both codes point, and only then is the rest bisected, from the closest conversions on either side.
+
+Every transition that the log reports stands on two logged conversions at most 1/32 LSB apart, and benches/post/ramp.py checks that again before it prints anything. A run that reaches 200 conversions fails with no figure. A converter whose trips all sit 0.5 mV above their preamp crossings takes 103 conversions in tests/test_ramp.py, and one with trips spread ±3 mV to ±4 mV from the crossings takes 132.
+
+Figures
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - inl_lsb
+     - one a transition, against the line through transitions 1 and 31, in units of their mean step
+   * - dnl_lsb
+     - one a code from 1 to 30, its width in the same units less 1. Transitions out of order give a width below zero, so a non-monotonic code shows as a DNL below −1.
+   * - missing_codes
+     - codes 0 to 31 that no conversion of the run produced
+   * - idd_ua
+     - mean VDD current from the first slot to the last read. The divider runs from VIN and is not in it.
+   * - bypass_trip_mv, ratio_trip_mv
+     - transitions 8 and 12 less 2.5 V and 3.0 V
+
+Speed bench
+-----------
+
+benches/speed.sp converts the pattern of codes 1, 30, 8, 23, 12, 3, 27 and 16, each at the centre of its code, at 1.0, 1.5, 2.0 and 3.0 MS/s in one transient after the wake-up count. The clock is a PWL source whose period changes between the rates. VIN steps 20 ns after a rising edge, so VDIV settles for one period of the rate, and each registered code is read 2 ns before the following rising edge. VIN sits at the centre of code 16 through the wake-up, so every rate starts from the same step, 16 to 1. benches/post/speed.py writes the deck and reads the run. A rate is right when every code and both flags of its eight conversions are right, and rate_msps is the highest rate up to which every tried rate is right.
+
+Where the benches run
+---------------------
+
+Both benches are in signoff/converter.toml, which includes signoff/flash5.toml and adds them. ``make converter`` runs them at the 12 points of their rows with ``signoff sim``. CI runs signoff/flash5.toml, which holds the flash5 cell but not these benches, so the locked rows inl, dnl, missing_codes, supply_current, bypass_trip, ratio_trip and rate fail there and stay in signoff/pending with the figures below. The cost section gives the reason.
+
+Results on the schematic
+------------------------
+
+The runs used ``signoff sim signoff/converter.toml`` as ``make converter`` does: commit 728148d for the ramp at −40 °C and the speed runs with a step of 50 ns, 0adbce8 for the ramp at 125 °C, whose search steps outward where no conversion brackets a transition (a case that the −40 °C runs did not reach), and aa86676 for the speed runs with a step of 12.5 ns. Runs that the kernel killed for memory ran again one at a time. Worst values of each point:
+
+.. list-table:: Ramp, worst figures of each point
+   :header-rows: 1
+
+   * - Point
+     - INL (LSB)
+     - DNL (LSB)
+     - Missing codes
+     - idd_ua (µA)
+     - bypass_trip_mv
+     - ratio_trip_mv
+     - Conversions
+   * - tt, −40 °C, 3.0 V
+     - −0.321 at transition 16
+     - −0.072 to +0.071
+     - 0
+     - 57.3
+     - −13.7
+     - −17.6
+     - 176
+   * - tt, −40 °C, 3.6 V
+     - −0.539 at transition 16
+     - −0.123 to +0.196
+     - 0
+     - 67.5
+     - −17.6
+     - −25.4
+     - 173
+   * - tt, 125 °C, 3.0 V
+     - stopped for time after 31 conversions
+     -
+     -
+     -
+     -
+     -
+     -
+   * - tt, 125 °C, 3.6 V
+     - stopped for time after 31 conversions
+     -
+     -
+     -
+     -
+     -
+     -
+   * - ss, −40 °C, 3.0 V
+     - −0.337 at transition 10
+     - −0.087 to +0.146
+     - 0
+     - 52.3
+     - −21.5
+     - −25.4
+     - 176
+   * - ss, −40 °C, 3.6 V
+     - −0.520 at transition 12
+     - −0.128 to +0.163
+     - 0
+     - 61.9
+     - −29.3
+     - −37.1
+     - 169
+   * - ss, 125 °C, 3.0 V
+     - no progress past conversion 33 in 25 minutes
+     -
+     -
+     -
+     -
+     -
+     -
+   * - ss, 125 °C, 3.6 V
+     - failed at the limit of 200 conversions, 28 transitions found
+     -
+     -
+     -
+     -
+     -
+     -
+   * - ff, −40 °C, 3.0 V
+     - −0.331 at transition 12
+     - −0.061 to +0.064
+     - 0
+     - 62.9
+     - −5.9
+     - −13.7
+     - 177
+   * - ff, −40 °C, 3.6 V
+     - −0.569 at transition 13
+     - −0.134 to +0.159
+     - 0
+     - 73.5
+     - −9.8
+     - −17.6
+     - 173
+   * - ff, 125 °C, 3.0 V
+     - stopped for time after 24 conversions
+     -
+     -
+     -
+     -
+     -
+     -
+   * - ff, 125 °C, 3.6 V
+     - −0.531 at transition 20
+     - −0.256 to +0.174
+     - 0
+     - 99.0
+     - −21.5
+     - −21.5
+     - 197
+
+.. list-table:: Speed, rate_msps of each point
+   :header-rows: 1
+
+   * - Point
+     - Step 50 ns
+     - Step 12.5 ns
+     - Wrong at 1.0 MS/s, step 12.5 ns
+   * - tt, −40 °C, 3.0 V
+     - 1.0
+     - 1.0
+     - none
+   * - tt, −40 °C, 3.6 V
+     - 1.0
+     - 1.0
+     - none
+   * - tt, 125 °C, 3.0 V
+     - 1.0
+     - 1.0
+     - none
+   * - tt, 125 °C, 3.6 V
+     - 1.0
+     - 1.0
+     - none
+   * - ss, −40 °C, 3.0 V
+     - 1.0
+     - 1.0
+     - none
+   * - ss, −40 °C, 3.6 V
+     - 1.0
+     - 1.0
+     - none
+   * - ss, 125 °C, 3.0 V
+     - 0.0
+     - 0.0
+     - code 1 read as 2
+   * - ss, 125 °C, 3.6 V
+     - 1.0
+     - 0.0
+     - code 1 read as 2
+   * - ff, −40 °C, 3.0 V
+     - 1.5
+     - 1.5
+     - none
+   * - ff, −40 °C, 3.6 V
+     - 0.0
+     - 1.0
+     - none
+   * - ff, 125 °C, 3.0 V
+     - 1.0
+     - 1.0
+     - none
+   * - ff, 125 °C, 3.6 V
+     - 1.0
+     - 1.0
+     - none
+
+   * - Point
+     - Step 50 ns
+     - Step 12.5 ns
+     - Wrong at 1.0 MS/s, step 12.5 ns
+   * - tt, −40 °C, 3.0 V
+     - 1.0
+     - 1.0
+     - none
+   * - tt, −40 °C, 3.6 V
+     - 1.0
+     - 1.0
+     - none
+   * - tt, 125 °C, 3.0 V
+     - 1.0
+     - 1.0
+     - none
+   * - tt, 125 °C, 3.6 V
+     - 1.0
+     - 1.0
+     - none
+   * - ss, −40 °C, 3.0 V
+     - 1.0
+     - 1.0
+     - none
+   * - ss, −40 °C, 3.6 V
+     - 1.0
+     - 1.0
+     - none
+   * - ss, 125 °C, 3.0 V
+     - 0.0
+     - not finished
+     -
+   * - ss, 125 °C, 3.6 V
+     - 1.0
+     - not finished
+     -
+   * - ff, −40 °C, 3.0 V
+     - 1.5
+     - not finished
+     -
+   * - ff, −40 °C, 3.6 V
+     - 0.0
+     - not finished
+     -
+   * - ff, 125 °C, 3.0 V
+     - 1.0
+     - not finished
+     -
+   * - ff, 125 °C, 3.6 V
+     - 1.0
+     - not finished
+     -
+
+The supply current, the trips and the codes are within their rows at every point that finished. INL is not, and with a step of 12.5 ns rate_msps is 0 at ss, 125 °C, at both supplies, where code 1 reads 2. At −40 °C the transitions bow against the endpoint line: transition 1 lies 33 to 57 mV late at VIN, transition 16 lies 15 to 37 mV early, and transition 31 lies 7 to 39 mV late, so the middle of the range reads up to 0.57 LSB low. At ff, 125 °C, 3.6 V INL is −0.53 LSB, and ten pairs of conversions read a lower code at a higher VIN, because a transition moves with the codes converted before it. The search needed 197 conversions there, and at ss, 125 °C, 3.6 V it reached the limit of 200 and gave no figure.
+
+Kick on VDIV
+~~~~~~~~~~~~
+
+VDIV comes from the divider through about 80 kΩ and feeds the inputs of all 31 slices, so the kick of the latches on the preamp outputs reaches it through the pairs' gate capacitance and is not absorbed as it is at the ladder taps. A probe deck, not kept in the project, ran the converter for 30 µs at tt, 125 °C, 3.0 V with VIN held at the centre of code 0 (1.5625 V) and read VDIV 2 ns before each rising edge: it settles within 3 µs of the first conversion to 0.3370 V, 24.5 mV above VIN / 5, and stays there. An operating point of the same converter with the clock stopped gives 0.3126 V, the divider's own ratio. The shift is therefore made by the conversions. It depends on VIN, because the share of slices that decide high changes the kick, and on the codes converted before, because VDIV recovers through the divider's time constant:
+
+- In the density passes at 125 °C, which start at the bottom of the range after the wake-up, the preamp of comparator 2 crosses zero 26 to 33 mV below its tap, comparator 5 8 to 11 mV below and comparators 8 to 20 about 3 to 5 mV below. Comparator 1 crosses below the centre of code 0, so code 0 reads 1. Later in the same run at ff, 125 °C, 3.6 V, after conversions all over the range, the search found transition 1 34 mV late at VIN.
+- At −40 °C the crossings lie 0 to 7 mV below their taps and grow with the tap, and the trips follow the bow above.
+
+The slice's own offset bench drives INP from an ideal source, so it does not see this. The kickback stretch row, whose bench is not written yet, would measure it. The fix belongs to the slice and the divider: a smaller latch input pair or a stage between the preamp and the latch, so that less kick reaches the pair's gates, or a lower divider resistance. None is tried here, so inl and rate stay open.
+
+Checks of the benches
+---------------------
+
+Each check ran once, on decks built from the same header and netlist that signoff gave the ramp at the point, through benches/ramp_search.py or ngspice in batch mode.
+
+- Solver. The ramp at tt, −40 °C, 3.0 V ran again with the default solver and was stopped after 53 conversions, for time. Its first 44 conversions, the density pass and the bisection of transitions 8 and 12, have the same VIN and read the same code as the run with KLU, and both find transition 8 between 2.484375 and 2.488281 V and transition 12 between 2.980469 and 2.984375 V. From conversion 44 on the confirming pairs lie 0.28 mV apart at VIN, because the preamp readings differ in their last digits, and read the same codes. The offset bench at ss, 125 °C, 3.6 V gives the same figures with and without KLU to the last printed digit: −0.0977 mV with mismatch off and −0.684 and −2.441 mV for samples 1 and 2, 1.10 s a run against 1.26 s. Both whole-converter decks keep ``.option klu``. The other configurations keep the default solver, because their decks are small and no run compared them.
+- Step control. The ramp ran again at ss, −40 °C, 3.0 V and at ff, −40 °C, 3.6 V with a maximum step of 12.5 ns instead of 50 ns, and stopped after 46 conversions, for time. At both points its first 44 conversions, the density pass and the bisection of transitions 8 and 12, read the same codes at the same VIN as the full runs, and transitions 8 and 12 are the same to the last digit. The first confirming pair lies 1.0 to 1.8 mV away at VIN and reads the same code. The speed bench, run first with a maximum step of 50 ns, read all 32 codes the same at 12.5 ns at ss, −40 °C, 3.0 V, but at ff, −40 °C, 3.6 V three differed: code 1 at 1.0 MS/s read 0 at 50 ns and 1 at 12.5 ns, and one code each at 1.5 and 2.0 MS/s moved by one. benches/speed.sp now steps at most 12.5 ns, and the last column of the speed table comes from it. Over the 12 points the two steps give a different rate_msps at ff, −40 °C, 3.6 V (0 at 50 ns, 1.0 at 12.5 ns) and at ss, 125 °C, 3.6 V (1.0 at 50 ns, 0 at 12.5 ns). The check of 12.5 ns against 3.1 ns was not run.
+- Second simulation. flash5/ramp_check.py runs a staircase of VIN at 1 MS/s, 1/32 LSB a conversion through a window of ±1/4 LSB around each tap from 8 to 13, with no search, and takes each transition between the two conversions where the code changes. At tt, −40 °C, 3.0 V ngspice stopped the staircase after 98 of its 102 conversions with "timestep too small" at the body node of a reset device in the latch of comparator 5, so flash5/ramp_check.py itself failed. The 98 conversions it wrote hold all six transitions, and they lie within 0.031 LSB of the ramp's (transition 8 +0.031, 9 +0.008, 10 −0.013, 11 −0.005, 12 0.000 and 13 −0.022 LSB), inside the 1/16 LSB that the check allows.
+- Supply current. At ff, −40 °C, 3.6 V the ramp gives 73.5 µA. By hand: the 31 tails at 0.935 µA (row bias_current at that point) give 29.0 µA, the bias cell 3.7 µA and the power-on reset 0.34 µA (rows of their benches), 33.1 µA that flows without the clock. Each latch draws about 1.1 pC a conversion: the channel charge of its two 48 × 1 µm input devices at an overdrive near 2 V (2.98 fF/µm² for the thick oxide, 0.57 pC), the nodes between the input pair and the cross-coupled pair charged to VDD (0.29 pC) and the output that rises, with its inverter (0.22 pC). At 1 MHz the 31 latches draw 33.5 µA. The clock lines, the SR latches and the encoder add about 4 µA. The sum, 70.6 µA, lies 4 % below the simulation.
+
+Cost
+----
+
+The figures here come from the runs above. The first ramp run of this issue, at tt, 27 °C, 3.3 V with one other run beside it on the machine, took about 6 s of one core a conversion over its first conversions. A ramp run at −40 °C makes 169 to 177 conversions after 8 periods of wake-up, so it costs about 18 core-minutes, and a speed run, 39 periods, about 4. The 12 points of both benches therefore cost about 260 core-minutes, some 130 minutes on 2 cores, against the plan's target of 37 core-minutes for the two and the 60 minutes that CI may take in all.
+
+More runs at once do not help much. Each run holds about 1.8 GB, so the 24 GB of the machine hold 12, and with 7 to 12 runs on 8 cores the machine made 0.2 to 0.4 conversions a second in all, close to what two runs make. Four runs of the first batch ended when the kernel killed ngspice for memory, and were run again.
+
+Two things set the cost, and both are for the next step rather than for the benches:
+
+- The encoder's code chains ripple through 32 rows after every change of code, and the encoder and registers hold 1,994 of the 3,373 transistors. A 5 µs probe of the converter without them, not kept in the project, took 2.6 times less time a conversion. The plan's five OR trees would settle in a few gate delays.
+- The search confirms most transitions in the middle of the range with one pair, but the kick on VDIV moves the gap between trip and preamp crossing by more than 1/64 LSB towards both ends, so 10 to 13 transitions there need a step and a bisection, about 70 conversions more than the 103 that tests/test_ramp.py needs with a constant gap.
+
+CI runs signoff/flash5.toml, which holds none of these benches, and this issue adds no bench to it. In the last CI run before this issue (commit 730702f, 2 cores under ``taskset -c 0,1``) its spec checks took 1,437 s and the whole CI run 31 minutes. The 8-core timing of signoff/flash5.toml was not run, because the converter runs held every core of the machine for the session.
+
+Open items
+----------
+
+- The kick of the latches on VDIV bows the transfer function and moves the low transitions at 125 °C. INL fails at four of the seven points that finished, and rate at the points named above. The slice or the divider must change, and every whole-converter figure must then be run again.
+- Of the ramp's 125 °C points only ff, 3.6 V finished. ss, 3.6 V reached the limit of 200 conversions, ngspice made no progress at ss, 3.0 V for 25 minutes, and tt, 3.0 V, tt, 3.6 V and ff, 3.0 V were stopped for time. The staircase at tt, −40 °C, 3.0 V ended with "timestep too small" after 98 of its 102 conversions.
+- The whole-converter benches run outside CI, so the locked rows that they serve stay in signoff/pending even where they pass.
+- The speed bench's step was not checked against a step four times smaller again after it moved to 12.5 ns, and the ramp's step check covers its first 44 conversions only.
+- The 200-sample Monte Carlo of both trips at tt and the flash5 run with the register clock 1 ns late are not run. The converter is not laid out.

@@ -58,5 +58,5 @@ flash5/encoder.py writes the 32 rows of the encoder into flash5/encoder.spice. T
 
 ## Whole-converter benches
 
-benches/ramp.sp and benches/speed.sp run on the flash5 schematic. The ramp's search lives in benches/ramp_search.py, which signoff runs as a command and which drives one ngspice session through a pipe, and benches/post/ramp.py turns its log of conversions into figures. benches/speed.sp is written by `python3 benches/post/speed.py --deck`, and a test fails while the committed deck differs. One ramp run takes 10 to 30 minutes and about 1.8 GB of memory, so the 12 points of the rows cost several core-hours and the benches live in signoff/converter.toml, which `make converter` runs and CI does not. doc/converter.rst gives the figures and the cost. The locked rows that these benches serve stay in signoff/pending, with their figures, until CI can hold them.
+benches/ramp.sp and benches/speed.sp run on the flash5 schematic. The ramp's search lives in benches/ramp_search.py, which signoff runs as a command and which drives one ngspice session through a pipe, and benches/post/ramp.py turns its log of conversions into figures. benches/speed.sp is written by `python3 benches/post/speed.py --deck`, and a test fails while the committed deck differs. One ramp run costs about 18 core-minutes and 1.8 GB of memory, so the 12 points of both benches cost about 130 minutes on 2 cores and the benches live in signoff/converter.toml, which `make converter` runs and CI does not. doc/converter.rst gives the figures and the cost. The locked rows that these benches serve stay in signoff/pending, with their figures, until CI can hold them.
 
