@@ -352,16 +352,16 @@ Each check ran once, on decks built from the same header and netlist that signof
 Cost
 ----
 
-The figures here come from the runs above. The first ramp run of this issue, at tt, 27 °C, 3.3 V with one other run beside it on the machine, took about 6 s of one core a conversion over its first conversions. A ramp run at −40 °C makes 169 to 177 conversions after 8 periods of wake-up, so it costs about 18 core-minutes, and a speed run, 39 periods, about 4. The 12 points of both benches therefore cost about 260 core-minutes, some 130 minutes on 2 cores, against the plan's target of 37 core-minutes for the two and the 60 minutes that CI may take in all.
+The figures here come from the runs above. The first ramp run, at tt, 27 °C, 3.3 V with one other run beside it on the machine, took about 6 s of one core a conversion over its first conversions. A ramp run at −40 °C makes 169 to 177 conversions after 8 periods of wake-up, so it costs about 18 core-minutes, and a speed run, 39 periods, about 4. The 12 points of both benches therefore cost about 260 core-minutes, some 130 minutes on 2 cores, against a target of 37 core-minutes for the two in "cabrel and the flash5 supply-sense converter" (section Simulation and CI) and the 60 minutes that CI may take in all.
 
 More runs at once do not help much. Each run holds about 1.8 GB, so the 24 GB of the machine hold 12, and with 7 to 12 runs on 8 cores the machine made 0.2 to 0.4 conversions a second in all, close to what two runs make. Four runs of the first batch ended when the kernel killed ngspice for memory, and were run again.
 
 Two things set the cost, and both are for the next step rather than for the benches:
 
-- The encoder's code chains ripple through 32 rows after every change of code, and the encoder and registers hold 1,994 of the 3,373 transistors. A 5 µs probe of the converter without them, not kept in the project, took 2.6 times less time a conversion. The plan's five OR trees would settle in a few gate delays.
+- The encoder's code chains ripple through 32 rows after every change of code, and the encoder and registers hold 1,994 of the 3,373 transistors. A 5 µs probe of the converter without them, not kept in the project, took 2.6 times less time a conversion. Five OR trees, as "cabrel and the flash5 supply-sense converter" (section Encoder and outputs) draws the encoder, would settle in a few gate delays.
 - The search confirms most transitions in the middle of the range with one pair, but the kick on VDIV moves the gap between trip and preamp crossing by more than 1/64 LSB towards both ends, so 10 to 13 transitions there need a step and a bisection, about 70 conversions more than the 103 that tests/test_ramp.py needs with a constant gap.
 
-CI runs signoff/flash5.toml, which holds none of these benches, and this issue adds no bench to it. In the last CI run before this issue (commit 730702f, 2 cores under ``taskset -c 0,1``) its spec checks took 1,437 s and the whole CI run 31 minutes. The 8-core timing of signoff/flash5.toml was not run, because the converter runs held every core of the machine for the session.
+CI runs signoff/flash5.toml, which holds none of these benches and gained none with them. In the CI run of commit 730702f, the last before them, on 2 cores under ``taskset -c 0,1``, its spec checks took 1,437 s and the whole CI run 31 minutes. The 8-core timing of signoff/flash5.toml was not run, because the converter runs held every core of the machine for the session.
 
 Open items
 ----------
