@@ -1,0 +1,45 @@
+Power-down current of flash5 with CLK running
+
+* PD is high from the start and CLK runs at 1 MHz, because the system clock
+* does not stop in power-down. VIN sits mid-scale. The current is averaged
+* over four whole periods after the first, so the pin latch and its input
+* inverter, which still switch, count once for each edge.
+* Between the clock edges nothing moves, so the step may grow to 100 ns.
+.option klu method=gear
+
+* SUPPLY, REFERENCES AND INPUTS
+Vdd vdd 0 {vdd}
+Vrefp vrefp 0 1.1
+Vrefn vrefn 0 0.3
+Vin vin 0 3.5
+Vpd pd 0 {vdd}
+Vclk clk 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
+
+Xdut vin vrefp vrefn clk pd code0 code1 code2 code3 code4 bypass ratio23 vdd 0 flash5
+
+.tran 10n 5u 0 100n
+
+.control
+save time i(vdd) v(vdd) v(code0) v(code1) v(code2) v(code3) v(code4) v(bypass) v(ratio23)
+run
+
+* AVERAGE CURRENT
+meas tran supply avg i(vdd) from=1u to=5u
+let idd_ua = -1e6 * supply
+print idd_ua
+
+* SAFE STATE
+* The figure stands only for a converter that shows CODE 31 with both flags
+* low at the end.
+let top = 0.9 * v(vdd)[0]
+let bottom = 0.1 * v(vdd)[0]
+let last = length(time) - 1
+let high = (v(code0)[last] gt top) and (v(code1)[last] gt top) and (v(code2)[last] gt top) and (v(code3)[last] gt top) and (v(code4)[last] gt top)
+let low = (v(bypass)[last] lt bottom) and (v(ratio23)[last] lt bottom)
+if high & low
+else
+  echo pdown: the outputs are not in the safe state
+  quit 1
+end
+.endc
+.end

@@ -1,0 +1,126 @@
+Trip of comparator 16 in place, by bisection
+
+* PD falls at 0.1 us and CLK first rises at 6.5 us, so the bias has woken
+* before the first decision while the latches sit quiet in reset. The
+* operating point with PD high converges at once, where one with PD low
+* needed true gmin stepping. The run stops 100 ns after every rising
+* edge, reads comparator 16's decision on T16 and sets VIN for the next one,
+* which leaves VDIV 900 ns to settle through the divider. The first decision
+* is thrown away, and ngspice reports its stop as an interruption without
+* convergence before resuming from it as from the others. VIN is handled in
+* VDIV's terms, VIN / 5.
+* The trapezoidal rule and a maximum step of 50 ns, as in the ramp bench.
+* With Gear the first step after VIN was altered did not converge.
+.option klu
+
+* SUPPLY, REFERENCES AND INPUTS
+Vdd vdd 0 {vdd}
+Vrefp vrefp 0 1.1
+Vrefn vrefn 0 0.3
+Vpd pd 0 pwl(0 {vdd} 0.1u {vdd} 0.11u 0)
+Vclk clk 0 pulse(0 {vdd} 6.499u 2n 2n 498n 1u)
+Vin vin 0 dc 3.44
+
+Xdut vin vrefp vrefn clk pd code0 code1 code2 code3 code4 bypass ratio23 vdd 0 flash5
+
+
+
+.control
+save time v(xdut.t16) v(vdd) v(vin) v(xdut.vdiv) v(xdut.tap16)
+let tap = 0.7
+let span = 0.012
+let lo = tap - span
+let hi = tap + span
+let widened = 0
+let halvings = 0
+let stage = 0
+let done = 0
+
+* DIVIDER AND TAP AT DC
+* The operating point with PD high gives the divider's ratio and tap 16
+* with no kick from the latches.
+op
+let ratio = v(xdut.vdiv) / v(vin)
+let tap_dc = v(xdut.tap16)
+set ratio = "$&ratio"
+set tap_dc = "$&tap_dc"
+
+* STOPS
+* One stop a period. Widening the bracket by span at most four times in all
+* and seven halvings take at most 13 decisions after the first. The
+* last halvings cost the most, because the latch resolves a small input
+* slowly, so the bracket stops at 0.19 mV.
+let stop_at = 6.6u
+repeat 20
+    stop when time = $&stop_at
+    let stop_at = stop_at + 1u
+end
+tran 50n 26.2u 0 50n
+
+* BISECTION
+* VIN starts at the lower end, so the first decision is far from the trip.
+* Stage 0 throws it away. Stage 1 moves the lower end down until it reads
+* low and stage 2 the upper end up until it reads high, each time taking
+* the end it leaves as the other end. Stage 3 halves.
+let next = lo
+while done eq 0
+    let last = length(time) - 1
+    let high = v(xdut.t16)[last] gt (v(vdd)[last] / 2)
+    if stage eq 0
+        let next = lo
+        let stage = 1
+    else
+        if stage eq 1
+            if high
+                let hi = lo
+                let lo = lo - span
+                let widened = widened + 1
+                let next = lo
+            else
+                let stage = 2
+                let next = hi
+            end
+        else
+            if stage eq 2
+                if high
+                    let stage = 3
+                    let next = (lo + hi) / 2
+                else
+                    let lo = hi
+                    let hi = hi + span
+                    let widened = widened + 1
+                    let next = hi
+                end
+            else
+                if high
+                    let hi = next
+                else
+                    let lo = next
+                end
+                let halvings = halvings + 1
+                let next = (lo + hi) / 2
+                if halvings ge 7
+                    let done = 1
+                end
+            end
+        end
+    end
+    if widened gt 4
+        echo trip: no bracket within 60 mV of tap 16
+        quit 1
+    end
+    if done eq 0
+        let volts = 5 * next
+        alter vin dc = $&volts
+        resume
+    end
+end
+
+* OFFSET
+* The trip is referred to VDIV at DC, from the divider's ratio, and to tap 16
+* at DC.
+let trip = (lo + hi) / 2
+let offset16_mv = 1000 * ($ratio * 5 * trip - $tap_dc)
+print offset16_mv
+.endc
+.end

@@ -1,0 +1,68 @@
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+# STUB CONVERTER
+# The trip bench's search against a flash5 of ideal elements: a 4 : 1
+# divider, tap 16 halfway up a ladder of equal halves, and comparator 16
+# tracking while CLK is low and holding from its rising edge, with its trip
+# offset_mv above the tap.
+def stub(offset_mv):
+    return "\n".join([
+        ".model hold sw vt=1.65 vh=0.1 ron=1 roff=1e12",
+        ".subckt flash5 VIN VREFP VREFN CLK PD CODE0 CODE1 CODE2 CODE3 CODE4 BYPASS RATIO23 VDD VSS",
+        "Rtop VIN vdiv 4k",
+        "Rbottom vdiv VSS 1k",
+        "Rupper VREFP tap16 16k",
+        "Rlower tap16 VREFN 16k",
+        f"Bdecide decide 0 V = v(vdiv) > v(tap16) + {offset_mv / 1000} ? v(VDD) : 0",
+        "Bclkn clkn 0 V = v(VDD) - v(CLK)",
+        "Strack decide t16 clkn 0 hold",
+        "Ct16 t16 0 1p",
+        ".ends",
+        "",
+    ])
+
+
+def run_trip(folder, offset_mv, edit=None):
+    deck = (ROOT / "benches" / "trip.sp").read_text().splitlines()
+    text = [deck[0], ".param vdd=3.3", stub(offset_mv)] + deck[1:]
+    if edit:
+        text = edit(text)
+    (folder / "trip.sp").write_text("\n".join(text) + "\n")
+    result = subprocess.run(["ngspice", "-b", "trip.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    found = re.findall(r"^offset16_mv = (\S+)$", result.stdout, re.M)
+    return result.returncode, [float(value) for value in found]
+
+
+@pytest.mark.parametrize("offset_mv", [3.0, -3.0, 0.05, 11.9, -11.9])
+def test_trip_inside_the_first_bracket(tmp_path, offset_mv):
+    status, found = run_trip(tmp_path, offset_mv)
+    assert status == 0
+    assert found == [pytest.approx(offset_mv, abs=0.1)]
+
+
+@pytest.mark.parametrize("offset_mv", [30.0, -30.0, 59.0, -59.0])
+def test_trip_found_after_widening(tmp_path, offset_mv):
+    status, found = run_trip(tmp_path, offset_mv)
+    assert status == 0
+    assert found == [pytest.approx(offset_mv, abs=0.1)]
+
+
+@pytest.mark.parametrize("offset_mv", [61.0, -61.0])
+def test_trip_past_the_widest_bracket_fails(tmp_path, offset_mv):
+    status, found = run_trip(tmp_path, offset_mv)
+    assert status != 0
+    assert found == []
+
+
+def test_missing_decision_node_fails(tmp_path):
+    def rename(text):
+        return [line.replace("xdut.t16", "xdut.t17") for line in text]
+    status, found = run_trip(tmp_path, 3.0, rename)
+    assert status != 0 or not found
