@@ -8,7 +8,7 @@ PYTHON := /usr/bin/python3
 CONFIGS := cabrel flash5
 SHELL := /bin/bash
 
-.PHONY: all cells config sizing study converter check-rings signoff test test-layout clean
+.PHONY: all cells config sizing study converter converter-faults check-rings signoff test test-layout clean
 
 all: check-rings signoff
 
@@ -40,14 +40,22 @@ sizing:
 study:
 	$(PYTHON) flash5/offset_study.py
 
-# Runs the ramp and speed benches of the flash5 schematic at the 12 points
-# of their rows, outside CI. It takes several core-hours, and each run holds
-# about 1.8 GB, so CORES sets how many run at once.
+# Runs the benches of signoff/converter.toml on the flash5 schematic, outside
+# CI: ramp, speed and pdmode at the 12 points of their rows, and the
+# whole-converter power-on at the three corners. It takes several
+# core-hours, and each run holds about 1.8 GB, so CORES sets how many run at
+# once. converter-faults plants the two power-down faults.
 CORES ?= $(shell nproc)
 converter: cells
-	mkdir -p build/converter
-	signoff sim signoff/converter.toml ramp speed --schematic -j $(CORES) --out build/converter \
+	mkdir -p build/converter build/converter_power_on
+	signoff sim signoff/converter.toml ramp speed pdmode --schematic -j $(CORES) --out build/converter \
 		--at temp=-40,125 --at vdd=3.0,3.6 2>&1 | tee build/converter/sim.out
+	signoff sim signoff/converter.toml converter_power_on --schematic -j $(CORES) --out build/converter_power_on \
+		--at ramp=1e-6,1e-3 2>&1 | tee build/converter_power_on/sim.out
+
+converter-faults: cells
+	mkdir -p build/signoff
+	signoff run signoff/converter.toml --only faults 2>&1 | tee build/signoff/converter_faults.out
 
 # GUARD RINGS
 check-rings: cells
