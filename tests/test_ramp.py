@@ -271,6 +271,7 @@ def speed_samples(wrong=None, stop=None):
         for offset in (1e-9, 2e-9):
             lines.append(" ".join(f"{time + offset:.9e} {value:.4e}" for value in volts))
     end = stop if stop is not None else edges[-1]
+    lines = [line for line in lines if float(line.split()[0]) < end]
     volts = lines[-1].split()[1::2]
     lines.append(" ".join(f"{end:.9e} {value}" for value in volts))
     return "\n".join(lines) + "\n"

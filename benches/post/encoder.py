@@ -6,6 +6,8 @@ import re
 import sys
 from pathlib import Path
 
+from samples import level
+
 ROOT = Path(__file__).resolve().parent.parent.parent
 ARRAY = ROOT / "flash5" / "encoder.spice"
 
@@ -13,8 +15,6 @@ ROWS = 32
 BITS = 5
 INPUTS = ("TL", "T", "TH", "CBH")
 OUTPUTS = ("C", "CB", "H", "HB", "O0", "O1", "O2", "O3", "O4")
-HIGH = 0.9
-LOW = 0.1
 
 
 class EncoderError(Exception):
@@ -51,14 +51,6 @@ def read_states(text):
     if sorted(states) != list(range(16)):
         raise EncoderError(f"encoder: the log holds states {sorted(states)}, not 0 to 15")
     return supply, states
-
-
-def level(volts, supply):
-    if volts > HIGH * supply:
-        return 1
-    if volts < LOW * supply:
-        return 0
-    return None
 
 
 def slice_table(supply, states):

@@ -5,13 +5,13 @@ import os
 import sys
 from pathlib import Path
 
+import samples as sampled
+
 PERIOD = 1e-6
 FIRST_RISE = 0.5e-6
 EDGE = 2e-9
 LSB_V = 0.125
 FLOOR_V = 1.5
-HIGH = 0.9
-LOW = 0.1
 SAFE = (31, 0, 0)
 
 # The seventh falling edge of the gated clock after PD falls registers the
@@ -150,42 +150,12 @@ def deck():
     ])
 
 
-# SAMPLES
-# wrdata writes a time column before every vector.
 def read_samples(text):
-    samples = []
-    for line in text.splitlines():
-        if not line.strip():
-            continue
-        try:
-            numbers = [float(word) for word in line.split()]
-        except ValueError:
-            raise PdmodeError(f"pdmode: cannot read '{line.strip()}'")
-        if len(numbers) != 2 * len(VECTORS) or not all(math.isfinite(value) for value in numbers):
-            raise PdmodeError(f"pdmode: cannot read '{line.strip()}'")
-        samples.append((numbers[0], dict(zip(VECTORS, numbers[1::2]))))
-    if len(samples) < 2:
-        raise PdmodeError("pdmode: the run wrote fewer than two samples")
-    if any(later[0] < earlier[0] for earlier, later in zip(samples, samples[1:])):
-        raise PdmodeError("pdmode: the samples are not in time order")
+    try:
+        samples = sampled.read_samples(text, VECTORS, "pdmode")
+    except sampled.SampleError as error:
+        raise PdmodeError(str(error))
     return samples
-
-
-def level(volts, supply):
-    if volts > HIGH * supply:
-        return 1
-    if volts < LOW * supply:
-        return 0
-    return None
-
-
-def state(values):
-    supply = values["vdd"]
-    bits = [level(values[f"code{bit}"], supply) for bit in range(5)]
-    flag_bits = [level(values[name], supply) for name in ("bypass", "ratio23")]
-    if None in bits or None in flag_bits:
-        return None
-    return (sum(bit << index for index, bit in enumerate(bits)),) + tuple(flag_bits)
 
 
 # EXPECTED OUTPUT
@@ -233,7 +203,7 @@ def bad_codes(samples, plan):
         want = expected(plan, time)
         if want is None:
             continue
-        seen = state(values)
+        seen = sampled.state(values)
         if seen != want:
             stretch = sum(bound <= time for bound in bounds)
             bad.setdefault(stretch, (time, want, seen))

@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 import argparse
-import math
 import os
 import sys
 from pathlib import Path
+
+import samples as sampled
 
 PATTERN = (1, 30, 8, 23, 12, 3, 27, 16)
 RATES_MSPS = (1.0, 1.5, 2.0, 3.0)
@@ -106,22 +107,11 @@ def deck():
     ])
 
 
-# SAMPLES
-# wrdata writes a time column before every vector.
 def read_samples(text):
-    samples = []
-    for line in text.splitlines():
-        if not line.strip():
-            continue
-        try:
-            numbers = [float(word) for word in line.split()]
-        except ValueError:
-            raise SpeedError(f"speed: cannot read '{line.strip()}'")
-        if len(numbers) != 2 * len(VECTORS) or not all(math.isfinite(value) for value in numbers):
-            raise SpeedError(f"speed: cannot read '{line.strip()}'")
-        samples.append((numbers[0], dict(zip(VECTORS, numbers[1::2]))))
-    if len(samples) < 2:
-        raise SpeedError("speed: the run wrote fewer than two samples")
+    try:
+        samples = sampled.read_samples(text, VECTORS, "speed")
+    except sampled.SampleError as error:
+        raise SpeedError(str(error))
     return samples
 
 
