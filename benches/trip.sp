@@ -1,14 +1,14 @@
 Trip of comparator 16 in place, by bisection
 
-* PD falls at 0.1 us and CLK first rises at 6.5 us, so the bias has woken
-* before the first decision while the latches sit quiet in reset. The
-* operating point with PD high converges at once, where one with PD low
-* needed true gmin stepping. The run stops 100 ns after every rising
-* edge, reads comparator 16's decision on T16 and sets VIN for the next one,
-* which leaves VDIV 900 ns to settle through the divider. The first decision
-* is thrown away, and ngspice reports its stop as an interruption without
-* convergence before resuming from it as from the others. VIN is handled in
-* VDIV's terms, VIN / 5.
+* PD stays low. The operating point, with CLK low and the latches in
+* reset, gives the bias at its settled current and the divider's ratio and
+* tap 16 at DC with no kick. It needs true gmin stepping, about 13 s, where
+* starting in power-down and waking the bias took about 55 s. The run stops
+* 100 ns after every rising edge, reads comparator 16's decision on T16 and
+* sets VIN for the next one, which leaves VDIV 900 ns to settle through the
+* divider. The first decision is thrown away, and ngspice reports its stop
+* as an interruption without convergence before resuming from it as from
+* the others. VIN is handled in VDIV's terms, VIN / 5.
 * The trapezoidal rule and a maximum step of 50 ns, as in the ramp bench.
 * With Gear the first step after VIN was altered did not converge.
 .option klu
@@ -17,16 +17,14 @@ Trip of comparator 16 in place, by bisection
 Vdd vdd 0 {vdd}
 Vrefp vrefp 0 1.1
 Vrefn vrefn 0 0.3
-Vpd pd 0 pwl(0 {vdd} 0.1u {vdd} 0.11u 0)
-Vclk clk 0 pulse(0 {vdd} 6.499u 2n 2n 498n 1u)
+Vpd pd 0 0
+Vclk clk 0 pulse(0 {vdd} 0.499u 2n 2n 498n 1u)
 Vin vin 0 dc 3.44
 
 Xdut vin vrefp vrefn clk pd code0 code1 code2 code3 code4 bypass ratio23 vdd 0 flash5
 
-
-
 .control
-save time v(xdut.t16) v(vdd) v(vin) v(xdut.vdiv) v(xdut.tap16)
+save time v(xdut.t16) v(vdd) v(vin) v(xdut.vdiv) v(xdut.tap16) v(xdut.vbp)
 let tap = 0.7
 let span = 0.012
 let lo = tap - span
@@ -36,26 +34,25 @@ let halvings = 0
 let stage = 0
 let done = 0
 
-* DIVIDER AND TAP AT DC
-* The operating point with PD high gives the divider's ratio and tap 16
-* with no kick from the latches.
-op
-let ratio = v(xdut.vdiv) / v(vin)
-let tap_dc = v(xdut.tap16)
-set ratio = "$&ratio"
-set tap_dc = "$&tap_dc"
-
 * STOPS
 * One stop a period. Widening the bracket by span at most four times in all
-* and seven halvings take at most 13 decisions after the first. The
-* last halvings cost the most, because the latch resolves a small input
-* slowly, so the bracket stops at 0.19 mV.
-let stop_at = 6.6u
+* and six halvings take at most 12 decisions after the first. The last
+* halvings cost the most, because the latch resolves a small input slowly,
+* so the bracket stops at 0.375 mV.
+let stop_at = 0.6u
 repeat 20
     stop when time = $&stop_at
     let stop_at = stop_at + 1u
 end
-tran 50n 26.2u 0 50n
+tran 50n 20.2u 0 50n
+
+* BIAS
+* A bias cell that found its zero-current state at the operating point
+* would hold VBP at VDD.
+if v(xdut.vbp)[0] gt (v(vdd)[0] - 0.3)
+    echo trip: the bias is off at the operating point
+    quit 1
+end
 
 * BISECTION
 * VIN starts at the lower end, so the first decision is far from the trip.
@@ -99,7 +96,7 @@ while done eq 0
                 end
                 let halvings = halvings + 1
                 let next = (lo + hi) / 2
-                if halvings ge 7
+                if halvings ge 6
                     let done = 1
                 end
             end
@@ -117,10 +114,12 @@ while done eq 0
 end
 
 * OFFSET
-* The trip is referred to VDIV at DC, from the divider's ratio, and to tap 16
-* at DC.
+* The trip is referred to VDIV at DC, through the divider's ratio at the
+* operating point, and to tap 16 there.
+let ratio = v(xdut.vdiv)[0] / v(vin)[0]
+let tap_dc = v(xdut.tap16)[0]
 let trip = (lo + hi) / 2
-let offset16_mv = 1000 * ($ratio * 5 * trip - $tap_dc)
+let offset16_mv = 1000 * (ratio * 5 * trip - tap_dc)
 print offset16_mv
 .endc
 .end
