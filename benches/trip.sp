@@ -1,14 +1,15 @@
 Trip of comparator 16 in place, by bisection
 
-* PD stays low. The operating point, with CLK low and the latches in
-* reset, gives the bias at its settled current and the divider's ratio and
-* tap 16 at DC with no kick. It needs true gmin stepping, about 13 s, where
-* starting in power-down and waking the bias took about 55 s. The run stops
-* 100 ns after every rising edge, reads comparator 16's decision on T16 and
-* sets VIN for the next one, which leaves VDIV 900 ns to settle through the
-* divider. The first decision is thrown away, and ngspice reports its stop
-* as an interruption without convergence before resuming from it as from
-* the others. VIN is handled in VDIV's terms, VIN / 5.
+* PD falls at 0.1 us and CLK first rises at 4.5 us, so the bias wakes while
+* the latches sit quiet in reset. An operating point with PD low is about
+* 40 s cheaper, but at ss, 125 C, 3.0 V it found the bias cell's state of no
+* current. The operating point with PD high gives the divider's ratio and
+* tap 16 at DC with no kick. The run stops 100 ns after every rising edge,
+* reads comparator 16's decision on T16 and sets VIN for the next one, which
+* leaves VDIV 900 ns to settle through the divider. The first decision is
+* thrown away, and ngspice reports its stop as an interruption without
+* convergence before resuming from it as from the others. VIN is handled in
+* VDIV's terms, VIN / 5.
 * The trapezoidal rule and a maximum step of 50 ns, as in the ramp bench.
 * With Gear the first step after VIN was altered did not converge.
 .option klu
@@ -17,8 +18,8 @@ Trip of comparator 16 in place, by bisection
 Vdd vdd 0 {vdd}
 Vrefp vrefp 0 1.1
 Vrefn vrefn 0 0.3
-Vpd pd 0 0
-Vclk clk 0 pulse(0 {vdd} 0.499u 2n 2n 498n 1u)
+Vpd pd 0 pwl(0 {vdd} 0.1u {vdd} 0.11u 0)
+Vclk clk 0 pulse(0 {vdd} 4.499u 2n 2n 498n 1u)
 Vin vin 0 dc 3.44
 
 Xdut vin vrefp vrefn clk pd code0 code1 code2 code3 code4 bypass ratio23 vdd 0 flash5
@@ -39,20 +40,12 @@ let done = 0
 * and six halvings take at most 12 decisions after the first. The last
 * halvings cost the most, because the latch resolves a small input slowly,
 * so the bracket stops at 0.375 mV.
-let stop_at = 0.6u
+let stop_at = 4.6u
 repeat 20
     stop when time = $&stop_at
     let stop_at = stop_at + 1u
 end
-tran 50n 20.2u 0 50n
-
-* BIAS
-* A bias cell that found its zero-current state at the operating point
-* would hold VBP at VDD.
-if v(xdut.vbp)[0] gt (v(vdd)[0] - 0.3)
-    echo trip: the bias is off at the operating point
-    quit 1
-end
+tran 50n 24.2u 0 50n
 
 * BISECTION
 * VIN starts at the lower end, so the first decision is far from the trip.
@@ -64,6 +57,10 @@ while done eq 0
     let last = length(time) - 1
     let high = v(xdut.t16)[last] gt (v(vdd)[last] / 2)
     if stage eq 0
+        if v(xdut.vbp)[last] gt (v(vdd)[last] - 0.6)
+            echo trip: the bias has not woken by the first edge
+            quit 1
+        end
         let next = lo
         let stage = 1
     else

@@ -71,7 +71,8 @@ def test_missing_decision_node_fails(tmp_path):
     assert status != 0 or not found
 
 
-@pytest.mark.parametrize("bias_v, passing", [(0.31, True), (0.29, False)])
-def test_bias_off_at_the_operating_point_fails(tmp_path, bias_v, passing):
+# The bias is judged at the first stop, once it should have woken.
+@pytest.mark.parametrize("bias_v, passing", [(0.61, True), (0.59, False)])
+def test_bias_still_off_at_the_first_edge_fails(tmp_path, bias_v, passing):
     status, found = run_trip(tmp_path, 3.0, bias_v=bias_v)
     assert (status == 0 and len(found) == 1) is passing
