@@ -154,7 +154,7 @@ What stays open
 ---------------
 
 - None of the cells here is laid out, so every row is a stretch row on the schematic.
-- The whole-converter power-on runs, the 1 µs ramp and the last 30 µs of the 1 ms ramp from 50 mV below release, are not run yet on the flash5 schematic.
+- The whole-converter power-on runs, the 1 µs ramp and the last 30 µs of the 1 ms ramp from 50 mV below release, ran once at each corner on the flash5 schematic and stayed in the safe state ("Power-down, taps and trip benches"). They run outside CI, from signoff/converter.toml.
 - The encoder and the comparators are stood in for by the registers' inputs, with the code at the comparators' failure taken as code 7 below 2.3 V. Comparator 31 was run down to 2.0 V on the slice schematic with the bench's stand-in bias, not with the bias cell.
 - Mismatch is not simulated in the detector or the bias cell.
 - N was chosen from the bias cell's wake-up with the resistor's temperature law applied by hand in one run. The second simulation with that law, which "cabrel and the flash5 supply-sense converter" (section What ngspice leaves out) places after the flash5 schematic, is to confirm it.

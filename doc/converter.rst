@@ -103,7 +103,7 @@ benches/speed.sp converts the pattern of codes 1, 30, 8, 23, 12, 3, 27 and 16, e
 Where the benches run
 ---------------------
 
-Both benches are in signoff/converter.toml, which includes signoff/flash5.toml and adds them. ``make converter`` runs them at the 12 points of their rows with ``signoff sim``. CI runs signoff/flash5.toml, which holds the flash5 cell but not these benches, so the locked rows inl, dnl, missing_codes, supply_current, bypass_trip, ratio_trip and rate fail there and stay in signoff/pending with the figures below. The cost section gives the reason.
+Both benches are in signoff/converter.toml, which includes signoff/flash5.toml and adds them, with the power-down mode and power-on benches of "Power-down, taps and trip benches". ``make converter`` runs them at the 12 points of their rows with ``signoff sim``. CI runs signoff/flash5.toml, which holds the flash5 cell but not these benches, so the locked rows inl, dnl, missing_codes, supply_current, bypass_trip, ratio_trip and rate fail there and stay in signoff/pending with the figures below. The cost section gives the reason.
 
 Results on the schematic
 ------------------------

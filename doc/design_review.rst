@@ -3,7 +3,7 @@ Design review
 
 This note keeps the faults that "Design review of the flash5 plan" found in the flash5 plan. For each it gives the case that fails, the severity the review gave it, the fix that "cabrel and the flash5 supply-sense converter" now carries, and the test or run that covers it. The last column says what exists in the project now. Where nothing exists yet it names the step of the plan's Order of work that adds it.
 
-The project now holds the cabrel primitives (the ABBA pair, the cascoded mirror, the ladder, the divider and the guard rings) with their rows in the cabrel configuration, the DC hand check of the extracted ladder and divider in tests/extracted.test, the guard-ring check and the sizing script flash5/sizing.py. It also holds the drawn latch, inverter, NAND2, NAND3, NOR2, flip-flop and encoder slice cells, the comparator slice's schematic with its offset, operating point and hold benches ("Comparator slice"), the encoder array ("Encoder"), the bias cell ("Bias cell") and the control logic with the power-on reset and the output registers ("Control logic and power-on reset"). The top-level schematic flash5/flash5.spice joins them, with its ramp and speed benches ("Whole converter"). None of the schematics is laid out.
+The project now holds the cabrel primitives (the ABBA pair, the cascoded mirror, the ladder, the divider and the guard rings) with their rows in the cabrel configuration, the DC hand check of the extracted ladder and divider in tests/extracted.test, the guard-ring check and the sizing script flash5/sizing.py. It also holds the drawn latch, inverter, NAND2, NAND3, NOR2, flip-flop and encoder slice cells, the comparator slice's schematic with its offset, operating point and hold benches ("Comparator slice"), the encoder array ("Encoder"), the bias cell ("Bias cell") and the control logic with the power-on reset and the output registers ("Control logic and power-on reset"). The top-level schematic flash5/flash5.spice joins them, with its ramp and speed benches ("Whole converter") and its power-down, power-down mode, taps, trip and power-on benches ("Power-down, taps and trip benches"). None of the schematics is laid out.
 
 First review
 ------------
@@ -48,7 +48,7 @@ The first review worked through ordinary operation, the limits, errors and mode 
      - PD rising 2 ns after a CLK edge captures half-made decisions and holds them through power-down. On exit the latches decide while the tails still slew, and at VIN = 2.4 V both flags read 0. After a VDD ramp, separately registered flags could both read 1.
      - high
      - PD forces the output registers asynchronously to the safe state, CODE 31 with both flags low. A wake-up counter holds the force for N falling edges after PD falls. PD is retimed to the falling edge at the CLK pin, and the retimed PD gates the clock ahead of its buffer and switches the bias.
-     - The force, the PD latch at the CLK pin, the clock gate and the wake-up counter of N = 7 edges are in flash5/control.spice, and the bias wake-up that sets N is the row bias_wakeup. The pdmode bench with PD edges at three clock phases at all 12 points is not built yet, nor is the VDD ramp with PD high.
+     - The force, the PD latch at the CLK pin, the clock gate and the wake-up counter of N = 7 edges are in flash5/control.spice, and the bias wake-up that sets N is the row bias_wakeup. benches/pdmode.sp raises and lowers PD at three phases of CLK, 5 ns after a rising edge among them, on the flash5 schematic, and bad_codes is 0 at all 12 points (``signoff sim signoff/converter.toml pdmode``, "Power-down, taps and trip benches"). The bench runs outside CI, so the row stays open. The VDD ramp with PD high is not run yet.
    * - R7
      - Flags decoded behind the code registers glitch when all five code bits change between codes 15 and 16, at VIN = 3.5 V, and send false ratio requests.
      - medium
@@ -63,7 +63,7 @@ The first review worked through ordinary operation, the limits, errors and mode 
      - At ff, 125 °C, 3.6 V and L = 0.5 µm an off nfet_g5v0d10v5 leaks 2.2 nA/µm at W = 0.42 µm and 1.18 nA/µm at 1 µm. The plan's 2,000 µm allowance, drawn as 1 µm devices, leaks 2.35 µA against the 1 µA row.
      - medium
      - Leakage is budgeted device by device. Every device that is off in PD is drawn at L = 0.8 µm or longer, and the clock is gated ahead of its buffer.
-     - Every device of the encoder, the flip-flop, the gates and the control logic is at L = 0.8 µm or longer, which tests/cells.test checks for the drawn cells, and the clock is gated ahead of its buffers. The power-on reset stays on in power-down and draws up to 393 nA at ff, 125 °C, 3.6 V (row por_supply). The pdown bench on the flash5 schematic, compared once with a one-device deck, is not built yet.
+     - Every device of the encoder, the flip-flop, the gates and the control logic is at L = 0.8 µm or longer, which tests/cells.test checks for the drawn cells, and the clock is gated ahead of its buffers. The power-on reset stays on in power-down and draws up to 393 nA at ff, 125 °C, 3.6 V (row por_supply). benches/pdown.sp gives 0.681 µA for the whole flash5 schematic at ff, 125 °C, 3.6 V, the most of the 12 points, in the run of signoff/flash5.toml that "Power-down, taps and trip benches" names. flash5/pdown_check.py accounts for it with one-device decks: 1,159 devices off with VDD across them leak 88 nA, the detector draws 393 nA and the switching at the CLK pin about 210 nA ("Power-down, taps and trip benches").
    * - R10
      - The rate row as first worded gave 3.0 MS/s when only 1.0 MS/s failed, and a WHEN measure that found no edge voided the run.
      - medium
@@ -100,7 +100,7 @@ The second review read the plan against the specification and simulated nothing.
      - pd_mode counted only codes that were neither the safe state nor right. A wake-up counter that sticks, or a bias that never restarts so that every latch resolves high, holds the safe state for ever and passes.
      - high
      - The pdmode bench uses a VIN whose code is not 31 and counts any safe-state output after the N wake-up edges as bad, comparing CODE and both flags.
-     - Not built yet. The pdmode bench at all 12 points and the fault that holds the wake-up counter are not built yet.
+     - benches/pdmode.sp sets VIN to the centres of codes 5 and 10 and counts any output other than the right code and flags after the seventh wake-up edge. bad_codes is 0 at all 12 points. The fault wake_counter_held of signoff/converter.toml, which holds the counter cleared, reads 4 bad codes on our row pd_mode_tt at tt (``make converter-faults``), and tests/test_pdmode.py counts a stuck counter on a converter of ideal values.
    * - S3
      - The encoder of the first plan, h_k = t(k−1)·t_k·¬t(k+1), does not absorb every single bubble. With t_1 to t_17 high except t_15, h_14 and h_17 are both hot and CODE reads 14 | 17 = 31. With t_1 to t_6 and t_8 high, CODE reads 6 while flags taken from t_8 give RATIO23 = 1. The plan's sections Transfer function and Encoder and outputs also disagreed on where the flags came from.
      - high
@@ -135,12 +135,12 @@ The review of the changes worked cases through the fixes of S1 to S3 and through
      - At the centre of code 20 the safe-state flags are also the right flags, so flag registers built without the asynchronous force pass pdmode at all 12 points. Registers with no force at all hold the last right code in PD, and the old rule accepted that too.
      - medium
      - pdmode runs at the centres of codes 5 and 10, and any output other than the safe state from the PD rising edge plus the force delay to the Nth wake-up edge counts as bad.
-     - Not built yet. Step 5 adds the pdmode bench and, with the power-down logic, the fault that removes the flag force, which the pdmode bench must catch at tt.
+     - benches/pdmode.sp runs at the centres of codes 5 and 10 and counts any output other than the safe state from a rising PD edge plus 20 ns to the seventh wake-up edge. The fault flag_force_removed of signoff/converter.toml, which ties RN of both flag registers to VDD, reads 26 bad codes on our row pd_mode_tt at tt (``make converter-faults``).
    * - T4
      - A 1 ms VDD ramp of the whole converter at 1 MHz is 1,000 conversions, about 40 minutes a run and 400 to 500 core-minutes at 12 points.
      - medium
      - The detector is swept at DC at every point, the 1 ms ramp runs on a reduced deck, and the whole converter runs only the last 30 µs of it, from 50 mV below the release level.
-     - The reduced deck holds about 500 transistors, most of them in the 13 flip-flops, and its 1 ms ramp costs about 20 minutes a run on one core at a step of 10 ns. CI therefore runs it at ss, −40 °C only, and "Control logic and power-on reset" gives the other corners from one run each. The whole-converter runs are not built yet.
+     - The reduced deck holds about 500 transistors, most of them in the 13 flip-flops, and its 1 ms ramp costs about 20 minutes a run on one core at a step of 10 ns. CI therefore runs it at ss, −40 °C only, and "Control logic and power-on reset" gives the other corners from one run each. benches/converter_power_on.sp runs the whole flash5 schematic over a 1 µs ramp and over the last 30 µs of the 1 ms ramp from 2.81 V, and no sample above 1.5 V leaves the safe state at tt, ss and ff (``signoff sim signoff/converter.toml converter_power_on --at ramp=1e-6,1e-3``). These runs take 6 to 14 minutes each and run outside CI.
    * - T5
      - The step-control check at tt sees 1.4 mV of settling residue against 7.4 mV at ss, −40 °C, so agreement at tt proves nothing where the errors arise. "Must agree" had no tolerance.
      - medium
