@@ -2,7 +2,7 @@ Power-down current of flash5 with CLK running
 
 * PD is high from the start and CLK runs at 1 MHz, because the system clock
 * does not stop in power-down. VIN sits mid-scale. The current is averaged
-* over four whole periods after the first, so the pin latch and its input
+* over two whole periods after the first, so the pin latch and its input
 * inverter, which still switch, count once for each edge.
 * Between the clock edges nothing moves, so the step may grow to 100 ns.
 .option klu method=gear
@@ -17,14 +17,14 @@ Vclk clk 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 
 Xdut vin vrefp vrefn clk pd code0 code1 code2 code3 code4 bypass ratio23 vdd 0 flash5
 
-.tran 10n 5u 0 100n
+.tran 10n 3u 0 100n
 
 .control
 save time i(vdd) v(vdd) v(code0) v(code1) v(code2) v(code3) v(code4) v(bypass) v(ratio23)
 run
 
 * AVERAGE CURRENT
-meas tran supply avg i(vdd) from=1u to=5u
+meas tran supply avg i(vdd) from=1u to=3u
 let idd_ua = -1e6 * supply
 print idd_ua
 

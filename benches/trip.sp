@@ -1,11 +1,13 @@
 Trip of comparator 16 in place, by bisection
 
-* PD falls at 0.1 us and CLK first rises at 4.5 us, so the bias wakes while
-* the latches sit quiet in reset. An operating point with PD low is about
-* 40 s cheaper, but at ss, 125 C, 3.0 V it found the bias cell's state of no
-* current. The operating point with PD high gives the divider's ratio and
-* tap 16 at DC with no kick. The run stops 100 ns after every rising edge,
-* reads comparator 16's decision on T16 and sets VIN for the next one, which
+* PD falls at 0.1 us and CLK first rises at 3.0 us, so the bias wakes while
+* the latches sit quiet in reset. The first decision kept comes 3.9 us after
+* PD falls, past the 3.78 us in which the tails settle at ss, -40 C, 3.0 V
+* (row bias_wakeup). An operating point with PD low is about 30 s cheaper,
+* but at ss, 125 C, 3.0 V it found the bias cell's state of no current. The
+* operating point with PD high gives the divider's ratio and tap 16 at DC
+* with no kick. The run stops 100 ns after every rising edge, reads
+* comparator 16's decision on T16 and sets VIN for the next one, which
 * leaves VDIV 900 ns to settle through the divider. The first decision is
 * thrown away, and ngspice reports its stop as an interruption without
 * convergence before resuming from it as from the others. VIN is handled in
@@ -19,7 +21,7 @@ Vdd vdd 0 {vdd}
 Vrefp vrefp 0 1.1
 Vrefn vrefn 0 0.3
 Vpd pd 0 pwl(0 {vdd} 0.1u {vdd} 0.11u 0)
-Vclk clk 0 pulse(0 {vdd} 4.499u 2n 2n 498n 1u)
+Vclk clk 0 pulse(0 {vdd} 2.999u 2n 2n 498n 1u)
 Vin vin 0 dc 3.44
 
 Xdut vin vrefp vrefn clk pd code0 code1 code2 code3 code4 bypass ratio23 vdd 0 flash5
@@ -40,12 +42,12 @@ let done = 0
 * and six halvings take at most 12 decisions after the first. The last
 * halvings cost the most, because the latch resolves a small input slowly,
 * so the bracket stops at 0.375 mV.
-let stop_at = 4.6u
+let stop_at = 3.1u
 repeat 20
     stop when time = $&stop_at
     let stop_at = stop_at + 1u
 end
-tran 50n 24.2u 0 50n
+tran 50n 22.7u 0 50n
 
 * BISECTION
 * VIN starts at the lower end, so the first decision is far from the trip.

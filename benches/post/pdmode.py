@@ -6,12 +6,11 @@ import sys
 from pathlib import Path
 
 import samples as sampled
+from speed import centre, flags
 
 PERIOD = 1e-6
 FIRST_RISE = 0.5e-6
 EDGE = 2e-9
-LSB_V = 0.125
-FLOOR_V = 1.5
 SAFE = (31, 0, 0)
 
 # The seventh falling edge of the gated clock after PD falls registers the
@@ -46,14 +45,6 @@ VECTORS = ("code0", "code1", "code2", "code3", "code4", "bypass", "ratio23", "vd
 
 class PdmodeError(Exception):
     pass
-
-
-def centre(code):
-    return FLOOR_V + (code + 0.5) * LSB_V
-
-
-def flags(code):
-    return int(code < 8), int(8 <= code < 12)
 
 
 def rise(cycle):
