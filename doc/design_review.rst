@@ -63,7 +63,7 @@ The first review worked through ordinary operation, the limits, errors and mode 
      - At ff, 125 °C, 3.6 V and L = 0.5 µm an off nfet_g5v0d10v5 leaks 2.2 nA/µm at W = 0.42 µm and 1.18 nA/µm at 1 µm. The plan's 2,000 µm allowance, drawn as 1 µm devices, leaks 2.35 µA against the 1 µA row.
      - medium
      - Leakage is budgeted device by device. Every device that is off in PD is drawn at L = 0.8 µm or longer, and the clock is gated ahead of its buffer.
-     - Every device of the encoder, the flip-flop, the gates and the control logic is at L = 0.8 µm or longer, which tests/cells.test checks for the drawn cells, and the clock is gated ahead of its buffers. The power-on reset stays on in power-down and draws up to 393 nA at ff, 125 °C, 3.6 V (row por_supply). benches/pdown.sp gives 0.681 µA for the whole flash5 schematic at ff, 125 °C, 3.6 V, the most of the 12 points, in the run of signoff/flash5.toml that "Power-down, taps and trip benches" names. flash5/pdown_check.py accounts for it with one-device decks: 1,159 devices off with VDD across them leak 88 nA, the detector draws 393 nA and the switching at the CLK pin about 210 nA ("Power-down, taps and trip benches").
+     - Every device of the encoder, the flip-flop, the gates and the control logic is at L = 0.8 µm or longer, which tests/cells.test checks for the drawn cells, and the clock is gated ahead of its buffers. The power-on reset stays on in power-down and draws up to 393 nA at ff, 125 °C, 3.6 V (row por_supply). benches/pdown.sp gives 0.681 µA for the whole flash5 schematic at ff, 125 °C, 3.6 V, the most of the 12 points, in the run that "Power-down, taps and trip benches" names. flash5/pdown_check.py accounts for it with one-device decks: 1,159 devices off with VDD across them leak 88 nA, the detector draws 393 nA and the switching at the CLK pin about 210 nA ("Power-down, taps and trip benches").
    * - R10
      - The rate row as first worded gave 3.0 MS/s when only 1.0 MS/s failed, and a WHEN measure that found no edge voided the run.
      - medium

@@ -40,7 +40,7 @@ These benches run the flash5 schematic, flash5/flash5.spice, for the locked rows
 Power-down current
 ------------------
 
-benches/pdown.sp holds PD high from the start with CLK running at 1 MHz, because the system clock does not stop in power-down, and VIN at 3.5 V. idd_ua is the mean VDD current over the four whole periods from 1 µs to 5 µs, so the gates at the CLK pin, which still switch, count once for each edge. The run gives no figure unless the outputs end in the safe state.
+benches/pdown.sp holds PD high from the start with CLK running at 1 MHz, because the system clock does not stop in power-down, and VIN at 3.5 V. idd_ua is the mean VDD current over the two whole periods from 1 µs to 3 µs, so the gates at the CLK pin, which still switch, count once for each edge. The run gives no figure unless the outputs end in the safe state.
 
 In power-down the bias cell is off, the clock is gated behind the PD latch at the pin and the slices sit in reset. What remains is the power-on reset's detector, which stays on, the leakage of the devices that are off with VDD across them, and the switching of the pin latch and its input inverter.
 
@@ -81,13 +81,13 @@ benches/taps.sp solves one operating point of flash5 with PD low, CLK still and 
 Trip of comparator 16
 ---------------------
 
-benches/trip.sp finds where comparator 16 trips with the whole converter around it. One ngspice session solves the operating point with PD high, which gives the divider's ratio and tap 16 at DC with no kick, lowers PD at 0.1 µs and starts CLK at 4.5 µs, so the bias wakes while the latches sit in reset. It fails if VBP still sits within 0.6 V of VDD at the first edge. The run then stops 100 ns after every rising edge, reads the decision on T16 and sets VIN for the next decision, so VDIV settles through the divider for 900 ns. The first decision is thrown away.
+benches/trip.sp finds where comparator 16 trips with the whole converter around it. One ngspice session solves the operating point with PD high, which gives the divider's ratio and tap 16 at DC with no kick, lowers PD at 0.1 µs and starts CLK at 3.0 µs, so the bias wakes while the latches sit in reset, and the first decision kept comes 3.9 µs after PD falls, past the 3.78 µs in which the tails settle at ss, −40 °C, 3.0 V (row bias_wakeup). It fails if VBP still sits within 0.6 V of VDD at the first edge. The run then stops 100 ns after every rising edge, reads the decision on T16 and sets VIN for the next decision, so VDIV settles through the divider for 900 ns. The first decision is thrown away.
 
 - In VDIV's terms the bracket starts at tap 16 ± 12 mV. Each end must decide its own way. An end that does not moves out by 12 mV and the other end takes its place, at most four times in all, or the run fails with no figure.
 - Six halvings leave a bracket of 0.375 mV, so the figure lies within 0.19 mV of the trip. The halvings near the trip cost the most, because the latch resolves a small input slowly.
 - offset16_mv is the middle of the bracket through the divider's DC ratio, less tap 16 at DC.
 
-The run uses the trapezoidal rule and steps of at most 50 ns, as the ramp does. With Gear the first step after an alter of VIN did not converge. ngspice reports the first stop as an interruption without convergence and resumes from it as from the others. An operating point with PD low would save the 4.4 µs of waking, about 40 s a run, and was tried, but at ss, 125 °C, 3.0 V it found the bias cell's state of no current, with VBP 0.24 V below VDD, where the other points sit 1.0 to 1.2 V below.
+The run uses the trapezoidal rule and steps of at most 50 ns, as the ramp does. With Gear the first step after an alter of VIN did not converge. ngspice reports the first stop as an interruption without convergence and resumes from it as from the others. An operating point with PD low would save the 2.9 µs of waking, about 30 s a run, and was tried, but at ss, 125 °C, 3.0 V it found the bias cell's state of no current, with VBP 0.24 V below VDD, where the other points sit 1.0 to 1.2 V below.
 
 Power-on of the whole converter
 -------------------------------
@@ -107,7 +107,7 @@ pdown, taps and trip cost a minute or a few a run, and CI runs them at the 12 po
 Results on the schematic
 ------------------------
 
-The figures of pdmode and the power-on come from ``signoff sim signoff/converter.toml pdmode --schematic -j 6 --at temp=-40,125 --at vdd=3.0,3.6`` and ``signoff sim signoff/converter.toml converter_power_on --schematic -j 2 --at ramp=1e-6,1e-3``, the others from the 8-core run of ``signoff run signoff/flash5.toml`` named under Cost.
+pd_current, tap_dnl and offset16 come from ``signoff sim signoff/flash5.toml pdown taps trip --schematic -j 6 --at temp=-40,125 --at vdd=3.0,3.6``, pd_mode from ``signoff sim signoff/converter.toml pdmode --schematic -j 6 --at temp=-40,125 --at vdd=3.0,3.6`` and the power-on from ``signoff sim signoff/converter.toml converter_power_on --schematic -j 2 --at ramp=1e-6,1e-3``.
 
 .. list-table:: Figures of the binding rows on the flash5 schematic
    :header-rows: 1
@@ -125,27 +125,27 @@ The figures of pdmode and the power-on come from ``signoff sim signoff/converter
      - −5.35 mV
      - 0
    * - tt, 125 °C, 3.0 V
-     - 0.437 µA
+     - 0.439 µA
      - −4.22 mV
      - 0
    * - tt, 125 °C, 3.6 V
-     - 0.563 µA
+     - 0.566 µA
      - −6.10 mV
      - 0
    * - ss, −40 °C, 3.0 V
-     - 0.311 µA
+     - 0.312 µA
      - −5.35 mV
      - 0
    * - ss, −40 °C, 3.6 V
-     - 0.427 µA
+     - 0.428 µA
      - −7.22 mV
      - 0
    * - ss, 125 °C, 3.0 V
-     - 0.380 µA
+     - 0.383 µA
      - −4.22 mV
      - 0
    * - ss, 125 °C, 3.6 V
-     - 0.495 µA
+     - 0.498 µA
      - −5.72 mV
      - 0
    * - ff, −40 °C, 3.0 V
@@ -157,7 +157,7 @@ The figures of pdmode and the power-on come from ``signoff sim signoff/converter
      - −3.84 mV
      - 0
    * - ff, 125 °C, 3.0 V
-     - 0.526 µA
+     - 0.527 µA
      - −3.47 mV
      - 0
    * - ff, 125 °C, 3.6 V
@@ -165,7 +165,7 @@ The figures of pdmode and the power-on come from ``signoff sim signoff/converter
      - −4.60 mV
      - 0
 
-- pd_current. idd_ua lies between 0.311 and 0.681 µA, the most at ff, 125 °C, 3.6 V, against the limit of 1.0 µA. The detector draws most of it, which is why ff at −40 °C, with its low resistors, lies above tt and ss at −40 °C.
+- pd_current. idd_ua lies between 0.312 and 0.681 µA, the most at ff, 125 °C, 3.6 V, against the limit of 1.0 µA. The detector draws most of it, which is why ff at −40 °C, with its low resistors, lies above tt and ss at −40 °C.
 - tap_dnl. Every step of the ladder lies within ±0.0002 LSB of the mean at all 12 points, against ±0.1 LSB. The schematic's segments are equal by construction, so the row only begins to judge once the layout adds its wiring.
 - offset16. The trip of comparator 16 lies 3.09 to 7.22 mV below its tap, the furthest at ss, −40 °C, 3.6 V, against ±10 mV. Every point reads low, and lower at 3.6 V than at 3.0 V, as the kick on VDIV would make it (section Checks).
 - pd_mode. bad_codes is 0 at all 12 points. In every run CODE and both flags show the safe state from each rising PD edge to the seventh falling edge after PD falls, and on that edge the code of the event's second VIN with its flags: 10 with RATIO23 high after the first and third events and 5 with BYPASS high after the second.
@@ -260,7 +260,7 @@ Step control
 ~~~~~~~~~~~~
 
 - pdmode at tt, −40 °C, 3.6 V with a maximum step of 50 ns instead of 12.5 ns read the same outputs, bad_codes 0, in 87 % of the time.
-- pdown at ff, 125 °C, 3.6 V with steps of up to 100 ns over 1 to 5 µs gave 0.68082 µA, and with 10 ns over 2 to 6 µs 0.68125 µA.
+- pdown at ff, 125 °C, 3.6 V gave 0.68110 µA with steps of up to 100 ns over 1 to 3 µs, 0.68082 µA with 100 ns over 1 to 5 µs, and 0.68125 µA with 10 ns over 2 to 6 µs.
 - The trip bench takes the ramp's step of 50 ns and was not run with a smaller one.
 
 Tests
@@ -284,15 +284,15 @@ The run times below are wall times of single runs while 6 to 11 runs shared the 
      - Runs
      - Where
    * - pdown
-     - 55 to 95 s
+     - 27 to 61 s
      - 12
      - CI
    * - taps
-     - 30 to 88 s
+     - 22 to 58 s
      - 12
      - CI
    * - trip
-     - 140 to 220 s
+     - 162 to 226 s
      - 12
      - CI
    * - pdmode
@@ -310,7 +310,20 @@ The run times below are wall times of single runs while 6 to 11 runs shared the 
 
 A pdmode run spends about 24 of its 30.5 µs converting, at 35 to 50 s of one core a period in that company. Its time points, 8,660 in the run at tt, −40 °C, 3.6 V, come from ngspice's error control around the clock edges rather than from the maximum step, which is why 50 ns instead of 12.5 ns saved only 13 %. The trip bench's last halvings cost the most, because comparator 16 then resolves an input below 1 mV and the latch regenerates slowly.
 
-⟨ci_times⟩
+.. list-table:: signoff/flash5.toml whole, with these benches
+   :header-rows: 1
+
+   * - Run
+     - spec checks
+     - Whole run
+   * - CI of commit 4f950d9 on a clean clone, 2 cores under ``taskset -c 0,1``
+     - 3,333 s
+     - 3,901 s for .ci/run, of which ``make test`` 336 s
+   * - ``signoff run signoff/flash5.toml`` on 8 cores, trip deck of commit b5c1c7c
+     - 1,525 s
+     - 1,526 s
+
+On 2 cores CI took 65 minutes, above the 60 that CI may take. Of the spec checks' 3,333 s the trip bench took 1,166 s, pdown and taps 567 s, and the 1 ms ramp of the reduced deck started 2.5 minutes into the power-on bench and ran last, alone on one core, for 1,044 s. The commits after 4f950d9 average pdown over two periods instead of four, start the trip bench's clock 1.5 µs sooner and put the 1 ms ramp first among the power-on rows, which together should take about 7 minutes off. On 8 cores the ramp sets the time, and the trip deck of b5c1c7c, which started from an operating point with PD low, differs from the final one by about 30 s a run off that path.
 
 The whole-converter benches cost 2 to 3 times the targets of "cabrel and the flash5 supply-sense converter" (section Simulation and CI), and the encoder's ripple chains set much of that ("Whole converter", section Cost).
 
