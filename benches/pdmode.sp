@@ -4,7 +4,7 @@ Power-down mode of flash5, PD edges at three phases of CLK
 * VIN sits at the centres of codes 5 and 10, whose flags differ from the
 * safe state. PD rises and falls at three phases of CLK, and after each
 * fall the wake-up count runs out before the outputs carry codes again.
-.option klu method=gear
+.option method=gear
 
 * SUPPLY, REFERENCES AND INPUTS
 Vdd vdd 0 {vdd}
@@ -19,8 +19,9 @@ Xdut vin vrefp vrefn clk pd code0 code1 code2 code3 code4 bypass ratio23 vdd 0 f
 .tran 12.5n 3.0500e-05 0 12.5n
 
 .control
-save time v(code0) v(code1) v(code2) v(code3) v(code4) v(bypass) v(ratio23) v(vdd)
+save time v(code0) v(code1) v(code2) v(code3) v(code4) v(bypass) v(ratio23) v(vdd) v(xdut.vdiv) v(xdut.tap1) v(xdut.tap2) v(xdut.tap3) v(xdut.tap4) v(xdut.tap5) v(xdut.tap6) v(xdut.tap7) v(xdut.tap8) v(xdut.tap9) v(xdut.tap10) v(xdut.tap11) v(xdut.tap12) v(xdut.tap13) v(xdut.tap14) v(xdut.tap15) v(xdut.tap16) v(xdut.tap17) v(xdut.tap18) v(xdut.tap19) v(xdut.tap20) v(xdut.tap21) v(xdut.tap22) v(xdut.tap23) v(xdut.tap24) v(xdut.tap25) v(xdut.tap26) v(xdut.tap27) v(xdut.tap28) v(xdut.tap29) v(xdut.tap30) v(xdut.tap31)
 run
+wrdata guard.txt v(vdd) v(xdut.vdiv) v(xdut.tap1) v(xdut.tap2) v(xdut.tap3) v(xdut.tap4) v(xdut.tap5) v(xdut.tap6) v(xdut.tap7) v(xdut.tap8) v(xdut.tap9) v(xdut.tap10) v(xdut.tap11) v(xdut.tap12) v(xdut.tap13) v(xdut.tap14) v(xdut.tap15) v(xdut.tap16) v(xdut.tap17) v(xdut.tap18) v(xdut.tap19) v(xdut.tap20) v(xdut.tap21) v(xdut.tap22) v(xdut.tap23) v(xdut.tap24) v(xdut.tap25) v(xdut.tap26) v(xdut.tap27) v(xdut.tap28) v(xdut.tap29) v(xdut.tap30) v(xdut.tap31)
 wrdata pdmode.txt v(code0) v(code1) v(code2) v(code3) v(code4) v(bypass) v(ratio23) v(vdd)
 .endc
 .end

@@ -1,9 +1,5 @@
 Ramp of flash5 at 1 MS/s, VIN set between conversions by benches/ramp_search.py
 
-* SOLVER
-* KLU, checked against the default solver at one point in doc/converter.rst.
-.option klu
-
 * SUPPLY, REFERENCES AND CLOCK
 Vdd vdd 0 {vdd}
 Vrefp vrefp 0 1.1

@@ -8,6 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches" / "post"))
 
+import guard  # noqa: E402
 import ramp as figures  # noqa: E402
 
 LSB_V = figures.LSB_V
@@ -201,6 +202,7 @@ class Pipe:
     MARK = "@@done@@"
 
     def __init__(self, deck, folder, log):
+        self.folder = Path(folder)
         environment = dict(os.environ, OMP_NUM_THREADS="1")
         self.log = open(log, "w")
         self.process = subprocess.Popen(
@@ -296,24 +298,53 @@ def convert(scheduler, search, machine):
 class Converter:
     def __init__(self, pipe):
         self.pipe = pipe
+        self.supply = None
         self.names = [f"v({name})[last]" for name in OUTPUTS] + ["v(vdd)[last]"]
         self.names += [f"v(xdut.xcomparator{k}.outb)[last] - v(xdut.xcomparator{k}.outa)[last]"
                        for k in range(1, CODES)]
+        self.extremes = ["vecmin(v(vdd))", "vecmax(v(vdd))"]
+        for net in guard.NETS:
+            self.extremes += [f"vecmin(v(xdut.{net}))", f"vecmax(v(xdut.{net}) - v(vdd))"]
 
     def step(self, slot, vin):
         self.pipe.run_to(slot_edge(slot) - PERIOD + SET_DELAY, slot == 0)
         self.pipe.command(f"alter vin dc = {vin:.9f}")
         self.pipe.run_to(slot_edge(slot) - READ_AHEAD, False)
         values = self.pipe.values(self.names)
+        if self.supply is None:
+            self.supply = values[7]
+        self.screen()
         return output(values[:7], values[7]) + (values[8:],)
+
+    # A lost solution stops the search at the conversion that shows it, and
+    # the saved samples then name the net and the time.
+    def screen(self):
+        lows_and_highs = self.pipe.values(self.extremes)
+        margin = guard.MARGIN_V
+        supply_low, supply_high = lows_and_highs[:2]
+        lost = supply_low < -margin or supply_high > self.supply + margin
+        lost = lost or any(low < -margin or high > margin
+                           for low, high in zip(lows_and_highs[2::2], lows_and_highs[3::2]))
+        if lost:
+            self.check()
+            raise SearchError("ramp: lost solution, seen in the extremes of VDIV, the taps or VDD")
+
+    def check(self):
+        self.pipe.command("wrdata guard.txt " + guard.probes())
+        try:
+            guard.check_file(self.pipe.folder / "guard.txt", self.supply, "ramp")
+        except guard.GuardError as error:
+            raise SearchError(str(error))
 
 
 def simulate(deck, folder, log_path, search, scheduler):
     pipe = Pipe(deck, folder, log_path.with_suffix(".ngspice"))
     try:
-        pipe.command("save time i(vdd) " + " ".join(converter_vectors()))
+        pipe.command("save time i(vdd) " + " ".join(converter_vectors()) + " " + guard.probes(supply=False))
         pipe.command(f"alter vin dc = {centre(0):.9f}")
-        slots = convert(scheduler, search, Converter(pipe))
+        converter = Converter(pipe)
+        slots = convert(scheduler, search, converter)
+        converter.check()
         supply = None
         start, end = slot_edge(0) - READ_AHEAD, slot_edge(slots - 1) - READ_AHEAD
         command = f"meas tran supply avg i(vdd) from={start:.6e} to={end:.6e}"

@@ -5,7 +5,6 @@ Speed of flash5 on a step pattern at four clock rates
 * edge, so VDIV settles through the divider for one period. The pattern
 * runs at 1.0, 1.5, 2.0 and 3.0 MS/s after the wake-up count, and each
 * registered code is read just ahead of the next rising edge.
-.option klu
 
 * SUPPLY, REFERENCES AND CLOCK
 Vdd vdd 0 {vdd}
@@ -22,8 +21,9 @@ Xdut vin vrefp vrefn clk pd code0 code1 code2 code3 code4 bypass ratio23 vdd 0 f
 .tran 12.5n 2.6933e-05 0 12.5n
 
 .control
-save time v(code0) v(code1) v(code2) v(code3) v(code4) v(bypass) v(ratio23) v(vdd)
+save time v(code0) v(code1) v(code2) v(code3) v(code4) v(bypass) v(ratio23) v(vdd) v(xdut.vdiv) v(xdut.tap1) v(xdut.tap2) v(xdut.tap3) v(xdut.tap4) v(xdut.tap5) v(xdut.tap6) v(xdut.tap7) v(xdut.tap8) v(xdut.tap9) v(xdut.tap10) v(xdut.tap11) v(xdut.tap12) v(xdut.tap13) v(xdut.tap14) v(xdut.tap15) v(xdut.tap16) v(xdut.tap17) v(xdut.tap18) v(xdut.tap19) v(xdut.tap20) v(xdut.tap21) v(xdut.tap22) v(xdut.tap23) v(xdut.tap24) v(xdut.tap25) v(xdut.tap26) v(xdut.tap27) v(xdut.tap28) v(xdut.tap29) v(xdut.tap30) v(xdut.tap31)
 run
+wrdata guard.txt v(vdd) v(xdut.vdiv) v(xdut.tap1) v(xdut.tap2) v(xdut.tap3) v(xdut.tap4) v(xdut.tap5) v(xdut.tap6) v(xdut.tap7) v(xdut.tap8) v(xdut.tap9) v(xdut.tap10) v(xdut.tap11) v(xdut.tap12) v(xdut.tap13) v(xdut.tap14) v(xdut.tap15) v(xdut.tap16) v(xdut.tap17) v(xdut.tap18) v(xdut.tap19) v(xdut.tap20) v(xdut.tap21) v(xdut.tap22) v(xdut.tap23) v(xdut.tap24) v(xdut.tap25) v(xdut.tap26) v(xdut.tap27) v(xdut.tap28) v(xdut.tap29) v(xdut.tap30) v(xdut.tap31)
 wrdata speed.txt v(code0) v(code1) v(code2) v(code3) v(code4) v(bypass) v(ratio23) v(vdd)
 .endc
 .end

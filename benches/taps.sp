@@ -4,7 +4,6 @@ Tap voltages of flash5 at DC
 * The comparators' inputs load the taps only through gate leakage, so the
 * steps are those of the ladder as it sits in place. benches/post/taps.py
 * turns the tap lines into the DNL of every step.
-.option klu
 
 Vdd vdd 0 {vdd}
 Vrefp vrefp 0 1.1
@@ -29,5 +28,15 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 2
 end
 let microvolts = 1e6 * (v(vrefp) - below)
 echo step 32 $&microvolts
+
+* NODES FOR THE GUARD
+let volts = v(vdd)
+echo guard vdd $&volts
+let volts = v(xdut.vdiv)
+echo guard vdiv $&volts
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+    let volts = v(xdut.tap$k)
+    echo guard tap$k $&volts
+end
 .endc
 .end

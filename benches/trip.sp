@@ -14,7 +14,6 @@ Trip of comparator 16 in place, by bisection
 * VDIV's terms, VIN / 5.
 * The trapezoidal rule and a maximum step of 50 ns, as in the ramp bench.
 * With Gear the first step after VIN was altered did not converge.
-.option klu
 
 * SUPPLY, REFERENCES AND INPUTS
 Vdd vdd 0 {vdd}
@@ -27,7 +26,7 @@ Vin vin 0 dc 3.44
 Xdut vin vrefp vrefn clk pd code0 code1 code2 code3 code4 bypass ratio23 vdd 0 flash5
 
 .control
-save time v(xdut.t16) v(vdd) v(vin) v(xdut.vdiv) v(xdut.tap16) v(xdut.vbp)
+save time v(xdut.t16) v(vin) v(xdut.vbp) v(vdd) v(xdut.vdiv) v(xdut.tap1) v(xdut.tap2) v(xdut.tap3) v(xdut.tap4) v(xdut.tap5) v(xdut.tap6) v(xdut.tap7) v(xdut.tap8) v(xdut.tap9) v(xdut.tap10) v(xdut.tap11) v(xdut.tap12) v(xdut.tap13) v(xdut.tap14) v(xdut.tap15) v(xdut.tap16) v(xdut.tap17) v(xdut.tap18) v(xdut.tap19) v(xdut.tap20) v(xdut.tap21) v(xdut.tap22) v(xdut.tap23) v(xdut.tap24) v(xdut.tap25) v(xdut.tap26) v(xdut.tap27) v(xdut.tap28) v(xdut.tap29) v(xdut.tap30) v(xdut.tap31)
 let tap = 0.7
 let span = 0.012
 let lo = tap - span
@@ -111,6 +110,8 @@ while done eq 0
         resume
     end
 end
+
+wrdata guard.txt v(vdd) v(xdut.vdiv) v(xdut.tap1) v(xdut.tap2) v(xdut.tap3) v(xdut.tap4) v(xdut.tap5) v(xdut.tap6) v(xdut.tap7) v(xdut.tap8) v(xdut.tap9) v(xdut.tap10) v(xdut.tap11) v(xdut.tap12) v(xdut.tap13) v(xdut.tap14) v(xdut.tap15) v(xdut.tap16) v(xdut.tap17) v(xdut.tap18) v(xdut.tap19) v(xdut.tap20) v(xdut.tap21) v(xdut.tap22) v(xdut.tap23) v(xdut.tap24) v(xdut.tap25) v(xdut.tap26) v(xdut.tap27) v(xdut.tap28) v(xdut.tap29) v(xdut.tap30) v(xdut.tap31)
 
 * OFFSET
 * The trip is referred to VDIV at DC, through the divider's ratio at the

@@ -8,6 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches" / "post"))
 
+import guard  # noqa: E402
 import ramp as figures  # noqa: E402
 import speed  # noqa: E402
 
@@ -52,7 +53,6 @@ def deck(header, netlist):
         "Slow staircase of VIN across transitions 8 to 13",
         f".include {header}",
         f".include {netlist}",
-        ".option klu",
         "Vdd vdd 0 {vdd}",
         "Vrefp vrefp 0 1.1",
         "Vrefn vrefn 0 0.3",
@@ -62,8 +62,9 @@ def deck(header, netlist):
         "Xdut vin vrefp vrefn clk pd code0 code1 code2 code3 code4 bypass ratio23 vdd 0 flash5",
         f".tran 50n {end:.6e} 0 50n",
         ".control",
-        "save time " + " ".join(f"v({name})" for name in speed.VECTORS),
+        "save time " + " ".join(f"v({name})" for name in speed.VECTORS) + " " + guard.probes(supply=False),
         "run",
+        "wrdata guard.txt " + guard.probes(),
         "wrdata staircase.txt " + " ".join(f"v({name})" for name in speed.VECTORS),
         ".endc",
         ".end",
@@ -95,6 +96,8 @@ def main():
     if not (work / "staircase.txt").exists():
         subprocess.run(["ngspice", "-b", "staircase.sp"], cwd=work, check=True, stdout=open(work / "run.log", "w"),
                        stderr=subprocess.STDOUT, env=dict(os.environ))
+    watched = guard.read_samples((work / "guard.txt").read_text(), "staircase")
+    guard.check(watched, watched[0][1]["vdd"], "staircase")
     found, codes = transitions(speed.read_samples((work / "staircase.txt").read_text()))
     conversions, pairs, idd = figures.read_log((folder / "ramp.log").read_text())
     points = figures.check_transitions(conversions, pairs)

@@ -1,3 +1,4 @@
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -8,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches" / "post"))
 
 import pdmode  # noqa: E402
+from guard_files import guard_text  # noqa: E402
 
 PLAN = pdmode.schedule()
 GRID = 10e-9
@@ -54,8 +56,9 @@ def run_post(tmp_path, text):
     path = tmp_path / "pdmode.txt"
     if text is not None:
         path.write_text(text)
+    (tmp_path / "guard.txt").write_text(guard_text())
     return subprocess.run([sys.executable, str(ROOT / "benches" / "post" / "pdmode.py"), str(path)],
-                          capture_output=True, text=True)
+                          capture_output=True, text=True, env=dict(os.environ, SIGNOFF_VDD="3.3"))
 
 
 def event_window(index):

@@ -363,6 +363,7 @@ def stub_converter(offset_v=0.5e-3):
     lines.append(".subckt flash5 VIN VREFP VREFN CLK PD CODE0 CODE1 CODE2 CODE3 CODE4 BYPASS RATIO23 VDD VSS")
     lines.append("Bdiv vdiv 0 V = v(VIN) / 5")
     for k in range(1, 32):
+        lines.append(f"Vtap{k} tap{k} 0 {0.3 + 0.025 * k}")
         lines.append(f"Xcomparator{k} vdiv t{k} stubslice tap={0.3 + 0.025 * k}")
     lines.append("Bsum sum 0 V = " + " + ".join(f"v(t{k})" for k in range(1, 32)))
     lines.append("Bclkn clkn 0 V = v(VDD) - v(CLK)")

@@ -1,3 +1,4 @@
+import os
 import subprocess
 import sys
 import tomllib
@@ -9,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches" / "post"))
 
 import taps  # noqa: E402
+from guard_files import guard_lines  # noqa: E402
 
 LIMIT = next(row for row in tomllib.loads((ROOT / "signoff" / "flash5.limits.toml").read_text())["spec"]
              if row["name"] == "tap_dnl")
@@ -24,6 +26,7 @@ def log_text(widths=None, lines=None):
     text = ["Circuit: taps", "No. of Data Rows : 1"]
     for step in range(1, taps.STEPS + 1):
         text.append(f"step {step} {widths.get(step, rest) * LSB_UV:.6g}")
+    text += guard_lines()
     if lines:
         text = lines(text)
     return "\n".join(text) + "\n"
@@ -42,7 +45,7 @@ def run_post(tmp_path, text):
     if text is not None:
         log.write_text(text)
     return subprocess.run([sys.executable, str(ROOT / "benches" / "post" / "taps.py"), "--log", str(log)],
-                          capture_output=True, text=True)
+                          capture_output=True, text=True, env=dict(os.environ, SIGNOFF_VDD="3.3"))
 
 
 def test_equal_steps_have_no_dnl():

@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # STUB CONVERTER
 # The trip bench's search against a flash5 of ideal elements: a 4 : 1
-# divider, tap 16 halfway up a ladder of equal halves, and comparator 16
+# divider, a ladder of 32 equal segments, and comparator 16
 # tracking while CLK is low and holding from its rising edge, with its trip
 # offset_mv above the tap. VBP sits bias_v below VDD.
 def stub(offset_mv, bias_v=1.0):
@@ -18,8 +18,9 @@ def stub(offset_mv, bias_v=1.0):
         ".subckt flash5 VIN VREFP VREFN CLK PD CODE0 CODE1 CODE2 CODE3 CODE4 BYPASS RATIO23 VDD VSS",
         "Rtop VIN vdiv 4k",
         "Rbottom vdiv VSS 1k",
-        "Rupper VREFP tap16 16k",
-        "Rlower tap16 VREFN 16k",
+        "Rladder1 VREFN tap1 1k",
+        *[f"Rladder{k} tap{k - 1} tap{k} 1k" for k in range(2, 32)],
+        "Rladder32 tap31 VREFP 1k",
         f"Bdecide decide 0 V = v(vdiv) > v(tap16) + {offset_mv / 1000} ? v(VDD) : 0",
         "Bclkn clkn 0 V = v(VDD) - v(CLK)",
         "Strack decide t16 clkn 0 hold",

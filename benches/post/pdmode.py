@@ -5,6 +5,7 @@ import os
 import sys
 from pathlib import Path
 
+import guard
 import samples as sampled
 from speed import centre, flags
 
@@ -117,7 +118,7 @@ def deck():
         "* VIN sits at the centres of codes 5 and 10, whose flags differ from the",
         "* safe state. PD rises and falls at three phases of CLK, and after each",
         "* fall the wake-up count runs out before the outputs carry codes again.",
-        ".option klu method=gear",
+        ".option method=gear",
         "",
         "* SUPPLY, REFERENCES AND INPUTS",
         "Vdd vdd 0 {vdd}",
@@ -132,8 +133,9 @@ def deck():
         f".tran 12.5n {plan['end']:.4e} 0 12.5n",
         "",
         ".control",
-        "save time " + " ".join(f"v({name})" for name in VECTORS),
+        "save time " + " ".join(f"v({name})" for name in VECTORS) + " " + guard.probes(supply=False),
         "run",
+        "wrdata guard.txt " + guard.probes(),
         "wrdata pdmode.txt " + " ".join(f"v({name})" for name in VECTORS),
         ".endc",
         ".end",
@@ -218,8 +220,9 @@ def main():
             raise PdmodeError("pdmode: no samples, and SIGNOFF_DIR is not set")
         if not path.is_file():
             raise PdmodeError(f"pdmode: no samples {path}")
+        guard.check_file(path.parent / "guard.txt", guard.supply_from(None), "pdmode")
         wrong = bad_codes(read_samples(path.read_text()), schedule())
-    except PdmodeError as error:
+    except (PdmodeError, guard.GuardError) as error:
         print(error, file=sys.stderr)
         return 1
     for time, want, seen in wrong:

@@ -4,6 +4,7 @@ import os
 import sys
 from pathlib import Path
 
+import guard
 import samples as sampled
 
 # Outputs are judged from half the least VDD of the specification. Below it
@@ -39,6 +40,8 @@ def bad_samples(samples):
 def main():
     parser = argparse.ArgumentParser(description="count outputs other than the safe state on the reduced deck")
     parser.add_argument("--samples", help="wrdata file (default: outputs.txt in SIGNOFF_DIR)")
+    parser.add_argument("--guard", action="store_true",
+                        help="also fail a lost solution on VDIV, the taps or VDD, from guard.txt beside the samples")
     args = parser.parse_args()
     try:
         if args.samples:
@@ -49,8 +52,10 @@ def main():
             raise PowerError("power_on: no samples, and SIGNOFF_DIR is not set")
         if not path.is_file():
             raise PowerError(f"power_on: no samples {path}")
+        if args.guard:
+            guard.check_file(path.parent / "guard.txt", guard.supply_from(None), "converter_power_on")
         bad = bad_samples(read_samples(path.read_text()))
-    except PowerError as error:
+    except (PowerError, guard.GuardError) as error:
         print(error, file=sys.stderr)
         return 1
     print(f"bad_outputs = {bad}")

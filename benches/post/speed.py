@@ -4,6 +4,7 @@ import os
 import sys
 from pathlib import Path
 
+import guard
 import samples as sampled
 
 PATTERN = (1, 30, 8, 23, 12, 3, 27, 16)
@@ -81,7 +82,6 @@ def deck():
         "* edge, so VDIV settles through the divider for one period. The pattern",
         "* runs at 1.0, 1.5, 2.0 and 3.0 MS/s after the wake-up count, and each",
         "* registered code is read just ahead of the next rising edge.",
-        ".option klu",
         "",
         "* SUPPLY, REFERENCES AND CLOCK",
         "Vdd vdd 0 {vdd}",
@@ -98,8 +98,9 @@ def deck():
         f".tran 12.5n {end:.4e} 0 12.5n",
         "",
         ".control",
-        "save time " + " ".join(f"v({name})" for name in VECTORS),
+        "save time " + " ".join(f"v({name})" for name in VECTORS) + " " + guard.probes(supply=False),
         "run",
+        "wrdata guard.txt " + guard.probes(),
         "wrdata speed.txt " + " ".join(f"v({name})" for name in VECTORS),
         ".endc",
         ".end",
@@ -162,8 +163,9 @@ def main():
         return 0
     try:
         path = arguments.samples or Path(os.environ.get("SIGNOFF_DIR", ".")) / "speed.txt"
+        guard.check_file(path.parent / "guard.txt", guard.supply_from(None), "speed")
         results, wrong = rate_results(read_samples(path.read_text()))
-    except (OSError, SpeedError) as error:
+    except (OSError, SpeedError, guard.GuardError) as error:
         print(error, file=sys.stderr)
         return 1
     for rate, expected, seen in wrong:

@@ -5,6 +5,8 @@ import os
 import sys
 from pathlib import Path
 
+import guard
+
 STEPS = 32
 
 
@@ -57,8 +59,10 @@ def main():
             raise TapsError("taps: no log, and SIGNOFF_DIR is not set")
         if not path.is_file():
             raise TapsError(f"taps: no log {path}")
-        dnl = step_dnl(read_steps(path.read_text()))
-    except TapsError as error:
+        text = path.read_text()
+        guard.check(guard.read_points(text, "taps"), guard.supply_from(None), "taps")
+        dnl = step_dnl(read_steps(text))
+    except (TapsError, guard.GuardError) as error:
         print(error, file=sys.stderr)
         return 1
     for value in dnl:
