@@ -41,14 +41,15 @@ study:
 	$(PYTHON) flash5/offset_study.py
 
 # Runs the benches of signoff/converter.toml on the flash5 schematic, outside
-# CI: ramp, speed and pdmode at the 12 points of their rows, and the
-# whole-converter power-on at the three corners. It takes several
-# core-hours, and each run holds about 1.8 GB, so CORES sets how many run at
-# once. converter-faults plants the two power-down faults.
+# CI: ramp, speed, pdmode, trip and kickback at the 12 points of their rows,
+# and the whole-converter power-on at the three corners. It takes about a
+# core-day on the default solver, and each run holds about 1.8 GB, so CORES
+# sets how many run at once. converter-faults plants the two power-down
+# faults.
 CORES ?= $(shell nproc)
 converter: cells
 	mkdir -p build/converter build/converter_power_on
-	signoff sim signoff/converter.toml ramp speed pdmode --schematic -j $(CORES) --out build/converter \
+	signoff sim signoff/converter.toml ramp speed pdmode trip kickback --schematic -j $(CORES) --out build/converter \
 		--at temp=-40,125 --at vdd=3.0,3.6 2>&1 | tee build/converter/sim.out
 	signoff sim signoff/converter.toml converter_power_on --schematic -j $(CORES) --out build/converter_power_on \
 		--at ramp=1e-6,1e-3 2>&1 | tee build/converter_power_on/sim.out

@@ -213,6 +213,14 @@ def test_deck_writes_the_guard_samples(deck):
     assert "wrdata guard.txt " + guard.probes() in text
 
 
+# The kickback bench's post script guards both of its runs, whose files hold
+# the same nets beside CLK.
+def test_kickback_deck_writes_the_guarded_nets_of_both_runs():
+    text = (ROOT / "benches" / "kickback.sp").read_text()
+    for name in ("converting", "quiet"):
+        assert f"wrdata {name}.txt v(clk) " + guard.probes() in text
+
+
 def test_no_deck_asks_for_klu():
     for path in list((ROOT / "benches").glob("*.sp")) + list((ROOT / "benches").rglob("*.py")) + \
             list((ROOT / "flash5").glob("*.py")):

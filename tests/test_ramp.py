@@ -410,6 +410,19 @@ def test_driver_fails_on_an_ngspice_error(tmp_path):
         search_module.simulate(deck, tmp_path, tmp_path / "ramp.log", search, scheduler)
 
 
+# A stub whose VDIV falls to -4 V once VIN passes 4 V stands for a solution
+# that the solver has lost. The density pass reaches it at code 20, and the
+# search stops there, naming the net.
+def test_driver_fails_on_a_lost_solution(tmp_path):
+    lost = stub_converter().replace("Bdiv vdiv 0 V = v(VIN) / 5", "Bdiv vdiv 0 V = v(VIN) > 4 ? -4 : v(VIN) / 5")
+    deck = stub_deck(tmp_path, lost)
+    search = search_module.Search()
+    scheduler = search_module.Scheduler(search)
+    with pytest.raises(search_module.SearchError, match="lost solution, vdiv at -4 V"):
+        search_module.simulate(deck, tmp_path, tmp_path / "ramp.log", search, scheduler)
+    assert len(search.results) < figures.CODES
+
+
 def test_search_finds_a_first_trip_below_the_centre_of_code_zero():
     crossings = {k: ideal(k) - 0.15 for k in figures.TRANSITIONS}
     trips = {k: crossings[k] + 0.002 for k in figures.TRANSITIONS}
