@@ -100,6 +100,51 @@ Speed bench
 
 benches/speed.sp converts the pattern of codes 1, 30, 8, 23, 12, 3, 27 and 16, each at the centre of its code, at 1.0, 1.5, 2.0 and 3.0 MS/s in one transient after the wake-up count. The clock is a PWL source whose period changes between the rates. VIN steps 20 ns after a rising edge, so VDIV settles for one period of the rate, and each registered code is read 2 ns before the following rising edge. VIN sits at the centre of code 16 through the wake-up, so every rate starts from the same step, 16 to 1. benches/post/speed.py writes the deck and reads the run. A rate is right when every code and both flags of its eight conversions are right, and rate_msps is the highest rate up to which every tried rate is right.
 
+Solver and lost solutions
+-------------------------
+
+Every whole-converter deck runs on ngspice's default solver, Sparse 1.3. The decks first took KLU, which ran the bank about 1.8 times faster, but a review staircase at tt, −40 °C, 3.6 V showed KLU losing the solution without a word: VDIV left ±3 V for 11 µs and reached −212 V, and every code after it was wrong. The figures made with KLU are run again below, and where they are quoted they say so.
+
+A lost solution can look like a working converter with wrong codes, so every whole-converter bench fails a run in which VDIV, a tap or VDD leaves −3 V to VDD + 3 V at any saved time point. No state of the converter reaches that window, and no bench drives VDD past its setting by 3 V. benches/post/guard.py judges the saved samples and names the first net and time outside the window.
+
+.. list-table:: Where each bench applies the guard
+   :header-rows: 1
+
+   * - Bench
+     - How
+   * - pdown, trip
+     - the deck writes guard.txt, and benches/post/guard.py is the post script
+   * - taps
+     - the deck echoes VDIV, every tap and VDD at the operating point, and benches/post/taps.py judges them
+   * - speed, pdmode, converter_power_on
+     - the deck writes guard.txt, and the post script judges it before its own figure
+   * - kickback
+     - both of its runs are judged, from the files it reads for its figures
+   * - ramp
+     - the driver reads the extremes of every guarded net after each conversion, stops the search at the first conversion that shows a lost solution, and then names the net and time from guard.txt
+
+Kickback bench
+--------------
+
+benches/kickback.sp runs the whole flash5 twice with the same VIN waveform. The first run converts. The second holds CLK low, so the latches stay in reset and the converter only loads VDIV and the taps as it does between decisions. benches/post/kickback.py takes VDIV and every tap of the converting run less the same net of the quiet run. The divider's own settling after each step of VIN is in both runs and drops out, which a difference against DC would count as kick (finding V2 of the design review). benches/post/kickback.py also writes the deck (``--deck``), and a test fails while the committed deck differs.
+
+The clock runs as in the ramp bench, with rising edges at 0.5 µs plus whole microseconds and 5 ns edges. PD falls at 0.21 µs. After the seventh falling edge, which ends the wake-up count, VIN steps 30 ns after each rising edge through the pattern 0, 31, 0, 31, 8, 8, 8, 8, 0, 12, 12, 12, 12, 31, 8, 12, each at the centre of its code, so the code swings across the whole range and rests on the two codes of the flags. The run ends one period after the 16th decision, at 23.5 µs.
+
+.. list-table:: Figures
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+     - Row
+   * - kickback_mv
+     - one a net, VDIV and taps 1 to 31: the largest magnitude of the difference from the end of the wake-up count to the end of the run
+     - the locked stretch row kickback, at most 2 mV, at the three corners
+   * - kick_decision_mv
+     - one a deciding edge: the difference 2 ns before the edge, of the net whose difference is largest there, with its sign
+     - our row kick_decision, within ±1 mV at the 12 points
+
+The post script also prints, as comments, where each net's largest difference fell and which net set each decision. The quiet run steps at most 10 ns and is read between its time points through a parabola on three points that no VIN step falls between. A straight line would miss a 775 mV settling step of the divider by 0.4 mV at that step, and the parabola misses it by less than 0.1 mV, which tests/test_kickback.py checks. The post script fails on a missing net or run, a line it cannot read, a converting run without the pattern's deciding edges, a quiet run in which CLK rises, a run that ends early and a lost solution in either run.
+
 Where the benches run
 ---------------------
 
@@ -337,14 +382,43 @@ VDIV comes from the divider through about 80 kΩ and feeds the inputs of all 31 
 - In the density passes at 125 °C, which start at the bottom of the range after the wake-up, the preamp of comparator 2 crosses zero 26 to 33 mV below its tap, comparator 5 8 to 11 mV below and comparators 8 to 20 about 3 to 5 mV below. Comparator 1 crosses below the centre of code 0, so code 0 reads 1. Later in the same run at ff, 125 °C, 3.6 V, after conversions all over the range, the search found transition 1 34 mV late at VIN.
 - At −40 °C the crossings lie 0 to 7 mV below their taps and grow with the tap, and the trips follow the bow above.
 
-The slice's own offset bench drives INP from an ideal source, so it does not see this. The kickback stretch row, whose bench is not written yet, would measure it. The fix belongs to the slice and the divider: a smaller latch input pair or a stage between the preamp and the latch, so that less kick reaches the pair's gates, or a lower divider resistance. None is tried here, so inl and rate stay open.
+The slice's own offset bench drives INP from an ideal source, so it does not see this. The kickback bench measures it against a quiet run of the same VIN. In its run at tt, 27 °C, 3.3 V (``signoff sim signoff/flash5.toml kickback --schematic --corner tt --at temp=27 --at vdd=3.3``, the deck of commit 2475445), VDIV rises by 276 to 530 mV within 18 ns of each rising edge, the most while the code is 0, and falls by 879 to 897 mV within 8 ns of each falling edge. The taps follow, tap 19 by up to −946 mV and taps 1 and 31, next to the references, by −321 mV. 2 ns before each decision VDIV still stands −0.28 to +3.02 mV from the quiet run, +0.92 to +1.10 mV while the code rests on 8 and +1.59 to +1.63 mV while it rests on 12, and ten of the 16 decisions lie outside ±1 mV.
+
+The fix belongs to the slice. None is tried here, so the kickback row and our row kick_decision stay open with these figures, and so do inl and rate.
+
+Hand calculation of the kick
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The evaluate edge at tt, 27 °C, 3.3 V, worked link by link and checked against a probe of comparator 16 at the centre of code 16 (VIN 3.5625 V), not kept in the project, which saved its inner nodes over five periods.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Link
+     - By hand
+     - Probe
+   * - The latch's tail rises from 1.48 V to 3.27 V and its inner nodes from 0 V to 3.24 V. Each 48 × 1 µm input device has 141 fF of gate over its channel (2.94 fF/µm² for the kit's 11.75 nm oxide). Taking Cgs from 94 fF in saturation to 70 fF in triode and Cgd from 9 fF of overlap to 70 fF, the gate receives about 277 fC, onto outa's own 156 fF (the device's 122 fF, the load's 22 fF and the pair's drain 12 fF).
+     - outa rises 1.78 V
+     - 1.34 V
+   * - The pair keeps its current only with VSD above about 0.25 V, the margin that the slice's operating point row holds. outa was 1.365 V below the common source, so the common source must rise by the rest of outa's rise.
+     - 1.78 − 1.115 = 0.67 V
+     - 0.31 V
+   * - VDIV reaches the 31 gates of INP, each with about 117 fF (two thirds of its 176 fF channel) to its common source, against 2 fF of overlap to the drain and 9 fF of divider a slice. VDIV follows the common sources by 117 / 128 = 0.91, less 6 % that the divider's 318 ns time constant takes back in 18 ns.
+     - 0.86 × 0.67 = 0.58 V
+     - 0.306 V
+   * - The bench, VDIV against the quiet run at code 12, the nearest code in its pattern
+     - 0.58 V
+     - 0.333 V
+
+The hand figure is 1.7 times the bench's, inside the factor of 2, and most of the excess is in the first link: outa rises less than the charge suggests because the pair's channel, nearly starved, also couples it to the common source. The reset throws the same charge the other way: by hand the inner nodes' fall of 3.24 V and the tail's of 3.27 V through 70 fF each take outa down by 2.9 V, and the probe shows 3.08 V, to −2.51 V. VDIV then falls by 0.89 V in the probe and by 0.88 V in the bench, which is why the reset kick is the larger.
 
 Checks of the benches
 ---------------------
 
 Each check ran once, on decks built from the same header and netlist that signoff gave the ramp at the point, through benches/ramp_search.py or ngspice in batch mode.
 
-- Solver. The ramp at tt, −40 °C, 3.0 V ran again with the default solver and was stopped after 53 conversions, for time. Its first 44 conversions, the density pass and the bisection of transitions 8 and 12, have the same VIN and read the same code as the run with KLU, and both find transition 8 between 2.484375 and 2.488281 V and transition 12 between 2.980469 and 2.984375 V. From conversion 44 on the confirming pairs lie 0.28 mV apart at VIN, because the preamp readings differ in their last digits, and read the same codes. The offset bench at ss, 125 °C, 3.6 V gives the same figures with and without KLU to the last printed digit: −0.0977 mV with mismatch off and −0.684 and −2.441 mV for samples 1 and 2, 1.10 s a run against 1.26 s. Both whole-converter decks keep ``.option klu``. The other configurations keep the default solver, because their decks are small and no run compared them.
+- Solver. The trip bench at tt, −40 °C, 3.0 V ran on one core each with and without ``.option klu``, side by side, from the deck and netlist that signoff wrote for it: both give offset16 = −3.844941 mV to the last digit, in 305 s with KLU and 508 s on the default solver, 1.66 times longer. An earlier comparison, of the ramp at the same point with KLU and without, agreed over its first 44 conversions, and the offset bench at ss, 125 °C, 3.6 V gave the same figures with and without KLU. Neither run could show the lost solution that finding W1 of the design review records, which appeared on a staircase at another point.
+- Kickback bench. tests/test_kickback.py runs benches/kickback.sp in ngspice against a flash5 of ideal elements whose 31 slices each throw 2 fF × VDD onto VDIV at every edge of CLK, with the divider's 400 kΩ and 100 kΩ and 2 pF at VDIV. By hand a rising edge moves VDIV by 31 × 2 fF × 3.3 V over 2.062 pF, 99.2 mV, and the decision 2 ns before the next rising edge sees the falling edge's −99.2 mV after 495 ns and the rising edge's +99.2 mV after 995 ns, with the time constant of 165 ns: −4.70 mV. The bench gives kickback_mv = 93.2 mV on VDIV, 6 % below the hand figure because the rising edge starts from the −4.7 mV that the falling edge left and the divider takes back 1.5 % during the 5 ns edge, and kick_decision_mv = −4.69 mV at every edge. The test holds the excursion within 20 % of the hand figure.
 - Step control. The ramp ran again at ss, −40 °C, 3.0 V and at ff, −40 °C, 3.6 V with a maximum step of 12.5 ns instead of 50 ns, and stopped after 46 conversions, for time. At both points its first 44 conversions, the density pass and the bisection of transitions 8 and 12, read the same codes at the same VIN as the full runs, and transitions 8 and 12 are the same to the last digit. The first confirming pair lies 1.0 to 1.8 mV away at VIN and reads the same code. The speed bench, run first with a maximum step of 50 ns, read all 32 codes the same at 12.5 ns at ss, −40 °C, 3.0 V, but at ff, −40 °C, 3.6 V three differed: code 1 at 1.0 MS/s read 0 at 50 ns and 1 at 12.5 ns, and one code each at 1.5 and 2.0 MS/s moved by one. benches/speed.sp now steps at most 12.5 ns, and the last column of the speed table comes from it. Over the 12 points the two steps give a different rate_msps at ff, −40 °C, 3.6 V (0 at 50 ns, 1.0 at 12.5 ns) and at ss, 125 °C, 3.6 V (1.0 at 50 ns, 0 at 12.5 ns). The check of 12.5 ns against 3.1 ns was not run.
 - Second simulation. flash5/ramp_check.py runs a staircase of VIN at 1 MS/s, 1/32 LSB a conversion through a window of ±1/4 LSB around each tap from 8 to 13, with no search, and takes each transition between the two conversions where the code changes. At tt, −40 °C, 3.0 V ngspice stopped the staircase after 98 of its 102 conversions with "timestep too small" at the body node of a reset device in the latch of comparator 5, so flash5/ramp_check.py itself failed. The 98 conversions it wrote hold all six transitions, and they lie within 0.031 LSB of the ramp's (transition 8 +0.031, 9 +0.008, 10 −0.013, 11 −0.005, 12 0.000 and 13 −0.022 LSB), inside the 1/16 LSB that the check allows.
 - Supply current. At ff, −40 °C, 3.6 V the ramp gives 73.5 µA. By hand: the 31 tails at 0.935 µA (row bias_current at that point) give 29.0 µA, the bias cell 3.7 µA and the power-on reset 0.34 µA (rows of their benches), 33.1 µA that flows without the clock. Each latch draws about 1.1 pC a conversion: the channel charge of its two 48 × 1 µm input devices at an overdrive near 2 V (2.98 fF/µm² for the thick oxide, 0.57 pC), the nodes between the input pair and the cross-coupled pair charged to VDD (0.29 pC) and the output that rises, with its inverter (0.22 pC). At 1 MHz the 31 latches draw 33.5 µA. The clock lines, the SR latches and the encoder add about 4 µA. The sum, 70.6 µA, lies 4 % below the simulation.

@@ -146,3 +146,61 @@ The review of the changes worked cases through the fixes of S1 to S3 and through
      - medium
      - The check runs at ss, −40 °C, 3.0 V and ff, −40 °C, 3.6 V, with identical codes and transitions within 1/32 LSB.
      - The comparison ran on the flash5 schematic ("Whole converter"). The ramp's first 44 conversions, the density pass and the bisection of transitions 8 and 12, read the same codes with a maximum step of 12.5 ns as with 50 ns at both points, and the two transitions agree to the last digit. The speed bench agreed at ss, −40 °C, 3.0 V, but at ff, −40 °C, 3.6 V three of its 32 codes differed, the code of 1.0 MS/s among them, so benches/speed.sp now steps at most 12.5 ns. The check of that step against 3.1 ns and of the ramp's later conversions is not run.
+
+Review of the changes after the whole schematic
+-----------------------------------------------
+
+The first runs of the whole schematic showed the kick of the latches on VDIV and the taps, and whole-converter benches far dearer than planned. The review of the plan's answer confirmed the Gray bits and found five faults, all of which held. Runs that cover them are named where they exist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 27 31
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - Near code 1 at 125 °C the latch throws outa about 1 V above a cascode's source, so a cascode on the pair conducts backwards and the pair still starves. With its well on VDD the cascode leaves the pair no VSD at all.
+     - high
+     - The latch's gates are parted from outa and outb, by switches, followers or a double-tail latch. A cascode in its own well only helps beside that, and every candidate is judged at taps 1 and 31 at 125 °C.
+     - Not built yet. The kickback bench, benches/kickback.sp, is the bench that the candidates will be judged on.
+   * - V2
+     - A converter with no kick at all, converting a pattern between codes 0 and 31. Measured against DC, VDIV is still 10.6 mV short of a 775 mV step at the decision at ss, −40 °C, so kick_decision and the 2 mV kickback row fail on the divider's own settling.
+     - high
+     - Both figures are differences from a quiet run of the same VIN waveform with the clock stopped.
+     - benches/kickback.sp runs the pattern twice, converting and with CLK held low, and benches/post/kickback.py takes the difference on VDIV and every tap. tests/test_kickback.py shows that a converting run and a quiet run that differ only by the divider settling after steps of up to 775 mV, read on grids of 5 ns and 10 ns, give less than 0.1 mV. The kickback row runs in CI at the three corners, and kick_decision at the 12 points from signoff/converter.toml ("Whole converter", section Kickback bench).
+   * - V3
+     - The reset kick lands about 490 ns before the next decision, and 5 to 10 % of it is left then. ±1 mV at the decision needs a reset kick of about 5 mV against 1.0 V today, and smaller latch inputs cannot give that within the offset budget.
+     - high
+     - Candidates are chosen by the kick on VDIV at each edge, at most 5 mV, before the offset is run.
+     - Not built yet. benches/post/kickback.py prints the largest rise and fall of VDIV and of every tap against the quiet run, which are the kicks at the evaluate and the reset edges.
+   * - V4
+     - The CI table left out the kickback bench, the fft, the second simulation with the temperature law, the half-width fault's trip runs and the faulted copies' extraction, and with every lever at its best the schematic needed about 385 core-minutes against 120.
+     - high
+     - The budget is kept in microseconds of whole-converter simulation with every bench and fault in it, and rows that do not fit stay pending with their cost.
+     - "Whole converter" (section Cost) gives the cost of the whole-converter benches on the default solver. Trip and our row kick_decision moved out of CI for it, and their rows stay pending with their cost.
+   * - V5
+     - The ramp at ss, 125 °C, 3.0 V made no progress for 25 minutes, and a staircase ended with "timestep too small" at a latch reset device's body node. A stalled run never reaches the 200-conversion bound, so one hung run could hold a core until CI stops.
+     - medium
+     - The cause of each stall is found on today's slice, and every whole-converter bench sets ``minutes`` to about three times its measured run.
+     - Every whole-converter bench of signoff/flash5.toml and signoff/converter.toml sets ``minutes``. "Whole converter" (section Stalls) gives what became of both runs on the default solver.
+
+A finding of the review runs
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 27 31
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - An upward staircase across transition 8 at tt, −40 °C, 3.6 V with KLU took VDIV beyond ±3 V from 0.8 µs to 12 µs and down to −212 V with no warning, and every code read 12 to 31 with BYPASS high. The same deck on the default solver was clean.
+     - high
+     - The whole-converter decks run on the default solver, every whole-converter bench fails a run whose VDIV, a tap or VDD leaves −3 V to VDD + 3 V, and the KLU figures are made again.
+     - No deck asks for KLU any more, which tests/test_guard.py checks. benches/post/guard.py fails a run whose saved VDIV, tap or VDD leaves the window, with the net and the time in its message, and every whole-converter bench runs it: pdown and trip as their post script, taps on its operating point, speed, pdmode, kickback and the whole-converter power-on in their post scripts, and the ramp's driver after every conversion. tests/test_guard.py holds one point of VDIV at −3.1 V, which fails, and −2.9 V, which passes, and a tap at VDD + 3.1 V and VDD + 2.9 V likewise, and tests/test_ramp.py stops the driver at the conversion where a stub's VDIV falls to −4 V. The figures made again are in "Whole converter" and "Power-down, taps and trip benches".
