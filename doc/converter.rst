@@ -148,12 +148,12 @@ The post script also prints, as comments, where each net's largest difference fe
 Where the benches run
 ---------------------
 
-Both benches are in signoff/converter.toml, which includes signoff/flash5.toml and adds them, with the power-down mode and power-on benches of "Power-down, taps and trip benches". ``make converter`` runs them at the 12 points of their rows with ``signoff sim``. CI runs signoff/flash5.toml, which holds the flash5 cell but not these benches, so the locked rows inl, dnl, missing_codes, supply_current, bypass_trip, ratio_trip and rate fail there and stay in signoff/pending with the figures below. The cost section gives the reason.
+The ramp and speed benches are in signoff/converter.toml, which includes signoff/flash5.toml and adds them, with the trip, power-down mode and power-on benches of "Power-down, taps and trip benches" and our row kick_decision. ``make converter`` runs them at the 12 points of their rows with ``signoff sim``. CI runs signoff/flash5.toml, which holds the flash5 cell and the kickback bench at the three corners of the locked row kickback, but not the others, so the locked rows inl, dnl, missing_codes, supply_current, bypass_trip, ratio_trip and rate fail there and stay in signoff/pending with the figures below. The cost section gives the reason.
 
-Results on the schematic
-------------------------
+Results on the schematic with KLU
+---------------------------------
 
-The runs used ``signoff sim signoff/converter.toml`` as ``make converter`` does: commit 728148d for the ramp at −40 °C and the speed runs with a step of 50 ns, 0adbce8 for the ramp at 125 °C, whose search steps outward where no conversion brackets a transition (a case that the −40 °C runs did not reach), and aa86676 for the speed runs with a step of 12.5 ns. Runs that the kernel killed for memory ran again one at a time. Worst values of each point:
+These figures were made with KLU, which the whole-converter decks took until KLU was seen to lose the solution without a word (section Solver and lost solutions). They stand until the same runs are made on the default solver, and section Results on the default solver gives those made so far. The runs used ``signoff sim signoff/converter.toml`` as ``make converter`` does: commit 728148d for the ramp at −40 °C and the speed runs with a step of 50 ns, 0adbce8 for the ramp at 125 °C, whose search steps outward where no conversion brackets a transition (a case that the −40 °C runs did not reach), and aa86676 for the speed runs with a step of 12.5 ns. Runs that the kernel killed for memory ran again one at a time. Worst values of each point:
 
 .. list-table:: Ramp, worst figures of each point
    :header-rows: 1
@@ -319,60 +319,48 @@ The runs used ``signoff sim signoff/converter.toml`` as ``make converter`` does:
      - 1.0
      - none
 
-   * - Point
-     - Step 50 ns
-     - Step 12.5 ns
-     - Wrong at 1.0 MS/s, step 12.5 ns
-   * - tt, −40 °C, 3.0 V
-     - 1.0
-     - 1.0
-     - none
-   * - tt, −40 °C, 3.6 V
-     - 1.0
-     - 1.0
-     - none
-   * - tt, 125 °C, 3.0 V
-     - 1.0
-     - 1.0
-     - none
-   * - tt, 125 °C, 3.6 V
-     - 1.0
-     - 1.0
-     - none
-   * - ss, −40 °C, 3.0 V
-     - 1.0
-     - 1.0
-     - none
-   * - ss, −40 °C, 3.6 V
-     - 1.0
-     - 1.0
-     - none
-   * - ss, 125 °C, 3.0 V
-     - 0.0
-     - not finished
-     -
-   * - ss, 125 °C, 3.6 V
-     - 1.0
-     - not finished
-     -
-   * - ff, −40 °C, 3.0 V
-     - 1.5
-     - not finished
-     -
-   * - ff, −40 °C, 3.6 V
-     - 0.0
-     - not finished
-     -
-   * - ff, 125 °C, 3.0 V
-     - 1.0
-     - not finished
-     -
-   * - ff, 125 °C, 3.6 V
-     - 1.0
-     - not finished
-     -
-
 The supply current, the trips and the codes are within their rows at every point that finished. INL is not, and with a step of 12.5 ns rate_msps is 0 at ss, 125 °C, at both supplies, where code 1 reads 2. At −40 °C the transitions bow against the endpoint line: transition 1 lies 33 to 57 mV late at VIN, transition 16 lies 15 to 37 mV early, and transition 31 lies 7 to 39 mV late, so the middle of the range reads up to 0.57 LSB low. At ff, 125 °C, 3.6 V INL is −0.53 LSB, and ten pairs of conversions read a lower code at a higher VIN, because a transition moves with the codes converted before it. The search needed 197 conversions there, and at ss, 125 °C, 3.6 V it reached the limit of 200 and gave no figure.
+
+Results on the default solver
+-----------------------------
+
+The runs below used ``signoff sim signoff/converter.toml BENCH --schematic --corner C --at temp=T --at vdd=V``, one point a run, from a checkout of commit 2475445 whose ``minutes`` were raised for them (ramp 200, speed and pdmode 120, trip 90 and kickback 120), with five to eight runs sharing the 8 cores. The kickback figures at the three corners of its locked row come from the CI run of commit 51d6750 ("Cost"). The other points of these benches are not run yet, because the ramp's 12 points alone take about 13 core-hours (section Cost). The points chosen are those where the runs with KLU stalled or failed, and those where the kick was largest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and point
+     - Default solver
+     - KLU
+   * - ramp, ss, 125 °C, 3.0 V
+     - stalled in conversion 141 and stopped, no figure (section Stalls); the 17 transitions found lie 14.7 to 25.1 mV early, and the centres of codes 0 and 1 read 1 and 2
+     - no progress past conversion 33 in 25 minutes
+   * - ramp, ff, 125 °C, 3.6 V
+     - stalled in conversion 150 and stopped, no figure (section Stalls); the 17 transitions found, 2 and 8 to 23, lie from +4.5 mV (transition 2) to −29.0 mV (transition 20), transitions 8 and 12 both −21.5 mV, and the centre of code 1 reads 0
+     - INL −0.531 LSB at transition 20, DNL −0.256 to +0.174 LSB, no missing code, idd_ua 99.0 µA, trips −21.5 mV and −21.5 mV, 197 conversions
+   * - speed, ss, 125 °C, 3.0 V
+     - rate_msps 0, code 1 read as 2 at 1.0 MS/s
+     - rate_msps 0, code 1 read as 2
+   * - trip, tt, −40 °C, 3.0 V
+     - offset16 −3.845 mV
+     - −3.845 mV
+   * - trip, ss, −40 °C, 3.6 V
+     - offset16 −7.222 mV
+     - −7.22 mV
+   * - kickback, tt, 27 °C, 3.3 V
+     - largest excursion 946 mV (tap 19), VDIV −897 mV at a reset edge; at the decisions −0.28 to +3.02 mV, 10 of 16 outside ±1 mV
+     - not run
+   * - kickback, ss, 125 °C, 3.0 V
+     - KICK_SS
+     - not run
+   * - kickback, ff, −40 °C, 3.6 V
+     - KICK_FF
+     - not run
+   * - kickback, ss, −40 °C, 3.0 V
+     - largest excursion 825 mV (tap 19), VDIV −791 mV at a reset edge; at the decisions −0.55 to +3.17 mV, 13 of 16 outside ±1 mV
+     - not run
+
+Where both solvers ran, they agree: the trips to the last digit, and the speed run in the same wrong code. The kick is the cause of the figures that fail, as the next section shows, and not the solver.
 
 Kick on VDIV
 ~~~~~~~~~~~~
@@ -412,6 +400,18 @@ The evaluate edge at tt, 27 °C, 3.3 V, worked link by link and checked against 
 
 The hand figure is 1.7 times the bench's, inside the factor of 2, and most of the excess is in the first link: outa rises less than the charge suggests because the pair's channel, nearly starved, also couples it to the common source. The reset throws the same charge the other way: by hand the inner nodes' fall of 3.24 V and the tail's of 3.27 V through 70 fF each take outa down by 2.9 V, and the probe shows 3.08 V, to −2.51 V. VDIV then falls by 0.89 V in the probe and by 0.88 V in the bench, which is why the reset kick is the larger.
 
+Stalls
+~~~~~~
+
+Two runs with KLU stalled (finding V5 of the design review), and both ran again on the default solver, with the ramp at ff, 125 °C, 3.6 V beside them.
+
+- The ramp at ss, 125 °C, 3.0 V, which made no progress past conversion 33 for 25 minutes with KLU, passed that point on the default solver and stalled later. It made 140 conversions in 2 hours 30 minutes beside four to seven other runs, and then made no progress for 14 minutes in the 30 ns after the rising edge at 146.5 µs. That conversion's VIN, 4.752789 V, put VDIV 0.56 mV above tap 26, where the bisection of transition 26 puts it on purpose. The latch of comparator 26 then regenerates from a few millivolts, and ngspice cuts its step again and again, the same place where the staircase with KLU stopped with "timestep too small" at a latch reset device. An interrupt of ngspice there showed VDIV, the taps and VDD inside the guard's window (VDIV between −1.00 V and 1.40 V over the whole run), so the solution was not lost. The run was stopped, so it gives no figure. Its 140 conversions hold 17 transitions confirmed to 1/32 LSB, 7 to 11 and 13 to 24, which lie 14.7 to 25.1 mV early at VIN (transition 8 −17.6 mV), and the centres of codes 0 and 1 read 1 and 2, as with KLU. The ramp at ff, 125 °C, 3.6 V, which finished with KLU in 197 conversions, stalled the same way on the default solver: after 149 conversions it made no progress for 18 minutes in the 30 ns after the rising edge at 155.5 µs, with VIN at 5.415572 V, VDIV 8.1 mV above tap 31, where the kick had moved transition 31 in the runs with KLU. Its 17 confirmed transitions put both trips at −21.5 mV, as with KLU.
+
+A stall of this kind is bounded by the bench's ``minutes`` and fails its row. Its remedy lies in the latch and the solver's step control near a metastable decision, and it is not tried here.
+- The staircase of flash5/ramp_check.py at tt, −40 °C, 3.0 V, which ended with "timestep too small" at the body node of a latch reset device after 98 of its 102 conversions with KLU, ran on the default solver from a header and netlist of that point for 58 minutes on one core beside four other runs and was then stopped, to leave the cores to the CI measurement. It had not reached the conversion where the KLU run ended, so this stall is not settled.
+
+Every whole-converter bench now sets ``minutes``, at about three times the run measured here, and pdmode and the power-on, which did not run on the default solver, from the nearest measurement (section Cost). A run that stalls then fails its row within that time rather than holding a core.
+
 Checks of the benches
 ---------------------
 
@@ -426,22 +426,69 @@ Each check ran once, on decks built from the same header and netlist that signof
 Cost
 ----
 
-The figures here come from the runs above. The first ramp run, at tt, 27 °C, 3.3 V with one other run beside it on the machine, took about 6 s of one core a conversion over its first conversions. A ramp run at −40 °C makes 169 to 177 conversions after 8 periods of wake-up, so it costs about 18 core-minutes, and a speed run, 39 periods, about 4. The 12 points of both benches therefore cost about 260 core-minutes, some 130 minutes on 2 cores, against a target of 37 core-minutes for the two in "cabrel and the flash5 supply-sense converter" (section Simulation and CI) and the 60 minutes that CI may take in all.
+The default solver costs more than KLU. The trip bench at tt, −40 °C, 3.0 V, pinned to one core with three other runs on the machine, took 508 s on the default solver and 305 s with KLU, 22.4 s and 13.4 s for each microsecond of converter time. Its decisions near the trip resolve slowly, so a plain conversion costs somewhat less. With five to eight runs sharing the 8 cores, each run slows to about a minute for each microsecond: the two ramps at 125 °C below made 54 conversions in 49 minutes each, and the kickback run at tt, 27 °C, 3.3 V took 45 minutes beside ten to eleven other runs. Each run holds about 1.8 GB.
 
-More runs at once do not help much. Each run holds about 1.8 GB, so the 24 GB of the machine hold 12, and with 7 to 12 runs on 8 cores the machine made 0.2 to 0.4 conversions a second in all, close to what two runs make. Four runs of the first batch ended when the kernel killed ngspice for memory, and were run again.
+.. list-table:: Runs on the default solver
+   :header-rows: 1
+
+   * - Bench
+     - Converter time a run
+     - Measured a run
+     - ``minutes``
+     - Runs
+     - Where
+   * - ramp
+     - 8 µs of wake-up and 170 to 200 conversions
+     - about 50 s a conversion with 5 to 8 runs on 8 cores
+     - 200
+     - 12
+     - outside CI
+   * - speed
+     - 26.9 µs
+     - 54 minutes beside 5 to 7 runs
+     - 160
+     - 12
+     - outside CI
+   * - kickback
+     - 23.5 µs converting and 23.5 µs quiet
+     - 41 to 45 minutes beside 5 to 11 runs
+     - 135
+     - 3 in CI, 12 outside
+     - CI and outside
+   * - trip
+     - up to 22.7 µs
+     - 508 s on one core, 690 to 740 s beside 5 to 8 runs
+     - 36
+     - 12
+     - outside CI
+   * - pdmode
+     - 30.5 µs
+     - not run on the default solver, set as for speed
+     - 160
+     - 12, and 3 for the faults
+     - outside CI
+   * - converter_power_on
+     - 12 µs or 30.5 µs
+     - not run on the default solver, 366 to 858 s with KLU beside 6 to 11 runs, times the solvers' 1.66
+     - 75
+     - 6
+     - outside CI
+
+The ramp's 12 points therefore cost about 13 core-hours and the other whole-converter benches about as much again, about a core-day with ``make converter``, and more runs at once do not shorten it much, because the runs share the machine's memory bandwidth. The plan's budget of about 4,850 µs of converter time for a CI run that holds every row ("cabrel and the flash5 supply-sense converter", section Simulation and CI) would take about 30 core-hours at 22 s a µs.
+
+CI holds what fits in its 100 minutes on 2 cores. Moving the trip bench out of CI saved about 50 minutes on 2 cores at the default solver's cost, and the kickback bench's three runs at the corners of its locked row took its place. The rest of the kickback bench's 12 points, our row kick_decision, would add about 70 minutes more.
 
 Two things set the cost, and both are for the next step rather than for the benches:
 
 - The encoder's code chains ripple through 32 rows after every change of code, and the encoder and registers hold 1,994 of the 3,373 transistors. A 5 µs probe of the converter without them, not kept in the project, took 2.6 times less time a conversion. Five OR trees, as "cabrel and the flash5 supply-sense converter" (section Encoder and outputs) draws the encoder, would settle in a few gate delays.
 - The search confirms most transitions in the middle of the range with one pair, but the kick on VDIV moves the gap between trip and preamp crossing by more than 1/64 LSB towards both ends, so 10 to 13 transitions there need a step and a bisection, about 70 conversions more than the 103 that tests/test_ramp.py needs with a constant gap.
 
-CI runs signoff/flash5.toml, which holds none of these benches and gained none with them. In the CI run of commit 730702f, the last before them, on 2 cores under ``taskset -c 0,1``, its spec checks took 1,437 s and the whole CI run 31 minutes. The 8-core timing of signoff/flash5.toml was not run, because the converter runs held every core of the machine for the session.
-
 Open items
 ----------
 
-- The kick of the latches on VDIV bows the transfer function and moves the low transitions at 125 °C. INL fails at four of the seven points that finished, and rate at the points named above. The slice or the divider must change, and every whole-converter figure must then be run again.
-- Of the ramp's 125 °C points only ff, 3.6 V finished. ss, 3.6 V reached the limit of 200 conversions, ngspice made no progress at ss, 3.0 V for 25 minutes, and tt, 3.0 V, tt, 3.6 V and ff, 3.0 V were stopped for time. The staircase at tt, −40 °C, 3.0 V ended with "timestep too small" after 98 of its 102 conversions.
-- The whole-converter benches run outside CI, so the locked rows that they serve stay in signoff/pending even where they pass.
+- The kick of the latches is about a volt each way on VDIV and the taps in every period, and 1 to 3 mV of it is left at most decisions. The kickback row and our row kick_decision fail at every point run, and the kick bows the transfer function and moves the low transitions at 125 °C. The slice must change, and every whole-converter figure must then be run again.
+- On the default solver only the points in section Results on the default solver are run. The ramp, speed and pdmode benches at the other points, and the whole-converter power-on, still stand on the figures made with KLU, which are not trusted until they are made again. The ramp's 12 points alone cost about 13 core-hours.
+- The staircase at tt, −40 °C, 3.0 V was not run to its end on the default solver (section Stalls).
+- The whole-converter benches run outside CI, so the locked rows that they serve stay in signoff/pending even where they pass, and our row kick_decision runs only with ``make converter``.
 - The speed bench's step was not checked against a step four times smaller again after it moved to 12.5 ns, and the ramp's step check covers its first 44 conversions only.
 - The 200-sample Monte Carlo of both trips at tt and the flash5 run with the register clock 1 ns late are not run. The converter is not laid out.

@@ -3,7 +3,7 @@ Design review
 
 This note keeps the faults that "Design review of the flash5 plan" found in the flash5 plan. For each it gives the case that fails, the severity the review gave it, the fix that "cabrel and the flash5 supply-sense converter" now carries, and the test or run that covers it. The last column says what exists in the project now. Where nothing exists yet it names the step of the plan's Order of work that adds it.
 
-The project now holds the cabrel primitives (the ABBA pair, the cascoded mirror, the ladder, the divider and the guard rings) with their rows in the cabrel configuration, the DC hand check of the extracted ladder and divider in tests/extracted.test, the guard-ring check and the sizing script flash5/sizing.py. It also holds the drawn latch, inverter, NAND2, NAND3, NOR2, flip-flop and encoder slice cells, the comparator slice's schematic with its offset, operating point and hold benches ("Comparator slice"), the encoder array ("Encoder"), the bias cell ("Bias cell") and the control logic with the power-on reset and the output registers ("Control logic and power-on reset"). The top-level schematic flash5/flash5.spice joins them, with its ramp and speed benches ("Whole converter") and its power-down, power-down mode, taps, trip and power-on benches ("Power-down, taps and trip benches"). None of the schematics is laid out.
+The project now holds the cabrel primitives (the ABBA pair, the cascoded mirror, the ladder, the divider and the guard rings) with their rows in the cabrel configuration, the DC hand check of the extracted ladder and divider in tests/extracted.test, the guard-ring check and the sizing script flash5/sizing.py. It also holds the drawn latch, inverter, NAND2, NAND3, NOR2, flip-flop and encoder slice cells, the comparator slice's schematic with its offset, operating point and hold benches ("Comparator slice"), the encoder array ("Encoder"), the bias cell ("Bias cell") and the control logic with the power-on reset and the output registers ("Control logic and power-on reset"). The top-level schematic flash5/flash5.spice joins them, with its ramp, speed and kickback benches ("Whole converter") and its power-down, power-down mode, taps, trip and power-on benches ("Power-down, taps and trip benches"), all on ngspice's default solver with a guard against lost solutions. None of the schematics is laid out.
 
 First review
 ------------

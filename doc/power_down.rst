@@ -25,7 +25,7 @@ These benches run the flash5 schematic, flash5/flash5.spice, for the locked rows
      - benches/trip.sp
      - offset16_mv
      - offset16
-     - signoff/flash5.toml, in CI
+     - signoff/converter.toml, outside CI
    * - pdmode
      - benches/pdmode.sp, written and judged by benches/post/pdmode.py
      - bad_codes
@@ -102,12 +102,12 @@ Both rows run at the three corners at their own temperature and VDD. They are st
 Where the benches run
 ---------------------
 
-pdown, taps and trip cost a minute or a few a run, and CI runs them at the 12 points of their rows in signoff/flash5.toml. A pdmode run converts for about 24 periods of its 30.5 µs and took 15 to 20 minutes of one core, and a power-on run 6 to 14 minutes (section Cost). The 12 points of pd_mode alone would add 60 to 90 minutes to CI on 2 cores, so pdmode and the power-on bench live in signoff/converter.toml with the ramp and speed benches, and ``make converter`` runs them. The two power-down faults name our row pd_mode_tt of the pdmode bench, so they are [[fault]] entries of signoff/converter.toml, and ``make converter-faults`` plants them. The locked row pd_mode therefore stays in signoff/pending with its figures, although it is met at every point.
+pdown and taps cost a minute or a few a run, and CI runs them at the 12 points of their rows in signoff/flash5.toml. A trip run took 508 s of one core on the default solver, so its 12 points would add about 50 minutes to CI on 2 cores, and the kickback bench, which CI runs at the three corners of its locked row, needs that room (section Cost). A pdmode run converts for about 24 periods of its 30.5 µs, and a power-on run for up to 30 µs. So trip, pdmode and the power-on bench live in signoff/converter.toml with the ramp and speed benches, and ``make converter`` runs them. The two power-down faults name our row pd_mode_tt of the pdmode bench, so they are [[fault]] entries of signoff/converter.toml, and ``make converter-faults`` plants them. The locked row pd_mode therefore stays in signoff/pending with its figures, although it is met at every point.
 
-Results on the schematic
-------------------------
+Results on the schematic with KLU
+---------------------------------
 
-pd_current, tap_dnl and offset16 come from ``signoff sim signoff/flash5.toml pdown taps trip --schematic -j 6 --at temp=-40,125 --at vdd=3.0,3.6``, pd_mode from ``signoff sim signoff/converter.toml pdmode --schematic -j 6 --at temp=-40,125 --at vdd=3.0,3.6`` and the power-on from ``signoff sim signoff/converter.toml converter_power_on --schematic -j 2 --at ramp=1e-6,1e-3``.
+The table below was made with KLU, which every whole-converter deck then took: pd_current, tap_dnl and offset16 from ``signoff sim signoff/flash5.toml pdown taps trip --schematic -j 6 --at temp=-40,125 --at vdd=3.0,3.6``, pd_mode from ``signoff sim signoff/converter.toml pdmode --schematic -j 6 --at temp=-40,125 --at vdd=3.0,3.6`` and the power-on from ``signoff sim signoff/converter.toml converter_power_on --schematic -j 2 --at ramp=1e-6,1e-3``. KLU can lose the solution without a word ("Whole converter", section Solver and lost solutions), so these figures stand until the same runs are made on the default solver. Section Results on the default solver gives those made so far.
 
 .. list-table:: Figures of the binding rows on the flash5 schematic
    :header-rows: 1
@@ -170,6 +170,16 @@ pd_current, tap_dnl and offset16 come from ``signoff sim signoff/flash5.toml pdo
 - offset16. The trip of comparator 16 lies 3.09 to 7.22 mV below its tap, the furthest at ss, −40 °C, 3.6 V, against ±10 mV. Every point reads low, and lower at 3.6 V than at 3.0 V, as the kick on VDIV would make it (section Checks).
 - pd_mode. bad_codes is 0 at all 12 points. In every run CODE and both flags show the safe state from each rising PD edge to the seventh falling edge after PD falls, and on that edge the code of the event's second VIN with its flags: 10 with RATIO23 high after the first and third events and 5 with BYPASS high after the second.
 - Power-on. No sample above 1.5 V of VDD shows anything but the safe state, on the 1 µs ramp and on the last 30 µs of the 1 ms ramp, at tt, 27 °C, 3.3 V, ss, 125 °C, 3.0 V and ff, −40 °C, 3.6 V.
+
+Results on the default solver
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+pd_current and tap_dnl come from the CI run of commit 51d6750 on a clean clone, at the 12 points. offset16 comes from ``signoff sim signoff/converter.toml trip --schematic --corner C --at temp=T --at vdd=V`` at two points, from commit 2475445.
+
+- pd_current. idd_ua lies between 0.312 and 0.681 µA, the most at ff, 125 °C, 3.6 V, and every point equals the figure with KLU in the table above to its three digits.
+- tap_dnl. Every step lies within ±0.000204 LSB at all 12 points, as with KLU.
+- offset16 is −3.845 mV at tt, −40 °C, 3.0 V and −7.222 mV at ss, −40 °C, 3.6 V, the point where it was furthest from zero with KLU, the same as with KLU to the last digit. The other ten points are not run yet.
+- pd_mode and the power-on of the whole converter are not run on the default solver yet. A pdmode run at ss, −40 °C, 3.0 V was started and stopped after 5 minutes, to leave the cores to the CI run.
 
 Faults
 ~~~~~~
@@ -308,6 +318,8 @@ The run times below are wall times of single runs while 6 to 11 runs shared the 
      - 3
      - outside CI
 
+The table gives the runs with KLU. On the default solver, in the CI run of commit 51d6750 on 2 cores, a pdown run took 74 to 167 s and a taps run 48 to 140 s, the longest at ff, 125 °C, 3.0 V, where the operating point needed gmin stepping. A trip run took 508 s on one core with three runs beside it, against 305 s with KLU, and 690 to 740 s beside five to eight runs. ``minutes`` is 8 for pdown, 10 for taps, 36 for trip, 160 for pdmode and 75 for the power-on ("Whole converter", section Cost).
+
 A pdmode run spends about 24 of its 30.5 µs converting, at 35 to 50 s of one core a period in that company. Its time points, 8,660 in the run at tt, −40 °C, 3.6 V, come from ngspice's error control around the clock edges rather than from the maximum step, which is why 50 ns instead of 12.5 ns saved only 13 %. The trip bench's last halvings cost the most, because comparator 16 then resolves an input below 1 mV and the latch regenerates slowly.
 
 .. list-table:: signoff/flash5.toml whole, with these benches
@@ -330,9 +342,10 @@ The whole-converter benches cost 2 to 3 times the targets of "cabrel and the fla
 Open items
 ----------
 
-- pdmode and the whole-converter power-on run outside CI, so pd_mode stays in signoff/pending although bad_codes is 0 at every point, and the two power-down faults are entries of signoff/converter.toml rather than signoff/flash5.toml.
+- trip, pdmode and the whole-converter power-on run outside CI, so offset16 and pd_mode stay in signoff/pending although they are met at every point run, and the two power-down faults are entries of signoff/converter.toml rather than signoff/flash5.toml.
+- On the default solver offset16 is run at two points, and pd_mode and the power-on at none. The other figures of the table with KLU stand until they are made again.
 - ``make converter-faults`` starts a clean run of the whole converter spec, ramp and speed included, before it judges the faults. It was stopped here, and the faults' verdicts rest on the two faulted runs and a separate clean run at tt.
-- offset16 in place lies 4 to 5 mV below the slice's own offset at the three points compared, not within 0.5 mV, because of the kick of the latches on VDIV and the taps. The slice or the divider must change, as for inl and rate.
+- offset16 in place lies 4 to 5 mV below the slice's own offset at the three points compared, not within 0.5 mV, because of the kick of the latches on VDIV and the taps, which the kickback bench now measures ("Whole converter"). The slice must change, as for inl and rate.
 - The widest off device alone does not account for pd_current. The count by size does.
 - The VDD ramp with PD high is not run on the whole converter.
 - No PD edge falls within 5 ns of a rising edge of CLK, where the pin latch closes, and mismatch is not simulated in any of these benches.
