@@ -128,7 +128,7 @@ Kickback bench
 
 benches/kickback.sp runs the whole flash5 twice with the same VIN waveform. The first run converts. The second holds CLK low, so the latches stay in reset and the converter only loads VDIV and the taps as it does between decisions. benches/post/kickback.py takes VDIV and every tap of the converting run less the same net of the quiet run. The divider's own settling after each step of VIN is in both runs and drops out, which a difference against DC would count as kick (finding V2 of the design review). benches/post/kickback.py also writes the deck (``--deck``), and a test fails while the committed deck differs.
 
-The clock runs as in the ramp bench, with rising edges at 0.5 µs plus whole microseconds and 5 ns edges. PD falls at 0.21 µs. After the seventh falling edge, which ends the wake-up count, VIN steps 30 ns after each rising edge through the pattern 0, 31, 0, 31, 8, 8, 8, 8, 0, 12, 12, 12, 12, 31, 8, 12, each at the centre of its code, so the code swings across the whole range and rests on the two codes of the flags. The run ends one period after the 16th decision, at 23.5 µs.
+The clock runs as in the ramp bench, with rising edges at 0.5 µs plus whole microseconds and 5 ns edges. PD falls at 0.21 µs. From the seventh rising edge on, VIN steps 30 ns after each rising edge through the pattern 0, 31, 0, 31, 8, 8, 8, 8, 0, 12, 12, 12, 12, 31, 8, 12, each at the centre of its code, so the code swings across the whole range and rests on the two codes of the flags. The first of the 16 decisions falls on the eighth rising edge, after the seventh falling edge has ended the wake-up count, and the run ends one period after the last, at 23.5 µs.
 
 .. list-table:: Figures
    :header-rows: 1
@@ -324,7 +324,7 @@ The supply current, the trips and the codes are within their rows at every point
 Results on the default solver
 -----------------------------
 
-The runs below used ``signoff sim signoff/converter.toml BENCH --schematic --corner C --at temp=T --at vdd=V``, one point a run, from a checkout of commit 2475445 whose ``minutes`` were raised for them (ramp 200, speed and pdmode 120, trip 90 and kickback 120), with five to eight runs sharing the 8 cores. The kickback figures at the three corners of its locked row come from the CI run of commit 51d6750 ("Cost"). The other points of these benches are not run yet, because the ramp's 12 points alone take about 13 core-hours (section Cost). The points chosen are those where the runs with KLU stalled or failed, and those where the kick was largest.
+The runs below used ``signoff sim signoff/converter.toml BENCH --schematic --corner C --at temp=T --at vdd=V``, one point a run, from a checkout of commit 2475445 whose ``minutes`` were raised for them (ramp 200, speed and pdmode 120, trip 90 and kickback 120), with five to eight runs sharing the 8 cores. The kickback figures at ss, 125 °C, 3.0 V and ff, −40 °C, 3.6 V come from the CI run of commit 51d6750 on a clean clone, which runs the bench at the three corners of its locked row. The other points of these benches are not run yet, because the ramp's 12 points alone take about 13 core-hours (section Cost). The points chosen are those where the runs with KLU stalled or failed, and those where the kick was largest.
 
 .. list-table::
    :header-rows: 1
@@ -474,7 +474,7 @@ The default solver costs more than KLU. The trip bench at tt, −40 °C, 3.0 V, 
      - 6
      - outside CI
 
-The ramp's 12 points therefore cost about 13 core-hours and the other whole-converter benches about as much again, about a core-day with ``make converter``, and more runs at once do not shorten it much, because the runs share the machine's memory bandwidth. The plan's budget of about 4,850 µs of converter time for a CI run that holds every row ("cabrel and the flash5 supply-sense converter", section Simulation and CI) would take about 30 core-hours at 22 s a µs.
+The ramp's 12 points therefore cost about 13 core-hours and the other whole-converter benches about as much again, about a core-day with ``make converter``, and more runs at once do not shorten it much, because the runs share the machine's memory bandwidth. The budget that "cabrel and the flash5 supply-sense converter" (section Simulation and CI) keeps for a CI run that holds every row, about 4,850 µs of converter time, would take about 30 core-hours at 22 s a µs.
 
 CI holds what fits in its 100 minutes on 2 cores. Moving the trip bench out of CI saved about 50 minutes on 2 cores at the default solver's cost, and the kickback bench's three runs at the corners of its locked row took its place. The rest of the kickback bench's 12 points, our row kick_decision, would add about 70 minutes more.
 

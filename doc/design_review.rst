@@ -150,7 +150,7 @@ The review of the changes worked cases through the fixes of S1 to S3 and through
 Review of the changes after the whole schematic
 -----------------------------------------------
 
-The first runs of the whole schematic showed the kick of the latches on VDIV and the taps, and whole-converter benches far dearer than planned. The review of the plan's answer confirmed the Gray bits and found five faults, all of which held. Runs that cover them are named where they exist.
+The first runs of the whole schematic showed the kick of the latches on VDIV and the taps, and whole-converter benches far dearer than planned. "cabrel and the flash5 supply-sense converter" gained a budget for the kick, the Gray encoder and a CI budget in microseconds of converter time. A review of those changes confirmed the Gray bits and found five faults, all of which held. Runs that cover them are named where they exist.
 
 .. list-table::
    :header-rows: 1
