@@ -42,17 +42,20 @@ study:
 
 # Runs the benches of signoff/converter.toml on the flash5 schematic, outside
 # CI: ramp, speed, pdmode, trip and kickback at the 12 points of their rows,
-# and the whole-converter power-on at the three corners. It takes about a
-# core-day on the default solver, and each run holds about 1.8 GB, so CORES
-# sets how many run at once. converter-faults plants the two power-down
-# faults.
+# the whole-converter power-on at the three corners, and the kickback bench
+# at tt, 27 C, 3.3 V, the one corner of its locked row not among the 12. It
+# takes about a core-day on the default solver, and each run holds about
+# 1.8 GB, so CORES sets how many run at once. converter-faults plants the
+# two power-down faults.
 CORES ?= $(shell nproc)
 converter: cells
-	mkdir -p build/converter build/converter_power_on
+	mkdir -p build/converter build/converter_power_on build/converter_kickback
 	signoff sim signoff/converter.toml ramp speed pdmode trip kickback --schematic -j $(CORES) --out build/converter \
 		--at temp=-40,125 --at vdd=3.0,3.6 2>&1 | tee build/converter/sim.out
 	signoff sim signoff/converter.toml converter_power_on --schematic -j $(CORES) --out build/converter_power_on \
 		--at ramp=1e-6,1e-3 2>&1 | tee build/converter_power_on/sim.out
+	signoff sim signoff/converter.toml kickback --schematic --out build/converter_kickback \
+		--corner tt --at temp=27 --at vdd=3.3 2>&1 | tee build/converter_kickback/sim.out
 
 converter-faults: cells
 	mkdir -p build/signoff
