@@ -148,7 +148,7 @@ The post script also prints, as comments, where each net's largest difference fe
 Where the benches run
 ---------------------
 
-The ramp and speed benches are in signoff/converter.toml, which includes signoff/flash5.toml and adds them, with the trip, power-down mode and power-on benches of "Power-down, taps and trip benches" and our row kick_decision. ``make converter`` runs them at the 12 points of their rows with ``signoff sim``. CI runs signoff/flash5.toml, which holds the flash5 cell and the kickback bench at the three corners of the locked row kickback, but not the others, so the locked rows inl, dnl, missing_codes, supply_current, bypass_trip, ratio_trip and rate fail there and stay in signoff/pending with the figures below. The cost section gives the reason.
+The ramp and speed benches are in signoff/converter.toml, which includes signoff/flash5.toml and adds them, with the kickback bench and our row kick_decision, and the trip, power-down mode and power-on benches of "Power-down, taps and trip benches". ``make converter`` runs them at the 12 points of their rows with ``signoff sim``. CI runs signoff/flash5.toml, which holds the flash5 cell but none of these benches, so the locked rows inl, dnl, missing_codes, supply_current, bypass_trip, ratio_trip and rate fail there and stay in signoff/pending with the figures below. The cost section gives the reason.
 
 Results on the schematic with KLU
 ---------------------------------
@@ -324,7 +324,7 @@ The supply current, the trips and the codes are within their rows at every point
 Results on the default solver
 -----------------------------
 
-The runs below used ``signoff sim signoff/converter.toml BENCH --schematic --corner C --at temp=T --at vdd=V``, one point a run, from a checkout of commit 2475445 whose ``minutes`` were raised for them (ramp 200, speed and pdmode 120, trip 90 and kickback 120), with five to eight runs sharing the 8 cores. The kickback figures at ss, 125 °C, 3.0 V and ff, −40 °C, 3.6 V come from the CI run of commit 51d6750 on a clean clone, which runs the bench at the three corners of its locked row. The other points of these benches are not run yet, because the ramp's 12 points alone take about 13 core-hours (section Cost). The points chosen are those where the runs with KLU stalled or failed, and those where the kick was largest.
+The runs below used ``signoff sim signoff/converter.toml BENCH --schematic --corner C --at temp=T --at vdd=V``, one point a run, from a checkout of commit 2475445 whose ``minutes`` were raised for them (ramp 200, speed and pdmode 120, trip 90 and kickback 120), with five to eight runs sharing the 8 cores. The kickback bench at ss, 125 °C, 3.0 V and tt, 27 °C, 3.3 V ran in a CI run of commit 51d6750 on 2 cores and was stopped after 20 minutes, unfinished, when that run was stopped (section Cost). The other points of these benches are not run yet, because the ramp's 12 points alone take about 13 core-hours (section Cost). The points chosen are those where the runs with KLU stalled or failed, and those where the kick was largest.
 
 .. list-table::
    :header-rows: 1
@@ -351,10 +351,10 @@ The runs below used ``signoff sim signoff/converter.toml BENCH --schematic --cor
      - largest excursion 946 mV (tap 19), VDIV −897 mV at a reset edge; at the decisions −0.28 to +3.02 mV, 10 of 16 outside ±1 mV
      - not run
    * - kickback, ss, 125 °C, 3.0 V
-     - KICK_SS
+     - not finished
      - not run
    * - kickback, ff, −40 °C, 3.6 V
-     - KICK_FF
+     - not run
      - not run
    * - kickback, ss, −40 °C, 3.0 V
      - largest excursion 825 mV (tap 19), VDIV −791 mV at a reset edge; at the decisions −0.55 to +3.17 mV, 13 of 16 outside ±1 mV
@@ -453,8 +453,8 @@ The default solver costs more than KLU. The trip bench at tt, −40 °C, 3.0 V, 
      - 23.5 µs converting and 23.5 µs quiet
      - 41 to 45 minutes beside 5 to 11 runs
      - 135
-     - 3 in CI, 12 outside
-     - CI and outside
+     - 13, the three corners and the 12 points
+     - outside CI
    * - trip
      - up to 22.7 µs
      - 508 s on one core, 690 to 740 s beside 5 to 8 runs
@@ -476,7 +476,7 @@ The default solver costs more than KLU. The trip bench at tt, −40 °C, 3.0 V, 
 
 The ramp's 12 points therefore cost about 13 core-hours and the other whole-converter benches about as much again, about a core-day with ``make converter``, and more runs at once do not shorten it much, because the runs share the machine's memory bandwidth. The budget that "cabrel and the flash5 supply-sense converter" (section Simulation and CI) keeps for a CI run that holds every row, about 4,850 µs of converter time, would take about 30 core-hours at 22 s a µs.
 
-CI holds what fits in its 100 minutes on 2 cores. Moving the trip bench out of CI saved about 50 minutes on 2 cores at the default solver's cost, and the kickback bench's three runs at the corners of its locked row took its place. The rest of the kickback bench's 12 points, our row kick_decision, would add about 70 minutes more.
+CI holds what fits in its 100 minutes on 2 cores, and on the default solver neither the trip bench nor the kickback bench does. A trip run costs 508 s of one core, so its 12 points would add about 50 minutes. The kickback bench's three runs at the corners of its locked row ran in a CI run of commit 51d6750 on a clean clone under ``taskset -c 0,1``: ``make test`` took 797 s and the cabrel configuration 450 s while two ramp runs shared the machine, the flash5 configuration reached the kickback bench 53 minutes after the start, and its first two runs, side by side on the two cores, had not finished their converting runs 20 minutes later, when the run was stopped. Three such runs on 2 cores take at least 60 minutes, so CI would have ended near 2 hours. Both benches therefore run from signoff/converter.toml, and CI runs pdown and taps.
 
 Two things set the cost, and both are for the next step rather than for the benches:
 

@@ -170,7 +170,7 @@ The first runs of the whole schematic showed the kick of the latches on VDIV and
      - A converter with no kick at all, converting a pattern between codes 0 and 31. Measured against DC, VDIV is still 10.6 mV short of a 775 mV step at the decision at ss, −40 °C, so kick_decision and the 2 mV kickback row fail on the divider's own settling.
      - high
      - Both figures are differences from a quiet run of the same VIN waveform with the clock stopped.
-     - benches/kickback.sp runs the pattern twice, converting and with CLK held low, and benches/post/kickback.py takes the difference on VDIV and every tap. tests/test_kickback.py shows that a converting run and a quiet run that differ only by the divider settling after steps of up to 775 mV, read on grids of 5 ns and 10 ns, give less than 0.1 mV. The kickback row runs in CI at the three corners, and kick_decision at the 12 points from signoff/converter.toml ("Whole converter", section Kickback bench).
+     - benches/kickback.sp runs the pattern twice, converting and with CLK held low, and benches/post/kickback.py takes the difference on VDIV and every tap. tests/test_kickback.py shows that a converting run and a quiet run that differ only by the divider settling after steps of up to 775 mV, read on grids of 5 ns and 10 ns, give less than 0.1 mV. The bench runs from signoff/converter.toml, at the three corners of the locked row kickback and at the 12 points of our row kick_decision ("Whole converter", section Kickback bench).
    * - V3
      - The reset kick lands about 490 ns before the next decision, and 5 to 10 % of it is left then. ±1 mV at the decision needs a reset kick of about 5 mV against 1.0 V today, and smaller latch inputs cannot give that within the offset budget.
      - high
@@ -180,7 +180,7 @@ The first runs of the whole schematic showed the kick of the latches on VDIV and
      - The CI table left out the kickback bench, the fft, the second simulation with the temperature law, the half-width fault's trip runs and the faulted copies' extraction, and with every lever at its best the schematic needed about 385 core-minutes against 120.
      - high
      - The budget is kept in microseconds of whole-converter simulation with every bench and fault in it, and rows that do not fit stay pending with their cost.
-     - "Whole converter" (section Cost) gives the cost of the whole-converter benches on the default solver. Trip and our row kick_decision moved out of CI for it, and their rows stay pending with their cost.
+     - "Whole converter" (section Cost) gives the cost of the whole-converter benches on the default solver. The trip and kickback benches moved out of CI for it, and offset16 stays pending with its cost.
    * - V5
      - The ramp at ss, 125 °C, 3.0 V made no progress for 25 minutes, and a staircase ended with "timestep too small" at a latch reset device's body node. A stalled run never reaches the 200-conversion bound, so one hung run could hold a core until CI stops.
      - medium

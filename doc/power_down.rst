@@ -102,7 +102,7 @@ Both rows run at the three corners at their own temperature and VDD. They are st
 Where the benches run
 ---------------------
 
-pdown and taps cost a minute or a few a run, and CI runs them at the 12 points of their rows in signoff/flash5.toml. A trip run took 508 s of one core on the default solver, so its 12 points would add about 50 minutes to CI on 2 cores, and the kickback bench, which CI runs at the three corners of its locked row, needs that room (section Cost). A pdmode run converts for about 24 periods of its 30.5 µs, and a power-on run for up to 30 µs. So trip, pdmode and the power-on bench live in signoff/converter.toml with the ramp and speed benches, and ``make converter`` runs them. The two power-down faults name our row pd_mode_tt of the pdmode bench, so they are [[fault]] entries of signoff/converter.toml, and ``make converter-faults`` plants them. The locked row pd_mode therefore stays in signoff/pending with its figures, although it is met at every point.
+pdown and taps cost a minute or a few a run, and CI runs them at the 12 points of their rows in signoff/flash5.toml. A trip run took 508 s of one core on the default solver, so its 12 points would add about 50 minutes to CI on 2 cores (section Cost). A pdmode run converts for about 24 periods of its 30.5 µs, and a power-on run for up to 30 µs. So trip, pdmode and the power-on bench live in signoff/converter.toml with the ramp and speed benches, and ``make converter`` runs them. The two power-down faults name our row pd_mode_tt of the pdmode bench, so they are [[fault]] entries of signoff/converter.toml, and ``make converter-faults`` plants them. The locked row pd_mode therefore stays in signoff/pending with its figures, although it is met at every point.
 
 Results on the schematic with KLU
 ---------------------------------
