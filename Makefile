@@ -41,7 +41,7 @@ study:
 	$(PYTHON) flash5/offset_study.py
 
 # Runs the benches of signoff/converter.toml on the flash5 schematic, outside
-# CI: ramp, speed, pdmode, trip and kickback at the 12 points of their rows,
+# CI: ramp, speed, pdmode, trip, kickback and bank at the 12 points of their rows,
 # the whole-converter power-on at the three corners, and the kickback bench
 # at tt, 27 C, 3.3 V, the one corner of its locked row not among the 12. It
 # takes about a core-day on the default solver, and each run holds about
@@ -50,7 +50,7 @@ study:
 CORES ?= $(shell nproc)
 converter: cells
 	mkdir -p build/converter build/converter_power_on build/converter_kickback
-	signoff sim signoff/converter.toml ramp speed pdmode trip kickback --schematic -j $(CORES) --out build/converter \
+	signoff sim signoff/converter.toml ramp speed pdmode trip kickback bank --schematic -j $(CORES) --out build/converter \
 		--at temp=-40,125 --at vdd=3.0,3.6 2>&1 | tee build/converter/sim.out
 	signoff sim signoff/converter.toml converter_power_on --schematic -j $(CORES) --out build/converter_power_on \
 		--at ramp=1e-6,1e-3 2>&1 | tee build/converter_power_on/sim.out

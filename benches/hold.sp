@@ -26,6 +26,20 @@ Vclkb clkb 0 pwl(0 {vdd} 0.1u {vdd} 0.101u 0 0.6u 0 0.601u {vdd}
 + 2.1u {vdd} 2.101u 0 2.6u 0 2.601u {vdd}
 + 7.1u {vdd} 7.101u 0 7.6u 0 7.601u {vdd}
 + 8.1u {vdd} 8.101u 0 8.6u 0 8.601u {vdd})
+* The input switches open 20 ns before each falling edge of CLKB and close
+* 20 ns after the rising edge, as the control logic's TRK does.
+Vtrk trk 0 pwl(0 {vdd} 0.079u {vdd} 0.080u 0 0.620u 0
++ 0.621u {vdd} 1.079u {vdd} 1.080u 0 1.620u 0
++ 1.621u {vdd} 2.079u {vdd} 2.080u 0 2.620u 0
++ 2.621u {vdd} 7.079u {vdd} 7.080u 0 7.620u 0
++ 7.621u {vdd} 8.079u {vdd} 8.080u 0 8.620u 0
++ 8.621u {vdd})
+Vtrkb trkb 0 pwl(0 0 0.079u 0 0.080u {vdd} 0.620u {vdd}
++ 0.621u 0 1.079u 0 1.080u {vdd} 1.620u {vdd}
++ 1.621u 0 2.079u 0 2.080u {vdd} 2.620u {vdd}
++ 2.621u 0 7.079u 0 7.080u {vdd} 7.620u {vdd}
++ 7.621u 0 8.079u 0 8.080u {vdd} 8.620u {vdd}
++ 8.621u 0)
 Vpd pd 0 pwl(0 0 2.8u 0 2.801u {vdd} 4.8u {vdd} 4.801u 0)
 Spd vdd vbp pd 0 pdswitch
 .model pdswitch sw vt = 1.5 vh = 0.1 ron = 1k roff = 1e12
@@ -40,7 +54,7 @@ Xmirror mirror vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 m=2
 Xmirrorc vbp vbc mirror vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 m=2
 Xbias vbc vbc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8
 
-Xdut inp inn clkb vbp vbc q qb vdd 0 comparator
+Xdut inp inn clkb trk trkb vbp vbc q qb vdd 0 comparator
 
 .control
 save v(q) v(qb) v(vdd)

@@ -18,6 +18,10 @@ Vdd vdd 0 {vdd}
 Vtap inn 0 {0.3 + tap * lsb}
 Vstep inp inn 0
 Vclkb clkb 0 pulse({vdd} 0 5n 0.5n 0.5n 100n 200n)
+* The input switches open 3 ns before the latch leaves reset, as TRK leads
+* CLKB in the control logic.
+Vtrk trk 0 pulse({vdd} 0 2n 0.5n 0.5n 100n 200n)
+Vtrkb trkb 0 pulse(0 {vdd} 2n 0.5n 0.5n 100n 200n)
 
 * BIAS
 * A current proportional to absolute temperature over a res_xhigh_po, as the
@@ -31,7 +35,7 @@ Xmirror mirror vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 m=2
 Xmirrorc vbp vbc mirror vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 m=2
 Xbias vbc vbc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8
 
-Xdut inp inn clkb vbp vbc q qb vdd 0 comparator
+Xdut inp inn clkb trk trkb vbp vbc q qb vdd 0 comparator
 
 .control
 save v(q) v(vdd) v(xdut.outa)

@@ -43,7 +43,7 @@ Vload load_drain 0 0.5
 * Smooth steps, because a hard step held ngspice's time step near 1 ns.
 Bup up 0 V = v(vdd) * 0.25 * (1 + tanh((i(vtail) - 0.4u) / 20n)) * (1 + tanh((v(vdd) - 2.3) / 10m))
 Bupn upn 0 V = v(vdd) - v(up)
-Xcontrol clk pd vrefp clkb ck biaspd forceb por vdd 0 control
+Xcontrol clk pd vrefp clkb trk trkb ck biaspd forceb por vdd 0 control
 Xoutputs vdd vdd vdd up up upn 0 ck forceb code0 code1 code2 code3 code4 bypass ratio23 vdd 0 outputs
 
 .control

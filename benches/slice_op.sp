@@ -15,6 +15,8 @@ Vdd vdd 0 {vdd}
 Vtap inn 0 0.325
 Vstep inp inn 0 ac 1
 Vclkb clkb 0 {vdd}
+Vtrk trk 0 {vdd}
+Vtrkb trkb 0 0
 
 * BIAS
 Bptat ptat 0 V = 1.0 * (temper + 273.15) / 300.15
@@ -26,7 +28,7 @@ Xmirror mirror vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 m=2
 Xmirrorc vbp vbc mirror vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 m=2
 Xbias vbc vbc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8
 
-Xdut inp inn clkb vbp vbc q qb vdd 0 comparator
+Xdut inp inn clkb trk trkb vbp vbc q qb vdd 0 comparator
 
 .control
 foreach tap 1 31

@@ -1,5 +1,6 @@
 * PMOS-input StrongARM latch. It evaluates while CLKB is low and resets both
-* outputs to VSS while CLKB is high. OUTP rises when INP is above INN.
+* outputs, both inner nodes and the tail to VSS while CLKB is high. OUTP
+* rises when INP is above INN.
 .subckt latch INP INN OUTP OUTN CLKB VDD VSS
 Xtail tail CLKB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
 
@@ -18,4 +19,10 @@ Xrn OUTN CLKB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8
 Xrp OUTP CLKB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8
 Xrl left CLKB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8
 Xrr right CLKB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8
+
+* tail reset
+* The tail joins the inner nodes in reset, so every node of the latch starts
+* each decision from VSS and the charge on INP and INN comes back unchanged.
+Xtl tail CLKB left VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8
+Xtr tail CLKB right VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8
 .ends

@@ -43,6 +43,15 @@ proc cells::strap_to_track {pad y} {
     cabrel::via1 [cabrel::mid $px1 $px2] $y
 }
 
+# The first source strap of the input row at or past x towards the centre,
+# in left-half coordinates.
+proc cells::tail_source {sd x} {
+    for {set k 1} {$k < [llength $sd] - 1} {incr k 2} {
+        if {[lindex $sd $k] >= $x} { return [lindex $sd $k] }
+    }
+    error "latch: no source strap of the input row lies past $x"
+}
+
 # LATCH
 proc cells::latch {} {
     set units 4
@@ -142,14 +151,15 @@ proc cells::latch {} {
 
     # CROSS-COUPLED PAIRS AND RESET
     # Each side is one column of an nmos under a pmos on one gate, and a row
-    # of two reset nmos beside it. The pmos source sits under the input row's
+    # of three reset nmos beside it, the third joining the tail to the inner
+    # node. The pmos source sits under the input row's
     # outermost drain of its own side and rises to meet its strap.
     set cross_x0 [expr {$own - $end}]
     set cross_width [cabrel::row_width $cross_l 1]
     set outer $own
     set inner [expr {$cross_x0 + $cross_width - $end}]
     set reset_x0 [expr {$cross_x0 + $cross_width + [cabrel::rule difftap.15a]}]
-    set reset_width [cabrel::row_width $reset_l 2]
+    set reset_width [cabrel::row_width $reset_l 3]
     set well [cabrel::rule difftap.17]
     set side_tap [expr {$in_x0 - [cabrel::ring_space nwell]}]
     set vss_top [expr {-[cabrel::rule difftap.15b]}]
@@ -169,14 +179,24 @@ proc cells::latch {} {
         cabrel::sd_strap_up [expr {$side * $inner}] $py1 $py2 [expr {$py2 + $m15}]
         side_rect $side metal1 [expr {$inner - $wide}] $ny2 [expr {$inner + $wide}] $py1
 
-        set reset [side_row $side nmos $reset_x0 0 $reset_w $reset_l 2]
-        lassign [dict get $reset sd] output ground own_node
+        set reset [side_row $side nmos $reset_x0 0 $reset_w $reset_l 3]
+        lassign [dict get $reset sd] output ground own_node tail_node
         lassign [dict get $reset contact] ry1 ry2
         cabrel::sd_strap [expr {$side * $output}] $ry1 $ry2 [expr {$ry1 - $m15}]
         side_rect $side metal1 [expr {$inner - $wide}] [expr {$ry1 - $m15}] [expr {$output + $wide}] [expr {$ry2 + $m15}]
         cabrel::sd_strap [expr {$side * $ground}] $ry1 $ry2 $vss_bottom
         cabrel::sd_strap_up [expr {$side * $own_node}] $ry1 $ry2 [expr {$own_bus + $half}]
         cabrel::via1 [expr {$side * $own_node}] $own_bus
+        # The tail reset rises beside the cross-coupled pmos, jogs towards
+        # the centre to a source strap of the input row, which is tail
+        # already, and runs up with it, clear of the drain straps between
+        # the buses.
+        set riser [tail_source $sd $tail_node]
+        set turn [expr {$p_top + $m15 + $wide}]
+        cabrel::sd_strap_up [expr {$side * $tail_node}] $ry1 $ry2 [expr {$turn + $wide}]
+        side_rect $side metal1 [expr {min($tail_node, $riser) - $wide}] [expr {$turn - $wide}] \
+            [expr {max($tail_node, $riser) + $wide}] [expr {$turn + $wide}]
+        side_rect $side metal1 [expr {$riser - $wide}] [expr {$turn - $wide}] [expr {$riser + $wide}] [expr {$tail_bus + $half}]
         foreach span [dict get $reset gates] {
             lappend reset_pads [side_pad $side $span $reset_w]
         }

@@ -3,16 +3,18 @@ Comparator slice
 
 The converter has one comparator slice per ladder tap, 31 in a column. Each
 slice compares VDIV with its tap on the rising edge of CLK and holds the
-answer as the thermometer bit t_k until the next decision. The schematic is
-flash5/comparator.spice. Its sizes come from flash5/sizing.param, and
+answer as the thermometer bit t_k until the next decision. Switches part the
+latch from the preamp while it decides and resets, so that the latch's swing
+stays off VDIV and the taps. The schematic is flash5/comparator.spice. Its sizes come from flash5/sizing.param, and
 tests/test_comparator.py fails while the two differ. The slice is not laid
 out yet.
 
 Design
 ------
 
-The slice is a preamp, a StrongARM latch with a PMOS input pair, an inverter
-on each latch output and an SR latch of two NAND gates.
+The slice is a preamp, a switch from each preamp output to the latch, a
+StrongARM latch with a PMOS input pair, an inverter on each latch output and
+an SR latch of two NAND gates.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -29,6 +31,12 @@ on each latch output and an SR latch of two NAND gates.
    * - CLKB
      - input
      - latch clock, evaluating while low, so the decision falls on the rising edge of CLK
+   * - TRK
+     - input
+     - input switches closed while high; falls before CLKB falls and rises after CLKB rises
+   * - TRKB
+     - input
+     - complement of TRK, for the dummy switches
    * - VBP
      - input
      - gate of the tail source, from the bias cell
@@ -60,9 +68,18 @@ on each latch output and an SR latch of two NAND gates.
    * - loads
      - res_xhigh_po to VSS, two
      - 0.69 × 317, 1 MΩ
+   * - tail capacitor
+     - cap_mim_m3_1 from the pair's common source to VSS
+     - 8 × 8, about 0.14 pF
+   * - input switches
+     - nfet_g5v0d10v5 from outa and outb to the latch inputs ina and inb
+     - 0.84 / 0.5
+   * - dummy switches
+     - nfet_g5v0d10v5 with drain and source shorted, one on each of outa, outb, ina and inb, gate on TRKB
+     - 0.42 / 0.5
    * - latch (cells/latch.spice)
-     - input pair, cross-coupled pmos and nmos, tail switch, four resets
-     - 48 / 1, 8 / 1, 8 / 1, 2 / 2, 1 / 0.8
+     - input pair, cross-coupled pmos and nmos, tail switch, four resets, two tail resets
+     - 48 / 1, 8 / 1, 8 / 1, 2 / 2, 1 / 0.8, 1 / 0.8
    * - inverters (cells/inverter.spice)
      - pmos and nmos
      - 2 / 0.8 and 1 / 0.8
@@ -74,30 +91,240 @@ The tail carries 1 µA at tt and 27 °C and follows the constant-gm law that
 the sizing assumed, a current proportional to absolute temperature over a
 res_xhigh_po resistance. The loads then set an output common mode of 0.5 V
 at 27 °C, 0.39 V at −40 °C and 0.66 V at 125 °C. Every device that is off in
-power-down has L of 0.8 µm or more.
+power-down has L of 0.8 µm or more. The input switches are on in power-down
+and the dummies have no channel path, so both are drawn at 0.5 µm.
 
 Operation
 ---------
 
-- While CLKB is high the latch's tail switch is off and its four resets hold
-  both outputs and both internal drains at VSS. The inverters then hold both
-  NAND inputs high, so the SR latch keeps the last decision.
-- When CLKB falls, the latch amplifies the preamp's differential output and
-  one output rises to VDD. Its inverter pulls one NAND input low and sets or
-  resets Q. With a quarter LSB at the input after the preamp's least gain of
-  5.81, the latch cell decides in 7.6 ns at ss and −40 °C and in 9.9 ns at
-  ss and 125 °C on its extracted layout, against 20 ns allowed.
-- In power-down VBP goes to VDD and the gated clock holds CLKB high, as the
-  hold bench drives them, so the preamp draws no current and the slice keeps
-  its output.
+- While CLKB is high the latch's tail switch is off and its resets hold both
+  outputs, both internal drains and the tail at VSS. The inverters then hold
+  both NAND inputs high, so the SR latch keeps the last decision. TRK is
+  high, and the latch inputs ina and inb follow outa and outb.
+- TRK falls first and the switches open, so ina and inb hold the preamp's
+  output at that instant, which is the sampling instant of the converter.
+- When CLKB falls, the latch amplifies the held difference and one output
+  rises to VDD. Its inverter pulls one NAND input low and sets or resets Q.
+  The latch's swing throws ina and inb by more than a volt, but not outa and
+  outb. With a quarter LSB at the input after the preamp's least gain of
+  5.81, the latch cell decides in 10.5 ns at ss and −40 °C and in 13.1 ns at
+  ss and 125 °C on its extracted layout, against 20 ns allowed (row
+  latch_decision of `signoff run signoff/cabrel.toml`). Its tail now starts
+  each decision from VSS, which costs about 3 ns against the first latch.
+- CLKB rises and the latch returns to reset. Every node of the latch then
+  stands where it stood when TRK fell, so ina and inb come back to the
+  charge they held. TRK rises only after that, and the switches close on
+  almost no difference.
+- In power-down VBP goes to VDD and the gated clock holds CLKB high with TRK
+  high, as the hold bench drives them, so the preamp draws no current and
+  the slice keeps its output.
+
+Kick
+----
+
+The first slice hung the latch's gates straight on outa and outb, which sit
+on 1 MΩ loads. When CLKB fell, the latch's tail and inner nodes rose by most
+of VDD and threw outa and outb up by about a volt through the gates of its
+48 µm input devices. The pair's drains came up to its sources, the pair
+starved, and its common source and gates carried the step to VDIV and the
+tap. The reset threw it all the other way. On the bank the kick on VDIV was
++523 mV at the evaluate edge and −1.02 V at the reset edge at ss, 125 °C,
+3.0 V, tap 1, and 17.6 mV of it was left at the next decision.
+
+We tried the candidates on the bank of 31 slices with the divider, the
+ladder and the bias cell, VIN a quarter LSB above tap 1 or tap 31, judged in
+the second period of a 1 MHz clock against the operating point with every
+latch in reset. The clocks came from ideal sources for these runs: CLKB with
+2 ns edges and, where there are switches, TRK falling 5 ns before CLKB and
+rising 22 ns after it, with TRKB its exact complement. The probe deck and
+the candidate netlists are kept in flash5/kick_study/.
+
+.. list-table:: Candidates on the bank, VDIV less its operating point (mV)
+   :header-rows: 1
+
+   * - Slice
+     - Point, tap
+     - Evaluate
+     - Reset
+     - Left at the decision
+   * - first slice
+     - ss, 125 °C, 3.0 V, 1
+     - +523
+     - −1018
+     - +17.6
+   * - pmos source follower between each output and the latch, 0.5 µA each
+     - ss, 125 °C, 3.0 V, 1
+     - +75
+     - −270
+     - −6.7
+   * - switches 1 / 0.8 µm, no dummies
+     - ss, 125 °C, 3.0 V, 1
+     - −36
+     - −58
+     - −48, the switch's own charge as it opens
+   * - switches with half-width dummies on outa and outb
+     - ss, 125 °C, 3.0 V, 1
+     - −29.3
+     - −26.5
+     - −0.22
+   * - the same, dummies also on ina and inb, latch tail reset
+     - ss, 125 °C, 3.0 V, 1
+     - −24.5
+     - −27.5
+     - +0.04
+   * - the same
+     - ff, 125 °C, 3.6 V, 1
+     - −35.2
+     - −45.2
+     - +0.18
+   * - the same with a cascode on each drain of the pair, own n-well
+     - ss, 125 °C, 3.0 V, 1
+     - −12.5
+     - −13.9
+     - +0.07
+   * - dummies on both sides, latch tail reset, 0.25 pF tail capacitor
+     - ss, 125 °C, 3.0 V, 1
+     - −5.9
+     - −6.2
+     - +0.02
+   * - the same
+     - ff, 125 °C, 3.6 V, 1
+     - −10.1
+     - −10.6
+     - +0.03
+   * - the same with a 1 pF tail capacitor
+     - ss, 125 °C, 3.0 V, 1
+     - −5.0
+     - −5.1
+     - −0.01
+   * - the same
+     - ff, 125 °C, 3.6 V, 1
+     - −8.1
+     - −8.3
+     - +0.09
+   * - the same
+     - ss, −40 °C, 3.0 V, 1 and 31
+     - −1.0, −0.7
+     - −1.4, −1.1
+     - +0.02, +0.01
+   * - 0.25 pF tail capacitor and the cascode
+     - ss, 125 °C, 3.0 V, 1
+     - −3.9
+     - −4.3
+     - +0.01
+   * - the same
+     - ff, 125 °C, 3.6 V, 1
+     - −5.6
+     - −7.4
+     - −0.00
+   * - chosen: switches 0.84 / 0.5 µm, dummies on both sides, the latch cell's tail reset, 0.15 pF tail capacitor
+     - ss, 125 °C, 3.0 V, 1
+     - −3.5
+     - −3.7
+     - +0.01
+   * - the same
+     - ff, 125 °C, 3.6 V, 1
+     - −6.0
+     - −6.4
+     - −0.00
+
+The evaluate window begins 10 ns before TRK falls and so holds the
+switches' own kick as they open. Each row is one run of
+`python3 flash5/kick_study/probe.py CANDIDATE POINT TAP`; the first four
+runs of the study read the kick against a second run with the clock stopped
+instead of the operating point, which gives the same figure for a VIN held
+still.
+
+What the runs show:
+
+- A follower parts the latch from outa only while it conducts. The reset
+  edge pulls the follower's source down, the follower turns off, and its
+  0.5 µA source needs most of a period to recover.
+- Switches part the latch completely. With them the latch's own kick on
+  VDIV is under 1.5 mV, and what is left comes from the switches. An nfet
+  switch throws its channel charge onto outa and outb as it opens and takes
+  it back as it closes, 110 to 140 mV at 1 / 0.8 µm.
+- A dummy of half the switch's width, shorted and driven by TRKB, takes that
+  charge back on its side. It takes it back a little late, because the
+  device that leaves the on state couples through its channel and the one
+  that enters through its overlap only, so a dip of 30 to 60 mV on outa and
+  outb for about a nanosecond stays at each TRK edge.
+- Between TRK falling and rising again, the latch's tail used to float,
+  decaying from VDD for the whole reset phase. When the switches closed
+  20 ns after reset, ina and inb stood 110 mV above outa, and the charge they
+  shared with outa moved VDIV by 23 mV for tens of nanoseconds. A reset of
+  the tail, two 1 / 0.8 µm nfets from the tail to the inner nodes, puts
+  every node of the latch at VSS in reset, so ina and inb return to the
+  charge they held within 2 mV.
+- A step on both outa and outb reaches VDIV through the pair's gate-drain
+  capacitance, and through its common source, which carries the n-well and
+  the gate-source capacitance. Without help 0.42 of the step arrives at
+  VDIV. A capacitor from the common source to VSS holds that node through a
+  nanosecond step and cuts the kick by four with 0.25 pF, but only to 5 mV
+  with 1 pF, because the gate-drain capacitance of 31 pairs still couples
+  outa to VDIV directly.
+- A cascode on each drain of the pair, in its own n-well, halves what is
+  left. It costs a second n-well a side, and by the estimate of "cabrel and
+  the flash5 supply-sense converter" (Kick) it leaves the pair about 0.3 V of
+  drain-source voltage at VDIV = 0.325 V, where the slice now has 0.63 V at
+  ff, 125 °C, 3.6 V.
+- Smaller switches throw less charge: the chosen 0.84 / 0.5 µm switches
+  with a 0.15 pF tail capacitor kick less than 1 / 0.8 µm switches with
+  0.25 pF.
+
+We chose the switches with dummies on both sides, the latch's tail reset and
+the tail capacitor, without the cascode. The tail capacitor is the largest
+that flash5/sizing.py allows: the least tail current must slew it across the
+775 mV between code centres 0 and 31 at VDIV in 250 ns, which gives 8 × 8 µm
+(0.15 pF at ss, −40 °C). The switches are the narrowest whose dummies can be
+drawn at half width, 0.84 / 0.5 µm. Their time constant into the latch input
+is 0.19 ns at most, and their overdrive at least 1.40 V, at the preamp's
+output at taps 1 and 31 ("Comparator and resistor sizes").
+
+The control logic makes TRK and TRKB from the gated clock ("Control logic
+and power-on reset"). TRK falls a few gates after CLK rises, and CLKB falls
+only after an RC delay. CLKB rises a few gates after CLK falls, and TRK rises
+after the same delay. TRKB runs one inverter ahead of TRK.
+
+Hand calculation of the kick
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The evaluate edge of the chosen slice at ss, 125 °C, 3.0 V, tap 1, worked by
+hand and checked against `python3 flash5/kick_study/probe.py chosen ss125 1
+--hold`, the probe with ideal clocks and the latches held in reset, so that
+only the switches move. It prints outa, ina and the common source of slice 1
+where VDIV moves most.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Link
+     - By hand
+     - Probe
+   * - While TRK falls from 3.0 V to where the switch stops conducting, 1.60 V (its overdrive is 1.40 V there, "Comparator and resistor sizes"), the switch couples the fall onto outa and ina together through its channel, 0.84 × 0.5 µm at 2.94 fF/µm², and its two overlaps, 0.84 µm at 0.368 fF/µm each (the kit's cgdo and the fringe): 1.85 fF, 2.59 fC. The dummies on outa and ina are off then and take back only through their overlaps, four of 0.42 µm, over TRKB's first 1.4 V: 0.87 fC. The net 1.72 fC lands on outa (22 fF of load, 12 fF of the pair's drain, 1 fF of switch and dummy) and ina (35 fF of the latch input device's overlaps).
+     - 1.72 fC / 70 fF = 24.6 mV down
+     - outa 19.5 mV and ina 16.1 mV down
+   * - outa and outb reach VDIV through the gate overlap of the pair, 10 µm at 0.368 fF/µm a side, 228 fF for the 31 slices, against the 1.975 pF of VDIV that the sizing counts.
+     - 228 / 2203 = 0.103 of the step
+     - 3.54 / 19.5 = 0.18
+   * - VDIV
+     - 2.5 mV down
+     - 3.54 mV down
+
+The hand figure is 1.4 times below the probe's, inside the factor of 2. The
+first link is 1.3 times high, because the dummies begin to conduct before
+TRK's fall is over. The second is 1.8 times low, because it leaves out the
+path through the common source, which moved 1.2 mV in the probe, a third of
+VDIV's step, and the pair's intrinsic gate-drain charge.
 
 Offset
 ------
 
-The preamp's outputs sit on 1 MΩ loads, and the latch kicks both of them by
-about 1 V when its tail switch closes. Any capacitance that one output
-carries and the other does not turns that kick into offset, and the latch's
-own mismatch changes the kick on each side. Four choices follow from it.
+In the first slice the preamp's outputs sat on 1 MΩ loads, and the latch
+kicked both of them by about 1 V when its tail switch closed. Any
+capacitance that one output carried and the other did not turned that kick
+into offset, and the latch's own mismatch changed the kick on each side.
+Four choices followed from it, made before the input switches came in.
 
 - The input pair is cabrel's ABBA pair with its gates paired on their
   drains, so both drains cover the same diffusion and the dummies sit on the

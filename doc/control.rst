@@ -21,6 +21,12 @@ The control logic of flash5 retimes PD, gates the conversion clock, switches the
    * - CLKB
      - output
      - latch clock of the 31 slices, high (reset) while the clock is gated
+   * - TRK
+     - output
+     - input switches of the 31 slices, closed while high; high while the clock is gated
+   * - TRKB
+     - output
+     - complement of TRK for the slices' dummy switches
    * - CK
      - output
      - register clock, the gated CLK; registers take D on its falling edge
@@ -41,7 +47,9 @@ Normal operation
 ----------------
 
 - A latch at the CLK pin, open while CLK is low, retimes PD to PDR. PDR can change only in the low phase, so the gate CK = CLK · ¬PDR never cuts a high phase short. CLKB and CK come from the gated clock through their buffers, four inverters in parallel for the 31 latches and two for the registers.
-- While PDR is high the slices sit in reset and the register clock is still, so the clock buffers do not switch in power-down.
+- The slices' input switches must open before the latches leave reset and close only once they are back in it. The gated clock's inverse, early, is delayed by an inverter, a 0.35 × 100 µm res_xhigh_po and a 4 / 4 µm nfet gate, and a second inverter, to give late. TRK is early and late, taken one NAND gate and one inverter after early, and TRKB is the NAND gate's output. CLKB is early or late, through a NOR gate and the four buffers. So TRK falls two gates after CLK rises and CLKB falls only after the RC delay, and CLKB rises two gates after CLK falls and TRK after the RC delay. A chain of inverters would give under 2 ns at ff, where the latch's resets take about 3 ns to clear its inner nodes. The bank bench measures both margins (rows track_lead and track_lag, "Comparator slice", section Kick).
+- TRK also stays high until the third stage of the wake-up counter rises, three falling edges after PD, PDR and POR have cleared. The bias overshoots as it starts, and at tt, −40 °C, 3.6 V it drove the preamp outputs to 3.0 V and VDIV to 1.57 V in the first period. When the switches first closed again, 2.8 V was shared between outa and the latch input, and the ramp bench, whose solver step is limited to 50 ns, lost the solution there (tap 1 at 22 V, stopped by the guard). The same start with a 5 ns limit ran through. The first real decision comes four periods after the switches begin to open.
+- While PDR is high the slices sit in reset with their switches closed and the register clock is still, so the clock buffers do not switch in power-down.
 - The output registers are seven of the drawn flip-flops. The five CODE registers are forced high through SN and the two flag registers low through RN, so FORCEB low gives CODE 31 with both flags low without a clock.
 - FORCEB is low while PD or POR is high, and until the wake-up counter has run out. The counter is a shift register of six flip-flops clocked by CK and cleared by PD, PDR and POR. Its last stage rises on the sixth falling edge after all three have cleared, so the seventh falling edge registers the first real code. N is therefore 7.
 - BIASPD is PDR or POR. The bias is off in power-down and while the reset asserts, so it always starts from zero current at a VDD above release.

@@ -20,8 +20,8 @@ flash5/flash5.spice is the top level of flash5. It joins cabrel's divider and la
      - 0 (34 res_xhigh_po)
    * - Xcomparator1 to Xcomparator31
      - comparator
-     - INP on VDIV, INN on TAPk, Q on Tk
-     - 35 each, 1,085 in all
+     - INP on VDIV, INN on TAPk, Q on Tk, clocked by CLKB, TRK and TRKB
+     - 43 each, 1,333 in all
    * - Xencoder
      - encoder
      - T1 to T31 in, D0 to D4, BYPASSD and RATIO23D out
@@ -32,14 +32,14 @@ flash5/flash5.spice is the top level of flash5. It joins cabrel's divider and la
      - 196
    * - Xcontrol
      - control
-     - CLK, PD and VREFP in, CLKB, CK, BIASPD, FORCEB and POR out
-     - 245
+     - CLK, PD and VREFP in, CLKB, TRK, TRKB, CK, BIASPD, FORCEB and POR out
+     - 264
    * - Xbias
      - bias
      - BIASPD in, VBP and VBC out
      - 49
 
-In all the converter has 3,373 transistors, 108 res_xhigh_po resistors and the 13 MIM units of the power-on reset. ngspice solves 18,709 equations for it, about five a transistor, because the kit's device models add inner nodes (their body resistor network among them). One ngspice process holds about 1.8 GB.
+In all the converter has 3,640 transistors, 109 res_xhigh_po resistors and 44 MIM capacitors, the 13 units of the power-on reset and a tail capacitor in each slice. The comparator slice gained eight transistors and the capacitor, and the control logic 19 transistors and a resistor, for the input switches that keep the latches' kick off VDIV ("Comparator slice", section Kick). Before that change ngspice solved 18,709 equations for 3,373 transistors, about five a transistor, because the kit's device models add inner nodes (their body resistor network among them). One ngspice process holds about 1.8 GB.
 
 Ramp bench
 ----------

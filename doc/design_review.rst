@@ -165,7 +165,7 @@ The first runs of the whole schematic showed the kick of the latches on VDIV and
      - Near code 1 at 125 °C the latch throws outa about 1 V above a cascode's source, so a cascode on the pair conducts backwards and the pair still starves. With its well on VDD the cascode leaves the pair no VSD at all.
      - high
      - The latch's gates are parted from outa and outb, by switches, followers or a double-tail latch. A cascode in its own well only helps beside that, and every candidate is judged at taps 1 and 31 at 125 °C.
-     - Not built yet. The kickback bench, benches/kickback.sp, is the bench that the candidates will be judged on.
+     - Switches part the latch's gates from outa and outb while it decides and resets ("Comparator slice", section Kick). The candidates, followers and switches with and without a cascode in its own well among them, ran on the bank of 31 slices at tap 1 at ss and ff, 125 °C (`python3 flash5/kick_study/probe.py`), and the chosen slice runs on the bank bench, benches/bank.sp, at taps 1 and 31 at the 12 points (`signoff sim signoff/converter.toml bank --schematic --at temp=-40,125 --at vdd=3.0,3.6`).
    * - V2
      - A converter with no kick at all, converting a pattern between codes 0 and 31. Measured against DC, VDIV is still 10.6 mV short of a 775 mV step at the decision at ss, −40 °C, so kick_decision and the 2 mV kickback row fail on the divider's own settling.
      - high
@@ -175,7 +175,7 @@ The first runs of the whole schematic showed the kick of the latches on VDIV and
      - The reset kick lands about 490 ns before the next decision, and 5 to 10 % of it is left then. ±1 mV at the decision needs a reset kick of about 5 mV against 1.0 V today, and smaller latch inputs cannot give that within the offset budget.
      - high
      - Candidates are chosen by the kick on VDIV at each edge, at most 5 mV, before the offset is run.
-     - Not built yet. benches/post/kickback.py prints the largest rise and fall of VDIV and of every tap against the quiet run, which are the kicks at the evaluate and the reset edges.
+     - The candidate table of "Comparator slice" (section Kick) gives the kick on VDIV at each edge for every candidate, and the rows kick_evaluate and kick_reset of signoff/converter.toml hold the chosen slice to 5 mV at each edge at the 12 points, with kick_residual printed at the decision. The latch's own kick is under 1.5 mV at both edges; what is left is the switches' charge as TRK moves, up to 9.7 mV at the reset edge at tt, 125 °C, so the 5 mV is not met there.
    * - V4
      - The CI table left out the kickback bench, the fft, the second simulation with the temperature law, the half-width fault's trip runs and the faulted copies' extraction, and with every lever at its best the schematic needed about 385 core-minutes against 120.
      - high

@@ -38,6 +38,13 @@ Method
   this term, judges the latch.
 - The schematic preamp is symmetric, so its systematic offset reads zero here.
   The latch's and the layout's systematic offsets come from the slice benches.
+- Each input switch is sized at the chosen preamp's output at taps 1 and 31, that
+  is at VDIV = 0.325 V and 1.075 V, gate at VDD. Its on-resistance into the latch
+  input must be fast beside the preamp output, and its overdrive must leave room
+  for the slow corner's threshold. The dummies are half its width.
+- The tail capacitor is the largest that the least tail current slews across the
+  step between code centres 0 and 31 at VDIV in a quarter of a period. The kick it
+  holds off VDIV is judged on the bank, not here.
 
 .. list-table:: Kit constants
    :header-rows: 1
@@ -113,7 +120,7 @@ Method
      - 1.124
      - 1.487
      - 55.1
-     - 55.6
+     - 58.1
      - 2.246
    * - tt -40 C 3.0 V
      - 31
@@ -123,7 +130,7 @@ Method
      - 1.873
      - 0.739
      - 54.7
-     - 55.4
+     - 57.9
      - 2.246
    * - tt -40 C 3.6 V
      - 1
@@ -133,7 +140,7 @@ Method
      - 1.124
      - 2.087
      - 55.1
-     - 53.8
+     - 56.3
      - 2.246
    * - tt -40 C 3.6 V
      - 31
@@ -143,7 +150,7 @@ Method
      - 1.873
      - 1.339
      - 54.7
-     - 53.6
+     - 56.2
      - 2.246
    * - tt 125 C 3.0 V
      - 1
@@ -153,7 +160,7 @@ Method
      - 0.653
      - 1.684
      - 58.1
-     - 55.6
+     - 58.0
      - 2.271
    * - tt 125 C 3.0 V
      - 31
@@ -163,7 +170,7 @@ Method
      - 1.401
      - 0.936
      - 57.4
-     - 55.4
+     - 57.8
      - 2.271
    * - tt 125 C 3.6 V
      - 1
@@ -173,7 +180,7 @@ Method
      - 0.653
      - 2.284
      - 58.1
-     - 53.8
+     - 56.2
      - 2.271
    * - tt 125 C 3.6 V
      - 31
@@ -183,7 +190,7 @@ Method
      - 1.401
      - 1.536
      - 57.4
-     - 53.7
+     - 56.1
      - 2.271
    * - ss -40 C 3.0 V
      - 1
@@ -193,7 +200,7 @@ Method
      - 1.157
      - 1.455
      - 54.4
-     - 65.5
+     - 68.1
      - 2.243
    * - ss -40 C 3.0 V
      - 31
@@ -203,7 +210,7 @@ Method
      - 1.905
      - 0.707
      - 54.0
-     - 65.3
+     - 67.9
      - 2.243
    * - ss -40 C 3.6 V
      - 1
@@ -213,7 +220,7 @@ Method
      - 1.157
      - 2.055
      - 54.4
-     - 63.3
+     - 66.0
      - 2.243
    * - ss -40 C 3.6 V
      - 31
@@ -223,7 +230,7 @@ Method
      - 1.905
      - 1.307
      - 54.0
-     - 63.1
+     - 65.8
      - 2.243
    * - ss 125 C 3.0 V
      - 1
@@ -233,7 +240,7 @@ Method
      - 0.681
      - 1.656
      - 57.4
-     - 65.5
+     - 67.9
      - 2.266
    * - ss 125 C 3.0 V
      - 31
@@ -243,7 +250,7 @@ Method
      - 1.429
      - 0.908
      - 56.8
-     - 65.3
+     - 67.7
      - 2.266
    * - ss 125 C 3.6 V
      - 1
@@ -253,7 +260,7 @@ Method
      - 0.681
      - 2.256
      - 57.4
-     - 63.4
+     - 65.9
      - 2.266
    * - ss 125 C 3.6 V
      - 31
@@ -263,7 +270,7 @@ Method
      - 1.429
      - 1.508
      - 56.8
-     - 63.2
+     - 65.7
      - 2.266
    * - ff -40 C 3.0 V
      - 1
@@ -273,7 +280,7 @@ Method
      - 1.094
      - 1.518
      - 55.8
-     - 46.2
+     - 48.6
      - 2.251
    * - ff -40 C 3.0 V
      - 31
@@ -283,7 +290,7 @@ Method
      - 1.842
      - 0.770
      - 55.5
-     - 46.1
+     - 48.4
      - 2.251
    * - ff -40 C 3.6 V
      - 1
@@ -293,7 +300,7 @@ Method
      - 1.094
      - 2.118
      - 55.8
-     - 44.7
+     - 47.1
      - 2.251
    * - ff -40 C 3.6 V
      - 31
@@ -303,7 +310,7 @@ Method
      - 1.842
      - 1.370
      - 55.5
-     - 44.5
+     - 47.0
      - 2.251
    * - ff 125 C 3.0 V
      - 1
@@ -313,7 +320,7 @@ Method
      - 0.628
      - 1.709
      - 58.9
-     - 46.2
+     - 48.5
      - 2.278
    * - ff 125 C 3.0 V
      - 31
@@ -323,7 +330,7 @@ Method
      - 1.376
      - 0.961
      - 58.1
-     - 46.1
+     - 48.3
      - 2.278
    * - ff 125 C 3.6 V
      - 1
@@ -333,7 +340,7 @@ Method
      - 0.628
      - 2.309
      - 58.9
-     - 44.8
+     - 47.0
      - 2.278
    * - ff 125 C 3.6 V
      - 31
@@ -343,7 +350,7 @@ Method
      - 1.376
      - 1.561
      - 58.1
-     - 44.6
+     - 46.9
      - 2.278
 
 .. list-table:: Input node and trips
@@ -359,7 +366,7 @@ Method
      - 1.975 pF
      - 2 pF
    * - step left after one period, ss -40 C 3.0 V, tap 1
-     - 13.66 / 1000
+     - 13.90 / 1000
      - 15.62 / 1000
    * - trip at 2.5 V, 3 sigma and 8.9 mV systematic
      - 47.9 mV
@@ -367,3 +374,19 @@ Method
    * - trip at 3 V, 3 sigma and 8.9 mV systematic
      - 49.6 mV
      - 60 mV
+
+.. list-table:: Input switches and tail capacitor
+   :header-rows: 1
+
+   * - Part
+     - Figure at the worst point
+     - Limit
+   * - input switch, 0.84 / 0.5 um, dummies 0.42 um
+     - 0.19 ns into the latch, ff 125 C 3.0 V, tap 31
+     - 0.1 of the output time constant, 48.3 ns
+   * - switch overdrive at the preamp output
+     - 1.399 V, ss 125 C 3.0 V, tap 1
+     - at least 0.5 V
+   * - tail capacitor, 8 x 8 um cap_mim_m3_1
+     - 0.152 pF slewed across 0.775 V in 174 ns at 0.675 uA, ss -40 C 3.0 V
+     - 250 ns

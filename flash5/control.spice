@@ -3,7 +3,7 @@
 * gates the clock without a glitch. FORCEB holds the output registers in the
 * safe state while PD is high, while the power-on reset asserts and until
 * the wake-up counter has seen its falling edges after both have gone.
-.subckt control CLK PD VREFP CLKB CK BIASPD FORCEB POR VDD VSS
+.subckt control CLK PD VREFP CLKB TRK TRKB CK BIASPD FORCEB POR VDD VSS
 
 * PD LATCH
 Xclockn CLK clockn VDD VSS inverter
@@ -17,10 +17,39 @@ Xheldn resetn PDR pdrn VDD VSS nand2
 * The gated clock is CLK while PDR is low. CLKB holds every latch in reset
 * otherwise, and the four inverters in parallel drive the 31 latches.
 Xgate clockn PDR gated VDD VSS nor2
-Xclkb1 gated CLKB VDD VSS inverter
-Xclkb2 gated CLKB VDD VSS inverter
-Xclkb3 gated CLKB VDD VSS inverter
-Xclkb4 gated CLKB VDD VSS inverter
+Xearly gated early VDD VSS inverter
+
+* TRACK DELAY
+* The slices' input switches open on TRK before the latches leave reset and
+* close only once the latches are back in reset, so the latches never kick
+* the preamp outputs. The RC stage sets both margins at about 20 ns, because
+* a chain of inverters gives under 2 ns at ff and the latch's reset devices
+* take about 3 ns to clear its inner nodes.
+Xdelay1 early delayn VDD VSS inverter
+Xdelay_r delayn delayrc VSS sky130_fd_pr__res_xhigh_po_0p35 l=100
+Xdelay_c VSS delayrc VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4
+Xdelay2 delayrc late VDD VSS inverter
+
+* TRACK CLOCKS
+* TRK is high while early and late are both high, and throughout the first
+* three periods of the wake-up count. The bias overshoots as it starts and
+* drives the preamp outputs close to VDD, so the switches stay closed until
+* it has settled; the first opening and closing in that state shared 2.8 V
+* between outa and the latch input, a step the ramp bench's 50 ns solver
+* limit lost at tt, -40 C, 3.6 V.
+Xtrackn early late trackn VDD VSS nand2
+Xtrackx trackn stage3 trackx VDD VSS nand2
+Xtrackb trackx TRKB VDD VSS inverter
+Xtrack1 TRKB TRK VDD VSS inverter
+Xtrack2 TRKB TRK VDD VSS inverter
+
+* LATCH CLOCK
+* CLKB is low only while early and late are both low.
+Xlatchn early late latchn VDD VSS nor2
+Xclkb1 latchn CLKB VDD VSS inverter
+Xclkb2 latchn CLKB VDD VSS inverter
+Xclkb3 latchn CLKB VDD VSS inverter
+Xclkb4 latchn CLKB VDD VSS inverter
 Xck1 CLKB CK VDD VSS inverter
 Xck2 CLKB CK VDD VSS inverter
 

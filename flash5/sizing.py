@@ -58,6 +58,20 @@ LADDER_SQUARES = 2
 # changes only parasitics there, and the choice of the load comes after.
 DECK_RESISTOR_W_UM = 0.69
 
+# The latch's input switches and their half-width dummies. A dummy cannot be
+# narrower than the kit's least width, so the switch is at least twice it.
+SWITCH_L_UM = 0.5
+SWITCH_WIDTHS_UM = (0.84, 1.0, 1.5, 2.0)
+DUMMY_SHARE = 0.5
+NFET_MIN_W_UM = 0.42
+SWITCH_TAU_SHARE = 0.1
+SWITCH_OVERDRIVE_MIN_V = 0.5
+# The tail capacitor, a square cap_mim_m3_1. The tail current must slew it
+# across the step between code centres 0 and 31 at VDIV within a quarter of
+# a period.
+TAIL_CAP_SIDES_UM = (6, 8, 11, 16, 22)
+TAIL_SLEW_LIMIT_S = 0.25e-6
+STEP_VDIV_V = 31 * LSB_V
 DEVICES = {"nmos": "nfet_g5v0d10v5", "pmos": "pfet_g5v0d10v5"}
 UT_PER_K = 8.617333262e-5
 
@@ -536,6 +550,7 @@ def simulate_point(root, point, candidates, reference, fits, widths, deck_width,
                 "headroom": point["vdd"] - tail,
                 "slope": drain / (gm * ut),
                 "cin_f": abs(current) / (2 * math.pi * CIN_HZ),
+                "tail_i": 2 * drain,
             }
         results.append(taps)
     omega = 2 * math.pi * CIN_HZ
@@ -576,7 +591,8 @@ def evaluate(candidate, index, runs, constants, fits, latch, load_w):
             total, largest = total_sigma(contributors)
             points.append({"label": run["label"], "tap": tap, "total": total, "largest": largest,
                            "contributors": contributors, "thevenin": thevenin,
-                           "output_tau": output_tau, **figures})
+                           "output_tau": output_tau, "spot": run["point"],
+                           "latch_f": run["latch"][candidate["common"]], **figures})
     cvdiv = SLICES * max(item["cin_f"] for item in points) + ROUTE_ALLOWANCE_PF * 1e-12
     for item in points:
         item["residual"] = residual(item["thevenin"] * cvdiv, item["output_tau"], PERIOD_S)
@@ -675,8 +691,92 @@ def trip_budget(comparator_mv, ladder, divider):
     return trips
 
 
+# INPUT SWITCHES AND TAIL CAPACITOR
+# Each switch sits at the preamp output of the chosen candidate at taps 1
+# and 31, gate at VDD, with no voltage across it. Each capacitor side is
+# read from a 100 kHz ac run.
+def switch_deck(root, point, levels):
+    device = "sky130_fd_pr__nfet_g5v0d10v5"
+    lines = [f"input switches and tail capacitors at {point['corner']}"]
+    lines += model_includes(root, point["process"], point["res"], point["cap"])
+    lines.append(f"Vdd vdd 0 {point['vdd']:g}")
+    for tap, level in levels.items():
+        lines.append(f"Vlevel{tap} level{tap} 0 {level:.6f}")
+        for j, w in enumerate(SWITCH_WIDTHS_UM):
+            lines.append(f"Xs{tap}_{j} level{tap} vdd level{tap} 0 {device} w={w} l={SWITCH_L_UM}")
+    for j, side in enumerate(TAIL_CAP_SIDES_UM):
+        lines += [f"Vcap{j} top{j} 0 1 ac 1", f"Xcap{j} top{j} 0 sky130_fd_pr__cap_mim_m3_1 w={side} l={side}"]
+    lines += [".control", f"set temp = {point['temp']:g}", "op", "echo section switch"]
+    for tap in levels:
+        for j in range(len(SWITCH_WIDTHS_UM)):
+            name = f"@m.xs{tap}_{j}.m{device}"
+            lines.append(f"print {name}[gds] {name}[vth]")
+    lines += [f"ac lin 1 {CIN_HZ:g} {CIN_HZ:g}", "echo section cap"]
+    for j in range(len(TAIL_CAP_SIDES_UM)):
+        lines.append(f"print imag(i(vcap{j}))")
+    lines += [".endc", ".end"]
+    return lines
+
+
+def simulate_switches(root, best, folder):
+    runs = []
+    for point in {item["label"]: item for item in best["points"]}:
+        items = [item for item in best["points"] if item["label"] == point]
+        spot = items[0]["spot"]
+        levels = {item["tap"]: item["common"] for item in items}
+        place = folder / f"{spot['corner']}_{spot['temp']:g}_{spot['vdd']:g}".replace("-", "m")
+        sections = run_deck(place, switch_deck(root, spot, levels))
+        deck = place / "run.sp"
+        device = "sky130_fd_pr__nfet_g5v0d10v5"
+        for item in items:
+            switches = []
+            for j, w in enumerate(SWITCH_WIDTHS_UM):
+                name = f"@m.xs{item['tap']}_{j}.m{device}"
+                gds = take(sections, "switch", f"{name}[gds]", deck)
+                vth = take(sections, "switch", f"{name}[vth]", deck)
+                if not gds > 0:
+                    raise SizingError(f"sizing: the {w} um switch does not conduct at {point}, tap {item['tap']}, in {deck}")
+                switches.append({"w": w, "ohm": 1 / gds, "overdrive": spot["vdd"] - item["common"] - vth})
+            caps = [abs(take(sections, "cap", f"imag(i(vcap{j}))", deck)) / (2 * math.pi * CIN_HZ)
+                    for j in range(len(TAIL_CAP_SIDES_UM))]
+            runs.append({"label": point, "tap": item["tap"], "output_tau": item["output_tau"],
+                         "latch_f": item["latch_f"], "tail_i": item["tail_i"], "switches": switches, "caps": caps})
+    return runs
+
+
+# The narrowest switch whose time constant into the latch's input is at most
+# a tenth of the preamp output's, with its overdrive at VDIV = 0.325 V and
+# 1.075 V, at every point.
+def choose_switch(runs):
+    for j, w in enumerate(SWITCH_WIDTHS_UM):
+        if DUMMY_SHARE * w < NFET_MIN_W_UM - 1e-9:
+            continue
+        items = [dict(run, **run["switches"][j]) for run in runs]
+        for item in items:
+            item["tau"] = item["ohm"] * item["latch_f"]
+        slowest = worst(items, key=lambda item: item["tau"] / item["output_tau"])
+        lowest = worst(items, key=lambda item: -item["overdrive"])
+        if within(slowest["tau"], SWITCH_TAU_SHARE * slowest["output_tau"]) and \
+                lowest["overdrive"] >= SWITCH_OVERDRIVE_MIN_V:
+            return {"w": w, "l": SWITCH_L_UM, "dummy_w": DUMMY_SHARE * w, "slowest": slowest, "lowest": lowest}
+    raise SizingError("sizing: no input switch meets its time constant and overdrive at every point")
+
+
+# The largest tail capacitor that the least tail current slews across the
+# full step at VDIV within the limit.
+def choose_tail_cap(runs):
+    for j in reversed(range(len(TAIL_CAP_SIDES_UM))):
+        items = [dict(run, cap_f=run["caps"][j]) for run in runs]
+        for item in items:
+            item["slew_s"] = item["cap_f"] * STEP_VDIV_V / item["tail_i"]
+        slowest = worst(items, key=lambda item: item["slew_s"])
+        if within(slowest["slew_s"], TAIL_SLEW_LIMIT_S):
+            return {"side": TAIL_CAP_SIDES_UM[j], "slowest": slowest}
+    raise SizingError("sizing: no tail capacitor is slewed across the input step within its limit")
+
+
 # OUTPUT
-def parameter_rows(best, ladder, divider):
+def parameter_rows(best, ladder, divider, switch, tail_cap):
     candidate = best["candidate"]
     return [
         ("pair_units", PAIR_UNITS, "units a side of the ABBA input pair"),
@@ -692,12 +792,16 @@ def parameter_rows(best, ladder, divider):
         ("ladder_l", round(ladder["l"], 3), "um"),
         ("divider_w", divider["w"], "um, res_xhigh_po unit"),
         ("divider_l", round(divider["l"], 3), "um"),
+        ("switch_w", switch["w"], "um, nfet_g5v0d10v5 from each preamp output to the latch"),
+        ("switch_l", switch["l"], "um"),
+        ("dummy_w", switch["dummy_w"], "um, shorted dummy on each side of each switch"),
+        ("tail_cap_side", tail_cap["side"], "um, square cap_mim_m3_1 from the pair's common source to VSS"),
     ]
 
 
-def write_parameters(path, best, ladder, divider):
+def write_parameters(path, best, ladder, divider, switch, tail_cap):
     lines = ["* Written by flash5/sizing.py from the kit's models. Run `make sizing` after a change."]
-    for name, value, unit in parameter_rows(best, ladder, divider):
+    for name, value, unit in parameter_rows(best, ladder, divider, switch, tail_cap):
         lines.append(f".param {name} = {value:g}  $ {unit}")
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -759,6 +863,13 @@ def write_table(path, result):
         "  this term, judges the latch.",
         "- The schematic preamp is symmetric, so its systematic offset reads zero here.",
         "  The latch's and the layout's systematic offsets come from the slice benches.",
+        "- Each input switch is sized at the chosen preamp's output at taps 1 and 31, that",
+        "  is at VDIV = 0.325 V and 1.075 V, gate at VDD. Its on-resistance into the latch",
+        "  input must be fast beside the preamp output, and its overdrive must leave room",
+        "  for the slow corner's threshold. The dummies are half its width.",
+        "- The tail capacitor is the largest that the least tail current slews across the",
+        "  step between code centres 0 and 31 at VDIV in a quarter of a period. The kick it",
+        "  holds off VDIV is judged on the bank, not here.",
         "",
     ]
     lines += table("Kit constants", ("Constant", "Value"), [
@@ -804,6 +915,24 @@ def write_table(path, result):
         rows.append((f"trip at {trip['vin']:g} V, 3 sigma and {trip['systematic']:.1f} mV systematic",
                      f"{trip['error']:.1f} mV", f"{TRIP_LIMIT_MV:g} mV"))
     lines += table("Input node and trips", ("Figure", "Value", "Limit"), rows)
+    switch = result["switch"]
+    tail_cap = result["tail_cap"]
+    slowest = switch["slowest"]
+    lowest = switch["lowest"]
+    slewed = tail_cap["slowest"]
+    rows = [
+        (f"input switch, {switch['w']:g} / {switch['l']:g} um, dummies {switch['dummy_w']:g} um",
+         f"{1e9 * slowest['tau']:.2f} ns into the latch, {slowest['label']}, tap {slowest['tap']}",
+         f"{SWITCH_TAU_SHARE:g} of the output time constant, {1e9 * slowest['output_tau']:.1f} ns"),
+        ("switch overdrive at the preamp output",
+         f"{lowest['overdrive']:.3f} V, {lowest['label']}, tap {lowest['tap']}",
+         f"at least {SWITCH_OVERDRIVE_MIN_V:g} V"),
+        (f"tail capacitor, {tail_cap['side']:g} x {tail_cap['side']:g} um cap_mim_m3_1",
+         f"{1e12 * slewed['cap_f']:.3f} pF slewed across {STEP_VDIV_V:g} V in {1e9 * slewed['slew_s']:.0f} ns "
+         f"at {1e6 * slewed['tail_i']:.3f} uA, {slewed['label']}",
+         f"{1e9 * TAIL_SLEW_LIMIT_S:.0f} ns"),
+    ]
+    lines += table("Input switches and tail capacitor", ("Part", "Figure at the worst point", "Limit"), rows)
     Path(path).write_text("\n".join(lines).rstrip("\n") + "\n")
 
 
@@ -836,7 +965,11 @@ def size(kit, pdk_root, limits, folder, jobs, latch_path):
     ladder = choose_ladder(constants, fits, widths)
     divider = choose_divider(constants, fits, widths)
     trips = trip_budget(best["worst"]["total"], ladder, divider)
-    return {"constants": constants, "best": best, "ladder": ladder, "divider": divider, "trips": trips}
+    switch_runs = simulate_switches(root, best, folder / "switches")
+    switch = choose_switch(switch_runs)
+    tail_cap = choose_tail_cap(switch_runs)
+    return {"constants": constants, "best": best, "ladder": ladder, "divider": divider, "trips": trips,
+            "switch": switch, "tail_cap": tail_cap}
 
 
 def main(argv=None):
@@ -853,7 +986,8 @@ def main(argv=None):
     try:
         result = size(options.kit, options.pdk_root, options.limits, Path(options.scratch), options.jobs,
                       options.latch)
-        write_parameters(options.parameters, result["best"], result["ladder"], result["divider"])
+        write_parameters(options.parameters, result["best"], result["ladder"], result["divider"],
+                         result["switch"], result["tail_cap"])
         write_table(options.table, result)
     except SizingError as error:
         print(error, file=sys.stderr)

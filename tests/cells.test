@@ -215,7 +215,7 @@ set latch_devices [ext_devices [extract_cell latch]]
 
 test cells-latch-mirrored "every device of the latch has its mirror image" -body {
     list [llength $latch_devices] [mirror_misfits $latch_devices $latch_swap]
-} -result {28 {}}
+} -result {30 {}}
 
 test cells-latch-diffusion "left and right, OUTP and OUTN carry equal diffusion" -body {
     set sums [net_diffusion $latch_devices]
@@ -295,7 +295,7 @@ flatten encoder_slice_flat
 load encoder_slice_flat
 cabrel::save_cell . encoder_slice_flat
 
-foreach {cell count} {inverter 2 nand2 4 nand3 6 nor2 4 latch 28 encoder_slice_flat 56} {
+foreach {cell count} {inverter 2 nand2 4 nand3 6 nor2 4 latch 30 encoder_slice_flat 56} {
     test cells-length-$cell "every device of $cell is 0.8 um long or more" -body {
         set devices [ext_devices [extract_cell $cell]]
         list [llength $devices] [short_devices $devices 800]

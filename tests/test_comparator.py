@@ -76,6 +76,16 @@ def test_slice_takes_the_sizing_parameters():
     load = "sky130_fd_pr__res_xhigh_po_" + f"{values['load_w']:g}".replace(".", "p")
     loads = re.findall(rf"^Xload[ab] out[ab] VSS VSS (\S+) l=(\S+)$", text, flags=re.MULTILINE)
     assert loads == [(load, f"{values['load_l']:g}")] * 2
+    switches = re.findall(r"^Xswitch[ab] out[ab] TRK in[ab] VSS sky130_fd_pr__nfet_g5v0d10v5 w=(\S+) l=(\S+)$", text,
+                          flags=re.MULTILINE)
+    assert switches == [(f"{values['switch_w']:g}", f"{values['switch_l']:g}")] * 2
+    dummies = re.findall(r"^Xdummy(?:in)?[ab] (\w+) TRKB (\w+) VSS sky130_fd_pr__nfet_g5v0d10v5 w=(\S+) l=(\S+)$", text,
+                         flags=re.MULTILINE)
+    assert sorted(node for node, other, _, _ in dummies if node == other) == ["ina", "inb", "outa", "outb"]
+    assert {(w, l) for _, _, w, l in dummies} == {(f"{values['dummy_w']:g}", f"{values['switch_l']:g}")}
+    side = f"{values['tail_cap_side']:g}"
+    assert re.findall(r"^Xtailcap tail VSS sky130_fd_pr__cap_mim_m3_1 w=(\S+) l=(\S+)$", text,
+                      flags=re.MULTILINE) == [(side, side)]
 
 
 def test_benches_draw_the_sizing_tail():
@@ -97,7 +107,7 @@ def stand_in(folder, trip, sense=1, output=0.5):
     path = folder / "stand_in.spice"
     folder.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join([
-        ".subckt comparator INP INN CLKB VBP VBC Q QB VDD VSS",
+        ".subckt comparator INP INN CLKB TRK TRKB VBP VBC Q QB VDD VSS",
         f"Bq Q VSS V = v(VDD) * u({decision})",
         "Bqb QB VSS V = v(VDD) - v(Q)",
         f"Voutput outa VSS {output}",
@@ -151,6 +161,10 @@ def ramp_deck():
     text = text[:text.index(".control")]
     text = text.replace("Vstep inp inn 0\n", "Vstep inp inn pwl(0 3m 41u 7.1m)\n")
     text = re.sub(r"^Vclkb clkb 0 .*$", "Vclkb clkb 0 pulse({vdd} 0 0.5u 0.5n 0.5n 0.5u 1u)", text,
+                  flags=re.MULTILINE)
+    text = re.sub(r"^Vtrk trk 0 .*$", "Vtrk trk 0 pulse({vdd} 0 0.497u 0.5n 0.5n 0.53u 1u)", text,
+                  flags=re.MULTILINE)
+    text = re.sub(r"^Vtrkb trkb 0 .*$", "Vtrkb trkb 0 pulse(0 {vdd} 0.497u 0.5n 0.5n 0.53u 1u)", text,
                   flags=re.MULTILINE)
     lines = [".control", "save v(q) v(vdd)", f"tran 1n {RAMP_DECISIONS}u"]
     for k in range(RAMP_DECISIONS - 1):

@@ -65,6 +65,14 @@ def passes(values, row, figure):
     return all(limit.get("min", -1e9) <= value <= limit.get("max", 1e9) for value in values[figure])
 
 
+OWN = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "converter.toml").read_text())["spec"]}
+
+
+def within_own_row(values, figure):
+    limit = OWN[figure]
+    return all(limit["min"] <= value <= limit["max"] for value in values[figure])
+
+
 def widened(code, width):
     # Code `code` gets `width` fitted steps and the rest share what is left, so
     # its DNL is width - 1 against the endpoint fit.
@@ -128,6 +136,20 @@ def test_non_monotonic_pair_is_counted_in_dnl():
     result = figures.figures(*figures.read_log(log_text(points)))
     assert result["dnl"][10] < -1
     assert result["falls"] > 0
+
+
+def test_clean_log_has_no_code_error():
+    values = printed(log_text({k: ideal(k) for k in figures.TRANSITIONS}))
+    assert values["code_errors"] == [0]
+    assert within_own_row(values, "code_errors")
+
+
+def test_wrong_code_in_the_middle_of_a_code_fails():
+    middle = figures.FLOOR_V + 7.25 * LSB
+    extra = [f"conversion 99 {middle:.9f} 21 0 1 search"]
+    values = printed(log_text({k: ideal(k) for k in figures.TRANSITIONS}, extra=extra))
+    assert values["code_errors"] == [1]
+    assert not within_own_row(values, "code_errors")
 
 
 @pytest.mark.parametrize("first, second", [(0.3, -0.3), (-0.3, 0.3)])

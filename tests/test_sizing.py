@@ -484,3 +484,75 @@ def test_divider_share_just_past(monkeypatch):
     assert sizing.choose_divider(CONSTANTS, fitted, widths)["w"] == 2.85
     monkeypatch.setattr(sizing, "DIVIDER_SHARE_MV", share * 0.999)
     assert sizing.choose_divider(CONSTANTS, fitted, widths)["w"] == 5.73
+
+
+# INPUT SWITCHES AND TAIL CAPACITOR
+# Runs at taps 1 and 31 of one point, every switch width at the same
+# resistance and overdrive unless changed.
+def switch_runs(ohm=10e3, overdrive=1.4, tail_i=1e-6, caps=None):
+    caps = caps or [side * side * 2e-15 for side in sizing.TAIL_CAP_SIDES_UM]
+    runs = []
+    for tap in (1, 31):
+        runs.append({"label": "tt 27 C 3.3 V", "tap": tap, "output_tau": 50e-9, "latch_f": 100e-15,
+                     "tail_i": tail_i, "caps": list(caps),
+                     "switches": [{"w": w, "ohm": ohm, "overdrive": overdrive} for w in sizing.SWITCH_WIDTHS_UM]})
+    return runs
+
+
+def test_switch_narrowest_that_meets():
+    chosen = sizing.choose_switch(switch_runs())
+    assert chosen["w"] == sizing.SWITCH_WIDTHS_UM[0]
+    assert chosen["dummy_w"] == pytest.approx(sizing.NFET_MIN_W_UM)
+
+
+@pytest.mark.parametrize("tap", [0, 1])
+def test_switch_overdrive_just_past_at_either_tap(tap):
+    # Taps 1 and 31 stand for VDIV = 0.325 V and 1.075 V.
+    for margin, width in ((0.001, 0), (-0.001, 1)):
+        runs = switch_runs()
+        runs[tap]["switches"][0]["overdrive"] = sizing.SWITCH_OVERDRIVE_MIN_V + margin
+        assert sizing.choose_switch(runs)["w"] == sizing.SWITCH_WIDTHS_UM[width]
+
+
+@pytest.mark.parametrize("tap", [0, 1])
+def test_switch_time_constant_just_past_at_either_tap(tap):
+    limit_ohm = sizing.SWITCH_TAU_SHARE * 50e-9 / 100e-15
+    for scale, width in ((0.999, 0), (1.001, 1)):
+        runs = switch_runs()
+        runs[tap]["switches"][0]["ohm"] = limit_ohm * scale
+        assert sizing.choose_switch(runs)["w"] == sizing.SWITCH_WIDTHS_UM[width]
+
+
+def test_switch_worst_in_both_orders():
+    low, high = switch_runs(), switch_runs()
+    low[0]["switches"][0]["overdrive"], low[1]["switches"][0]["overdrive"] = 1.2, 0.9
+    high[0]["switches"][0]["overdrive"], high[1]["switches"][0]["overdrive"] = 0.9, 1.2
+    assert sizing.choose_switch(low)["lowest"]["tap"] == 31
+    assert sizing.choose_switch(high)["lowest"]["tap"] == 1
+
+
+def test_switch_none_fails():
+    with pytest.raises(sizing.SizingError, match="no input switch"):
+        sizing.choose_switch(switch_runs(overdrive=0.3))
+
+
+def test_tail_cap_largest_within_the_slew_limit():
+    # 0.775 V at 1 uA in 250 ns allows 0.3226 pF.
+    sides = sizing.TAIL_CAP_SIDES_UM
+    limit_f = sizing.TAIL_SLEW_LIMIT_S * 1e-6 / sizing.STEP_VDIV_V
+    for scale, expected in ((0.999, 2), (1.001, 1)):
+        caps = [limit_f * scale if index == 2 else (0.5 * limit_f if index < 2 else 2 * limit_f)
+                for index in range(len(sides))]
+        assert sizing.choose_tail_cap(switch_runs(caps=caps))["side"] == sides[expected]
+
+
+def test_tail_cap_least_current_in_both_orders():
+    first, second = switch_runs(), switch_runs()
+    first[0]["tail_i"], second[1]["tail_i"] = 0.5e-6, 0.5e-6
+    assert sizing.choose_tail_cap(first)["slowest"]["tap"] == 1
+    assert sizing.choose_tail_cap(second)["slowest"]["tap"] == 31
+
+
+def test_tail_cap_none_fails():
+    with pytest.raises(sizing.SizingError, match="no tail capacitor"):
+        sizing.choose_tail_cap(switch_runs(tail_i=1e-9))

@@ -106,11 +106,14 @@ def figures(conversions, transitions, idd):
     missing = [code for code in range(CODES) if code not in seen]
     order = sorted(conversions, key=lambda conversion: conversion[1])
     falls = sum(1 for first, second in zip(order, order[1:]) if second[2] < first[2])
+    errors = [(vin, code, expected) for _, vin, code, _, _, _ in conversions
+              if code != (expected := sum(1 for point in points.values() if point < vin))]
     return {
         "inl": inl,
         "dnl": dnl,
         "missing": missing,
         "falls": falls,
+        "errors": errors,
         "idd_ua": idd,
         "bypass_trip_mv": (points[8] - BYPASS_V) * 1e3,
         "ratio_trip_mv": (points[12] - RATIO_V) * 1e3,
@@ -123,11 +126,14 @@ def report(result):
     lines = [f"# conversions {result['conversions']}, code falls on a rising VIN {result['falls']}"]
     for k, point in result["transitions"].items():
         lines.append(f"# transition {k} at VIN {point:.6f} V")
+    for vin, code, expected in result["errors"]:
+        lines.append(f"# code {code} at VIN {vin:.6f} V, where the transitions give {expected}")
     for k, value in result["inl"].items():
         lines.append(f"inl_lsb = {value:.5f}")
     for code, value in result["dnl"].items():
         lines.append(f"dnl_lsb = {value:.5f}")
     lines.append(f"missing_codes = {len(result['missing'])}")
+    lines.append(f"code_errors = {len(result['errors'])}")
     lines.append(f"idd_ua = {result['idd_ua']:.4f}")
     lines.append(f"bypass_trip_mv = {result['bypass_trip_mv']:.4f}")
     lines.append(f"ratio_trip_mv = {result['ratio_trip_mv']:.4f}")

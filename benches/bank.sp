@@ -1,0 +1,32 @@
+Kick of the comparator bank on VDIV and the taps
+
+* The bank of 31 slices runs in the converter, on its divider, ladder, bias
+* cell and clocks, with VIN a quarter LSB above tap 1 and then above tap 31.
+* At the operating point PD holds every latch in reset with its switches
+* closed, so it is the quiet reference that benches/post/bank.py takes from
+* each run. The seventh period after PD falls is judged, once the bias has
+* settled and the switches have opened for four periods.
+
+* SUPPLY, REFERENCES AND INPUTS
+Vdd vdd 0 {vdd}
+Vrefp vrefp 0 1.1
+Vrefn vrefn 0 0.3
+Vpd pd 0 pwl(0 {vdd} 0.2u {vdd} 0.21u 0)
+Vclk clk 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
+Vin vin 0 1.65625
+
+Xdut vin vrefp vrefn clk pd code0 code1 code2 code3 code4 bypass ratio23 vdd 0 flash5
+
+* Seven periods, the last judged, and the edge that ends it.
+.tran 1n 7.52u
+
+.control
+save time v(clk) v(vdd) v(xdut.vdiv) v(xdut.tap1) v(xdut.tap31) v(xdut.clkb) v(xdut.trk)
+run
+wrdata bank_tap1.txt v(clk) v(vdd) v(xdut.vdiv) v(xdut.tap1) v(xdut.clkb) v(xdut.trk)
+reset
+alter vin dc = 5.40625
+run
+wrdata bank_tap31.txt v(clk) v(vdd) v(xdut.vdiv) v(xdut.tap31) v(xdut.clkb) v(xdut.trk)
+.endc
+.end

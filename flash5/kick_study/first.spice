@@ -1,0 +1,20 @@
+.subckt slice INP INN CLKB TRK TRKB VBP VBC Q QB VDD VSS
+
+* PREAMP
+Xsource mid VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 m=2
+Xcascode tail VBC mid VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 m=2
+Xpair outa outb INP INN tail tail abba_p_w2p5_l6_u4
+Xloada outa VSS VSS sky130_fd_pr__res_xhigh_po_0p69 l=317
+Xloadb outb VSS VSS sky130_fd_pr__res_xhigh_po_0p69 l=317
+
+* LATCH
+* A higher INP starves side A, so outb rises above outa.
+Xlatch outb outa up down CLKB VDD VSS latch_first
+
+* SR LATCH
+* Both NAND inputs sit high while the latch resets its outputs to VSS.
+Xsetbar up set_n VDD VSS inverter
+Xresetbar down reset_n VDD VSS inverter
+Xq set_n QB Q VDD VSS nand2
+Xqb reset_n Q QB VDD VSS nand2
+.ends

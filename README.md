@@ -4,7 +4,7 @@ cabrel is a Tcl library for Magic 8.3 that draws SKY130 leaf cells with its own 
 
 The library now draws thick-oxide nmos and pmos fingers, res_xhigh_po segments, tap strips and guard rings, and tiles them into the common-centroid ABBA pair, the wide-swing cascode mirror, the resistor ladder and the input divider. It also holds the guard-ring check. The slice's latch, inverter and NAND2, the encoder's NAND3 and NOR2 and the registers' flip-flop are drawn by hand with its procs, and the encoder slice is tiled from these gates. doc/cabrel.md describes the parts, their checks and their rows in signoff/cabrel.toml.
 
-flash5 exists as schematics: the comparator slice, the encoder array, the bias cell, the control logic with the power-on reset and the output registers, and the top level flash5/flash5.spice that joins them with cabrel's ladder and divider. The parts have their benches in signoff/flash5.toml, as have the whole converter's power-down and taps benches. Its ramp, speed, trip, kickback, power-down mode and power-on benches are in signoff/converter.toml and run outside CI (see below). flash5 is not laid out yet.
+flash5 exists as schematics: the comparator slice, the encoder array, the bias cell, the control logic with the power-on reset and the output registers, and the top level flash5/flash5.spice that joins them with cabrel's ladder and divider. The parts have their benches in signoff/flash5.toml, as have the whole converter's power-down and taps benches. Its ramp, speed, trip, kickback, bank, power-down mode and power-on benches are in signoff/converter.toml and run outside CI (see below). flash5 is not laid out yet.
 
 ## Set-up
 
@@ -22,7 +22,7 @@ Two commands cover the work:
 |---|---|
 | `make test` | builds the layouts, runs the unit tests in Magic, which print one line `N passed, N failed`, and the pytest cases of the sizing script, the offset study, the benches and their post scripts |
 | `make` | builds every layout and netlist from source into build/, runs the guard-ring check on them, then runs `signoff run` on signoff/cabrel.toml and signoff/flash5.toml |
-| `make converter` | runs the ramp, speed, trip, kickback and power-down mode benches of the flash5 schematic at the 12 points of their rows and its power-on at the three corners, outside CI (about a core-day; `CORES=N` sets how many run at once) |
+| `make converter` | runs the ramp, speed, trip, kickback, bank and power-down mode benches of the flash5 schematic at the 12 points of their rows and its power-on at the three corners, outside CI (about a core-day; `CORES=N` sets how many run at once) |
 | `make converter-faults` | plants the two power-down faults of signoff/converter.toml and runs the row that must catch them |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on items of signoff/pending, which lists every row, cell and fault of the specification that is not built or not met yet. `make` fails when the guard-ring check fails or either run ends in `SIGNOFF FAIL` or `SIGNOFF ERROR`.
@@ -64,6 +64,8 @@ Every whole-converter deck runs on ngspice's default solver, and benches/post/gu
 benches/ramp.sp and benches/speed.sp run on the flash5 schematic. The ramp's search lives in benches/ramp_search.py, which signoff runs as a command and which drives one ngspice session through a pipe, and benches/post/ramp.py turns its log of conversions into figures. benches/speed.sp is written by `python3 benches/post/speed.py --deck`, and a test fails while the committed deck differs. One ramp run costs about an hour of one core and 1.8 GB of memory, so the benches live in signoff/converter.toml, which `make converter` runs and CI does not. doc/converter.rst gives the figures and the cost. The locked rows that these benches serve stay in signoff/pending, with their figures, until CI can hold them.
 
 benches/kickback.sp is written by `python3 benches/post/kickback.py --deck`, which also judges its runs: the converter converts a pattern and then runs the same VIN with its clock stopped, and the figures are the differences on VDIV and every tap. Its runs cost 20 to 45 minutes each, so it runs with `make converter` and not in CI.
+
+benches/bank.sp runs the converter with VIN held a quarter LSB above tap 1 and then above tap 31, and benches/post/bank.py takes VDIV and the tap less their operating point in the seventh period after PD falls: the kick at the evaluate and at the reset edge, what is left at the next decision, and the margins of the slices' switch clock TRK against CLKB. It runs with `make converter`. flash5/ramp_check.py is a second simulation of the ramp bench, a staircase of VIN up and down across transitions 1, 8, 12, 16 and 31 in steps of 1/32 LSB, run by hand on a folder of a ramp run (`python3 flash5/ramp_check.py FOLDER`). flash5/kick_study/ holds the candidate slices that doc/comparator.rst compares, and the probe that runs one on the bank (`python3 flash5/kick_study/probe.py CANDIDATE POINT TAP`).
 
 benches/pdown.sp and benches/taps.sp run on the flash5 schematic in CI, from signoff/flash5.toml. benches/trip.sp, benches/pdmode.sp and benches/converter_power_on.sp cost several minutes a run, so they live in signoff/converter.toml with the two power-down faults, which `make converter-faults` plants. benches/pdmode.sp is written by `python3 benches/post/pdmode.py --deck`, which also judges its runs. doc/power_down.rst gives their figures and the cost of both configurations.
 
