@@ -43,12 +43,15 @@ set broken = 0
 
 * ENDS OF THE BRACKET
 * The trip must lie within one LSB at the tap of zero, with the output low
-* below it and high above it. Otherwise the run prints no figure.
+* below it and high above it. Otherwise the run prints no figure. Each
+* decision runs 80 ns, because the latch, whose tail now starts from VSS,
+* took longer than the 30 ns of the first bench to resolve 0.2 mV at ss,
+* 125 C, 3.0 V, and a read before it had resolved moved a sample by 4.7 mV.
 set low = -0.025
 set high = 0.025
 reset
 alter vstep dc = $low
-tran 0.1n 30n
+tran 0.5n 80n
 let decided = v(q)[length(v(q)) - 1] gt v(vdd)[0] / 2
 set below = "$&decided"
 if v(xdut.outa)[0] lt 0 or v(xdut.outa)[0] gt v(vdd)[0]
@@ -57,7 +60,7 @@ end
 destroy all
 reset
 alter vstep dc = $high
-tran 0.1n 30n
+tran 0.5n 80n
 let decided = v(q)[length(v(q)) - 1] gt v(vdd)[0] / 2
 set above = "$&decided"
 if v(xdut.outa)[0] lt 0 or v(xdut.outa)[0] gt v(vdd)[0]
@@ -73,7 +76,7 @@ if $below = 0 and $above = 1
         set middle = "$&middle"
         reset
         alter vstep dc = $middle
-        tran 0.1n 30n
+        tran 0.5n 80n
         if v(xdut.outa)[0] lt 0 or v(xdut.outa)[0] gt v(vdd)[0]
             set broken = 1
         end

@@ -13,6 +13,9 @@ Vin vin 0 dc 1.5625
 
 Xdut vin vrefp vrefn clk pd code0 code1 code2 code3 code4 bypass ratio23 vdd 0 flash5
 
-* The search stops the run once every transition is found.
-.tran 50n 210u 0 50n
+* The search stops the run once every transition is found. The step is held
+* to 12.5 ns, as in the speed bench: at 50 ns the solver lost the solution
+* twice on the slice with input switches, once as they first closed in the
+* wake-up and once in a conversion at ss, 125 C, 3.0 V.
+.tran 12.5n 210u 0 12.5n
 .end

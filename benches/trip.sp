@@ -46,7 +46,9 @@ repeat 20
     stop when time = $&stop_at
     let stop_at = stop_at + 1u
 end
-tran 50n 22.7u 0 50n
+
+* The step is held to 12.5 ns, as in the ramp and speed benches.
+tran 12.5n 22.7u 0 12.5n
 
 * BISECTION
 * VIN starts at the lower end, so the first decision is far from the trip.

@@ -286,6 +286,70 @@ and power-on reset"). TRK falls a few gates after CLK rises, and CLKB falls
 only after an RC delay. CLKB rises a few gates after CLK falls, and TRK rises
 after the same delay. TRKB runs one inverter ahead of TRK.
 
+Kick on the bank bench
+~~~~~~~~~~~~~~~~~~~~~~
+
+benches/bank.sp runs the chosen slice in the converter, with the control
+logic's own clocks. The bank rows of signoff/converter.toml hold the kick at
+each edge within ±5 mV, TRK's lead on CLKB at least 2 ns and its lag at
+least 5 ns. The runs below are ``signoff sim signoff/converter.toml bank
+--schematic --corner C --at temp=T --at vdd=V`` from commit 0e0b82f with the
+bench's judged period moved to the seventh after PD, read with the functions
+of benches/post/bank.py (the post script itself now also wants the guard's
+samples, which these runs did not write).
+
+.. list-table:: VDIV or the tap less its operating point (mV), and the switch timing (ns)
+   :header-rows: 1
+
+   * - Point, tap
+     - Evaluate
+     - Reset
+     - At the decision
+     - TRK lead
+     - TRK lag
+   * - ss, −40 °C, 3.0 V, 1
+     - +0.96
+     - −3.50
+     - −0.004
+     - 28.0
+     - 38.1
+   * - ff, −40 °C, 3.6 V, 1
+     - +1.12
+     - −4.29
+     - +0.002
+     - 21.1
+     - 27.9
+   * - ss, 125 °C, 3.0 V, 1
+     - +3.08
+     - −7.69
+     - +0.006
+     - 31.2
+     - 36.7
+   * - tt, 125 °C, 3.6 V, 1
+     - +4.47
+     - −12.13
+     - +0.006
+     - 27.4
+     - 31.7
+   * - ff, 125 °C, 3.6 V, 1
+     - +5.12
+     - −14.67
+     - +0.005
+     - 23.3
+     - 27.0
+
+The reset edge is worse with the control logic's clocks than with the ideal
+ones (−14.7 against −6.4 mV at ff, 125 °C, 3.6 V), because TRKB leads TRK
+by an inverter on both edges. As TRK falls, the dummies take their charge
+first, while the switches still join outa to the latch input, and the
+evaluate kick is small. As TRK rises, the dummies give their charge back
+first, onto outa alone, before the switches join the latch input to it. A
+TRKB that rises ahead of TRK's fall and falls after TRK's rise, such as a
+NAND gate of TRK and the gate before TRKB's present inverter, would put both
+edges in the first order; it is not tried here. The kick left at each
+decision stays under 0.01 mV on this bench, so the 5 mV rows are missed
+only on the edges' own excursions.
+
 Hand calculation of the kick
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -357,9 +421,12 @@ latch's extracted netlist stands in for its schematic. They are without
 mismatch where no sample count is given.
 
 The offset bench, benches/offset.sp, holds VDIV and the tap as DC sources
-and finds the trip of one slice by bisection. Each decision is a 30 ns
-transient from the operating point in reset, with CLKB falling at 5 ns, and
-reads Q at the end. Two decisions at ±25 mV, one LSB at the tap, must come
+and finds the trip of one slice by bisection. Each decision is an 80 ns
+transient from the operating point in reset, with TRK falling at 2 ns and
+CLKB at 5 ns, and reads Q at the end. With the tail reset the latch takes
+longer to resolve the last halvings' 0.2 mV: at ss, 125 °C, 3.0 V a 30 ns
+read, as the bench first had, moved sample 6 from +1.07 to −3.61 mV and the
+40-sample row to −8.02 to +6.61 mV in the CI run of commit 0e0b82f. Two decisions at ±25 mV, one LSB at the tap, must come
 out low and high. Eight more halve the bracket to 0.2 mV, and the run prints
 the bracket's centre as offset_mv. A run whose ends do not bracket the trip,
 or whose preamp output starts outside the supply, prints no figure and so
@@ -378,8 +445,11 @@ sigma moves little with the tap. It is largest at tap 1 at 125 °C, where the
 pair's source-drain voltage is least, 2.17 mV against 1.91 mV at tap 31 at
 ff, 125 °C and 3.6 V. The bench runs at the tap the study names.
 
-From `signoff run signoff/flash5.toml`, which holds the row to ±10 mV on the
-schematic while the slice has no layout:
+The row runs in `signoff run signoff/flash5.toml`, which holds it to ±10 mV on
+the schematic while the slice has no layout. The table comes from the same
+bench and seeds, ``signoff sim signoff/flash5.toml offset --schematic -j 6
+--at temp=-40,125 --at vdd=3.0,3.6``, on the slice with input switches and
+the 80 ns decisions.
 
 .. list-table:: Offset row on the schematic, 40 samples at tap 1
    :header-rows: 1
@@ -390,76 +460,75 @@ schematic while the slice has no layout:
      - Mean − 3σ (mV)
      - Mean + 3σ (mV)
    * - tt, −40 °C, 3.0 V
-     - 0.05
-     - 1.94
-     - −5.76
-     - 5.85
+     - −0.10
+     - 1.97
+     - −6.03
+     - 5.82
    * - tt, −40 °C, 3.6 V
-     - 0.04
-     - 1.95
-     - −5.80
-     - 5.88
+     - −0.08
+     - 1.98
+     - −6.03
+     - 5.87
    * - tt, 125 °C, 3.0 V
-     - 0.11
-     - 2.05
-     - −6.04
-     - 6.25
+     - −0.13
+     - 2.03
+     - −6.22
+     - 5.96
    * - tt, 125 °C, 3.6 V
-     - 0.11
-     - 2.10
-     - −6.19
-     - 6.41
+     - −0.13
+     - 2.03
+     - −6.22
+     - 5.96
    * - ss, −40 °C, 3.0 V
-     - 0.04
-     - 1.91
-     - −5.69
+     - −0.09
+     - 1.95
+     - −5.95
      - 5.77
    * - ss, −40 °C, 3.6 V
-     - 0.02
-     - 1.93
-     - −5.77
-     - 5.81
+     - −0.08
+     - 1.97
+     - −6.01
+     - 5.84
    * - ss, 125 °C, 3.0 V
-     - 0.08
-     - 1.99
-     - −5.89
-     - 6.05
+     - −0.13
+     - 2.01
+     - −6.14
+     - 5.89
    * - ss, 125 °C, 3.6 V
-     - 0.10
-     - 2.05
-     - −6.05
-     - 6.25
+     - −0.16
+     - 2.04
+     - −6.27
+     - 5.96
    * - ff, −40 °C, 3.0 V
-     - 0.05
-     - 1.94
-     - −5.79
-     - 5.88
+     - −0.12
+     - 1.97
+     - −6.04
+     - 5.80
    * - ff, −40 °C, 3.6 V
-     - 0.04
-     - 1.94
-     - −5.77
-     - 5.85
+     - −0.10
+     - 1.99
+     - −6.07
+     - 5.87
    * - ff, 125 °C, 3.0 V
-     - 0.13
-     - 2.11
-     - −6.19
-     - 6.45
+     - −0.12
+     - 2.01
+     - −6.14
+     - 5.90
    * - ff, 125 °C, 3.6 V
-     - 0.13
-     - 2.17
-     - −6.38
-     - 6.64
+     - −0.12
+     - 2.03
+     - −6.19
+     - 5.96
 
-The worst point is ff, 125 °C and 3.6 V, with a mean of 0.13 mV and mean
-plus three sigma of 6.64 mV. Run as `signoff sim` at the three corners in
-turn, the 480 runs took 2 min 35 s on 8 cores and 19.0 minutes of CPU, about
-2.4 s a run.
+The worst point is ss, 125 °C and 3.6 V, with mean minus three sigma of
+−6.27 mV. The first slice read 6.64 mV at its worst point, ff, 125 °C and
+3.6 V, where the kick on outa turned capacitance differences into offset;
+the switches keep that kick off outa, and every point now lies between
+1.95 and 2.04 mV of sigma.
 
-At tt, 27 °C and 3.3 V, `signoff sim` with 300 samples gives a sigma of
-2.33 mV and a mean of −0.09 mV, and with the row's 40 samples 1.92 mV and
-0.04 mV. The 40 samples read 18 % low there, which 40 samples allow. Scaled
-by the same ratio, the worst point's sigma would be 2.63 mV and its mean
-plus three sigma 8.0 mV.
+At tt, 27 °C and 3.3 V the first slice gave, with `signoff sim` and 300
+samples, a sigma of 2.33 mV and a mean of −0.09 mV, and with the row's 40
+samples 1.92 mV and 0.04 mV, 18 % low, which 40 samples allow.
 
 Operating point
 ---------------

@@ -90,6 +90,8 @@ Figures
      - one a code from 1 to 30, its width in the same units less 1. Transitions out of order give a width below zero, so a non-monotonic code shows as a DNL below −1.
    * - missing_codes
      - codes 0 to 31 that no conversion of the run produced
+   * - code_errors
+     - conversions whose code is not the number of found transitions below their VIN, such as a code 21 between transitions 7 and 8; our row code_errors holds it at 0 at the 12 points. The log's comment lines name each one.
    * - idd_ua
      - mean VDD current from the first slot to the last read. The divider runs from VIN and is not in it.
    * - bypass_trip_mv, ratio_trip_mv
@@ -321,6 +323,50 @@ These figures were made with KLU, which the whole-converter decks took until KLU
 
 The supply current, the trips and the codes are within their rows at every point that finished. INL is not, and with a step of 12.5 ns rate_msps is 0 at ss, 125 °C, at both supplies, where code 1 reads 2. At −40 °C the transitions bow against the endpoint line: transition 1 lies 33 to 57 mV late at VIN, transition 16 lies 15 to 37 mV early, and transition 31 lies 7 to 39 mV late, so the middle of the range reads up to 0.57 LSB low. At ff, 125 °C, 3.6 V INL is −0.53 LSB, and ten pairs of conversions read a lower code at a higher VIN, because a transition moves with the codes converted before it. The search needed 197 conversions there, and at ss, 125 °C, 3.6 V it reached the limit of 200 and gave no figure.
 
+Results with the switched slice
+-------------------------------
+
+The comparator slice now parts its latch from the preamp with switches
+("Comparator slice", section Kick), and the figures of the sections below,
+made with the first slice, no longer describe the converter. The runs made
+so far with the switched slice are these, each ``signoff sim
+signoff/converter.toml BENCH --schematic --corner C --at temp=T --at vdd=V``
+from the commit named, with up to twelve runs sharing the 8 cores.
+
+- Ramp at ss, 125 °C, 3.0 V, commit 0e0b82f with the control logic before
+  TRK waited for the wake-up count, solver step held to 50 ns. The centres
+  of codes 0 to 21 read 0 to 21, where the first slice read 1 and 2 for
+  codes 0 and 1, and then the guard stopped the run in conversion 23 at
+  29.56 µs, 62 ns after a rising edge, with tap 1 at 10.4 V: a lost
+  solution.
+- Ramp at tt, −40 °C, 3.6 V, the same commit and step. The guard stopped it
+  at 1.04 µs with tap 1 at 22.4 V, as the switches first closed in the
+  wake-up with 2.8 V between outa and the latch input. The same start ran
+  through with the step held to 20 ns or 5 ns, and failed at 50 ns with the
+  dummy switches removed, so the step, not the dummies, decides it. TRK now
+  stays high for the first three periods of the wake-up count ("Control
+  logic and power-on reset"), and benches/ramp.sp, benches/trip.sp and the
+  staircase step at most 12.5 ns, as benches/speed.sp already did. Their
+  check against a step four times smaller is not run.
+- Kickback at tt, 27 °C, 3.3 V, commit 0e0b82f, the bench's own 10 ns step.
+  kickback_mv lies between 2.8 and 22.8 mV over VDIV and the 31 taps, where
+  the first slice gave 946 mV. The largest, −22.8 mV on VDIV, comes 61 ns
+  after the falling edge at 9.0 µs, as the switches close again; taps 13 to
+  25 move by up to 17.7 mV at the same instants. kick_decision_mv lies
+  between −1.58 and +0.003 mV, and 15 of the 16 decisions are within
+  ±1 mV, where the first slice had 10 of 16 outside. The one outside is the
+  decision at 9.5 µs, after that same falling edge.
+
+The kick that is left comes from the switches closing. The latch inputs
+still hold the sample of the last decision, and after a step of VIN from
+code 31 to code 0 the preamp outputs have moved by most of a volt, so the
+charge that the latch input shares with outa moves outa, and with it VDIV,
+when TRK rises. It is largest after full-scale steps, and the pattern of the
+kickback bench has four of them. Equalising or resetting ina and inb before
+the switches close, or a smaller latch input device beside a larger preamp
+gain, are the next candidates; neither is tried here, so kickback and
+kick_decision stay open with these figures.
+
 Results on the default solver
 -----------------------------
 
@@ -420,7 +466,7 @@ Each check ran once, on decks built from the same header and netlist that signof
 - Solver. The trip bench at tt, −40 °C, 3.0 V ran on one core each with and without ``.option klu``, side by side, from the deck and netlist that signoff wrote for it: both give offset16 = −3.844941 mV to the last digit, in 305 s with KLU and 508 s on the default solver, 1.66 times longer. An earlier comparison, of the ramp at the same point with KLU and without, agreed over its first 44 conversions, and the offset bench at ss, 125 °C, 3.6 V gave the same figures with and without KLU. Neither run could show the lost solution that finding W1 of the design review records, which appeared on a staircase at another point.
 - Kickback bench. tests/test_kickback.py runs benches/kickback.sp in ngspice against a flash5 of ideal elements whose 31 slices each throw 2 fF × VDD onto VDIV at every edge of CLK, with the divider's 400 kΩ and 100 kΩ and 2 pF at VDIV. By hand a rising edge moves VDIV by 31 × 2 fF × 3.3 V over 2.062 pF, 99.2 mV, and the decision 2 ns before the next rising edge sees the falling edge's −99.2 mV after 495 ns and the rising edge's +99.2 mV after 995 ns, with the time constant of 165 ns: −4.70 mV. The bench gives kickback_mv = 93.2 mV on VDIV, 6 % below the hand figure because the rising edge starts from the −4.7 mV that the falling edge left and the divider takes back 1.5 % during the 5 ns edge, and kick_decision_mv = −4.69 mV at every edge. The test holds the excursion within 20 % of the hand figure.
 - Step control. The ramp ran again at ss, −40 °C, 3.0 V and at ff, −40 °C, 3.6 V with a maximum step of 12.5 ns instead of 50 ns, and stopped after 46 conversions, for time. At both points its first 44 conversions, the density pass and the bisection of transitions 8 and 12, read the same codes at the same VIN as the full runs, and transitions 8 and 12 are the same to the last digit. The first confirming pair lies 1.0 to 1.8 mV away at VIN and reads the same code. The speed bench, run first with a maximum step of 50 ns, read all 32 codes the same at 12.5 ns at ss, −40 °C, 3.0 V, but at ff, −40 °C, 3.6 V three differed: code 1 at 1.0 MS/s read 0 at 50 ns and 1 at 12.5 ns, and one code each at 1.5 and 2.0 MS/s moved by one. benches/speed.sp now steps at most 12.5 ns, and the last column of the speed table comes from it. Over the 12 points the two steps give a different rate_msps at ff, −40 °C, 3.6 V (0 at 50 ns, 1.0 at 12.5 ns) and at ss, 125 °C, 3.6 V (1.0 at 50 ns, 0 at 12.5 ns). The check of 12.5 ns against 3.1 ns was not run.
-- Second simulation. flash5/ramp_check.py runs a staircase of VIN at 1 MS/s, 1/32 LSB a conversion through a window of ±1/4 LSB around each tap from 8 to 13, with no search, and takes each transition between the two conversions where the code changes. At tt, −40 °C, 3.0 V ngspice stopped the staircase after 98 of its 102 conversions with "timestep too small" at the body node of a reset device in the latch of comparator 5, so flash5/ramp_check.py itself failed. The 98 conversions it wrote hold all six transitions, and they lie within 0.031 LSB of the ramp's (transition 8 +0.031, 9 +0.008, 10 −0.013, 11 −0.005, 12 0.000 and 13 −0.022 LSB), inside the 1/16 LSB that the check allows.
+- Second simulation. flash5/ramp_check.py runs a staircase of VIN at 1 MS/s on a folder of a ramp run, 1/32 LSB a conversion up through a window of ±1/4 LSB around transitions 1, 8, 12, 16 and 31 and back down the same steps, 170 conversions with no search. Each direction gives its own transition between the two conversions where the code crosses k, and each must lie within 1/32 LSB of the ramp's; each conversion must read within one code of the count of the ramp's transitions below its VIN. tests/test_ramp_check.py holds those limits with one step inside and two past, in both directions. With the first slice the staircase, then only upward across transitions 8 to 13, put all six transitions within 0.031 LSB of the ramp at tt, −40 °C, 3.0 V before ngspice stopped it with "timestep too small". With the switched slice it was started at ss, 125 °C, 3.0 V and tt, −40 °C, 3.6 V beside the ramps, on the netlist before TRK waited for the wake-up count and at the 50 ns step. Both ramps lost their solution, and both staircases were stopped unfinished to free the cores for the bank bench, so the two-way staircase has no result yet.
 - Supply current. At ff, −40 °C, 3.6 V the ramp gives 73.5 µA. By hand: the 31 tails at 0.935 µA (row bias_current at that point) give 29.0 µA, the bias cell 3.7 µA and the power-on reset 0.34 µA (rows of their benches), 33.1 µA that flows without the clock. Each latch draws about 1.1 pC a conversion: the channel charge of its two 48 × 1 µm input devices at an overdrive near 2 V (2.98 fF/µm² for the thick oxide, 0.57 pC), the nodes between the input pair and the cross-coupled pair charged to VDD (0.29 pC) and the output that rises, with its inverter (0.22 pC). At 1 MHz the 31 latches draw 33.5 µA. The clock lines, the SR latches and the encoder add about 4 µA. The sum, 70.6 µA, lies 4 % below the simulation.
 
 Cost

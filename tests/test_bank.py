@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches" / "post"))
 
 import bank  # noqa: E402
+import guard  # noqa: E402
 
 ROWS = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "converter.toml").read_text())["spec"]
         if row.get("figure", "").startswith("bank.")}
@@ -77,10 +78,24 @@ def figures(text):
     return found
 
 
-def judge(folder, runs):
+# The guard's samples: VDD, VDIV and every tap, the ladder's levels unless
+# lost is given as (time, net, volts).
+def guard_text(tap, lost=None, end=7.52e-6, step=20e-9):
+    lines = []
+    for index in range(int(round(end / step)) + 1):
+        time = index * step
+        values = {"vdd": VDD, "vdiv": VDIV[tap], **{f"tap{k}": 0.3 + 0.025 * k for k in range(1, 32)}}
+        if lost and abs(time - lost[0]) < step / 2:
+            values[lost[1]] = lost[2]
+        lines.append(" ".join(f"{time:.9e} {values[net]:.9e}" for net in guard.VECTORS))
+    return "\n".join(lines) + "\n"
+
+
+def judge(folder, runs, guards=None):
     for tap, text in runs.items():
         (folder / f"bank_tap{tap}.txt").write_text(text)
-    return bank.figures_text(bank.load(folder))
+        (folder / f"guard_tap{tap}.txt").write_text((guards or {}).get(tap) or guard_text(tap))
+    return bank.figures_text(bank.load(folder, VDD))
 
 
 def inside(row, value):
@@ -148,8 +163,20 @@ def test_switch_that_never_opens_fails(tmp_path):
 # FAILURES
 def test_missing_run_fails(tmp_path):
     (tmp_path / "bank_tap1.txt").write_text(run_text(1))
+    (tmp_path / "guard_tap1.txt").write_text(guard_text(1))
     with pytest.raises(bank.BankError, match="no run at tap 31"):
-        bank.load(tmp_path)
+        bank.load(tmp_path, VDD)
+
+
+def test_lost_solution_fails(tmp_path):
+    with pytest.raises(guard.GuardError, match="lost solution, tap17 at 22.4 V"):
+        judge(tmp_path, {1: run_text(1), 31: run_text(31)}, {31: guard_text(31, lost=(3.0e-6, "tap17", 22.4))})
+
+
+def test_missing_guard_samples_fail(tmp_path):
+    (tmp_path / "bank_tap1.txt").write_text(run_text(1))
+    with pytest.raises(guard.GuardError, match="no guard samples"):
+        bank.load(tmp_path, VDD)
 
 
 def test_garbled_line_fails(tmp_path):

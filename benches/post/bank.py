@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 import argparse
-import os
 import sys
 from pathlib import Path
 
+import guard
 import samples as sampled
 
 TAPS = (1, 31)
@@ -134,12 +134,13 @@ def figures_text(results):
     return "\n".join(lines)
 
 
-def load(folder):
+def load(folder, supply):
     results = {}
     for tap in TAPS:
         path = folder / f"bank_tap{tap}.txt"
         if not path.is_file():
             raise BankError(f"bank: no run at tap {tap}, {path}")
+        guard.check_file(folder / f"guard_tap{tap}.txt", supply, f"bank tap {tap}")
         results[tap] = kick(read_run(path.read_text(), tap), tap)
     return results
 
@@ -147,16 +148,12 @@ def load(folder):
 def main():
     parser = argparse.ArgumentParser(description="kick of the comparator bank on VDIV and the taps")
     parser.add_argument("--folder", type=Path, help="run folder (default: SIGNOFF_DIR)")
+    parser.add_argument("--vdd", help="the run's supply (default: SIGNOFF_VDD)")
     arguments = parser.parse_args()
     try:
-        if arguments.folder:
-            folder = arguments.folder
-        elif os.environ.get("SIGNOFF_DIR"):
-            folder = Path(os.environ["SIGNOFF_DIR"])
-        else:
-            raise BankError("bank: no run folder, and SIGNOFF_DIR is not set")
-        text = figures_text(load(folder))
-    except BankError as error:
+        folder = sampled.run_folder(arguments.folder, "bank")
+        text = figures_text(load(folder, guard.supply_from(arguments.vdd)))
+    except (BankError, guard.GuardError, sampled.SampleError) as error:
         print(error, file=sys.stderr)
         return 1
     print(text)

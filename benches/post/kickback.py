@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import bisect
-import os
 import sys
 from pathlib import Path
 
@@ -229,18 +228,12 @@ def main():
         (Path(__file__).resolve().parent.parent / "kickback.sp").write_text(deck())
         return 0
     try:
-        if arguments.folder:
-            folder = arguments.folder
-        elif os.environ.get("SIGNOFF_DIR"):
-            folder = Path(os.environ["SIGNOFF_DIR"])
-        else:
-            raise KickError("kickback: no run folder, and SIGNOFF_DIR is not set")
-        converting, quiet = load(folder)
+        converting, quiet = load(sampled.run_folder(arguments.folder, "kickback"))
         supply = guard.supply_from(arguments.vdd)
         guard.check(converting, supply, "kickback converting")
         guard.check(quiet, supply, "kickback quiet")
         text = figures_text(*kick(converting, quiet))
-    except (KickError, guard.GuardError) as error:
+    except (KickError, guard.GuardError, sampled.SampleError) as error:
         print(error, file=sys.stderr)
         return 1
     print(text)

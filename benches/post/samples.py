@@ -1,4 +1,6 @@
 import math
+import os
+from pathlib import Path
 
 HIGH = 0.9
 LOW = 0.1
@@ -50,3 +52,13 @@ def state(values):
     if None in bits or None in flags:
         return None
     return (sum(bit << index for index, bit in enumerate(bits)), flags[0], flags[1])
+
+
+# RUN FOLDER
+# The folder that --folder names, or else the one signoff ran the bench in.
+def run_folder(given, bench):
+    if given:
+        return Path(given)
+    if os.environ.get("SIGNOFF_DIR"):
+        return Path(os.environ["SIGNOFF_DIR"])
+    raise SampleError(f"{bench}: no run folder, and SIGNOFF_DIR is not set")
