@@ -313,30 +313,68 @@ samples, which these runs did not write).
      - −0.004
      - 28.0
      - 38.1
+   * - ss, −40 °C, 3.0 V, 31
+     - +1.51
+     - −4.32
+     - −0.007
+     - 27.2
+     - 38.1
    * - ff, −40 °C, 3.6 V, 1
      - +1.12
      - −4.29
      - +0.002
      - 21.1
      - 27.9
+   * - ff, −40 °C, 3.6 V, 31
+     - +1.65
+     - −5.19
+     - −0.001
+     - 21.1
+     - 28.3
    * - ss, 125 °C, 3.0 V, 1
      - +3.08
      - −7.69
      - +0.006
      - 31.2
      - 36.7
+   * - ss, 125 °C, 3.0 V, 31
+     - +1.56
+     - −3.59
+     - −0.002
+     - 31.2
+     - 37.0
    * - tt, 125 °C, 3.6 V, 1
      - +4.47
      - −12.13
      - +0.006
      - 27.4
      - 31.7
+   * - tt, 125 °C, 3.6 V, 31
+     - +2.24
+     - −6.06
+     - +0.001
+     - 27.4
+     - 31.9
    * - ff, 125 °C, 3.6 V, 1
      - +5.12
      - −14.67
      - +0.005
      - 23.3
      - 27.0
+   * - ff, 125 °C, 3.6 V, 31
+     - +2.61
+     - −7.36
+     - +0.002
+     - 23.3
+     - 27.0
+
+Every largest figure is on VDIV. The evaluate kick meets ±5 mV at every
+run but tap 1 at ff, 125 °C, 3.6 V (+5.12 mV), and the reset kick only at
+ss, −40 °C, 3.0 V, at ff, −40 °C, 3.6 V tap 1 and at tap 31 at ss, 125 °C,
+3.0 V; the worst is −14.67 mV at tap 1 at ff, 125 °C, 3.6 V. TRK leads CLKB by 21
+to 31 ns and lags it by 27 to 38 ns. The other seven points of the rows are
+not run yet: each run of the bench cost about 50 minutes of one core beside
+eight other runs.
 
 The reset edge is worse with the control logic's clocks than with the ideal
 ones (−14.7 against −6.4 mV at ff, 125 °C, 3.6 V), because TRKB leads TRK
@@ -525,6 +563,14 @@ The worst point is ss, 125 °C and 3.6 V, with mean minus three sigma of
 3.6 V, where the kick on outa turned capacitance differences into offset;
 the switches keep that kick off outa, and every point now lies between
 1.95 and 2.04 mV of sigma.
+
+A fresh draw at the worst point, ``signoff sim signoff/flash5.toml offset
+--schematic --corner ss --at temp=125 --at vdd=3.6 --samples 300 -j 6``,
+repeats the row's 40 samples as its first 40 (same seeds) and adds 260.
+Samples 41 to 300 alone give a mean of −0.15 mV and a sigma of 2.35 mV, so
+mean minus three sigma of −7.21 mV and plus three sigma of 6.91 mV, inside
+±10 mV and under the 9.5 mV that would call for a new sizing. The row's 40
+read 13 % low in sigma against them.
 
 At tt, 27 °C and 3.3 V the first slice gave, with `signoff sim` and 300
 samples, a sigma of 2.33 mV and a mean of −0.09 mV, and with the row's 40

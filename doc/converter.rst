@@ -348,6 +348,10 @@ from the commit named, with up to twelve runs sharing the 8 cores.
   logic and power-on reset"), and benches/ramp.sp, benches/trip.sp and the
   staircase step at most 12.5 ns, as benches/speed.sp already did. Their
   check against a step four times smaller is not run.
+- Bank bench at taps 1 and 31 at ss and ff, 125 °C, tt, 125 °C, 3.6 V and
+  ss and ff, −40 °C ("Comparator slice", section Kick on the bank bench):
+  the largest kick −14.67 mV on VDIV at the reset edge at ff, 125 °C,
+  3.6 V, tap 1, and at most 0.01 mV left at the decision.
 - Kickback at tt, 27 °C, 3.3 V, commit 0e0b82f, the bench's own 10 ns step.
   kickback_mv lies between 2.8 and 22.8 mV over VDIV and the 31 taps, where
   the first slice gave 946 mV. The largest, −22.8 mV on VDIV, comes 61 ns
