@@ -1,7 +1,7 @@
 Control logic and power-on reset
 ================================
 
-The control logic of flash5 retimes PD, gates the conversion clock, switches the bias, counts the wake-up edges and forces the output registers to the safe state. A power-on reset does what PD does whenever VDD is too low. The schematic is flash5/control.spice, which holds three subcircuits: control, outputs (the seven output registers) and por (the power-on reset). None of them is laid out, so their rows in signoff/flash5.toml are stretch rows on the schematic. Every gate is one of the drawn cells (inverter, NAND2, NOR2 and the flip-flop), so the layout can place them.
+The control logic of flash5 retimes PD, gates the conversion clock, switches the bias, counts the wake-up edges and forces the output registers to the safe state. A power-on reset does what PD does whenever VDD is too low. The schematic is flash5/control.spice, which holds three subcircuits: control, outputs (the seven output registers) and por (the power-on reset). None of them is laid out, so their rows in signoff/flash5.toml are stretch rows on the schematic. Every gate is one of the drawn cells (inverter, NAND2, NOR2 and the flip-flop), so the layout can place them, except the transmission gate on TRKB, two devices that the layout draws in place.
 
 .. list-table:: Ports of control
    :header-rows: 1
@@ -47,7 +47,8 @@ Normal operation
 ----------------
 
 - A latch at the CLK pin, open while CLK is low, retimes PD to PDR. PDR can change only in the low phase, so the gate CK = CLK · ¬PDR never cuts a high phase short. CLKB and CK come from the gated clock through their buffers, four inverters in parallel for the 31 latches and two for the registers.
-- The slices' input switches must open before the latches leave reset and close only once they are back in it. The gated clock's inverse, early, is delayed by an inverter, a 0.35 × 100 µm res_xhigh_po and a 4 / 4 µm nfet gate, and a second inverter, to give late. TRK is early and late, taken one NAND gate and one inverter after early, and TRKB is the NAND gate's output. CLKB is early or late, through a NOR gate and the four buffers. So TRK falls two gates after CLK rises and CLKB falls only after the RC delay, and CLKB rises two gates after CLK falls and TRK after the RC delay. A chain of inverters would give under 2 ns at ff, where the latch's resets take about 3 ns to clear its inner nodes. The bank bench measures both margins (rows track_lead and track_lag, "Comparator slice", section Kick).
+- The slices' input switches must open before the latches leave reset and close only once they are back in it. The gated clock's inverse, early, is delayed by an inverter, a 0.35 × 100 µm res_xhigh_po and a 4 / 4 µm nfet gate, and a second inverter, to give late. TRK is high while early and late are both high, from a NAND gate, a second NAND gate that adds the wake-up hold below, and two stages of drivers. CLKB is early or late, through a NOR gate and the four buffers. So TRK falls a few gates after CLK rises and CLKB falls only after the RC delay, and CLKB rises two gates after CLK falls and TRK after the RC delay. A chain of inverters would give under 2 ns at ff, where the latch's resets take about 3 ns to clear its inner nodes. The bank bench measures both margins (rows track_lead and track_lag, "Comparator slice", section Kick).
+- TRK and TRKB must cross together, because each dummy takes back its switch's charge only while both edges overlap. TRK is an inverter and two inverters in parallel after the second NAND gate, and TRKB a transmission gate, sized as the inverter, and two inverters in parallel, so both paths have two stages and the same load. With the 62 switch gates and the 124 dummy gates on them, a control bench gave the edges within 0.22 ns of each other at the switches' threshold (1.4 V) at ff, −40 °C, 3.6 V and ss, 125 °C, 3.0 V. TRKB taken from TRK by one inverter, as first drawn, led TRK by 0.8 to 1.3 ns at tt, 27 °C, 3.3 V, ff, −40 °C, 3.6 V and ss, 125 °C, 3.0 V. "Comparator slice" (section Kick) gives what that skew did to VDIV.
 - TRK also stays high until the third stage of the wake-up counter rises, three falling edges after PD, PDR and POR have cleared. The bias overshoots as it starts, and at tt, −40 °C, 3.6 V it drove the preamp outputs to 3.0 V and VDIV to 1.57 V in the first period. When the switches first closed again, 2.8 V was shared between outa and the latch input, and the ramp bench, whose solver step is limited to 50 ns, lost the solution there (tap 1 at 22 V, stopped by the guard). The same start with a 5 ns limit ran through. The first real decision comes four periods after the switches begin to open.
 - While PDR is high the slices sit in reset with their switches closed and the register clock is still, so the clock buffers do not switch in power-down.
 - The output registers are seven of the drawn flip-flops. The five CODE registers are forced high through SN and the two flag registers low through RN, so FORCEB low gives CODE 31 with both flags low without a clock.

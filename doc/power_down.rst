@@ -42,6 +42,8 @@ Power-down current
 
 benches/pdown.sp holds PD high from the start with CLK running at 1 MHz, because the system clock does not stop in power-down, and VIN at 3.5 V. idd_ua is the mean VDD current over the two whole periods from 1 µs to 3 µs, so the gates at the CLK pin, which still switch, count once for each edge. The run gives no figure unless the outputs end in the safe state.
 
+The deck starts each slice's SR latch at T = 0 with ``.ic``. With PD high the latches of the slices stay in reset, and nothing disturbs the SR latch behind them. With the input switches of the quiet slice, the operating point balances each SR latch half-way, with T and TB both near 1.25 V, and its NAND gates then draw about 120 µA each for as long as the run lasts: 3.8 mA at ff, −40 °C, 3.0 V for the 31 slices. A ``.nodeset`` on the same nodes left the operating point where it was. Noise settles such a latch in silicon at once, and either rest state draws no current, so the bench picks one.
+
 In power-down the bias cell is off, the clock is gated behind the PD latch at the pin and the slices sit in reset. What remains is the power-on reset's detector, which stays on, the leakage of the devices that are off with VDD across them, and the switching of the pin latch and its input inverter.
 
 Power-down mode

@@ -39,9 +39,20 @@ Xdelay2 delayrc late VDD VSS inverter
 * limit lost at tt, -40 C, 3.6 V.
 Xtrackn early late trackn VDD VSS nand2
 Xtrackx trackn stage3 trackx VDD VSS nand2
-Xtrackb trackx TRKB VDD VSS inverter
-Xtrack1 TRKB TRK VDD VSS inverter
-Xtrack2 TRKB TRK VDD VSS inverter
+
+* TRK AND TRKB DRIVERS
+* Each dummy takes back its switch's charge only while both edges overlap.
+* TRKB taken from TRK by one more inverter led it by up to 1.3 ns and left
+* 12 mV on VDIV at tt, 125 C, 3.6 V. TRKB therefore passes a transmission
+* gate sized as the inverter where TRK passes an inverter, so both paths
+* have two stages and the edges cross within 0.25 ns.
+Xtrackf trackx trackf VDD VSS inverter
+Xtrack1 trackf TRK VDD VSS inverter
+Xtrack2 trackf TRK VDD VSS inverter
+Xpassn trackx VDD trackp VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.8
+Xpassp trackx VSS trackp VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.8
+Xtrackb1 trackp TRKB VDD VSS inverter
+Xtrackb2 trackp TRKB VDD VSS inverter
 
 * LATCH CLOCK
 * CLKB is low only while early and late are both low.
