@@ -16,6 +16,12 @@ Vin vin 0 pwl(0 3.562500 6.518000e-06 3.562500 6.520000e-06 1.687500 7.518000e-0
 
 Xdut vin vrefp vrefn clk pd code0 code1 code2 code3 code4 bypass ratio23 vdd 0 flash5
 
+* START STATE
+* Each slice's SR latch starts at rest with T low. Left to the operating
+* point it balances half-way, and its fall in the first nanoseconds lost the
+* solution of the bank bench at tt, -40 C, 3.6 V.
+.ic v(xdut.t1)=0 v(xdut.t2)=0 v(xdut.t3)=0 v(xdut.t4)=0 v(xdut.t5)=0 v(xdut.t6)=0 v(xdut.t7)=0 v(xdut.t8)=0 v(xdut.t9)=0 v(xdut.t10)=0 v(xdut.t11)=0 v(xdut.t12)=0 v(xdut.t13)=0 v(xdut.t14)=0 v(xdut.t15)=0 v(xdut.t16)=0 v(xdut.t17)=0 v(xdut.t18)=0 v(xdut.t19)=0 v(xdut.t20)=0 v(xdut.t21)=0 v(xdut.t22)=0 v(xdut.t23)=0 v(xdut.t24)=0 v(xdut.t25)=0 v(xdut.t26)=0 v(xdut.t27)=0 v(xdut.t28)=0 v(xdut.t29)=0 v(xdut.t30)=0 v(xdut.t31)=0
+
 * A maximum step of 50 ns changed 3 of the 32 codes at ff, -40 C, 3.6 V
 * against a step of 12.5 ns, the code of 1.0 MS/s among them.
 .tran 12.5n 2.6933e-05 0 12.5n

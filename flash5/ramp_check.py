@@ -60,6 +60,7 @@ def deck(header, netlist):
         "Vpd pd 0 pwl(0 {vdd} 0.2u {vdd} 0.21u 0)",
         "Vin vin 0 pwl(" + " ".join(points) + ")",
         "Xdut vin vrefp vrefn clk pd code0 code1 code2 code3 code4 bypass ratio23 vdd 0 flash5",
+        ".ic " + " ".join(f"v(xdut.t{k})=0" for k in range(1, 32)),
         f".tran 12.5n {end:.6e} 0 12.5n",
         ".control",
         "save time " + " ".join(f"v({name})" for name in speed.VECTORS) + " " + guard.probes(supply=False),

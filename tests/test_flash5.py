@@ -72,3 +72,47 @@ def test_registers_take_the_encoder_outputs_and_drive_the_ports():
         assert pins[f"CODE{bit}"] == f"CODE{bit}"
     assert pins["BYPASSD"] == bits["BYPASS"] and pins["RATIO23D"] == bits["RATIO23"]
     assert pins["BYPASS"] == "BYPASS" and pins["RATIO23"] == "RATIO23"
+
+
+# START STATE
+# Every bench whose operating point has the latches in reset starts the SR
+# latches behind them at rest.
+START_DECKS = ["bank", "kickback", "pdmode", "pdown", "ramp", "speed", "trip"]
+
+
+def start_state(text):
+    found = set()
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".ic":
+            for word in words[1:]:
+                match = re.fullmatch(r"v\(xdut\.t(\d+)\)=0", word.lower())
+                assert match, f"unexpected initial condition {word}"
+                found.add(int(match.group(1)))
+    return found
+
+
+def test_whole_converter_benches_start_every_sr_latch_at_rest():
+    for name in START_DECKS:
+        assert start_state((ROOT / "benches" / f"{name}.sp").read_text()) == set(range(1, 32)), name
+
+
+def test_the_staircase_starts_every_sr_latch_at_rest():
+    import sys
+    sys.path.insert(0, str(ROOT / "flash5"))
+    sys.path.insert(0, str(ROOT / "benches" / "post"))
+    import ramp_check
+    assert start_state(ramp_check.deck("header.spice", "cells.spice")) == set(range(1, 32))
+
+
+def test_a_latch_left_out_of_the_start_state_is_seen():
+    text = ".ic " + " ".join(f"v(xdut.t{k})=0" for k in range(1, 31))
+    assert start_state(text) != set(range(1, 32))
+
+
+def test_a_garbled_start_state_fails():
+    try:
+        start_state(".ic v(xdut.t1)=1.8")
+    except AssertionError:
+        return
+    raise AssertionError("a start state other than 0 passed")
