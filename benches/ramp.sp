@@ -23,5 +23,9 @@ Xdut vin vrefp vrefn clk pd code0 code1 code2 code3 code4 bypass ratio23 vdd 0 f
 * to 12.5 ns, as in the speed bench: at 50 ns the solver lost the solution
 * twice on the slice with input switches, once as they first closed in the
 * wake-up and once in a conversion at ss, 125 C, 3.0 V.
+* Gear integration, because the trapezoidal rule at 12.5 ns still lost the
+* solution at tt, -40 C, 3.6 V in the second period of the wake-up, where
+* Gear or a 2 ns step ran through.
+.option method=gear
 .tran 12.5n 210u 0 12.5n
 .end

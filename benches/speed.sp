@@ -24,6 +24,9 @@ Xdut vin vrefp vrefn clk pd code0 code1 code2 code3 code4 bypass ratio23 vdd 0 f
 
 * A maximum step of 50 ns changed 3 of the 32 codes at ff, -40 C, 3.6 V
 * against a step of 12.5 ns, the code of 1.0 MS/s among them.
+* Gear integration, as in the ramp bench. On the trapezoidal rule the run at
+* ss, 125 C, 3.0 V stopped with too small a step at 17.9 us.
+.option method=gear
 .tran 12.5n 2.6933e-05 0 12.5n
 
 .control

@@ -125,6 +125,12 @@ A lost solution can look like a working converter with wrong codes, so every who
    * - ramp
      - the driver reads the extremes of every guarded net after each conversion, stops the search at the first conversion that shows a lost solution, and then names the net and time from guard.txt
 
+The default solver loses the solution too, and the guard has stopped every lost run so far. The mechanism lies in the kit's res_xhigh_po model: the body's resistance falls with the voltage across it, as 1.1228 − 0.1228 √(1 + (1.304 |V| / L)²) with L the body's length in µm, and it reaches zero near 39 V across a 5.7 µm segment of the ladder, or 2.2 kV across a 317 µm load. A Newton iterate that overshoots past that point finds a second, false solution there, with a tap tens of volts off. With the switched slice the runs below lost it on the trapezoidal rule at a 12.5 ns step:
+
+- the bank bench at tt, −40 °C, 3.6 V, tap 31, 43 ns after it began, from an operating point that balanced every slice's SR latch half-way (T and TB near 1.47 V). A deck of the same point from that operating point, run to 0.7 µs, lost it again, and the same deck with ``.ic`` starting each SR latch at T = 0 ran through, with and without a ``reset`` before it. Every whole-converter deck with a transient from such an operating point now starts the SR latches so, and tests/test_flash5.py holds them to it. The power-on bench starts from VDD = 0, and the taps bench reads the operating point alone.
+- the ramp at tt, −40 °C, 3.6 V, with the SR latches started at rest, at 2.05 µs in the wake-up, tap 1 at −60 V. Its deck run straight to 2.2 µs lost it again (tap 1 at 572 V), and ran through with Gear integration at 12.5 ns or with the trapezoidal rule at 2 ns. benches/ramp.sp and the staircase of flash5/ramp_check.py now integrate with Gear.
+- the ramp at ss, 125 °C, 3.0 V, from the balanced operating point, at 25.56 µs, 60 ns after the rising edge of its 26th conversion, tap 1 at −76 V, before the change to Gear.
+
 Kickback bench
 --------------
 
@@ -333,43 +339,51 @@ so far with the switched slice are these, each ``signoff sim
 signoff/converter.toml BENCH --schematic --corner C --at temp=T --at vdd=V``
 from the commit named, with up to twelve runs sharing the 8 cores.
 
-- Ramp at ss, 125 °C, 3.0 V, commit 0e0b82f with the control logic before
-  TRK waited for the wake-up count, solver step held to 50 ns. The centres
-  of codes 0 to 21 read 0 to 21, where the first slice read 1 and 2 for
-  codes 0 and 1, and then the guard stopped the run in conversion 23 at
-  29.56 µs, 62 ns after a rising edge, with tap 1 at 10.4 V: a lost
-  solution.
+- Ramp at ss, 125 °C, 3.0 V, commit 0e0b82f, before TRK waited for the
+  wake-up count, the trapezoidal rule at a 50 ns step. The centres of codes
+  0 to 21 read 0 to 21, where the first slice read 1 and 2 for codes 0 and
+  1, and then the guard stopped the run in conversion 23 at 29.56 µs, with
+  tap 1 at 10.4 V: a lost solution.
 - Ramp at tt, −40 °C, 3.6 V, the same commit and step. The guard stopped it
   at 1.04 µs with tap 1 at 22.4 V, as the switches first closed in the
-  wake-up with 2.8 V between outa and the latch input. The same start ran
-  through with the step held to 20 ns or 5 ns, and failed at 50 ns with the
-  dummy switches removed, so the step, not the dummies, decides it. TRK now
-  stays high for the first three periods of the wake-up count ("Control
-  logic and power-on reset"), and benches/ramp.sp, benches/trip.sp and the
-  staircase step at most 12.5 ns, as benches/speed.sp already did. Their
-  check against a step four times smaller is not run.
-- Bank bench at taps 1 and 31 at ss and ff, 125 °C, tt, 125 °C, 3.6 V and
-  ss and ff, −40 °C ("Comparator slice", section Kick on the bank bench):
-  the largest kick −14.67 mV on VDIV at the reset edge at ff, 125 °C,
-  3.6 V, tap 1, and at most 0.01 mV left at the decision.
-- Kickback at tt, 27 °C, 3.3 V, commit 0e0b82f, the bench's own 10 ns step.
-  kickback_mv lies between 2.8 and 22.8 mV over VDIV and the 31 taps, where
-  the first slice gave 946 mV. The largest, −22.8 mV on VDIV, comes 61 ns
-  after the falling edge at 9.0 µs, as the switches close again; taps 13 to
-  25 move by up to 17.7 mV at the same instants. kick_decision_mv lies
-  between −1.58 and +0.003 mV, and 15 of the 16 decisions are within
-  ±1 mV, where the first slice had 10 of 16 outside. The one outside is the
-  decision at 9.5 µs, after that same falling edge.
+  wake-up with 2.8 V between outa and the latch input. TRK now stays high
+  for the first three periods of the wake-up count ("Control logic and
+  power-on reset"), and the ramp, trip and staircase decks step at most
+  12.5 ns.
+- The same two ramps at 12.5 ns, commits b5755e8 and 6247157, lost the
+  solution again, at 25.56 µs at ss, 125 °C, 3.0 V and at 2.05 µs at tt,
+  −40 °C, 3.6 V (section Solver and lost solutions). The ramp now
+  integrates with Gear. RAMPGEAR
+- Speed at ss, 125 °C, 3.0 V, commit 6247157, trapezoidal rule: ngspice
+  stopped with too small a step at 17.88 µs, so rate_msps has no figure.
+  The speed deck now integrates with Gear as well. SPEEDGEAR
+- Trip at tt, 27 °C, 3.3 V, ss, 125 °C, 3.0 V and tt, −40 °C, 3.0 V, commit
+  6247157: offset16 is −0.09, −0.09 and +0.28 mV, within 0.39 mV of the
+  slice's own offset bench at tap 16 ("Power-down, taps and trip benches").
+  Each run took 701 to 781 s beside nine to eleven other runs.
+- Bank bench at the 12 points, commits b5755e8 and 6247157 ("Comparator
+  slice", section Kick on the bank bench): the largest kick −6.69 mV on VDIV
+  at the reset edge at ff, 125 °C, 3.6 V, tap 1, three points at tap 1 and
+  125 °C past ±5 mV, and at most 0.015 mV left at the decision.
+- Kickback at tt, 27 °C, 3.3 V, commit 6247157, the bench's own 10 ns step.
+  kickback_mv lies between 2.88 and 23.71 mV over VDIV and the 31 taps,
+  where the first slice gave 946 mV, and kick_decision_mv between −1.70
+  and +0.008 mV, with 15 of the 16 decisions within ±1 mV. Commit 0e0b82f,
+  with TRKB ahead of TRK, gave 2.8 to 22.8 mV and −1.58 mV, so the drivers
+  of equal depth do not move these figures. The largest kick comes as the
+  switches close after the falling edge at 9.0 µs, and the decision outside
+  ±1 mV is the one at 9.5 µs after it.
 
-The kick that is left comes from the switches closing. The latch inputs
-still hold the sample of the last decision, and after a step of VIN from
-code 31 to code 0 the preamp outputs have moved by most of a volt, so the
-charge that the latch input shares with outa moves outa, and with it VDIV,
-when TRK rises. It is largest after full-scale steps, and the pattern of the
-kickback bench has four of them. Equalising or resetting ina and inb before
-the switches close, or a smaller latch input device beside a larger preamp
-gain, are the next candidates; neither is tried here, so kickback and
-kick_decision stay open with these figures.
+The kick that is left on the kickback bench comes from the switches closing
+after a large step of VIN. The latch inputs still hold the sample of the
+last decision, and after a step from code 31 to code 0 the preamp outputs
+have moved by most of a volt, so the charge that the latch input shares with
+outa moves outa, and with it VDIV, when TRK rises. It is largest after
+full-scale steps, and the pattern of the kickback bench has four of them.
+Equalising or resetting ina and inb before the switches close, or a smaller
+latch input device beside a larger preamp gain, are the next candidates.
+Neither is tried here, so kickback and kick_decision stay open with these
+figures.
 
 Results on the default solver
 -----------------------------
@@ -536,9 +550,11 @@ Two things set the cost, and both are for the next step rather than for the benc
 Open items
 ----------
 
-- The kick of the latches is about a volt each way on VDIV and the taps in every period, and 1 to 3 mV of it is left at most decisions. The kickback row and our row kick_decision fail at every point run, and the kick bows the transfer function and moves the low transitions at 125 °C. The slice must change, and every whole-converter figure must then be run again.
-- On the default solver only the points in section Results on the default solver are run. The ramp, speed and pdmode benches at the other points, and the whole-converter power-on, still stand on the figures made with KLU, which are not trusted until they are made again. The ramp's 12 points alone cost about 13 core-hours.
+- With the switched slice the kick on VDIV is under 7 mV at each edge on the bank bench, and kick_evaluate and kick_reset miss ±5 mV at three points at tap 1 and 125 °C. Beyond that, kickback_mv reaches 23.7 mV and kick_decision −1.70 mV after the kickback bench's full-scale steps at tt, 27 °C, 3.3 V, so the kickback row and our row kick_decision stay missed there. kick_decision is not run at the 12 points.
+- No ramp, speed or pdmode run has finished on the switched slice, so inl, dnl, missing_codes, supply_current, the trips, rate and pd_mode have no figures on it, and the two-way staircase has no result.
+- The whole-converter power-on is not run on the default solver. The ramp's 12 points alone cost about 13 core-hours.
 - The staircase at tt, −40 °C, 3.0 V was not run to its end on the default solver (section Stalls).
 - The whole-converter benches run outside CI, so the locked rows that they serve stay in signoff/pending even where they pass, and our row kick_decision runs only with ``make converter``.
+- The ramp, speed and staircase decks now integrate with Gear, and no run compares Gear with the trapezoidal rule at a smaller step on the same point past the wake-up.
 - The speed bench's step was not checked against a step four times smaller again after it moved to 12.5 ns, and the ramp's step check covers its first 44 conversions only.
 - The 200-sample Monte Carlo of both trips at tt and the flash5 run with the register clock 1 ns late are not run. The converter is not laid out.

@@ -175,7 +175,7 @@ The first runs of the whole schematic showed the kick of the latches on VDIV and
      - The reset kick lands about 490 ns before the next decision, and 5 to 10 % of it is left then. ±1 mV at the decision needs a reset kick of about 5 mV against 1.0 V today, and smaller latch inputs cannot give that within the offset budget.
      - high
      - Candidates are chosen by the kick on VDIV at each edge, at most 5 mV, before the offset is run.
-     - The candidate table of "Comparator slice" (section Kick) gives the kick on VDIV at each edge for every candidate, and the rows kick_evaluate and kick_reset of signoff/converter.toml hold the chosen slice to 5 mV at each edge at the 12 points, with kick_residual printed at the decision. The latch's own kick is under 1.5 mV at both edges; what is left is the switches' charge as TRK moves, −14.7 mV at the reset edge at ff, 125 °C, 3.6 V with the control logic's clocks, so the 5 mV is not met at 125 °C. What is left at each decision is under 0.01 mV on the bank bench, and −1.58 mV at worst on the kickback bench's full-scale steps at tt, 27 °C, 3.3 V.
+     - The candidate table of "Comparator slice" (section Kick) gives the kick on VDIV at each edge for every candidate, and the rows kick_evaluate and kick_reset of signoff/converter.toml hold the chosen slice to 5 mV at each edge at the 12 points, with kick_residual printed at the decision. The latch's own kick is under 1.5 mV at both edges, and what is left is the switches' charge as TRK moves. With TRK and TRKB from drivers of equal depth the bank bench (``signoff sim signoff/converter.toml bank --schematic -j 8 --at temp=-40,125 --at vdd=3.0,3.6``, commits b5755e8 and 6247157) gives at most −6.69 mV, at the reset edge at ff, 125 °C, 3.6 V, tap 1, and misses 5 mV at three points at tap 1 and 125 °C. What is left at each decision is under 0.015 mV on the bank bench, and −1.70 mV at worst on the kickback bench's full-scale steps at tt, 27 °C, 3.3 V.
    * - V4
      - The CI table left out the kickback bench, the fft, the second simulation with the temperature law, the half-width fault's trip runs and the faulted copies' extraction, and with every lever at its best the schematic needed about 385 core-minutes against 120.
      - high

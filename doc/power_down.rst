@@ -176,12 +176,47 @@ The table below was made with KLU, which every whole-converter deck then took: p
 Results on the default solver
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-pd_current and tap_dnl come from the CI run of commit 51d6750 on a clean clone, at the 12 points. offset16 comes from ``signoff sim signoff/converter.toml trip --schematic --corner C --at temp=T --at vdd=V`` at two points, from commit 2475445.
+pd_current and tap_dnl come from the CI run of commit 51d6750 on a clean clone, at the 12 points, with the first slice. offset16 with the first slice comes from ``signoff sim signoff/converter.toml trip --schematic --corner C --at temp=T --at vdd=V`` at two points, from commit 2475445.
 
 - pd_current. idd_ua lies between 0.312 and 0.681 µA, the most at ff, 125 °C, 3.6 V, and every point equals the figure with KLU in the table above to its three digits.
 - tap_dnl. Every step lies within ±0.000204 LSB at all 12 points, as with KLU.
-- offset16 is −3.845 mV at tt, −40 °C, 3.0 V and −7.222 mV at ss, −40 °C, 3.6 V, the point where it was furthest from zero with KLU, the same as with KLU to the last digit. The other ten points are not run yet.
+- offset16 is −3.845 mV at tt, −40 °C, 3.0 V and −7.222 mV at ss, −40 °C, 3.6 V, the point where it was furthest from zero with KLU, the same as with KLU to the last digit.
 - pd_mode and the power-on of the whole converter are not run on the default solver yet. A pdmode run at ss, −40 °C, 3.0 V was started and stopped after 5 minutes, to leave the cores to the CI run.
+
+Results with the switched slice
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The comparator slice now parts its latch from the preamp with switches ("Comparator slice", section Kick). pd_current and tap_dnl come from the CI run of commit b5755e8 on a clean clone under ``taskset -c 0,1``, at the 12 points. offset16 comes from ``signoff sim signoff/converter.toml trip --schematic --corner C --at temp=T --at vdd=V`` at three points, from commit 6247157.
+
+.. list-table:: pd_current on the switched slice (µA)
+   :header-rows: 1
+
+   * - Point
+     - 3.0 V
+     - 3.6 V
+   * - ss, −40 °C
+     - 0.308
+     - 0.424
+   * - ss, 125 °C
+     - 0.378
+     - 0.495
+   * - tt, −40 °C
+     - 0.347
+     - 0.477
+   * - tt, 125 °C
+     - 0.438
+     - 0.571
+   * - ff, −40 °C
+     - 0.397
+     - 0.546
+   * - ff, 125 °C
+     - 0.526
+     - 0.681
+
+- pd_current lies between 0.308 and 0.681 µA, the most at ff, 125 °C, 3.6 V, within 0.005 µA of the first slice at every point, against the limit of 1.0 µA. Before the bench started the SR latches at rest, it read 3,797 µA at ff, −40 °C, 3.0 V.
+- tap_dnl. Every step lies within ±0.000204 LSB at all 12 points, as with the first slice.
+- offset16 is −0.092 mV at tt, 27 °C, 3.3 V, −0.092 mV at ss, 125 °C, 3.0 V and +0.283 mV at tt, −40 °C, 3.0 V, where the first slice read 3.8 to 4.8 mV low. The other points are not run yet.
+- pd_mode and the power-on of the whole converter are not run on the switched slice.
 
 Faults
 ~~~~~~
@@ -248,25 +283,29 @@ The widest device that is off, the 8 × 4 µm tail pfet at 3.9 pA, does not acco
 Trip against the slice
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The slice's own offset bench, run at tap 16 with mismatch off (``signoff sim signoff/flash5.toml offset --schematic --samples 0 --at tap=16`` at each point), gives the intrinsic offset to its resolution of ±0.1 mV.
+The slice's own offset bench, run at tap 16 with mismatch off (``signoff sim signoff/flash5.toml offset --schematic --samples 0 --at tap=16`` at each point), gives the intrinsic offset to its resolution of ±0.1 mV. offset16 in place is the trip bench's figure, from commit 6247157 for the switched slice.
 
 .. list-table::
    :header-rows: 1
 
    * - Point
-     - offset16 in place
-     - Slice alone at tap 16
+     - offset16 in place, first slice
+     - offset16 in place, switched slice
+     - Switched slice alone at tap 16
    * - tt, 27 °C, 3.3 V
      - −4.84 mV
-     - +0.10 mV
+     - −0.09 mV
+     - +0.29 mV
    * - tt, −40 °C, 3.0 V
      - −4.09 mV
-     - −0.10 mV
+     - +0.28 mV
+     - +0.10 mV
    * - ss, 125 °C, 3.0 V
      - −4.32 mV
-     - +0.10 mV
+     - −0.09 mV
+     - −0.10 mV
 
-The two differ by 4.0 to 4.9 mV, not within the 0.5 mV that the comparison allows, so this check is a miss. A probe of the trip run at ss, 125 °C, 3.0 V, not kept in the project, read VDIV 2.3 mV above the divider's DC value and tap 16 0.42 mV below its own, 3 ns before each of five decisions. That is the kick of the latches on VDIV ("Whole converter", section Kick on VDIV), and it accounts for 2.7 mV of the difference. The rest arises while the latch decides, when VDIV and the tap move through their source resistance, which the slice bench's ideal sources do not have. offset16 meets its row with about 5 mV of margin, half of it taken by the kick.
+With the first slice the two differed by 4.0 to 4.9 mV. A probe of the trip run at ss, 125 °C, 3.0 V, not kept in the project, read VDIV 2.3 mV above the divider's DC value and tap 16 0.42 mV below its own, 3 ns before each of five decisions, the kick of the latches on VDIV. With the switched slice they differ by 0.39, 0.19 and 0.01 mV, within the 0.5 mV that the comparison allows at all three points, and within the ±0.1 mV resolution of the slice bench and the 0.375 mV bracket of the trip bench.
 
 Step control
 ~~~~~~~~~~~~
@@ -345,9 +384,8 @@ Open items
 ----------
 
 - trip, pdmode and the whole-converter power-on run outside CI, so offset16 and pd_mode stay in signoff/pending although they are met at every point run, and the two power-down faults are entries of signoff/converter.toml rather than signoff/flash5.toml.
-- On the default solver offset16 is run at two points, and pd_mode and the power-on at none. The other figures of the table with KLU stand until they are made again.
+- On the switched slice offset16 is run at three points, and pd_mode and the power-on at none.
 - ``make converter-faults`` starts a clean run of the whole converter spec, ramp and speed included, before it judges the faults. It was stopped here, and the faults' verdicts rest on the two faulted runs and a separate clean run at tt.
-- offset16 in place lies 4 to 5 mV below the slice's own offset at the three points compared, not within 0.5 mV, because of the kick of the latches on VDIV and the taps, which the kickback bench now measures ("Whole converter"). The slice must change, as for inl and rate.
 - The widest off device alone does not account for pd_current. The count by size does.
 - The VDD ramp with PD high is not run on the whole converter.
 - No PD edge falls within 5 ns of a rising edge of CLK, where the pin latch closes, and mismatch is not simulated in any of these benches.

@@ -17,6 +17,17 @@ class GuardError(Exception):
     pass
 
 
+# START STATE
+def start_state():
+    return [
+        "* START STATE",
+        "* Each slice's SR latch starts at rest with T low. Left to the operating",
+        "* point it balances half-way, and its fall in the first nanoseconds lost the",
+        "* solution of the bank bench at tt, -40 C, 3.6 V.",
+        ".ic " + " ".join(f"v(xdut.t{k})=0" for k in range(1, TAPS + 1)),
+    ]
+
+
 # PROBES
 # The deck saves and writes these, in this order, to guard.txt.
 def probes(supply=True):

@@ -76,6 +76,8 @@ def deck():
         "",
         "Xdut vin vrefp vrefn clk pd code0 code1 code2 code3 code4 bypass ratio23 vdd 0 flash5",
         "",
+        *guard.start_state(),
+        "",
         "* The quiet run is read between its time points, so its step is held to",
         "* 10 ns.",
         f".tran {STEP * 1e9:g}n {plan['end'] * 1e6:.4g}u 0 {STEP * 1e9:g}n",

@@ -130,6 +130,8 @@ def deck():
         "",
         "Xdut vin vrefp vrefn clk pd code0 code1 code2 code3 code4 bypass ratio23 vdd 0 flash5",
         "",
+        *guard.start_state(),
+        "",
         f".tran 12.5n {plan['end']:.4e} 0 12.5n",
         "",
         ".control",
