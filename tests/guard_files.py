@@ -29,3 +29,18 @@ def guard_text(times=(0.0, 1e-6, 2e-6), vdd=3.3, change=None):
 
 def guard_lines(vdd=3.3):
     return [f"guard {net} {volts:.6g}" for net, volts in quiet_values(vdd).items()]
+
+
+# CLOCK
+# A 1 MHz square wave with linear edges, low before its first rising edge.
+def square_clock(time, first_edge, period, rise, vdd):
+    if time < first_edge:
+        return 0.0
+    phase = (time - first_edge) % period
+    if phase < rise:
+        return vdd * phase / rise
+    if phase < period / 2:
+        return vdd
+    if phase < period / 2 + rise:
+        return vdd * (1 - (phase - period / 2) / rise)
+    return 0.0

@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT / "benches" / "post"))
 
 import bank  # noqa: E402
 import guard  # noqa: E402
+import guard_files  # noqa: E402
 
 ROWS = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "converter.toml").read_text())["spec"]
         if row.get("figure", "").startswith("bank.")}
@@ -22,16 +23,7 @@ TAP = {1: 0.325, 31: 1.075}
 # CLK rises every microsecond from 0.5 us with 5 ns edges, sampled every 2 ns.
 # bumps adds (net, time, millivolts) at one sample.
 def clock_at(time):
-    phase = (time - bank.FIRST_EDGE) % bank.PERIOD if time >= bank.FIRST_EDGE else None
-    if phase is None:
-        return 0.0
-    if phase < bank.RISE:
-        return VDD * phase / bank.RISE
-    if phase < bank.PERIOD / 2:
-        return VDD
-    if phase < bank.PERIOD / 2 + bank.RISE:
-        return VDD * (1 - (phase - bank.PERIOD / 2) / bank.RISE)
-    return 0.0
+    return guard_files.square_clock(time, bank.FIRST_EDGE, bank.PERIOD, bank.RISE, VDD)
 
 
 # CLKB is CLK inverted 20 ns late on both edges, and TRK falls 5 ns after CLK

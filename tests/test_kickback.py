@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches" / "post"))
 
 import guard  # noqa: E402
+import guard_files  # noqa: E402
 import kickback  # noqa: E402
 
 PLAN = kickback.schedule()
@@ -38,16 +39,9 @@ def vdiv_at(time):
 
 
 def clock_at(time, clocked):
-    if not clocked or time < kickback.FIRST_EDGE:
+    if not clocked:
         return 0.0
-    phase = (time - kickback.FIRST_EDGE) % kickback.PERIOD
-    if phase < kickback.RISE:
-        return VDD * phase / kickback.RISE
-    if phase < kickback.PERIOD / 2:
-        return VDD
-    if phase < kickback.PERIOD / 2 + kickback.RISE:
-        return VDD * (1 - (phase - kickback.PERIOD / 2) / kickback.RISE)
-    return 0.0
+    return guard_files.square_clock(time, kickback.FIRST_EDGE, kickback.PERIOD, kickback.RISE, VDD)
 
 
 def run_text(grid, start, clocked, bumps=(), end=None, drop=None):
