@@ -493,6 +493,28 @@ TRK's fall is over. The second is 1.8 times low, because it leaves out the
 path through the common source, which moved 1.2 mV in the probe, a third of
 VDIV's step, and the pair's intrinsic gate-drain charge.
 
+The reset edge works the same way, from the same probe run, which prints
+outa's largest excursion in the reset window, −28.9 mV, and VDIV's, −3.73 mV.
+With ideal clocks TRK rises as TRKB falls.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Link
+     - By hand
+     - Probe
+   * - While TRK rises from 0 to 1.60 V the switch is still off and couples onto outa through one overlap, 0.31 fF, +0.49 fC. Over the same time TRKB falls from 3.0 V to 1.40 V. The dummy on outa conducts down to 1.60 V and couples through its channel, 0.42 × 0.5 µm at 2.94 fF/µm², and both overlaps, 0.93 fF over 1.40 V, then through its overlaps alone, −1.36 fC in all. Before the switch joins the latch input, outa alone (35 fF) holds the net −0.87 fC.
+     - −0.87 fC / 35 fF = 24.7 mV down
+     - outa 28.9 mV down
+   * - outa to VDIV, as at the evaluate edge
+     - 0.103 of the step, 2.54 mV down
+     - 3.73 mV down
+
+The hand figure is 1.5 times below the probe's at VDIV and 1.2 times below
+it at outa. Once the switch conducts, its channel takes back from outa and
+ina together what the dummies gave, and the probe leaves +0.005 mV at the
+decision.
+
 Offset
 ------
 
