@@ -296,7 +296,7 @@ each edge within ±5 mV, TRK's lead on CLKB at least 2 ns and its lag at
 least 5 ns.
 
 We ran the bank twice. The first run, ``signoff sim signoff/converter.toml
-bank --schematic --corner C --at temp=T --at vdd=V`` at ten of the 12 points
+bank --schematic --corner C --at temp=T --at vdd=V`` at five of the 12 points
 from commit 0e0b82f, read with the functions of benches/post/bank.py, had
 TRKB taken from TRK's driver by one more inverter. TRKB then led TRK by 0.8
 to 1.3 ns on both edges at the switches' threshold
@@ -768,3 +768,9 @@ Not done
   run. A 300-sample run of the offset bench at tt is reported above.
 - The settling of VDIV into 31 slices is only estimated by the sizing. The
   speed bench of the whole converter will measure it.
+- The kick of the bank misses ±5 mV at tap 1 at three points at 125 °C, at
+  most −6.69 mV at the reset edge at ff, 125 °C, 3.6 V, and the rows
+  kick_evaluate and kick_reset of signoff/converter.toml stay missed there.
+- Nothing resets or equalises the latch inputs before the switches close,
+  so a full-scale step of VIN still moves VDIV by up to 23.7 mV on the
+  kickback bench ("Whole converter").

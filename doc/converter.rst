@@ -130,6 +130,10 @@ The default solver loses the solution too, and the guard has stopped every lost 
 - the bank bench at tt, −40 °C, 3.6 V, tap 31, 43 ns after it began, from an operating point that balanced every slice's SR latch half-way (T and TB near 1.47 V). A deck of the same point from that operating point, run to 0.7 µs, lost it again, and the same deck with ``.ic`` starting each SR latch at T = 0 ran through, with and without a ``reset`` before it. Every whole-converter deck with a transient from such an operating point now starts the SR latches so, and tests/test_flash5.py holds them to it. The power-on bench starts from VDD = 0, and the taps bench reads the operating point alone.
 - the ramp at tt, −40 °C, 3.6 V, with the SR latches started at rest, at 2.05 µs in the wake-up, tap 1 at −60 V. Its deck run straight to 2.2 µs lost it again (tap 1 at 572 V), and ran through with Gear integration at 12.5 ns or with the trapezoidal rule at 2 ns. benches/ramp.sp and the staircase of flash5/ramp_check.py now integrate with Gear.
 - the ramp at ss, 125 °C, 3.0 V, from the balanced operating point, at 25.56 µs, 60 ns after the rising edge of its 26th conversion, tap 1 at −76 V, before the change to Gear.
+- the pdmode bench at tt, −40 °C, 3.6 V, which already integrated with Gear at a 12.5 ns step, at 8.04 µs, tap 1 at 166 V. Its deck run straight to 8.2 µs lost it again, and ran through at a 2 ns step or with ``.option reltol=1e-4``. benches/pdmode.sp now steps at most 2 ns.
+- the speed bench at ss, 125 °C, 3.0 V on the trapezoidal rule stopped at 17.88 µs with too small a step, and ran through with Gear.
+
+Gear and a smaller step are remedies found at one point each, not a proof, and the guard stays the check on every run.
 
 Kickback bench
 --------------
@@ -356,7 +360,12 @@ from the commit named, with up to twelve runs sharing the 8 cores.
   integrates with Gear. RAMPGEAR
 - Speed at ss, 125 °C, 3.0 V, commit 6247157, trapezoidal rule: ngspice
   stopped with too small a step at 17.88 µs, so rate_msps has no figure.
-  The speed deck now integrates with Gear as well. SPEEDGEAR
+  The speed deck now integrates with Gear as well. With Gear, from the deck
+  of commit 1c84156, the run went through, and rate_msps is 1 at ss, 125 °C,
+  3.0 V. Every code and flag at 1.0 MS/s is right. At 1.5 MS/s five of the
+  eight codes, 30, 8, 23, 27 and 16, read one code off, and at 2.0 and
+  3.0 MS/s the errors grow to 3 and 7 codes. The run took 62
+  minutes beside six to nine other runs.
 - Trip at tt, 27 °C, 3.3 V, ss, 125 °C, 3.0 V and tt, −40 °C, 3.0 V, commit
   6247157: offset16 is −0.09, −0.09 and +0.28 mV, within 0.39 mV of the
   slice's own offset bench at tap 16 ("Power-down, taps and trip benches").

@@ -65,7 +65,7 @@ benches/ramp.sp and benches/speed.sp run on the flash5 schematic. The ramp's sea
 
 benches/kickback.sp is written by `python3 benches/post/kickback.py --deck`, which also judges its runs: the converter converts a pattern and then runs the same VIN with its clock stopped, and the figures are the differences on VDIV and every tap. Its runs cost 20 to 45 minutes each, so it runs with `make converter` and not in CI.
 
-benches/bank.sp runs the converter with VIN held a quarter LSB above tap 1 and then above tap 31, and benches/post/bank.py takes VDIV and the tap less their operating point in the seventh period after PD falls: the kick at the evaluate and at the reset edge, what is left at the next decision, and the margins of the slices' switch clock TRK against CLKB. It runs the guard on both runs, and it runs with `make converter`. flash5/ramp_check.py is a second simulation of the ramp bench, a staircase of VIN up and down across transitions 1, 8, 12, 16 and 31 in steps of 1/32 LSB, run by hand on a folder of a ramp run (`python3 flash5/ramp_check.py FOLDER`). flash5/kick_study/ holds the candidate slices that doc/comparator.rst compares, and the probe that runs one on the bank (`python3 flash5/kick_study/probe.py CANDIDATE POINT TAP`).
+benches/bank.sp runs the converter with VIN held a quarter LSB above tap 1 and then above tap 31, and benches/post/bank.py takes VDIV and the tap less their operating point in the seventh period after PD falls: the kick at the evaluate and at the reset edge, what is left at the next decision, and the margins of the slices' switch clock TRK against CLKB. It runs the guard on both runs, and it runs with `make converter`. flash5/ramp_check.py is a second simulation of the ramp bench, a staircase of VIN up and down across transitions 1, 8, 12, 16 and 31 in steps of 1/32 LSB, run by hand on a folder of a ramp run (`python3 flash5/ramp_check.py FOLDER`). flash5/kick_study/ holds the candidate slices that doc/comparator.rst compares, and the probe that runs one on the bank (`python3 flash5/kick_study/probe.py CANDIDATE POINT TAP`). `python3 flash5/kick_study/track_skew.py DRIVERS POINT` runs the control logic with the switches' load and prints the skew of TRKB against TRK at both edges.
 
 benches/pdown.sp and benches/taps.sp run on the flash5 schematic in CI, from signoff/flash5.toml. benches/trip.sp, benches/pdmode.sp and benches/converter_power_on.sp cost several minutes a run, so they live in signoff/converter.toml with the two power-down faults, which `make converter-faults` plants. benches/pdmode.sp is written by `python3 benches/post/pdmode.py --deck`, which also judges its runs. doc/power_down.rst gives their figures and the cost of both configurations.
 
