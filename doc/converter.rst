@@ -357,7 +357,24 @@ from the commit named, with up to twelve runs sharing the 8 cores.
 - The same two ramps at 12.5 ns, commits b5755e8 and 6247157, lost the
   solution again, at 25.56 µs at ss, 125 °C, 3.0 V and at 2.05 µs at tt,
   −40 °C, 3.6 V (section Solver and lost solutions). The ramp now
-  integrates with Gear. RAMPGEAR
+  integrates with Gear. With Gear, from the deck of commit 1c84156, the
+  ramp at ss, 125 °C, 3.0 V logged 75 conversions and then lost the
+  solution at 82.56 µs, tap 1 at 20.3 V. In those
+  conversions the centres of codes 0 to 31 read 0 to 31 with the right
+  flags, and 16 transitions were confirmed to 1/32 LSB: 1 to 3 and 5 to 17.
+  Their midpoints lie 0.91 to 2.73 mV below the ideal VIN (0.007 to 0.022
+  LSB), where the first slice put them 14.7 to 25.1 mV early. Transition 8,
+  the BYPASS trip, lies at −1.95 mV and transition 12, the RATIO23 trip, at
+  −1.95 mV, each within ±1.95 mV. The ramp at tt, −40 °C, 3.6 V, from the same deck,
+  logged 93 conversions and then lost the solution at 100.53 µs, tap 13 at
+  6.7 V. The centres of codes 0 to 31 read 0 to 31 with the right flags,
+  and transitions 1 to 26 lie 1.35 to 4.78 mV below the ideal VIN (at most
+  0.038 LSB), both trips at −1.95 mV. Neither ramp gives a row figure, and
+  the staircase, which starts from a finished ramp, is not run.
+- pdmode at tt, −40 °C, 3.6 V and ss, 125 °C, 3.0 V, commit eafc000, with
+  the step held to 2 ns: bad_codes is 0 at both, so pd_mode and pd_mode_tt
+  are met there. Each run took 37 to 39 minutes beside three to five other
+  runs.
 - Speed at ss, 125 °C, 3.0 V, commit 6247157, trapezoidal rule: ngspice
   stopped with too small a step at 17.88 µs, so rate_msps has no figure.
   The speed deck now integrates with Gear as well. With Gear, from the deck
@@ -560,7 +577,7 @@ Open items
 ----------
 
 - With the switched slice the kick on VDIV is under 7 mV at each edge on the bank bench, and kick_evaluate and kick_reset miss ±5 mV at three points at tap 1 and 125 °C. Beyond that, kickback_mv reaches 23.7 mV and kick_decision −1.70 mV after the kickback bench's full-scale steps at tt, 27 °C, 3.3 V, so the kickback row and our row kick_decision stay missed there. kick_decision is not run at the 12 points.
-- No ramp, speed or pdmode run has finished on the switched slice, so inl, dnl, missing_codes, supply_current, the trips, rate and pd_mode have no figures on it, and the two-way staircase has no result.
+- No ramp has finished on the switched slice, so inl, dnl, missing_codes, supply_current and the trips have no row figures on it, and the two-way staircase has no result. Both ramps run with Gear lost the solution, at 82.56 µs and 100.53 µs. speed and pdmode are run at one and two points.
 - The whole-converter power-on is not run on the default solver. The ramp's 12 points alone cost about 13 core-hours.
 - The staircase at tt, −40 °C, 3.0 V was not run to its end on the default solver (section Stalls).
 - The whole-converter benches run outside CI, so the locked rows that they serve stay in signoff/pending even where they pass, and our row kick_decision runs only with ``make converter``.

@@ -216,7 +216,8 @@ The comparator slice now parts its latch from the preamp with switches ("Compara
 - pd_current lies between 0.308 and 0.681 µA, the most at ff, 125 °C, 3.6 V, within 0.005 µA of the first slice at every point, against the limit of 1.0 µA. Before the bench started the SR latches at rest, it read 3,797 µA at ff, −40 °C, 3.0 V.
 - tap_dnl. Every step lies within ±0.000204 LSB at all 12 points, as with the first slice.
 - offset16 is −0.092 mV at tt, 27 °C, 3.3 V, −0.092 mV at ss, 125 °C, 3.0 V and +0.283 mV at tt, −40 °C, 3.0 V, where the first slice read 3.8 to 4.8 mV low. The other points are not run yet.
-- pd_mode and the power-on of the whole converter are not run on the switched slice.
+- pd_mode. bad_codes is 0 at tt, −40 °C, 3.6 V and ss, 125 °C, 3.0 V, from ``signoff sim signoff/converter.toml pdmode --schematic --corner C --at temp=T --at vdd=V``, commit eafc000, with the step held to 2 ns. At 12.5 ns the run at tt, −40 °C, 3.6 V lost the solution at 8.04 µs ("Whole converter", section Solver and lost solutions). The other ten points are not run.
+- The power-on of the whole converter is not run on the switched slice.
 
 Faults
 ~~~~~~
@@ -384,7 +385,7 @@ Open items
 ----------
 
 - trip, pdmode and the whole-converter power-on run outside CI, so offset16 and pd_mode stay in signoff/pending although they are met at every point run, and the two power-down faults are entries of signoff/converter.toml rather than signoff/flash5.toml.
-- On the switched slice offset16 is run at three points, and pd_mode and the power-on at none.
+- On the switched slice offset16 is run at three points, pd_mode at two and the power-on at none.
 - ``make converter-faults`` starts a clean run of the whole converter spec, ramp and speed included, before it judges the faults. It was stopped here, and the faults' verdicts rest on the two faulted runs and a separate clean run at tt.
 - The widest off device alone does not account for pd_current. The count by size does.
 - The VDD ramp with PD high is not run on the whole converter.
