@@ -1,3 +1,4 @@
+import os
 import subprocess
 import sys
 import tomllib
@@ -193,6 +194,7 @@ def test_clock_high_at_start_fails(tmp_path):
 
 def test_command_without_folder_fails(tmp_path):
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "post" / "bank.py")], capture_output=True,
-                          text=True, cwd=tmp_path, env={"PATH": "/usr/bin:/bin"})
+                          text=True, cwd=tmp_path,
+                          env={key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")})
     assert done.returncode == 1
     assert "SIGNOFF_DIR" in done.stderr

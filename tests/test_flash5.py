@@ -1,5 +1,8 @@
 import re
+import sys
 from pathlib import Path
+
+import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -98,7 +101,6 @@ def test_whole_converter_benches_start_every_sr_latch_at_rest():
 
 
 def test_the_staircase_starts_every_sr_latch_at_rest():
-    import sys
     sys.path.insert(0, str(ROOT / "flash5"))
     sys.path.insert(0, str(ROOT / "benches" / "post"))
     import ramp_check
@@ -111,8 +113,5 @@ def test_a_latch_left_out_of_the_start_state_is_seen():
 
 
 def test_a_garbled_start_state_fails():
-    try:
+    with pytest.raises(AssertionError):
         start_state(".ic v(xdut.t1)=1.8")
-    except AssertionError:
-        return
-    raise AssertionError("a start state other than 0 passed")

@@ -91,6 +91,17 @@ def nodes_at_the_kick(folder):
     return row[0], [1000 * (row[k] - rows[0][k]) for k in range(1, 5)]
 
 
+# NGSPICE
+# One thread and the solver settings that signoff gives the project's decks.
+def simulate(folder, text):
+    (folder / "run.sp").write_text(text)
+    settings = tomllib.loads((ROOT / "signoff" / "flash5.toml").read_text())["spice"]["init"]
+    (folder / ".spiceinit").write_text("\n".join(["set num_threads=1"] + settings) + "\n")
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+    return done
+
+
 def main():
     parser = argparse.ArgumentParser(description="kick of a candidate slice on the bank, VDIV less its operating point")
     parser.add_argument("candidate", help="a netlist of this folder, without .spice")
@@ -102,11 +113,7 @@ def main():
     held = "_held" if arguments.hold else ""
     folder = arguments.scratch / f"{arguments.candidate}_{arguments.point}_{arguments.tap}{held}"
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck(arguments.candidate, arguments.point, arguments.tap, arguments.hold))
-    settings = tomllib.loads((ROOT / "signoff" / "flash5.toml").read_text())["spice"]["init"]
-    (folder / ".spiceinit").write_text("\n".join(["set num_threads=1"] + settings) + "\n")
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "run.log").write_text(done.stdout + done.stderr)
+    done = simulate(folder, deck(arguments.candidate, arguments.point, arguments.tap, arguments.hold))
     if done.returncode != 0 or not (folder / "kick.txt").is_file():
         print(f"probe: ngspice failed, see {folder / 'run.log'}", file=sys.stderr)
         return 1

@@ -1,15 +1,14 @@
 #!/usr/bin/env python3
 import argparse
 import os
-import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 sys.path.insert(0, str(ROOT / "flash5"))
 
+import probe  # noqa: E402
 import sizing  # noqa: E402
 
 POINTS = {
@@ -86,11 +85,7 @@ def main():
     arguments = parser.parse_args()
     folder = arguments.scratch / f"skew_{arguments.drivers}_{arguments.point}"
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck(arguments.drivers, arguments.point, folder))
-    settings = tomllib.loads((ROOT / "signoff" / "flash5.toml").read_text())["spice"]["init"]
-    (folder / ".spiceinit").write_text("\n".join(["set num_threads=1"] + settings) + "\n")
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "run.log").write_text(done.stdout + done.stderr)
+    done = probe.simulate(folder, deck(arguments.drivers, arguments.point, folder))
     if done.returncode != 0:
         print(f"track_skew: ngspice failed, see {folder / 'run.log'}", file=sys.stderr)
         return 1
