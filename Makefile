@@ -43,8 +43,8 @@ study:
 # Runs the benches of signoff/converter.toml on the flash5 schematic, outside
 # CI: ramp, speed, pdmode, trip, kickback and bank at the 12 points of their rows,
 # the whole-converter power-on at the three corners, and the kickback bench
-# at tt, 27 C, 3.3 V, the one corner of its locked row not among the 12. It
-# takes about a core-day on the default solver, and each run holds about
+# at tt, 27 C, 3.3 V, the one corner of its locked row not among the 12, and
+# the encoder's settling at ss, -40 C, 3.0 V. It takes about a core-day on the default solver, and each run holds about
 # 1.8 GB, so CORES sets how many run at once. converter-faults plants the
 # two power-down faults.
 CORES ?= $(shell nproc)
@@ -56,6 +56,9 @@ converter: cells
 		--at ramp=1e-6,1e-3 2>&1 | tee build/converter_power_on/sim.out
 	signoff sim signoff/converter.toml kickback --schematic --out build/converter_kickback \
 		--corner tt --at temp=27 --at vdd=3.3 2>&1 | tee build/converter_kickback/sim.out
+	mkdir -p build/converter_encoder
+	signoff sim signoff/converter.toml encoder_settle --schematic --out build/converter_encoder \
+		--corner ss --at temp=-40 --at vdd=3.0 2>&1 | tee build/converter_encoder/sim.out
 
 converter-faults: cells
 	mkdir -p build/signoff

@@ -107,6 +107,139 @@ proc cabrel::stack_ties {x1 x2 pmos_bottom pmos_top} {
     return [dict create vss_bottom $vss_bottom vdd_top $vdd_top xl $xl xr $xr well_box $well_box]
 }
 
+# LOGIC BLOCKS
+# A row of blocks from x = 0, each an nmos row under a pmos row on shared
+# gates, with the pmos rows wp wide from p_bottom. A block is its nmos width,
+# its gates as net and track, and its regions from the left as nmos and pmos
+# side. A side is a supply, "-" for a node inside the block, or a net and the
+# tracks its strap reaches. A region strap rises from the nmos row or falls
+# from the pmos row to a met2 track, and a gate strap runs from its pad up or
+# down over its own gate. Where both sides of a region carry one net, one
+# strap joins the rows. Where they carry two, the nmos side's track must lie
+# below the pmos side's. track is a dict of each track's y. Returns where
+# each net reaches each track, the right end of the last block and the outer
+# edges of the tie strips.
+proc cabrel::gate_blocks {blocks l wp track p_bottom} {
+    set space [rule difftap.15a]
+    set wide [via1_half]
+    set p_top [expr {$p_bottom + $wp}]
+    set vss_bottom [expr {-[rule difftap.15b] - [ring_width]}]
+    set vdd_top [expr {$p_top + [rule difftap.3] + [ring_width]}]
+    set x 0
+    set x2 0
+    set reach [dict create]
+    foreach block $blocks {
+        lassign $block wn gates regions
+        set stack [cmos_stack $x 0 $wn $wp $l [llength $gates] [expr {$p_bottom - $wn}]]
+        lassign [dict get $stack nmos contact] ny1 ny2
+        lassign [dict get $stack pmos contact] py1 py2
+
+        foreach gate $gates pad [dict get $stack pads] {
+            lassign $gate net k
+            set y [dict get $track $k]
+            lassign $pad px1 py
+            set gx [mid $px1 [lindex $pad 2]]
+            rect metal1 [expr {$gx - $wide}] [expr {min($py, $y)}] [expr {$gx + $wide}] [expr {max($py, $y)}]
+            via1 $gx $y
+            dict lappend reach "$net $k" $gx
+        }
+
+        foreach region $regions cx [dict get $stack nmos sd] {
+            lassign $region low high
+            set ks {}
+            if {$low eq "VSS"} {
+                sd_strap $cx $ny1 $ny2 $vss_bottom
+            } elseif {$low ne "-" && [lindex $low 0] eq [lindex $high 0]} {
+                sd_strap_up $cx $ny1 $ny2 $py1
+                sd_strap $cx $py1 $py2 $ny2
+                set ks [lrange $low 1 end]
+            } elseif {$low ne "-"} {
+                set ks [lrange $low 1 end]
+                set highest [tcl::mathfunc::max {*}$ks]
+                sd_strap_up $cx $ny1 $ny2 [dict get $track $highest]
+            }
+            foreach k $ks {
+                via1 $cx [dict get $track $k]
+                dict lappend reach "[lindex $low 0] $k" $cx
+            }
+            if {$high eq "VDD"} {
+                sd_strap_up $cx $py1 $py2 $vdd_top
+            } elseif {$high ne "-" && [lindex $low 0] ne [lindex $high 0]} {
+                lassign $high net k
+                set y [dict get $track $k]
+                sd_strap $cx $py1 $py2 $y
+                via1 $cx $y
+                dict lappend reach "$net $k" $cx
+            }
+        }
+        set x2 [lindex [dict get $stack nmos bbox] 2]
+        set x [expr {$x2 + $space}]
+    }
+    return [dict create reach $reach right $x2 vss_bottom $vss_bottom vdd_top $vdd_top]
+}
+
+# Track levels of a row of blocks whose nmos rows are wn wide: tracks 1 to
+# between in the gap between the rows, the first just above the nmos
+# contacts and the last just below the pmos contacts, and tracks up to
+# between + above over the pmos row. Returns the tracks' y and the bottom of
+# the pmos rows.
+proc cabrel::block_levels {wn between above} {
+    set wide [via1_half]
+    set first [expr {$wn - [rule licon.5a] + $wide}]
+    set track [dict create]
+    for {set k 1} {$k <= $between + $above} {incr k} {
+        dict set track $k [expr {$first + ($k - 1) * [track_pitch]}]
+    }
+    set p_bottom [expr {[dict get $track $between] + $wide - [rule licon.5a]}]
+    return [dict create track $track p_bottom $p_bottom]
+}
+
+# Met2 tracks of a row of blocks, each from the first to the last place where
+# its net reaches it. Nets in to_left run on to the left edge xl and nets in
+# to_right to the right edge xr.
+proc cabrel::block_tracks {reach track xl xr to_left to_right} {
+    set pad [via1_pad]
+    set half [track_half]
+    dict for {key xs} $reach {
+        lassign $key net k
+        set y [dict get $track $k]
+        set left [expr {[tcl::mathfunc::min {*}$xs] - $pad}]
+        set right [expr {[tcl::mathfunc::max {*}$xs] + $pad}]
+        if {$net in $to_left} { set left $xl }
+        if {$net in $to_right} { set right $xr }
+        rect metal2 $left [expr {$y - $half}] $right [expr {$y + $half}]
+    }
+}
+
+# LOGIC CELL FROM BLOCKS
+# A gate drawn by gate_blocks with every nmos row wn wide, four tracks
+# between the rows and three over the pmos row, and its tie strips. Each
+# input is a net and its track, run to the left edge, and the output runs to
+# the right edge. Ports are labelled in the order inputs, output, VDD, VSS.
+proc cabrel::block_cell {blocks wn wp l inputs output} {
+    set levels [block_levels $wn 4 3]
+    set track [dict get $levels track]
+    set p_bottom [dict get $levels p_bottom]
+    set drawn [gate_blocks $blocks $l $wp $track $p_bottom]
+    set ties [stack_ties 0 [dict get $drawn right] $p_bottom [expr {$p_bottom + $wp}]]
+    set xl [dict get $ties xl]
+    set xr [dict get $ties xr]
+    set names {}
+    foreach pin $inputs { lappend names [lindex $pin 0] }
+    lassign $output name k
+    block_tracks [dict get $drawn reach] $track $xl $xr $names [list $name]
+
+    set half [track_half]
+    set index 1
+    foreach pin $inputs {
+        port_label [lindex $pin 0] metal2 [expr {$xl + $half}] [dict get $track [lindex $pin 1]] $index
+        incr index
+    }
+    port_label $name metal2 [expr {$xr - $half}] [dict get $track $k] $index
+    rail_labels $ties [incr index]
+    return [dict create ports [concat $names $name VDD VSS] ties $ties]
+}
+
 # Length along x of a finger row without bare regions.
 proc cabrel::row_width {l gates} {
     return [expr {2 * [sd_end] + $gates * $l + ($gates - 1) * [sd_inner]}]
@@ -127,19 +260,19 @@ proc cabrel::pad_length {} {
 # The hand-drawn leaf cells. cells/NAME.tcl draws each one, and
 # cells/NAME.spice holds its netlist.
 proc cabrel::leaf_cells {} {
-    return {latch inverter nand2 nand3 nor2 dff}
+    return {latch inverter nand2 nand3 nor2 majority xor2 dff}
 }
 
 # Tiles placed from the leaf cells, drawn after them. cells/NAME.tcl draws
 # each one, and cells/NAME.spice holds its netlist.
 proc cabrel::leaf_tiles {} {
-    return {encoder_slice}
+    return {gray_slice}
 }
 
 # Leaf cells and tiles whose netlists instantiate leaf cells, each with the
 # cells it instantiates.
 proc cabrel::leaf_parts {} {
-    return {dff {nand2 inverter} encoder_slice {nand2 nand3 nor2 inverter}}
+    return {dff {nand2 inverter} gray_slice {majority xor2}}
 }
 
 # Ports of subcircuit name in a SPICE file, in their order.

@@ -206,7 +206,8 @@ sigma_row divider_sigma "sigma of the ratio error of $divider at VIN of 3.0 V" \
     divider_ratio.ratio_error_3v0_pct $divider $ratio $ratio_share % $divider_reason
 
 # LEAF CELLS
-# The inverter and the NAND2 load each other as they do in the slice. The
+# The inverter and the NAND2 load each other as they do in the slice, and
+# the majority and XOR2 drive an XOR2 as they do in the encoder. The
 # latch is held at the slow corner alone, at both ends of its temperatures.
 puts ""
 puts "# LEAF CELLS"
@@ -221,6 +222,8 @@ foreach {cell load} {
     nand2 "one inverter, each input toggling with the other high"
     nand3 "one inverter, each input toggling with the others high"
     nor2 "one inverter, each input toggling with the other low"
+    majority "one XOR2 input, each input toggling both ways with the other two apart"
+    xor2 "one XOR2 input, each input toggling both ways with the other low and high"
 } {
     bench ${cell}_delay
     row name [quoted ${cell}_delay] \
@@ -256,24 +259,25 @@ row name [quoted dff_force] \
     max 5 unit [quoted ns]
 
 # ENCODER
-# The slice bench reads every state of one slice's inputs. Its post script
-# builds the 32 rows of flash5's encoder from those states and runs every
-# code with every single bubble through them.
+# The bench reads every input state of the gray slice's majority and XOR2
+# and of the two flag gates. Its post script builds the 31 rows of flash5's
+# encoder from those states and runs every code with every single bubble
+# through them.
 puts ""
 puts "# ENCODER"
-bench encoder_slice
+bench encoder
 puts {post = "python3 benches/post/encoder.py"}
 row name [quoted encoder_levels] \
-    about [quoted "outputs of encoder_slice in its 16 input states that are not within 10 % of a rail"] \
-    figure [quoted encoder_slice.encoder_levels] cell [quoted encoder_slice] \
+    about [quoted "outputs of gray_slice and the flag gates in their eight input states that are not within 10 % of a rail"] \
+    figure [quoted encoder.encoder_levels] cell [quoted gray_slice] \
     min 0 max 0
 foreach {name about} {
-    hot "every code and every single bubble through 32 rows, patterns without exactly one hot line"
-    code "every code and every single bubble through 32 rows, patterns whose CODE is not the count of corrected bits"
-    flags "every code and every single bubble through 32 rows, patterns whose flags differ from the decode of CODE"
+    code "every code and every single bubble through 31 rows, patterns whose CODE is not the count of corrected bits"
+    flags "every code and every single bubble through 31 rows, patterns whose flags differ from the decode of CODE"
+    gates "input states of the majority, XOR2, inverter and NOR2 whose output differs from the gate's function"
 } {
     row name [quoted encoder_$name] about [quoted $about] \
-        figure [quoted encoder_slice.encoder_$name] cell [quoted encoder_slice] \
+        figure [quoted encoder.encoder_$name] cell [quoted gray_slice] \
         min 0 max 0
 }
 

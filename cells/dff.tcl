@@ -4,9 +4,8 @@ namespace eval cells {}
 # One row of blocks, each an nmos row under a pmos row on shared gates: the
 # clock inverter, the master's transmission gates, the master's two NAND2,
 # the slave's transmission gates, the slave's two NAND2 and the output
-# inverter. A region strap rises from the nmos row or falls from the pmos
-# row to a met2 track, and a gate strap runs from its pad up or down over
-# its own gate. Tracks 1 to 4 lie in the gap between the rows. Track 0 lies
+# inverter, drawn by cabrel::gate_blocks. Tracks 1 to 4 lie in the gap
+# between the rows. Track 0 lies
 # just above the narrow nmos rows and below their gate pads, where only
 # their regions and the gate straps reach it. CK, SN and RN reach only gates
 # and run on tracks 5 to 7 over the pmos row.
@@ -18,9 +17,6 @@ namespace eval cells {}
 # with the other net on track 2 between them. Both tracks meet at the NAND2
 # that drives the net, where its nmos strap rises through both.
 
-# Block rows: nmos width, gates as net and track, then regions as nmos and
-# pmos side. A side is a supply, "-" for a node inside the block, or a net
-# and the tracks its strap reaches.
 proc cells::dff_blocks {} {
     return {
         {1000 {{CK 5}} {{VSS VDD} {{CKB 0} {CKB 0}}}}
@@ -39,72 +35,24 @@ proc cells::dff {} {
     set wp 2000
     set wn_narrow 1000
     set wn_wide 2000
-    set space [cabrel::rule difftap.15a]
-    set pitch [cabrel::track_pitch]
     set half [cabrel::track_half]
     set wide [cabrel::via1_half]
 
     # LEVELS
     # Tracks 0 and 1 sit just above the contacts of the narrow and the wide
     # nmos rows, and track 4 just below those of the pmos row.
+    set levels [cabrel::block_levels $wn_wide 4 3]
+    array set track [dict get $levels track]
     set track(0) [expr {$wn_narrow - [cabrel::rule licon.5a] + $wide}]
-    set first [expr {$wn_wide - [cabrel::rule licon.5a] + $wide}]
-    for {set k 1} {$k <= 7} {incr k} {
-        set track($k) [expr {$first + ($k - 1) * $pitch}]
-    }
-    set p_bottom [expr {$track(4) + $wide - [cabrel::rule licon.5a]}]
+    set p_bottom [dict get $levels p_bottom]
     set p_top [expr {$p_bottom + $wp}]
     set vss_bottom [expr {-[cabrel::rule difftap.15b] - [cabrel::ring_width]}]
     set vdd_top [expr {$p_top + [cabrel::rule difftap.3] + [cabrel::ring_width]}]
 
     # BLOCKS
-    set x 0
-    set reach [dict create]
-    foreach block [dff_blocks] {
-        lassign $block wn gates regions
-        set stack [cabrel::cmos_stack $x 0 $wn $wp $l [llength $gates] [expr {$p_bottom - $wn}]]
-        lassign [dict get $stack nmos contact] ny1 ny2
-        lassign [dict get $stack pmos contact] py1 py2
-
-        foreach gate $gates pad [dict get $stack pads] {
-            lassign $gate net k
-            lassign $pad px1 py
-            set gx [cabrel::mid $px1 [lindex $pad 2]]
-            cabrel::rect metal1 [expr {$gx - $wide}] [expr {min($py, $track($k))}] \
-                [expr {$gx + $wide}] [expr {max($py, $track($k))}]
-            cabrel::via1 $gx $track($k)
-            dict lappend reach "$net $k" $gx
-        }
-
-        foreach region $regions cx [dict get $stack nmos sd] {
-            lassign $region low high
-            set ks {}
-            if {$low eq "VSS"} {
-                cabrel::sd_strap $cx $ny1 $ny2 $vss_bottom
-            } elseif {$low ne "-" && [lindex $low 0] eq [lindex $high 0]} {
-                cabrel::sd_strap_up $cx $ny1 $ny2 $py1
-                cabrel::sd_strap $cx $py1 $py2 $ny2
-                set ks [lrange $low 1 end]
-            } elseif {$low ne "-"} {
-                set ks [lrange $low 1 end]
-                cabrel::sd_strap_up $cx $ny1 $ny2 $track([tcl::mathfunc::max {*}$ks])
-            }
-            foreach k $ks {
-                cabrel::via1 $cx $track($k)
-                dict lappend reach "[lindex $low 0] $k" $cx
-            }
-            if {$high eq "VDD"} {
-                cabrel::sd_strap_up $cx $py1 $py2 $vdd_top
-            } elseif {$high ne "-" && [lindex $low 0] ne [lindex $high 0]} {
-                lassign $high net k
-                cabrel::sd_strap $cx $py1 $py2 $track($k)
-                cabrel::via1 $cx $track($k)
-                dict lappend reach "$net $k" $cx
-            }
-        }
-        set x2 [lindex [dict get $stack nmos bbox] 2]
-        set x [expr {$x2 + $space}]
-    }
+    set drawn [cabrel::gate_blocks [dff_blocks] $l $wp [array get track] $p_bottom]
+    set reach [dict get $drawn reach]
+    set x2 [dict get $drawn right]
 
     # BODY TIES
     set ties [cabrel::stack_ties 0 $x2 $p_bottom $p_top]
@@ -113,15 +61,7 @@ proc cells::dff {} {
 
     # TRACKS
     # The inputs run to the left edge and Q to the right edge.
-    set pad [cabrel::via1_pad]
-    dict for {key xs} $reach {
-        lassign $key net k
-        set left [expr {[tcl::mathfunc::min {*}$xs] - $pad}]
-        set right [expr {[tcl::mathfunc::max {*}$xs] + $pad}]
-        if {$net in {D CK SN RN}} { set left $xl }
-        if {$net eq "Q"} { set right $xr }
-        cabrel::rect metal2 $left [expr {$track($k) - $half}] $right [expr {$track($k) + $half}]
-    }
+    cabrel::block_tracks $reach [array get track] $xl $xr {D CK SN RN} {Q}
 
     # PORTS
     set edge [expr {[cabrel::rule licon.5c] / 2}]

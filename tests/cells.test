@@ -77,7 +77,9 @@ foreach {cell ports} {
     nand2       {A B Y VDD VSS}
     nand3       {A B C Y VDD VSS}
     nor2        {A B Y VDD VSS}
-    encoder_slice {TL T TH CBH I0 I1 I2 I3 I4 S0 S1 S2 S3 S4 C CB H HB O0 O1 O2 O3 O4 VDD VSS}
+    majority    {A B C Y VDD VSS}
+    xor2        {A B Y VDD VSS}
+    gray_slice  {TL T TH C XA XB X VDD VSS}
     dff         {D CK SN RN Q VDD VSS}
 } {
     test cells-ports-$cell "the ports of $cell in its netlist's order" -body {
@@ -283,26 +285,32 @@ proc short_devices {devices least} {
     return $short
 }
 
-source [file join $root cells encoder_slice.tcl]
-cabrel::new_cell encoder_slice
-set slice [cells::encoder_slice]
-foreach cell {inverter nand2 nand3 nor2 encoder_slice} {
+foreach leaf {inverter nand2 nand3 nor2} {
+    source [file join $root cells $leaf.tcl]
+    cabrel::new_cell $leaf
+    cells::$leaf
+    cabrel::save_cell . $leaf
+}
+source [file join $root cells gray_slice.tcl]
+cabrel::new_cell gray_slice
+set slice [cells::gray_slice]
+foreach cell {majority xor2 gray_slice} {
     load $cell
     cabrel::save_cell . $cell
 }
-load encoder_slice
-flatten encoder_slice_flat
-load encoder_slice_flat
-cabrel::save_cell . encoder_slice_flat
+load gray_slice
+flatten gray_slice_flat
+load gray_slice_flat
+cabrel::save_cell . gray_slice_flat
 
-foreach {cell count} {inverter 2 nand2 4 nand3 6 nor2 4 latch 30 encoder_slice_flat 56} {
+foreach {cell count} {inverter 2 nand2 4 nand3 6 nor2 4 latch 30 majority 12 xor2 12 gray_slice_flat 24} {
     test cells-length-$cell "every device of $cell is 0.8 um long or more" -body {
         set devices [ext_devices [extract_cell $cell]]
         list [llength $devices] [short_devices $devices 800]
     } -result [list $count {}]
 }
 
-foreach cell {inverter nand2 nand3 nor2 encoder_slice} {
+foreach cell {inverter nand2 nand3 nor2 majority xor2 gray_slice} {
     test cells-drawn-ports-$cell "the drawn $cell has its netlist's ports" -body {
         expr {[ext_ports [extract_cell $cell]] eq [lsort [cabrel::subckt_ports [file join $root cells $cell.spice] $cell]]}
     } -result 1
@@ -327,38 +335,16 @@ test cells-length-check-garbled "a garbled length fails" -body {
     short_devices [list [dict create gate C l 0.8u]] 800
 } -returnCodes error -result {unread length '0.8u' of C}
 
-# ENCODER SLICE EDGES
-# Abutted tiles join I to O and CB to CBH at the same x, so each port's metal
-# must reach its edge where the table puts it.
-proc edge_point {slice port side} {
-    lassign [dict get $slice labels $port] layer x y
-    switch -- $side {
-        bottom { return [list $layer $x 0] }
-        top { return [list $layer $x [expr {[dict get $slice height] - 5}]] }
-        left { return [list $layer 0 $y] }
-        right { return [list $layer [expr {[dict get $slice width] - 5}] $y] }
+# GRAY SLICE RAILS
+# The majority's and the XOR2's rails must join across the tile, and reach
+# both sides so that tiles placed side by side join them too.
+load gray_slice
+foreach {rail y} [list VSS [expr {[dict get $slice vss_bottom] + 5}] VDD [expr {[dict get $slice vdd_top] - 10}]] {
+    foreach {side x} [list left 5 middle [expr {[dict get $slice width] / 2}] right [expr {[dict get $slice width] - 5}]] {
+        test cells-slice-rail-$rail-$side "$rail is one net at the $side of the tile" -body {
+            net_at metal1 $x $y
+        } -result $rail
     }
-}
-
-load encoder_slice
-foreach {side names} {
-    bottom {TL I0 I1 I2 I3 I4 CB}
-    top {TH O0 O1 O2 O3 O4 CBH VDD VSS}
-    left {T}
-    right {C H HB S0 S1 S2 S3 S4}
-} {
-    foreach port $names {
-        test cells-slice-edge-$port "$port reaches the $side edge" -body {
-            net_at {*}[edge_point $slice $port $side]
-        } -result $port
-    }
-}
-
-foreach {below above} {I0 O0 I1 O1 I2 O2 I3 O3 I4 O4 CB CBH VSS VSS VDD VDD} {
-    test cells-slice-abut-$below "$below on the bottom edge meets $above of the tile below it" -body {
-        lassign [dict get $slice labels $above] layer x
-        net_at $layer $x 0
-    } -result $below
 }
 
 test cells-slice-height "the tile is at most 40 um tall" -body {

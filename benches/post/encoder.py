@@ -9,21 +9,23 @@ from pathlib import Path
 from samples import level
 
 ROOT = Path(__file__).resolve().parent.parent.parent
-ARRAY = ROOT / "flash5" / "encoder.spice"
+COLUMN = ROOT / "flash5" / "encoder.spice"
 
-ROWS = 32
+CODES = 32
 BITS = 5
-INPUTS = ("TL", "T", "TH", "CBH")
-OUTPUTS = ("C", "CB", "H", "HB", "O0", "O1", "O2", "O3", "O4")
+INPUTS = ("TL", "T", "TH")
+OUTPUTS = ("C", "X", "BYPASS", "RATIO23")
+GATES = {"gray_slice": 9, "inverter": 4, "nor2": 5}
 
 
 class EncoderError(Exception):
     pass
 
 
-# SLICE TABLE
-# The bench drives I of every OR stage from TL and S from T, so the state
-# lines give each stage's four input states as well.
+# GATE TABLES
+# The bench wires XA, XB to TL, T, the inverter to TL and the NOR2 to the
+# inverter's output and T, so the eight states give every gate all of its
+# input states.
 def read_states(text):
     supply = None
     states = {}
@@ -48,14 +50,13 @@ def read_states(text):
         states[index] = numbers[1:]
     if supply is None or supply <= 0:
         raise EncoderError("encoder: the log gives no supply")
-    if sorted(states) != list(range(16)):
-        raise EncoderError(f"encoder: the log holds states {sorted(states)}, not 0 to 15")
+    if sorted(states) != list(range(8)):
+        raise EncoderError(f"encoder: the log holds states {sorted(states)}, not 0 to 7")
     return supply, states
 
 
-def slice_table(supply, states):
-    table = {}
-    stages = {}
+def gate_tables(supply, states):
+    seen = {"majority": {}, "xor2": {}, "inverter": {}, "nor2": {}}
     wrong = 0
     for index, numbers in sorted(states.items()):
         levels = [level(volts, supply) for volts in numbers]
@@ -63,24 +64,27 @@ def slice_table(supply, states):
         expected = tuple(index >> bit & 1 for bit in range(len(INPUTS)))
         if inputs != expected:
             raise EncoderError(f"encoder: state {index} drives inputs {inputs}, not {expected}")
-        outputs = levels[len(INPUTS):]
-        wrong += sum(value is None for value in outputs)
-        table[inputs] = dict(zip(OUTPUTS, outputs))
-        for bit in range(BITS):
-            key = (inputs[0], inputs[1])
-            stages.setdefault(bit, {}).setdefault(key, set()).add(outputs[4 + bit])
-    for bit, seen in stages.items():
-        for key, values in seen.items():
+        tl, t, th = inputs
+        c, x, bypass, ratio = levels[len(INPUTS):]
+        wrong += sum(value is None for value in (c, x, bypass, ratio))
+        for gate, key, value in (("majority", (tl, t, th), c), ("xor2", (tl, t), x),
+                                 ("inverter", (tl,), bypass), ("nor2", (bypass, t), ratio)):
+            if None in key:
+                continue
+            seen[gate].setdefault(key, set()).add(value)
+    tables = {}
+    for gate, entries in seen.items():
+        tables[gate] = {}
+        for key, values in entries.items():
             if len(values) != 1:
-                raise EncoderError(f"encoder: OR stage {bit} gives two outputs for I, S = {key}")
-            stages[bit][key] = values.pop()
-    return table, stages, wrong
+                raise EncoderError(f"encoder: {gate} gives two outputs for inputs {key}")
+            tables[gate][key] = values.pop()
+    return tables, wrong
 
 
-# ARRAY
-def read_array(text):
-    rows = {}
-    flags = []
+# COLUMN
+def read_column(text):
+    gates = []
     ports = None
     for line in text.splitlines():
         words = line.split()
@@ -88,81 +92,90 @@ def read_array(text):
             continue
         if words[0].lower() == ".subckt":
             if words[1] != "encoder":
-                raise EncoderError(f"encoder: the array file holds subcircuit {words[1]}")
+                raise EncoderError(f"encoder: the column file holds subcircuit {words[1]}")
             ports = words[2:]
             continue
         if words[0].lower() == ".ends":
             continue
-        match = re.fullmatch(r"Xrow(\d+)", words[0])
-        if match and words[-1] == "encoder_slice":
-            nets = words[1:-1]
-            if len(nets) != len(INPUTS) + 2 * BITS + len(OUTPUTS) + 2:
-                raise EncoderError(f"encoder: {words[0]} has {len(nets)} nets")
-            rows[int(match.group(1))] = nets
-            continue
-        if words[-1] in ("nand2", "inverter"):
-            flags.append((words[-1], words[1:-1]))
+        if re.fullmatch(r"X\w+", words[0]) and words[-1] in GATES:
+            if len(words) - 2 != GATES[words[-1]]:
+                raise EncoderError(f"encoder: {words[0]} has {len(words) - 2} nets")
+            gates.append((words[-1], words[1:-1]))
             continue
         raise EncoderError(f"encoder: cannot read '{line.strip()}'")
     if ports is None:
         raise EncoderError("encoder: no subcircuit encoder")
-    if sorted(rows) != list(range(ROWS)):
-        raise EncoderError(f"encoder: rows {sorted(rows)}, not 0 to {ROWS - 1}")
-    return ports, rows, flags
+    rows = sum(kind == "gray_slice" for kind, _ in gates)
+    if rows != CODES - 1:
+        raise EncoderError(f"encoder: {rows} rows, not {CODES - 1}")
+    return gates
 
 
-SLICE_PORTS = (
-    "TL T TH CBH I0 I1 I2 I3 I4 S0 S1 S2 S3 S4 C CB H HB O0 O1 O2 O3 O4 VDD VSS"
-).split()
-
-
-def evaluate(array, table, stages, thermometer):
-    ports, rows, flags = array
+# Each gate of the column in its own right, so that a net that only settles
+# after a second pass, as a wrongly ordered column would, still settles.
+def settle(gates, tables, thermometer):
     nets = {"VDD": 1, "VSS": 0}
-    for k in range(1, ROWS):
+    for k in range(1, CODES):
         nets[f"T{k}"] = thermometer[k - 1]
-    # Rows from the top down, the way the chains and CBH run, so that a
-    # netlist wired as written settles in two passes.
-    order = sorted(rows.items(), reverse=True)
-    for _ in range(4 * ROWS):
+    parts = []
+    for kind, connection in gates:
+        if kind == "gray_slice":
+            tl, t, th, c, xa, xb, x = connection[:7]
+            parts += [("majority", (tl, t, th), c), ("xor2", (xa, xb), x)]
+        elif kind == "inverter":
+            parts.append(("inverter", (connection[0],), connection[1]))
+        else:
+            parts.append(("nor2", tuple(connection[:2]), connection[2]))
+    for _ in range(len(parts) + 1):
         changed = False
-        for k, connection in order:
-            pins = dict(zip(SLICE_PORTS, connection))
-            inputs = tuple(nets.get(pins[name]) for name in INPUTS)
-            results = {}
-            if None not in inputs:
-                results.update({name: table[inputs][name] for name in ("C", "CB", "H", "HB")})
-            for bit in range(BITS):
-                key = (nets.get(pins[f"I{bit}"]), nets.get(pins[f"S{bit}"]))
-                if None not in key:
-                    results[f"O{bit}"] = stages[bit][key]
-            for name, value in results.items():
-                if nets.get(pins[name], "unset") != value:
-                    nets[pins[name]] = value
-                    changed = True
-        for kind, connection in flags:
-            if kind == "nand2":
-                a, b = nets.get(connection[0]), nets.get(connection[1])
-                value = None if None in (a, b) else 1 - (a & b)
-                out = connection[2]
-            else:
-                a = nets.get(connection[0])
-                value = None if a is None else 1 - a
-                out = connection[1]
-            if value is not None and nets.get(out, "unset") != value:
+        for gate, inputs, out in parts:
+            key = tuple(nets.get(net) for net in inputs)
+            if None in key:
+                continue
+            value = tables[gate].get(key)
+            if value is None:
+                raise EncoderError(f"encoder: the bench gives no state {key} of {gate}")
+            if nets.get(out) != value:
                 nets[out] = value
                 changed = True
         if not changed:
             break
     else:
-        raise EncoderError("encoder: the array does not settle")
-    return nets, rows
+        raise EncoderError("encoder: the column does not settle")
+    return nets
+
+
+def evaluate(gates, tables, thermometer):
+    nets = settle(gates, tables, thermometer)
+    bits = [nets.get(f"D{bit}") for bit in range(BITS)]
+    flags = (nets.get("BYPASS"), nets.get("RATIO23"))
+    if None in bits or None in flags:
+        raise EncoderError("encoder: an output of the column is undriven")
+    return sum(bit << index for index, bit in enumerate(bits)), flags
 
 
 # REFERENCE
 def corrected(thermometer):
     bits = [1] + list(thermometer) + [0]
-    return [int(bits[k - 1] + bits[k] + bits[k + 1] >= 2) for k in range(1, ROWS)]
+    return [int(bits[k - 1] + bits[k] + bits[k + 1] >= 2) for k in range(1, CODES)]
+
+
+def model(thermometer):
+    c = [1] + corrected(thermometer)
+    gray = [0] * BITS
+    for k in range(1, CODES):
+        lowest = (k & -k).bit_length() - 1
+        gray[lowest] ^= c[k]
+    code = 0
+    bit = 0
+    for j in reversed(range(BITS)):
+        bit ^= gray[j]
+        code |= bit << j
+    return code, decode_flags(c[8], c[12])
+
+
+def decode_flags(c8, c12):
+    return 1 - c8, c8 & (1 - c12)
 
 
 def decode(code):
@@ -170,16 +183,16 @@ def decode(code):
 
 
 def patterns(double):
-    for code in range(ROWS):
-        clean = [int(k <= code) for k in range(1, ROWS)]
+    for code in range(CODES):
+        clean = [int(k <= code) for k in range(1, CODES)]
         if not double:
             yield code, (), clean
-            for flip in range(1, ROWS):
+            for flip in range(1, CODES):
                 bits = list(clean)
                 bits[flip - 1] ^= 1
                 yield code, (flip,), bits
             continue
-        near = [k for k in range(code - 1, code + 3) if 1 <= k < ROWS]
+        near = [k for k in range(code - 1, code + 3) if 1 <= k < CODES]
         for first, second in itertools.combinations(near, 2):
             bits = list(clean)
             bits[first - 1] ^= 1
@@ -187,53 +200,52 @@ def patterns(double):
             yield code, (first, second), bits
 
 
-def judge(array, table, stages, thermometer):
-    nets, rows = evaluate(array, table, stages, thermometer)
-    hot = [k for k, connection in rows.items() if nets.get(dict(zip(SLICE_PORTS, connection))["HB"]) == 0]
-    code_bits = [nets.get(f"D{bit}") for bit in range(BITS)]
-    flags = (nets.get("BYPASS"), nets.get("RATIO23"))
-    if None in code_bits or None in flags:
-        raise EncoderError("encoder: an output of the array is undriven")
-    code = sum(bit << index for index, bit in enumerate(code_bits))
-    return hot, code, flags
+# Each gate against its own function. A column of XNOR2 gates in place of
+# XOR2 gives the right codes, because every tree then inverts its Gray bit
+# and each binary stage inverts it back, so the codes alone do not judge
+# the cell.
+FUNCTIONS = {
+    "majority": lambda a, b, c: int(a + b + c >= 2),
+    "xor2": lambda a, b: a ^ b,
+    "inverter": lambda a: 1 - a,
+    "nor2": lambda a, b: 1 - (a | b),
+}
 
 
-def count_errors(array, table, stages):
-    errors = {"hot": 0, "code": 0, "flags": 0}
+def gate_errors(tables):
+    return sum(value != FUNCTIONS[gate](*key) for gate, table in tables.items() for key, value in table.items())
+
+
+def count_errors(gates, tables):
+    errors = {"code": 0, "flags": 0, "gates": gate_errors(tables)}
     for _, _, thermometer in patterns(double=False):
-        hot, code, flags = judge(array, table, stages, thermometer)
-        errors["hot"] += len(hot) != 1
+        code, flags = evaluate(gates, tables, thermometer)
         errors["code"] += code != sum(corrected(thermometer))
         errors["flags"] += flags != decode(code)
     return errors
 
 
 # DOUBLE BUBBLES
-def double_report(array, table, stages):
+def double_note(gates, tables):
     cases = []
-    total = 0
     for code, flips, thermometer in patterns(double=True):
-        total += 1
-        hot, out, flags = judge(array, table, stages, thermometer)
-        cases.append((code, flips, out, flags, hot))
-    return total, cases
-
-
-def double_note(array, table, stages):
-    total, cases = double_report(array, table, stages)
-    agree = sum(len(hot) == 1 and flags == decode(out) for _, _, out, flags, hot in cases)
+        read, flags = evaluate(gates, tables, thermometer)
+        cases.append((code, flips, read, flags))
+    worst = max(abs(read - code) for code, _, read, _ in cases)
+    agree = sum(flags == decode(read) for _, _, read, flags in cases)
     lines = [
         "..",
         "   Written by benches/post/encoder.py --log LOG --doc doc/encoder_bubbles.rst,",
-        "   where LOG is the run log of `signoff sim signoff/cabrel.toml encoder_slice",
-        "   --corner tt`. Rerun both after a change to the slice or the array.",
+        "   where LOG is the run log of `signoff sim signoff/cabrel.toml encoder",
+        "   --corner tt`. Rerun both after a change to the gates or the column.",
         "",
         "Encoder with two bubbles",
         "========================",
         "",
-        f"At every code we flipped each pair of the four thermometer bits nearest its edge, bits code − 1 to code + 2, {total} patterns in all. They ran through the 32 rows of flash5/encoder.spice with the slice's states as the slice bench measured them on the extracted slice at tt. No limit holds on these cases. The table gives the code of each.",
+        f"At every code we flipped each pair of the four thermometer bits nearest its edge, bits code − 1 to code + 2, {len(cases)} patterns in all. They ran through the 31 rows of flash5/encoder.spice with the gates' states as the encoder bench measured them on the extracted cells at tt. No limit holds on these cases. The table gives the code read and its error, the code read less the code before the flips.",
         "",
-        f"{agree} of the {total} give one hot line and flags equal to the decode of CODE.",
+        f"The largest error is {worst} LSB. {agree} of the {len(cases)} give flags equal to the decode of CODE." + (
+            "" if agree == len(cases) else " The others give the flags of c_8 and c_12 as the column corrected them."),
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -241,26 +253,26 @@ def double_note(array, table, stages):
         "   * - Code",
         "     - Bits flipped",
         "     - CODE",
+        "     - Error (LSB)",
         "     - BYPASS",
         "     - RATIO23",
-        "     - Hot rows",
     ]
-    for code, flips, out, flags, hot in cases:
+    for code, flips, read, flags in cases:
         lines += [
             f"   * - {code}",
             f"     - {', '.join(str(flip) for flip in flips)}",
-            f"     - {out}",
+            f"     - {read}",
+            f"     - {read - code:+d}",
             f"     - {flags[0]}",
             f"     - {flags[1]}",
-            f"     - {', '.join(str(row) for row in hot) or 'none'}",
         ]
     return "\n".join(lines) + "\n"
 
 
 def main():
-    parser = argparse.ArgumentParser(description="judge the encoder from one slice's states")
-    parser.add_argument("--log", help="run log of the slice bench (default: run.log in SIGNOFF_DIR)")
-    parser.add_argument("--array", default=str(ARRAY))
+    parser = argparse.ArgumentParser(description="judge the encoder column from its gates' states")
+    parser.add_argument("--log", help="run log of the encoder bench (default: run.log in SIGNOFF_DIR)")
+    parser.add_argument("--column", default=str(COLUMN))
     parser.add_argument("--doc", help="write the double-bubble note here instead of judging")
     args = parser.parse_args()
     try:
@@ -273,24 +285,24 @@ def main():
         if not log.is_file():
             raise EncoderError(f"encoder: no log {log}")
         supply, states = read_states(log.read_text())
-        table, stages, wrong = slice_table(supply, states)
-        if not Path(args.array).is_file():
-            raise EncoderError(f"encoder: no array {args.array}")
-        array = read_array(Path(args.array).read_text())
+        tables, wrong = gate_tables(supply, states)
+        if not Path(args.column).is_file():
+            raise EncoderError(f"encoder: no column {args.column}")
+        gates = read_column(Path(args.column).read_text())
         if wrong:
             print(f"encoder_levels = {wrong}")
-            raise EncoderError("encoder: outputs between the rails leave the array undecided")
+            raise EncoderError("encoder: outputs between the rails leave the column undecided")
         if args.doc:
-            Path(args.doc).write_text(double_note(array, table, stages))
+            Path(args.doc).write_text(double_note(gates, tables))
             return 0
-        errors = count_errors(array, table, stages)
+        errors = count_errors(gates, tables)
     except EncoderError as error:
         print(error, file=sys.stderr)
         return 1
     print("encoder_levels = 0")
-    print(f"encoder_hot = {errors['hot']}")
     print(f"encoder_code = {errors['code']}")
     print(f"encoder_flags = {errors['flags']}")
+    print(f"encoder_gates = {errors['gates']}")
     return 0
 
 

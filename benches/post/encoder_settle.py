@@ -1,0 +1,144 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent.parent
+DECK = ROOT / "benches" / "encoder_settle.sp"
+
+CODES = (0, 1, 30, 8, 23, 12, 3, 27, 16, 15, 16, 7, 8, 0, 31, 0)
+PERIOD = 1e-6
+# The latches decide within 20 ns of the rising edge, and the flip-flop
+# needs 1 ns of setup, which its own bench holds.
+DECIDE = 20e-9
+SETUP = 1e-9
+EDGE = 1e-9
+BAND = 0.1
+OUTPUTS = ("d0", "d1", "d2", "d3", "d4", "bypass", "ratio23")
+
+
+class SettleError(Exception):
+    pass
+
+
+def flags(code):
+    return int(code < 8), int(8 <= code < 12)
+
+
+def expected(code):
+    return [code >> bit & 1 for bit in range(5)] + list(flags(code))
+
+
+# DECK
+def thermometer_sources():
+    lines = []
+    for k in range(1, 32):
+        points = ["0 0"]
+        for index, code in enumerate(CODES):
+            level = "{vdd}" if k <= code else "0"
+            start = index * PERIOD + DECIDE
+            points.append(f"{start:.6e} {points[-1].split()[-1]} {start + EDGE:.6e} {level}")
+        lines.append(f"Vt{k} t{k} 0 pwl(" + " ".join(points) + ")")
+    return lines
+
+
+def deck():
+    end = len(CODES) * PERIOD
+    lines = [
+        "Encoder settling to the register inputs",
+        "",
+        "* Written by benches/post/encoder_settle.py --deck. The thermometer bits",
+        "* step through the codes of that script, one code a period, 20 ns after",
+        "* each rising edge of a 1 MHz clock, where the latches have decided within",
+        "* their budget. The register inputs drive flash5's output flip-flops,",
+        "* clocked on the falling edges.",
+        "Vdd vdd 0 {vdd}",
+        f"Vclk clk 0 pulse(0 {{vdd}} 0 {EDGE:.0e} {EDGE:.0e} {PERIOD / 2 - EDGE:.4e} {PERIOD:.0e})",
+    ]
+    lines += thermometer_sources()
+    lines += [
+        "Xencoder " + " ".join(f"t{k}" for k in range(1, 32)) + " d0 d1 d2 d3 d4 bypass ratio23 vdd 0 encoder",
+    ]
+    lines.append("Xregisters " + " ".join(OUTPUTS) + " clk vdd " + " ".join(f"q{name}" for name in OUTPUTS) + " vdd 0 outputs")
+    lines += [
+        "",
+        ".control",
+        f"tran 0.5n {end:.4e}",
+        "linearize",
+        "wrdata encoder_settle.txt v(vdd) " + " ".join(f"v({name})" for name in OUTPUTS),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# SAMPLES
+def read_samples(text):
+    rows = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        try:
+            numbers = [float(word) for word in words]
+        except ValueError:
+            raise SettleError(f"encoder_settle: cannot read '{line.strip()}'")
+        if len(numbers) != 2 * (1 + len(OUTPUTS)):
+            raise SettleError(f"encoder_settle: cannot read '{line.strip()}'")
+        rows.append([numbers[0]] + numbers[1::2])
+    if not rows or rows[-1][0] < len(CODES) * PERIOD * 0.999:
+        raise SettleError("encoder_settle: the samples stop before the last period")
+    return rows
+
+
+# Settling of one period: the last sample between the step and the falling
+# edge at which some output is outside 10 % of VDD of the rail it must reach.
+def settle_times(rows):
+    supply = rows[0][1]
+    results = []
+    for index, code in enumerate(CODES[1:], start=1):
+        step = index * PERIOD + DECIDE
+        fall = index * PERIOD + PERIOD / 2
+        window = [row for row in rows if step <= row[0] <= fall - EDGE / 2]
+        if not window:
+            raise SettleError(f"encoder_settle: no samples in period {index}")
+        targets = [supply * bit for bit in expected(code)]
+        last = step
+        for row in window:
+            if any(abs(volts - target) > BAND * supply for volts, target in zip(row[2:], targets)):
+                last = row[0]
+        if last >= window[-1][0]:
+            raise SettleError(f"encoder_settle: code {code} has not settled at the falling edge")
+        results.append((CODES[index - 1], code, last - step))
+    return results
+
+
+def margin(results):
+    slowest = max(seconds for _, _, seconds in results)
+    return PERIOD / 2 - DECIDE - slowest - SETUP
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--deck", action="store_true", help="write benches/encoder_settle.sp")
+    parser.add_argument("samples", nargs="?", type=Path)
+    arguments = parser.parse_args()
+    if arguments.deck:
+        DECK.write_text(deck())
+        return 0
+    try:
+        path = arguments.samples or Path(os.environ.get("SIGNOFF_DIR", ".")) / "encoder_settle.txt"
+        results = settle_times(read_samples(path.read_text()))
+    except (OSError, SettleError) as error:
+        print(error, file=sys.stderr)
+        return 1
+    for before, after, seconds in results:
+        print(f"# code {before} to {after} settles in {seconds * 1e9:.2f} ns")
+        print(f"settle_ns = {seconds * 1e9:.3f}")
+    print(f"margin_ns = {margin(results) * 1e9:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -2,7 +2,7 @@
 
 cabrel is a Tcl library for Magic 8.3 that draws SKY130 leaf cells with its own geometry procs and tiles them into matched analog structures. Every part comes out as a Magic layout and a SPICE subcircuit with the same ports, so each one is held to DRC and LVS on its own. flash5 is the 5-bit supply-sense flash converter that the project builds with it.
 
-The library now draws thick-oxide nmos and pmos fingers, res_xhigh_po segments, tap strips and guard rings, and tiles them into the common-centroid ABBA pair, the wide-swing cascode mirror, the resistor ladder and the input divider. It also holds the guard-ring check. The slice's latch, inverter and NAND2, the encoder's NAND3 and NOR2 and the registers' flip-flop are drawn by hand with its procs, and the encoder slice is tiled from these gates. doc/cabrel.md describes the parts, their checks and their rows in signoff/cabrel.toml.
+The library now draws thick-oxide nmos and pmos fingers, res_xhigh_po segments, tap strips and guard rings, and tiles them into the common-centroid ABBA pair, the wide-swing cascode mirror, the resistor ladder and the input divider. It also holds the guard-ring check. The slice's latch, inverter and NAND2, the encoder's majority gate, XOR2 and NOR2, a NAND3 and the registers' flip-flop are drawn by hand with its procs, and the encoder's gray slice is tiled from the majority gate and the XOR2. doc/cabrel.md describes the parts, their checks and their rows in signoff/cabrel.toml.
 
 flash5 exists as schematics: the comparator slice, the encoder array, the bias cell, the control logic with the power-on reset and the output registers, and the top level flash5/flash5.spice that joins them with cabrel's ladder and divider. The parts have their benches in signoff/flash5.toml, as have the whole converter's power-down and taps benches. Its ramp, speed, trip, kickback, bank, power-down mode and power-on benches are in signoff/converter.toml and run outside CI (see below). flash5 is not laid out yet.
 
@@ -55,7 +55,7 @@ flash5/offset_study.py runs the offset bench on the slice schematic at taps 1, 8
 
 ## Encoder array
 
-flash5/encoder.py writes the 32 rows of the encoder into flash5/encoder.spice. The file is committed, and a test fails while it differs from what the script writes. doc/encoder_bubbles.rst is written by `python3 benches/post/encoder.py --log LOG --doc doc/encoder_bubbles.rst` from the log of `signoff sim signoff/cabrel.toml encoder_slice --corner tt`.
+flash5/encoder.py writes the 31 rows of the Gray encoder into flash5/encoder.spice. The file is committed, and a test fails while it differs from what the script writes. doc/encoder_bubbles.rst is written by `python3 benches/post/encoder.py --log LOG --doc doc/encoder_bubbles.rst` from the log of `signoff sim signoff/cabrel.toml encoder --corner tt`. benches/encoder_settle.sp, which times the column to the register inputs, is written by `python3 benches/post/encoder_settle.py --deck`, a test fails while the committed deck differs, and it runs with `make converter`.
 
 ## Whole-converter benches
 

@@ -285,7 +285,7 @@ The test holds the voltages to 0.5 mV and 0.2 % and the currents to 0.2 %. The r
 
 ## Leaf cells
 
-The latch, the inverter and the NAND2 of the comparator slice, the NAND3 and NOR2 of the encoder and the flip-flop of the output registers are drawn by hand with the device procs, one file each under cells/, against the netlists cells/latch.spice, cells/inverter.spice, cells/nand2.spice, cells/nand3.spice, cells/nor2.spice and cells/dff.spice. Every device is an nfet_g5v0d10v5 or a pfet_g5v0d10v5. `make cells` draws them into build/cells/ with cells/make_cells.tcl, and signoff/cabrel.toml lists each with its own layout, schematic and ports, which write_config.tcl reads from the netlist.
+The latch, the inverter and the NAND2 of the comparator slice, the majority gate and the XOR2 of the encoder, the NOR2 of its flags and the flip-flop of the output registers are drawn by hand with the device procs, one file each under cells/, against the netlists of the same names in cells/. So is a NAND3, which only the one-hot encoder used. Every device is an nfet_g5v0d10v5 or a pfet_g5v0d10v5. `make cells` draws them into build/cells/ with cells/make_cells.tcl, and signoff/cabrel.toml lists each with its own layout, schematic and ports, which write_config.tcl reads from the netlist.
 
 | Cell | Ports | Drawn size | signoff area |
 |---|---|---|---|
@@ -294,7 +294,9 @@ The latch, the inverter and the NAND2 of the comparator slice, the NAND3 and NOR
 | nand2 | A B Y VDD VSS | 3.11 × 6.75 µm | 28.03 µm² |
 | nand3 | A B C Y VDD VSS | 4.19 × 6.75 µm | 35.62 µm² |
 | nor2 | A B Y VDD VSS | 3.11 × 7.75 µm | 32.02 µm² |
-| encoder_slice | see below | 49.87 × 11.62 µm | 581.12 µm² |
+| majority | A B C Y VDD VSS | 8.02 × 7.53 µm | 69.47 µm² |
+| xor2 | A B Y VDD VSS | 8.61 × 7.53 µm | 74.07 µm² |
+| gray_slice | see below | 16.63 × 7.53 µm | 136.67 µm² |
 | dff | D CK SN RN Q VDD VSS | 19.02 × 7.53 µm | 155.32 µm² |
 
 The drawn size is the cell's bounding box in Magic. The area is signoff's figure, which also counts the implants and the thick-oxide marker that Magic grows around the diffusion when it writes GDS.
@@ -315,6 +317,8 @@ The leaf procs in cabrel/leaf.tcl add to the device procs:
 | `leaf_tiles` | the tiles placed from leaf cells, drawn after them |
 | `leaf_parts` | the leaf cells and tiles whose netlists instantiate leaf cells, each with the cells it instantiates |
 | `gate_inputs`, `gate_bridge`, `rail_labels` | a logic gate's input pins on its gate pads, the met1 bridge of its output above them, and its VDD and VSS labels |
+| `gate_blocks`, `block_levels`, `block_tracks` | a row of blocks, each an nmos row under a pmos row on shared gates with straps to met2 tracks, the tracks' heights, and the tracks themselves |
+| `block_cell` | a gate drawn from blocks with equal nmos widths, its inputs at the left edge and its output at the right |
 
 ### Inverter and NAND2
 
@@ -331,7 +335,7 @@ Both gates are one nmos row with a pmos row 1.2 µm above it on the same gates, 
 | VDD | met1 | n-tap strip at the top |
 | VSS | met1 | p-tap strip at the bottom |
 
-Each gate's proc returns its pins, a point on each port's met1 where a via1 lands, and the outer edges of its strips and well from `stack_ties`. The encoder slice places the gates from these.
+Each gate's proc returns its pins, a point on each port's met1 where a via1 lands, and the outer edges of its strips and well from `stack_ties`.
 
 ### NAND3 and NOR2
 
@@ -341,33 +345,31 @@ Both follow the NAND2, all devices at L = 0.8 µm.
 - The NOR2 has two 1 / 0.8 µm nmos in parallel under two 4 / 0.8 µm pmos in series. The node between the pmos keeps its contact and li. Y joins the nmos drain between the gates to the pmos drain at the right end of the row on a met1 bridge above the gate pads.
 - The ports lie as in the NAND2, with C on the third gate pad of the NAND3.
 
-### Encoder slice
+### Majority, XOR2 and the gray slice
 
-The tile of one encoder row places the drawn gates as subcell instances, named as in cells/encoder_slice.spice, in one row between two routing channels. The row runs low, high, outer, majority, complement, hot and line, then nor0 and or0 to nor4 and or4. The gates share one p-tap strip. A met1 VDD rail runs at the height of the NOR2's n-tap strip, and met1 fills it down to the lower strips of the other gates. One n-well covers all the pmos rows. A thick-oxide n-well keeps 0.43 µm from n diffusion (hvdifftap.18), 0.1 µm more than a gate keeps inside its own edge. So a gate with 2 µm nmos stands 0.1 µm from a neighbour with 1 µm nmos, whose well starts 1 µm lower, and the strip, li and fill are carried across the gap.
+Both gates are drawn by `block_cell` from blocks as the flip-flop is, every device 2 / 0.8 µm. Four met2 tracks run between the rows and three over the pmos row. The inputs are met2 ports at the left edge and the output at the right edge.
 
-The channel below the row holds four met1 tracks and the channel above it six, on a 0.4 µm pitch. Met2 columns join each pin and each edge port to its net's track, and a via1 with its longer met1 pad along the track stands at each end. No column carries two nets, so columns never meet in a channel. I0 to I4 and CB have no track: each is one column from its pin to the bottom edge. Every track keeps half a met2 spacing from the top and bottom edges, so abutted tiles keep theirs. The inner nets low, high, outer and n0 to n4 carry labels that are not ports.
+- The majority is a mirror gate on the gates A B C A B, with its output YB on track 2, and an inverter that drives Y on track 4. The node under C comes back from the row's far end on track 1 in the nmos row and on track 3 in the pmos row. A, B and C run on tracks 5 to 7.
+- The XOR2 is an inverter on A, driving AB on track 1, an inverter on B, driving BB on track 4, and an AOI22 on the gates A B BB AB. The node p between the pmos pairs runs on track 3 and Y on track 2. A and B run on tracks 5 and 6.
 
-The bank stacks the tiles in one column, and the tile is 11.62 µm tall in that direction and 49.87 µm wide. VSS and VDD run as 1 µm met2 rails from the bottom edge to the top edge at the left, where abutted tiles join them.
+gray_slice places the two gates as subcell instances side by side, xmajority and xxor, on the same level, so their wells and p-tap strips merge at the joint. The n-tap strips stop short of each gate's side, and met1 over both strips carries VSS and VDD across the tile and to both of its sides. Each port label sits on a square of met2 in the tile over the gate's own track.
 
 | Port | Layer | Where |
 |---|---|---|
-| TL, I0 to I4, CB | met2 | bottom edge |
-| TH, O0 to O4, CBH | met2 | top edge, O0 to O4 at the x of I0 to I4 and CBH at the x of CB |
-| T | met1 | left edge, on the lower channel's first track |
-| C, H, HB | met1 | right edge, on the lower channel |
-| S0 to S4 | met1 | right edge, on the upper channel |
-| VSS, VDD | met2 | rails at the left, from 0.3 µm and 1.58 µm of the edge |
+| TL, T, TH | met2 | left edge, tracks 5 to 7 |
+| C | met2 | joint, on the majority's side, track 4 |
+| XA, XB | met2 | joint, on the XOR2's side, tracks 5 and 6 |
+| X | met2 | right edge, track 2 |
+| VDD, VSS | met1 | tie strips at the top and bottom |
 
-TL and TH stand at different x, so an abutted tile meets neither. The level above joins them to T of the rows below and above, and ties S0 to S4.
-
-The schematic of the tile's [[cell]] entry is cells/encoder_slice.spice with the netlists of the four gates, which write_config.tcl takes from `leaf_parts`, as it does for the flip-flop. lvs matches the hierarchical schematic against Magic's flattened extraction, 56 devices and 25 ports. The tile has no bench of its own here.
+The schematic of the tile's [[cell]] entry is cells/gray_slice.spice with the netlists of the two gates, from `leaf_parts`. lvs matches it against Magic's flattened extraction, 24 devices and 9 ports.
 
 ### Flip-flop
 
 The flip-flop takes D on the falling edge of CK. It is a master-slave pair of transmission-gate latches, each closed by two NAND2 gates, with an inverter for CKB and one for Q. SN low forces Q high and RN low forces Q low without a clock, which is how the output registers go to the safe state. SN and RN each reach one NAND2 of each latch.
 
 - Q is driven from cf, the output of the slave's feedback NAND2, and not from c, the slave's input node. SN and RN set cf through one gate whatever the clock does. Taken from c, Q dipped by 9 % to 11 % of VDD at each falling edge while SN held it high, because c followed the master's old value for a gate delay after the edge. The row dff_stray now reads under 0.2 %.
-- The cell is drawn flat in one row of six blocks, each an nmos row under a pmos row on shared gates, with met2 tracks between and above the rows. D, CK, SN and RN are met2 ports at the left edge and Q at the right edge.
+- The cell is drawn flat by `gate_blocks` in one row of six blocks, each an nmos row under a pmos row on shared gates, with met2 tracks between and above the rows. D, CK, SN and RN are met2 ports at the left edge and Q at the right edge.
 - The netlist once named an inner node d, which SPICE takes for the port D. tests/test_netlists.py now checks that no two nets of a cell's subcircuit differ only in case.
 
 ### Latch
@@ -424,10 +426,14 @@ The two drain buses exchange tracks at the centre, so each drain strap on one si
 | dff_clock_q | benches/dff_logic.sp | falling edge of CK to Q, the slower Q edge | 5 ns at most | tt, ss, ff |
 | dff_stray | benches/dff_logic.sp | largest excursion of Q from its rail between the edges that may move it | 5 % of VDD at most | tt, ss, ff |
 | dff_force | benches/dff_logic.sp | falling edge of SN or RN to Q, CK high and low | 5 ns at most | tt, ss, ff |
-| encoder_levels | benches/encoder_slice.sp | slice outputs in its 16 input states more than 10 % of VDD from a rail | 0 | tt, ss, ff |
-| encoder_hot, encoder_code, encoder_flags | benches/encoder_slice.sp with benches/post/encoder.py | patterns of every code with every single bubble through 32 rows without one hot line, with a wrong CODE, or with flags that differ from the decode of CODE | 0 | tt, ss, ff |
+| majority_delay | benches/majority_delay.sp | as for the inverter, each input toggling both ways with the other two apart | 5 ns at most | tt, ss, ff |
+| majority_levels | benches/majority_delay.sp | as for the inverter, over all eight input states | 0 | tt, ss, ff |
+| xor2_delay | benches/xor2_delay.sp | as for the inverter, each input toggling both ways with the other low and high | 5 ns at most | tt, ss, ff |
+| xor2_levels | benches/xor2_delay.sp | as for the inverter, over nine settled states | 0 | tt, ss, ff |
+| encoder_levels | benches/encoder.sp | outputs of gray_slice and the flag gates in their eight input states more than 10 % of VDD from a rail | 0 | tt, ss, ff |
+| encoder_code, encoder_flags, encoder_gates | benches/encoder.sp with benches/post/encoder.py | patterns of every code with every single bubble through 31 rows with a wrong CODE or with flags that differ from the decode of CODE, and gate states that differ from the gate's function | 0 | tt, ss, ff |
 
-The inverter drives one NAND2 input with the other input high, and the NAND2 drives one inverter, as in the slice. The NAND3 and the NOR2 each drive one inverter.
+The inverter drives one NAND2 input with the other input high, and the NAND2 drives one inverter, as in the slice. The NAND3 and the NOR2 each drive one inverter. The majority and the XOR2 each drive one XOR2 input, as in the encoder's trees.
 
 From `signoff run signoff/cabrel.toml`, on the extracted layout:
 
@@ -443,7 +449,7 @@ From `signoff run signoff/cabrel.toml`, on the extracted layout:
 | nor2_delay, B: output falling and rising | 0.270 and 0.324 ns | 0.370 and 0.396 ns | 0.204 and 0.266 ns |
 | inverter_levels, nand2_levels, nand3_levels, nor2_levels | 0 | 0 | 0 |
 
-The verdict of that run is OPEN on the guard rings' lvs alone. The flip-flop and encoder rows below come from `signoff sim signoff/cabrel.toml dff_logic` and `signoff sim signoff/cabrel.toml encoder_slice` on the extracted layout, after Q was moved to cf.
+The verdict of that run is OPEN on the guard rings' lvs alone. The flip-flop rows below come from `signoff sim signoff/cabrel.toml dff_logic` on the extracted layout, after Q was moved to cf, and the encoder and gate rows from `signoff sim signoff/cabrel.toml encoder`, `majority_delay` and `xor2_delay` on the extracted layout.
 
 | Row | tt | ss | ff |
 |---|---|---|---|
@@ -451,7 +457,10 @@ The verdict of that run is OPEN on the guard rings' lvs alone. The flip-flop and
 | dff_clock_q | 1.432 ns | 2.001 ns | 1.086 ns |
 | dff_stray | 0.12 % | 0.17 % | 0.08 % |
 | dff_force | 1.070 ns | 1.468 ns | 0.826 ns |
-| encoder_levels, encoder_hot, encoder_code, encoder_flags | 0 | 0 | 0 |
+| majority_delay, slowest of six edges | 1.036 ns | 1.433 ns | 0.791 ns |
+| xor2_delay, slowest of eight edges | 0.927 ns | 1.327 ns | 0.696 ns |
+| majority_levels, xor2_levels | 0 | 0 | 0 |
+| encoder_levels, encoder_code, encoder_flags, encoder_gates | 0 | 0 | 0 |
 
 The latch decides in 7.61 and 7.66 ns at ss and −40 °C, and in 9.89 and 9.92 ns at ss and 125 °C. On the schematic, `signoff sim signoff/flash5.toml latch_decision --corner ss --schematic`, run while that configuration listed the bench, gave 4.69 and 6.22 ns. The schematic carries no source and drain areas. The extracted netlist carries them, and its capacitors add up to 21.9 fF on tail, 14.9 fF on left and on right, 12.1 fF on INP and on INN and 9.0 fF on OUTP and on OUTN.
 
@@ -461,11 +470,11 @@ tests/cells.test checks the leaf procs and reads the extracted latch back:
 
 - `finger_width` at 48 µm in 8 and at the smallest finger, and refused just under it, off the grid, in unequal fingers, with 0 or 65 fingers and with garbled values
 - `mirrored_order` at 4, 8 and 64 units a side, mirrored with one centroid, and refused at 2, 6, 68 and a garbled count
-- `subckt_ports` on the netlists of the leaf cells and the encoder slice, and on cases in tests/cases/leaf_netlists.spice: parameters after the ports, no ports, a garbled port, a continued line, a missing subcircuit and a missing file
+- `subckt_ports` on the netlists of the leaf cells and the gray slice, and on cases in tests/cases/leaf_netlists.spice: parameters after the ports, no ports, a garbled port, a continued line, a missing subcircuit and a missing file
 - `crossed_buses`, each bus joined end to end and apart from the other, clean in Magic's rules, and joined once a via is painted at the crossing
-- the drawn ports of the inverter, the NAND2, the NAND3, the NOR2 and the encoder slice, against their netlists
-- every device of the inverter, the NAND2, the NAND3, the NOR2, the latch and the flattened encoder slice drawn at 0.8 µm or longer, with their device counts
-- the encoder slice: each port's metal reaches the edge where it belongs, I0 to I4, CB and VSS and VDD on the bottom edge carry the nets of O0 to O4, CBH and VSS and VDD above them, and the tile is at most 40 µm tall
+- the drawn ports of the inverter, the NAND2, the NAND3, the NOR2, the majority, the XOR2 and the gray slice, against their netlists
+- every device of the inverter, the NAND2, the NAND3, the NOR2, the latch, the majority, the XOR2 and the flattened gray slice drawn at 0.8 µm or longer, with their device counts
+- the gray slice: VSS and VDD are one net each at its left side, its middle and its right side, and the tile is at most 40 µm tall
 - the latch: every one of its 28 extracted devices has its mirror image with the nets exchanged, left and right and OUTP and OUTN carry equal diffusion, INP and INN have one centroid on the centre line, and the cell holds the schematic's nets only
 
 The symmetry checks themselves are tested on a pair of devices with either device moved by one grid step, a net left unexchanged, more diffusion on either side and a garbled diffusion figure. The length check is tested at 0.8 µm and 0.795 µm, with the short device first and last, on no devices and on a garbled length.
