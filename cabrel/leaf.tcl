@@ -215,7 +215,8 @@ proc cabrel::block_tracks {reach track xl xr to_left to_right} {
 # A gate drawn by gate_blocks with every nmos row wn wide, four tracks
 # between the rows and three over the pmos row, and its tie strips. Each
 # input is a net and its track, run to the left edge, and the output runs to
-# the right edge. Ports are labelled in the order inputs, output, VDD, VSS.
+# the right edge. Ports are labelled in the order inputs, output, VDD, VSS,
+# and each pin's point on its met2 track is returned.
 proc cabrel::block_cell {blocks wn wp l inputs output} {
     set levels [block_levels $wn 4 3]
     set track [dict get $levels track]
@@ -230,14 +231,18 @@ proc cabrel::block_cell {blocks wn wp l inputs output} {
     block_tracks [dict get $drawn reach] $track $xl $xr $names [list $name]
 
     set half [track_half]
-    set index 1
+    set pins [dict create]
     foreach pin $inputs {
-        port_label [lindex $pin 0] metal2 [expr {$xl + $half}] [dict get $track [lindex $pin 1]] $index
+        dict set pins [lindex $pin 0] [list [expr {$xl + $half}] [dict get $track [lindex $pin 1]]]
+    }
+    dict set pins $name [list [expr {$xr - $half}] [dict get $track $k]]
+    set index 1
+    dict for {pin point} $pins {
+        port_label $pin metal2 {*}$point $index
         incr index
     }
-    port_label $name metal2 [expr {$xr - $half}] [dict get $track $k] $index
-    rail_labels $ties [incr index]
-    return [dict create ports [concat $names $name VDD VSS] ties $ties]
+    rail_labels $ties $index
+    return [dict create ports [concat $names $name VDD VSS] pins $pins ties $ties]
 }
 
 # Length along x of a finger row without bare regions.

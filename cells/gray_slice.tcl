@@ -42,25 +42,14 @@ proc cells::gray_slice {} {
     cabrel::rect metal1 0 [expr {$vdd_top - $strip}] $width $vdd_top
 
     # PORTS
-    # Each label sits on a square of met2 drawn over the leaf cell's own
-    # track, so that it lies on paint of the tile.
+    # Each label sits on a square of met2 drawn over the leaf cell's own pin,
+    # so that it lies on paint of the tile.
     set half [cabrel::track_half]
-    set levels [dict get [cabrel::block_levels 2000 4 3] track]
-    set left [dict get $placed majority]
-    set joint [expr {[dict get $placed xor2] + [dict get $records xor2 ties xl]}]
-    set ports {
-        TL left 5 T left 6 TH left 7 C joint_left 4
-        XA joint_right 5 XB joint_right 6 X right 2
-    }
+    set ports {TL majority A T majority B TH majority C C majority Y XA xor2 A XB xor2 B X xor2 Y}
     set index 1
-    foreach {name side k} $ports {
-        switch -- $side {
-            left { set px [expr {$half}] }
-            joint_left { set px [expr {$joint - $half}] }
-            joint_right { set px [expr {$joint + $half}] }
-            right { set px [expr {$width - $half}] }
-        }
-        set py [dict get $levels $k]
+    foreach {name leaf pin} $ports {
+        lassign [dict get $records $leaf pins $pin] dx py
+        set px [expr {[dict get $placed $leaf] + $dx}]
         cabrel::rect metal2 [expr {$px - $half}] [expr {$py - $half}] [expr {$px + $half}] [expr {$py + $half}]
         cabrel::port_label $name metal2 $px $py $index
         incr index

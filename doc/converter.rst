@@ -1,7 +1,7 @@
 Whole converter
 ===============
 
-flash5/flash5.spice is the top level of flash5. It joins cabrel's divider and ladder at the converter's sizes, 31 comparator slices, the encoder array, the output registers, the control logic with the power-on reset and the bias cell. Its ports are those of "flash5 interface", with CODE[4:0] written CODE0 to CODE4. The schematic holds no ideal element. The references, VIN and the clock are sources of the benches.
+flash5/flash5.spice is the top level of flash5. It joins cabrel's divider and ladder at the converter's sizes, 31 comparator slices, the Gray encoder, the output registers, the control logic with the power-on reset and the bias cell. Its ports are those of "flash5 interface", with CODE[4:0] written CODE0 to CODE4. The schematic holds no ideal element. The references, VIN and the clock are sources of the benches.
 
 .. list-table:: Parts of the top level
    :header-rows: 1
@@ -25,7 +25,7 @@ flash5/flash5.spice is the top level of flash5. It joins cabrel's divider and la
    * - Xencoder
      - encoder
      - T1 to T31 in, D0 to D4, BYPASSD and RATIO23D out
-     - 1,798
+     - 750
    * - Xoutputs
      - outputs
      - the seven registers, clocked by CK, forced by FORCEB
@@ -33,13 +33,13 @@ flash5/flash5.spice is the top level of flash5. It joins cabrel's divider and la
    * - Xcontrol
      - control
      - CLK, PD and VREFP in, CLKB, TRK, TRKB, CK, BIASPD, FORCEB and POR out
-     - 264
+     - 276
    * - Xbias
      - bias
      - BIASPD in, VBP and VBC out
      - 49
 
-In all the converter has 3,640 transistors, 109 res_xhigh_po resistors and 44 MIM capacitors, the 13 units of the power-on reset and a tail capacitor in each slice. The comparator slice gained eight transistors and the capacitor, and the control logic 19 transistors and a resistor, for the input switches that keep the latches' kick off VDIV ("Comparator slice", section Kick). Before that change ngspice solved 18,709 equations for 3,373 transistors, about five a transistor, because the kit's device models add inner nodes (their body resistor network among them). One ngspice process holds about 1.8 GB.
+In all the converter has 2,604 transistors, 109 res_xhigh_po resistors and 44 MIM capacitors, the 13 units of the power-on reset and a tail capacitor in each slice. The comparator slice gained eight transistors and the capacitor, and the control logic 31 transistors and a resistor, for the input switches that keep the latches' kick off VDIV ("Comparator slice", section Kick). The Gray encoder ("Encoder") then took the converter from 3,652 transistors to 2,604. Before that change ngspice solved 18,709 equations for 3,373 transistors, about five a transistor, because the kit's device models add inner nodes (their body resistor network among them). One ngspice process holds about 1.8 GB.
 
 Ramp bench
 ----------

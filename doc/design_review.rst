@@ -53,7 +53,7 @@ The first review worked through ordinary operation, the limits, errors and mode 
      - Flags decoded behind the code registers glitch when all five code bits change between codes 15 and 16, at VIN = 3.5 V, and send false ratio requests.
      - medium
      - Both flags are decoded in the encoder from the corrected bits c_8 and c_12 and registered with CODE on the same edge.
-     - flash5/encoder.spice decodes both flags from c_8 and c_12 beside the code chains, and the encoder rows hold the flags to the decode of CODE for every code and single bubble at the three corners ("Encoder"). That check is static. The transistor-level runs across codes 15/16, 7/8 and 11/12 that show the registered flags never pulse are not run yet, and step 6 adds the Icarus check.
+     - flash5/encoder.spice decodes both flags from c_8 and c_12 beside the Gray trees, and the encoder rows hold the flags to the decode of CODE for every code and single bubble at the three corners ("Encoder"). That check is static. The transistor-level runs across codes 15/16, 7/8 and 11/12 that show the registered flags never pulse are not run yet, and step 6 adds the Icarus check.
    * - R8
      - Ramp steps of 1/4 LSB quantise the DNL to 0.25 LSB, so a code 1.70 LSB wide reads +0.50 and passes. Trips read on a 15.6 mV grid judge a window of −62.5 to +46.9 mV.
      - medium
@@ -105,7 +105,7 @@ The second review read the plan against the specification and simulated nothing.
      - The encoder of the first plan, h_k = t(k−1)·t_k·¬t(k+1), does not absorb every single bubble. With t_1 to t_17 high except t_15, h_14 and h_17 are both hot and CODE reads 14 | 17 = 31. With t_1 to t_6 and t_8 high, CODE reads 6 while flags taken from t_8 give RATIO23 = 1. The plan's sections Transfer function and Encoder and outputs also disagreed on where the flags came from.
      - high
      - Each bit is corrected to c_k, the majority of t(k−1), t_k and t(k+1), with t_0 = 1 and t_32 = 0. The one-hot lines are h_k = c_k·¬c(k+1), and both flags come from c_8 and c_12 and are registered with CODE on one edge.
-     - benches/encoder_slice.sp reads every input state of the extracted encoder slice at the three corners, and its post script runs every code with every single bubble through the 32 rows of flash5/encoder.spice. The rows encoder_hot, encoder_code and encoder_flags are 0 at all three. tests/test_encoder.py holds the script to a transistor-level run of the whole array for seven patterns, both cases of S3 among them, and shows that it counts two hot lines and a flag that disagrees with CODE. Step 6 adds the Icarus run.
+     - The Gray encoder keeps the correction and the flags. benches/encoder.sp reads every input state of the extracted gray slice and flag gates at the three corners, and its post script runs every code with every single bubble through the 31 rows of flash5/encoder.spice. The rows encoder_code, encoder_flags and encoder_gates are 0 at all three. tests/test_encoder.py holds the script to a transistor-level run of the whole column for 14 patterns, both cases of S3 among them, and shows that it counts wrong codes and a flag that disagrees with CODE. Step 6 adds the Icarus run.
 
 Review of the changes
 ---------------------

@@ -396,6 +396,8 @@ def settle_samples(lateness, step_shape=None, stop=None):
         volts = [supply * bit for bit in settle.expected(code)]
         if step_shape:
             volts = step_shape(time, volts)
+        held = settle.CODES[max(int((time - settle.PERIOD / 2) / settle.PERIOD), 0)]
+        volts += [supply * bit for bit in settle.expected(held)]
         rows.append(" ".join(f"{time:.6e} {value:.6e}" for value in [supply] + volts))
     return "\n".join(rows) + "\n"
 
@@ -425,6 +427,22 @@ def test_band_of_ten_percent(offset, settled):
     else:
         with pytest.raises(settle.SettleError):
             settle.settle_times(rows)
+
+
+def test_clean_registers_read_no_pulses():
+    assert settle.register_pulses(settle.read_samples(settle_samples({}))) == 0
+
+
+# A flag that pulses for 5 ns after the clock-to-Q allowance is counted, and
+# one inside it is not.
+@pytest.mark.parametrize("start, pulses", [(11e-9, 10), (4e-9, 0)])
+def test_pulse_of_a_registered_flag(start, pulses):
+    rows = settle.read_samples(settle_samples({}))
+    fall = 13 * settle.PERIOD + settle.PERIOD / 2
+    for row in rows:
+        if fall + start <= row[0] < fall + start + 5e-9:
+            row[-1] = SUPPLY - row[-1]
+    assert settle.register_pulses(rows) == pulses
 
 
 def test_wrong_code_at_the_falling_edge_fails():

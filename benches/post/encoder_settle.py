@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent.parent
 DECK = ROOT / "benches" / "encoder_settle.sp"
 
-CODES = (0, 1, 30, 8, 23, 12, 3, 27, 16, 15, 16, 7, 8, 0, 31, 0)
+CODES = (0, 1, 30, 8, 23, 12, 3, 27, 16, 15, 16, 7, 8, 11, 12, 11, 0, 31, 0)
 PERIOD = 1e-6
 # The latches decide within 20 ns of the rising edge, and the flip-flop
 # needs 1 ns of setup, which its own bench holds.
@@ -15,6 +15,8 @@ DECIDE = 20e-9
 SETUP = 1e-9
 EDGE = 1e-9
 BAND = 0.1
+# Room for the flip-flop's clock-to-Q delay, which its own row holds to 5 ns.
+CLOCK_Q = 10e-9
 OUTPUTS = ("d0", "d1", "d2", "d3", "d4", "bypass", "ratio23")
 
 
@@ -66,7 +68,8 @@ def deck():
         ".control",
         f"tran 0.5n {end:.4e}",
         "linearize",
-        "wrdata encoder_settle.txt v(vdd) " + " ".join(f"v({name})" for name in OUTPUTS),
+        "wrdata encoder_settle.txt v(vdd) " + " ".join(f"v({name})" for name in OUTPUTS)
+        + " " + " ".join(f"v(q{name})" for name in OUTPUTS),
         ".endc",
         ".end",
     ]
@@ -84,7 +87,7 @@ def read_samples(text):
             numbers = [float(word) for word in words]
         except ValueError:
             raise SettleError(f"encoder_settle: cannot read '{line.strip()}'")
-        if len(numbers) != 2 * (1 + len(OUTPUTS)):
+        if len(numbers) != 2 * (1 + 2 * len(OUTPUTS)):
             raise SettleError(f"encoder_settle: cannot read '{line.strip()}'")
         rows.append([numbers[0]] + numbers[1::2])
     if not rows or rows[-1][0] < len(CODES) * PERIOD * 0.999:
@@ -106,12 +109,30 @@ def settle_times(rows):
         targets = [supply * bit for bit in expected(code)]
         last = step
         for row in window:
-            if any(abs(volts - target) > BAND * supply for volts, target in zip(row[2:], targets)):
+            if any(abs(volts - target) > BAND * supply for volts, target in zip(row[2:2 + len(OUTPUTS)], targets)):
                 last = row[0]
         if last >= window[-1][0]:
             raise SettleError(f"encoder_settle: code {code} has not settled at the falling edge")
         results.append((CODES[index - 1], code, last - step))
     return results
+
+
+# Registered outputs between falling edges: each falling edge registers the
+# code of its period, and from a clock-to-Q allowance after it to the next
+# edge every output must stay within 10 % of VDD of that code's rail. A flag
+# that pulses while all five code bits change shows here.
+def register_pulses(rows):
+    supply = rows[0][1]
+    count = 0
+    for index, code in enumerate(CODES[1:], start=1):
+        start = index * PERIOD + PERIOD / 2 + CLOCK_Q
+        end = (index + 1) * PERIOD + PERIOD / 2 - EDGE
+        targets = [supply * bit for bit in expected(code)]
+        for row in rows:
+            if start <= row[0] <= end:
+                count += any(abs(volts - target) > BAND * supply
+                             for volts, target in zip(row[2 + len(OUTPUTS):], targets))
+    return count
 
 
 def margin(results):
@@ -129,7 +150,9 @@ def main():
         return 0
     try:
         path = arguments.samples or Path(os.environ.get("SIGNOFF_DIR", ".")) / "encoder_settle.txt"
-        results = settle_times(read_samples(path.read_text()))
+        rows = read_samples(path.read_text())
+        results = settle_times(rows)
+        pulses = register_pulses(rows)
     except (OSError, SettleError) as error:
         print(error, file=sys.stderr)
         return 1
@@ -137,6 +160,7 @@ def main():
         print(f"# code {before} to {after} settles in {seconds * 1e9:.2f} ns")
         print(f"settle_ns = {seconds * 1e9:.3f}")
     print(f"margin_ns = {margin(results) * 1e9:.3f}")
+    print(f"register_pulses = {pulses}")
     return 0
 
 
