@@ -53,7 +53,7 @@ The first review worked through ordinary operation, the limits, errors and mode 
      - Flags decoded behind the code registers glitch when all five code bits change between codes 15 and 16, at VIN = 3.5 V, and send false ratio requests.
      - medium
      - Both flags are decoded in the encoder from the corrected bits c_8 and c_12 and registered with CODE on the same edge.
-     - flash5/encoder.spice decodes both flags from c_8 and c_12 beside the Gray trees, and the encoder rows hold the flags to the decode of CODE for every code and single bubble at the three corners ("Encoder"). That check is static. The transistor-level runs across codes 15/16, 7/8 and 11/12 that show the registered flags never pulse are not run yet, and step 6 adds the Icarus check.
+     - flash5/encoder.spice decodes both flags from c_8 and c_12 beside the Gray trees, and the encoder rows hold the flags to the decode of CODE for every code and single bubble at the three corners ("Encoder"). The row register_pulses of signoff/converter.toml runs the encoder and the output registers at transistor level across codes 15/16, 7/8 and 11/12 at ss, −40 °C, 3.0 V, and no registered output leaves its rail between falling edges (commit 592b4a2, "Encoder", section Settling). Step 6 adds the Icarus check.
    * - R8
      - Ramp steps of 1/4 LSB quantise the DNL to 0.25 LSB, so a code 1.70 LSB wide reads +0.50 and passes. Trips read on a 15.6 mV grid judge a window of −62.5 to +46.9 mV.
      - medium

@@ -124,9 +124,25 @@ doc/encoder_bubbles.rst gives the code of every pair of flips among the four bit
 Settling
 --------
 
-benches/encoder_settle.sp drives the column and flash5's output flip-flops from the thermometer bits, which step 20 ns after each rising edge of a 1 MHz clock, where the latches have decided within their budget. The steps run the speed bench's codes and the edges 15/16, 7/8 and 0/31. Its post script finds, for each period, the last instant before the falling edge at which a register input is more than 10 % of VDD from its rail.
+benches/encoder_settle.sp drives the column and flash5's output flip-flops from the thermometer bits, which step 20 ns after each rising edge of a 1 MHz clock, where the latches have decided within their budget. The steps run the speed bench's codes and the edges 15/16, 7/8, 11/12 and 0/31. Its post script finds, for each period, the last instant before the falling edge at which a register input is more than 10 % of VDD from its rail, and counts the samples of the registered outputs off their rail between falling edges, from 10 ns after each edge.
 
-The row encoder_margin of signoff/converter.toml holds what is left of the half period after the 20 ns of decision, that settling and the flip-flop's 1 ns of setup, which dff_errors holds. In `signoff sim signoff/converter.toml encoder_settle --schematic --corner ss --at temp=-40 --at vdd=3.0` the slowest input settles 5.5 ns after its step, from code 16 to 15, and the margin is 473.5 ns.
+.. list-table:: Rows of signoff/converter.toml at ss, −40 °C, 3.0 V
+   :header-rows: 1
+
+   * - Row
+     - Holds
+     - Limit
+     - Figure
+   * - encoder_margin
+     - half period less the 20 ns of decision, the slowest settling and the flip-flop's 1 ns of setup, which dff_errors holds
+     - at least 0
+     - 473.5 ns
+   * - register_pulses
+     - samples of the registered code and flags off their rail between falling edges
+     - 0
+     - 0
+
+The figures come from ``signoff sim signoff/converter.toml encoder_settle --schematic --corner ss --at temp=-40 --at vdd=3.0`` at commit 592b4a2. The slowest register input settles 5.5 ns after its step, from code 16 to 15, 16 to 7, 8 to 11 and 0 to 31. No registered flag pulses across 15/16, 7/8 or 11/12.
 
 Supply current
 --------------
