@@ -568,10 +568,42 @@ The ramp's 12 points therefore cost about 13 core-hours and the other whole-conv
 
 CI holds what fits in its 100 minutes on 2 cores, and on the default solver neither the trip bench nor the kickback bench does. A trip run costs 508 s of one core, so its 12 points would add about 50 minutes. The kickback bench's three runs at the corners of its locked row ran in a CI run of commit 51d6750 on a clean clone under ``taskset -c 0,1``: ``make test`` took 797 s and the cabrel configuration 450 s while two ramp runs shared the machine, the flash5 configuration reached the kickback bench 53 minutes after the start, and its first two runs, side by side on the two cores, had not finished their converting runs 20 minutes later, when the run was stopped. Three such runs on 2 cores take at least 60 minutes, so CI would have ended near 2 hours. Both benches therefore run from signoff/converter.toml, and CI runs pdown and taps.
 
-Two things set the cost, and both are for the next step rather than for the benches:
+Cost of the Gray encoder
+~~~~~~~~~~~~~~~~~~~~~~~~
 
-- The encoder's code chains ripple through 32 rows after every change of code, and the encoder and registers hold 1,994 of the 3,373 transistors. A 5 µs probe of the converter without them, not kept in the project, took 2.6 times less time a conversion. Five OR trees, as "cabrel and the flash5 supply-sense converter" (section Encoder and outputs) draws the encoder, would settle in a few gate delays.
-- The search confirms most transitions in the middle of the range with one pair, but the kick on VDIV moves the gap between trip and preamp crossing by more than 1/64 LSB towards both ends, so 10 to 13 transitions there need a step and a bisection, about 70 conversions more than the 103 that tests/test_ramp.py needs with a constant gap.
+The one-hot encoder's code chains rippled through 32 rows after every change of code, and the encoder and registers held 1,994 of the converter's 3,652 transistors. The Gray encoder ("Encoder") settles through one majority gate and five XOR2 gates and leaves 946 of 2,604. We ran the ramp and the speed bench at tt, 27 °C, 3.3 V with ``signoff sim signoff/converter.toml BENCH --schematic --corner tt --at temp=27 --at vdd=3.3``, each run pinned to one core with ``taskset``, the one-hot encoder from commit 1cfc9b6 and the Gray encoder from commit 59da409. The four runs started together, and each shared the 8 cores with seven other runs for most of its time, so the figures are for a loaded machine. The ramp was stopped once the codes of its first 40 conversions were read, 41 slots after its 8 µs of wake-up.
+
+.. list-table:: Cost on one core, tt, 27 °C, 3.3 V
+   :header-rows: 1
+
+   * - Measure
+     - One-hot encoder
+     - Gray encoder
+     - Ratio
+   * - transistors of flash5
+     - 3,652
+     - 2,604
+     - 1.40
+   * - transistors of the encoder column
+     - 1,798
+     - 750
+     - 2.40
+   * - ramp, set-up, wake-up and the first 40 conversions
+     - 4,041 s
+     - 2,140 s
+     - 1.89
+   * - speed bench, 26.9 µs
+     - 3,732 s
+     - 1,844 s
+     - 2.02
+   * - memory of one ngspice process
+     - 1.93 GB
+     - 1.40 GB
+     - 1.38
+
+Both speed runs give rate_msps = 1 at that point. A conversion of the ramp now costs about 54 s of a loaded core and a microsecond of the speed bench about 69 s, where the speed deck's edges every 333 ns at 3 MS/s make for more time steps.
+
+The search confirms most transitions in the middle of the range with one pair, but the kick on VDIV moves the gap between trip and preamp crossing by more than 1/64 LSB towards both ends, so 10 to 13 transitions there need a step and a bisection, about 70 conversions more than the 103 that tests/test_ramp.py needs with a constant gap.
 
 Open items
 ----------

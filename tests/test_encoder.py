@@ -412,7 +412,8 @@ def test_settling_is_read_per_period():
 def test_slowest_period_sets_the_margin_in_either_order():
     first = settle.margin(settle.settle_times(settle.read_samples(settle_samples({2: 10e-9, 5: 4e-9}))))
     second = settle.margin(settle.settle_times(settle.read_samples(settle_samples({2: 4e-9, 5: 10e-9}))))
-    assert first == second == pytest.approx(0.5e-6 - 20e-9 - 9.5e-9 - 1e-9, abs=1e-12)
+    expected = 0.5e-6 - 20e-9 - 9.5e-9 - 1e-9
+    assert first == pytest.approx(expected, abs=1e-12) and second == pytest.approx(expected, abs=1e-12)
 
 
 # An input that sits just past 10 % of VDD from its rail has not settled;
