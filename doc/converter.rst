@@ -333,6 +333,95 @@ These figures were made with KLU, which the whole-converter decks took until KLU
 
 The supply current, the trips and the codes are within their rows at every point that finished. INL is not, and with a step of 12.5 ns rate_msps is 0 at ss, 125 °C, at both supplies, where code 1 reads 2. At −40 °C the transitions bow against the endpoint line: transition 1 lies 33 to 57 mV late at VIN, transition 16 lies 15 to 37 mV early, and transition 31 lies 7 to 39 mV late, so the middle of the range reads up to 0.57 LSB low. At ff, 125 °C, 3.6 V INL is −0.53 LSB, and ten pairs of conversions read a lower code at a higher VIN, because a transition moves with the codes converted before it. The search needed 197 conversions there, and at ss, 125 °C, 3.6 V it reached the limit of 200 and gave no figure.
 
+Results with the Gray encoder
+-----------------------------
+
+The ramp ran as ``signoff sim signoff/converter.toml ramp --schematic -j 4 --at temp=-40,125 --at vdd=3.0,3.6``, the command that ``make converter`` runs for it, and the speed bench as the same command with ``-j 2`` and ``--corner`` tt, ss and ff in turn. They ran from a clean clone of commit 59da409, with six to eight runs sharing the 8 cores. We stopped the ramp invocation after 3 hours 21 minutes, with the four ramps at ff at 7 to 37 slots, so they and the ramp at tt, −40 °C, 3.0 V have no figure. The ramp, pdmode, trip, kickback, bank and power-on benches were not run again for this change.
+
+.. list-table:: Ramp, with the Gray encoder
+   :header-rows: 1
+
+   * - Point
+     - Conversions
+     - INL (LSB)
+     - DNL (LSB)
+     - idd_ua
+     - Trips (mV)
+     - code_errors
+   * - tt, 125 °C, 3.0 V
+     - 111
+     - 0 to +0.035
+     - −0.009 to +0.035
+     - 67.75
+     - −1.95, −1.95
+     - 2
+   * - tt, 125 °C, 3.6 V
+     - 111
+     - 0 to +0.036
+     - −0.010 to +0.036
+     - 74.83
+     - −1.95, −1.95
+     - 2
+   * - ss, −40 °C, 3.0 V
+     - 111
+     - 0 to +0.033
+     - −0.004 to +0.030
+     - 41.46
+     - −1.95, −1.95
+     - 1
+   * - ss, 125 °C, 3.0 V
+     - 103
+     - −0.012 to +0.017
+     - −0.027 to +0.028
+     - 60.75
+     - −1.95, −1.95
+     - 0
+   * - ss, −40 °C, 3.6 V
+     - 102
+     - 0 to +0.009
+     - −0.003 to +0.003
+     - 47.75
+     - −1.95, −1.95
+     - 0
+   * - ss, 125 °C, 3.6 V
+     - 102
+     - −0.016 to +0.006
+     - −0.012 to +0.006
+     - 67.53
+     - −1.95, −1.95
+     - 0
+
+These six are the first ramps to finish on the switched slice. At each of them missing_codes is 0, and inl, dnl, supply_current, bypass_trip and ratio_trip are met. At each the 31 transitions lie 5.6 mV below to 0.8 mV above the ideal VIN. Our row code_errors misses at three of the points, each time near transition 1. At tt, 125 °C, 3.0 V the search read code 1 at VIN 1.619022 V and code 0 at 1.619152 V, 0.13 mV higher, so the code there depends on the conversions before it by more than the 1/32 LSB of the search. At ss, −40 °C, 3.0 V the same holds at 1.617593 V.
+
+- tt, −40 °C, 3.6 V lost the solution at 114.52 µs, tap 1 at −33.65 V, after 107 logged conversions. Before it, all 33 code centres read right and 28 transitions lay 6.2 to 1.3 mV below the ideal VIN. The one-hot encoder lost it at 100.53 µs at this point.
+- tt, −40 °C, 3.0 V read conversions 6 to 8, at the centres of codes 6 to 8, as CODE 31 with both flags low, and then made no progress from 17.50 µs to the next stop at 17.53 µs for 31 minutes, when we stopped it. The one-hot encoder, from commit 1cfc9b6 at the same point, read the same three conversions as 31 and ran on past 17.53 µs. A deck of the same VIN sequence run in one transient, VIN stepping in 1 ns where the search alters a DC source, read codes 0 to 8 right to 17.4 µs with FORCEB high throughout, so neither the 31s nor the stall are explained yet. They are not a lost solution that the guard sees, since VDIV, the taps and VDD stayed inside their window.
+
+.. list-table:: Speed, rate_msps, with the Gray encoder
+   :header-rows: 1
+
+   * - Corner
+     - −40 °C, 3.0 V
+     - −40 °C, 3.6 V
+     - 125 °C, 3.0 V
+     - 125 °C, 3.6 V
+   * - tt
+     - 1.5
+     - 1.5
+     - 1
+     - 1
+   * - ss
+     - 1
+     - 1
+     - 1
+     - 1
+   * - ff
+     - 1.5
+     - 1.5
+     - 1.5
+     - none
+
+The rate row, at least 1 MS/s, holds at 11 of the 12 points on the schematic. Where 1.5 MS/s fails, the codes read one off after the large steps of the pattern, from 1 to 30 and from 3 to 27, as at ss, 125 °C, 3.0 V with the one-hot encoder. At ff, 125 °C, 3.6 V ngspice stopped with too small a step at 1.52 µs, in the wake-up, at the clock source's branch, after 57 minutes, so that point has no figure.
+
 Results with the switched slice
 -------------------------------
 
@@ -609,7 +698,7 @@ Open items
 ----------
 
 - With the switched slice the kick on VDIV is under 7 mV at each edge on the bank bench, and kick_evaluate and kick_reset miss ±5 mV at three points at tap 1 and 125 °C. Beyond that, kickback_mv reaches 23.7 mV and kick_decision −1.70 mV after the kickback bench's full-scale steps at tt, 27 °C, 3.3 V, so the kickback row and our row kick_decision stay missed there. kick_decision is not run at the 12 points.
-- No ramp has finished on the switched slice, so inl, dnl, missing_codes, supply_current and the trips have no row figures on it, and the two-way staircase has no result. Both ramps run with Gear lost the solution, at 82.56 µs and 100.53 µs. speed and pdmode are run at one and two points.
+- With the Gray encoder the ramp finished at 6 of the 12 points ("Results with the Gray encoder"). It lost the solution at tt, −40 °C, 3.6 V, and at tt, −40 °C, 3.0 V it read three code centres as 31 and stalled, neither explained yet. The ramps at ff were stopped unfinished. Our row code_errors misses near transition 1 at three points. The two-way staircase is not run on a finished ramp yet. pdmode is run at two points.
 - The whole-converter power-on is not run on the default solver. The ramp's 12 points alone cost about 13 core-hours.
 - The staircase at tt, −40 °C, 3.0 V was not run to its end on the default solver (section Stalls).
 - The whole-converter benches run outside CI, so the locked rows that they serve stay in signoff/pending even where they pass, and our row kick_decision runs only with ``make converter``.

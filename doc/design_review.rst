@@ -180,7 +180,7 @@ The first runs of the whole schematic showed the kick of the latches on VDIV and
      - The CI table left out the kickback bench, the fft, the second simulation with the temperature law, the half-width fault's trip runs and the faulted copies' extraction, and with every lever at its best the schematic needed about 385 core-minutes against 120.
      - high
      - The budget is kept in microseconds of whole-converter simulation with every bench and fault in it, and rows that do not fit stay pending with their cost.
-     - "Whole converter" (section Cost) gives the cost of the whole-converter benches on the default solver. The trip and kickback benches moved out of CI for it, and offset16 stays pending with its cost.
+     - "Whole converter" (section Cost) gives the cost of the whole-converter benches on the default solver. The trip and kickback benches moved out of CI for it, and offset16 stays pending with its cost. The first lever, the Gray encoder, made the ramp's first 40 conversions 1.89 times and the speed bench 2.02 times cheaper at tt, 27 °C, 3.3 V, each run on one core of a loaded machine (section Cost of the Gray encoder). Its effect on 2 cores is not measured apart.
    * - V5
      - The ramp at ss, 125 °C, 3.0 V made no progress for 25 minutes, and a staircase ended with "timestep too small" at a latch reset device's body node. A stalled run never reaches the 200-conversion bound, so one hung run could hold a core until CI stops.
      - medium
