@@ -147,7 +147,7 @@ The figures come from ``signoff sim signoff/converter.toml encoder_settle --sche
 Supply current
 --------------
 
-tests/test_encoder.py runs the whole column at tt on its schematic, one pattern a microsecond: the speed bench's codes, then single and double bubbles. The supply current over the run is 1.763 µA. A hand count of switched gate capacitance, with each rising net charging Cox·W·L and both overlaps of every gate it drives, gives 2.922 µA for the same patterns. The test holds the two within a factor of 2. The schematic carries no junction areas, and the hand count takes a full Cox·W·L for every gate, which a gate only sees in inversion.
+tests/test_encoder.py runs the whole column at tt on its schematic, one pattern a microsecond: the speed bench's codes, then single and double bubbles. The supply current over the run is 1.763 µA, in the test's run at commit 59da409. A hand count of switched gate capacitance, with each rising net charging Cox·W·L and both overlaps of every gate it drives, gives 2.922 µA for the same patterns. The test holds the two within a factor of 2. The schematic carries no junction areas, and the hand count takes a full Cox·W·L for every gate, which a gate only sees in inversion.
 
 Tests
 -----
