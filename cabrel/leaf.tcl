@@ -96,12 +96,9 @@ proc cabrel::stack_ties {x1 x2 pmos_bottom pmos_top} {
     set width [ring_width]
     set xl [expr {$x1 - $well}]
     set xr [expr {$x2 + $well}]
-    set vss_top [expr {-[rule difftap.15b]}]
-    set vss_bottom [expr {$vss_top - $width}]
-    edge_strap ptap $xl $vss_bottom $xr $vss_top
-    set vdd_bottom [expr {$pmos_top + [rule difftap.3]}]
-    set vdd_top [expr {$vdd_bottom + $width}]
-    edge_strap nwell $x1 $vdd_bottom $x2 $vdd_top
+    lassign [tie_edges $pmos_top] vss_bottom vdd_top
+    edge_strap ptap $xl $vss_bottom $xr [expr {$vss_bottom + $width}]
+    edge_strap nwell $x1 [expr {$vdd_top - $width}] $x2 $vdd_top
     set well_box [list $xl [expr {$pmos_bottom - $well}] $xr [expr {$vdd_top + [rule difftap.19]}]]
     rect nwell {*}$well_box
     return [dict create vss_bottom $vss_bottom vdd_top $vdd_top xl $xl xr $xr well_box $well_box]
@@ -117,14 +114,11 @@ proc cabrel::stack_ties {x1 x2 pmos_bottom pmos_top} {
 # down over its own gate. Where both sides of a region carry one net, one
 # strap joins the rows. Where they carry two, the nmos side's track must lie
 # below the pmos side's. track is a dict of each track's y. Returns where
-# each net reaches each track, the right end of the last block and the outer
-# edges of the tie strips.
+# each net reaches each track and the right end of the last block.
 proc cabrel::gate_blocks {blocks l wp track p_bottom} {
     set space [rule difftap.15a]
     set wide [via1_half]
-    set p_top [expr {$p_bottom + $wp}]
-    set vss_bottom [expr {-[rule difftap.15b] - [ring_width]}]
-    set vdd_top [expr {$p_top + [rule difftap.3] + [ring_width]}]
+    lassign [tie_edges [expr {$p_bottom + $wp}]] vss_bottom vdd_top
     set x 0
     set x2 0
     set reach [dict create]
@@ -175,7 +169,7 @@ proc cabrel::gate_blocks {blocks l wp track p_bottom} {
         set x2 [lindex [dict get $stack nmos bbox] 2]
         set x [expr {$x2 + $space}]
     }
-    return [dict create reach $reach right $x2 vss_bottom $vss_bottom vdd_top $vdd_top]
+    return [dict create reach $reach right $x2]
 }
 
 # Track levels of a row of blocks whose nmos rows are wn wide: tracks 1 to
@@ -243,6 +237,14 @@ proc cabrel::block_cell {blocks wn wp l inputs output} {
     }
     rail_labels $ties $index
     return [dict create ports [concat $names $name VDD VSS] pins $pins ties $ties]
+}
+
+# Outer edges of the VSS strip under an nmos row at y = 0 and of the VDD
+# strip over a pmos row that ends at pmos_top.
+proc cabrel::tie_edges {pmos_top} {
+    set vss_bottom [expr {-[rule difftap.15b] - [ring_width]}]
+    set vdd_top [expr {$pmos_top + [rule difftap.3] + [ring_width]}]
+    return [list $vss_bottom $vdd_top]
 }
 
 # Length along x of a finger row without bare regions.

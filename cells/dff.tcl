@@ -45,34 +45,26 @@ proc cells::dff {} {
     array set track [dict get $levels track]
     set track(0) [expr {$wn_narrow - [cabrel::rule licon.5a] + $wide}]
     set p_bottom [dict get $levels p_bottom]
-    set p_top [expr {$p_bottom + $wp}]
-    set vss_bottom [expr {-[cabrel::rule difftap.15b] - [cabrel::ring_width]}]
-    set vdd_top [expr {$p_top + [cabrel::rule difftap.3] + [cabrel::ring_width]}]
 
     # BLOCKS
     set drawn [cabrel::gate_blocks [dff_blocks] $l $wp [array get track] $p_bottom]
     set reach [dict get $drawn reach]
-    set x2 [dict get $drawn right]
 
     # BODY TIES
-    set ties [cabrel::stack_ties 0 $x2 $p_bottom $p_top]
-    set xl [dict get $ties xl]
-    set xr [dict get $ties xr]
+    set ties [cabrel::stack_ties 0 [dict get $drawn right] $p_bottom [expr {$p_bottom + $wp}]]
+    dict with ties {}
 
     # TRACKS
     # The inputs run to the left edge and Q to the right edge.
     cabrel::block_tracks $reach [array get track] $xl $xr {D CK SN RN} {Q}
 
     # PORTS
-    set edge [expr {[cabrel::rule licon.5c] / 2}]
     set index 1
     foreach {name k} {D 2 CK 5 SN 6 RN 7} {
         cabrel::port_label $name metal2 [expr {$xl + $half}] $track($k) $index
         incr index
     }
     cabrel::port_label Q metal2 [expr {$xr - $half}] $track(2) 5
-    set xm [cabrel::mid $xl $xr]
-    cabrel::port_label VDD metal1 $xm [expr {$vdd_top - $edge}] 6
-    cabrel::port_label VSS metal1 $xm [expr {$vss_bottom + $edge}] 7
+    cabrel::rail_labels $ties 6
     return [dict create name dff ports {D CK SN RN Q VDD VSS}]
 }

@@ -54,10 +54,7 @@ proc cells::gray_slice {} {
         cabrel::port_label $name metal2 $px $py $index
         incr index
     }
-    set edge [expr {[cabrel::rule licon.5c] / 2}]
-    set xm [cabrel::mid 0 $width]
-    cabrel::port_label VDD metal1 $xm [expr {$vdd_top - $edge}] $index
-    cabrel::port_label VSS metal1 $xm [expr {$vss_bottom + $edge}] [incr index]
+    cabrel::rail_labels [dict merge $ties [dict create xl 0 xr $width]] $index
     return [dict create name gray_slice ports {TL T TH C XA XB X VDD VSS} width $width \
         height [expr {$vdd_top - $vss_bottom}] vss_bottom $vss_bottom vdd_top $vdd_top]
 }

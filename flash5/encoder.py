@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import statistics
 import sys
 from pathlib import Path
 
@@ -72,7 +73,7 @@ def leaves_under(gate, table):
 
 def placed():
     table = {gate[2]: gate for gate in gates()}
-    order = sorted(gates(), key=lambda gate: sum(leaves_under(gate, table)) / len(leaves_under(gate, table)))
+    order = sorted(gates(), key=lambda gate: statistics.mean(leaves_under(gate, table)))
     return {row: gate for row, gate in enumerate(order, start=1)}
 
 

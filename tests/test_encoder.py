@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches" / "post"))
 
 import encoder as post  # noqa: E402
+import encoder_settle as settle  # noqa: E402
 from test_comparator import compose, patched_copy, run  # noqa: E402
 
 spec = util.spec_from_file_location("encoder_column", ROOT / "flash5" / "encoder.py")
@@ -373,9 +374,6 @@ def test_supply_current_within_a_factor_of_two_of_the_hand_count(column_run):
 
 
 # SETTLING BENCH
-sys.path.insert(0, str(ROOT / "benches" / "post"))
-import encoder_settle as settle  # noqa: E402
-
 
 def test_committed_settle_deck_is_what_the_script_writes():
     assert (ROOT / "benches" / "encoder_settle.sp").read_text() == settle.deck()
@@ -440,9 +438,9 @@ def test_clean_registers_read_no_pulses():
 def test_pulse_of_a_registered_flag(start, pulses):
     rows = settle.read_samples(settle_samples({}))
     fall = 13 * settle.PERIOD + settle.PERIOD / 2
-    for row in rows:
-        if fall + start <= row[0] < fall + start + 5e-9:
-            row[-1] = SUPPLY - row[-1]
+    for time, values in rows:
+        if fall + start <= time < fall + start + 5e-9:
+            values["qratio23"] = SUPPLY - values["qratio23"]
     assert settle.register_pulses(rows) == pulses
 
 

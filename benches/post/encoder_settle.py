@@ -4,6 +4,9 @@ import os
 import sys
 from pathlib import Path
 
+import samples as sampled
+from encoder import decode
+
 ROOT = Path(__file__).resolve().parent.parent.parent
 DECK = ROOT / "benches" / "encoder_settle.sp"
 
@@ -14,22 +17,23 @@ PERIOD = 1e-6
 DECIDE = 20e-9
 SETUP = 1e-9
 EDGE = 1e-9
-BAND = 0.1
 # Room for the flip-flop's clock-to-Q delay, which its own row holds to 5 ns.
 CLOCK_Q = 10e-9
 OUTPUTS = ("d0", "d1", "d2", "d3", "d4", "bypass", "ratio23")
+REGISTERED = tuple(f"q{name}" for name in OUTPUTS)
+VECTORS = ("vdd",) + OUTPUTS + REGISTERED
 
 
 class SettleError(Exception):
     pass
 
 
-def flags(code):
-    return int(code < 8), int(8 <= code < 12)
-
-
 def expected(code):
-    return [code >> bit & 1 for bit in range(5)] + list(flags(code))
+    return [code >> bit & 1 for bit in range(5)] + list(decode(code))
+
+
+def wrong(values, names, code):
+    return any(sampled.level(values[name], values["vdd"]) != bit for name, bit in zip(names, expected(code)))
 
 
 # DECK
@@ -62,14 +66,13 @@ def deck():
     lines += [
         "Xencoder " + " ".join(f"t{k}" for k in range(1, 32)) + " d0 d1 d2 d3 d4 bypass ratio23 vdd 0 encoder",
     ]
-    lines.append("Xregisters " + " ".join(OUTPUTS) + " clk vdd " + " ".join(f"q{name}" for name in OUTPUTS) + " vdd 0 outputs")
+    lines.append("Xregisters " + " ".join(OUTPUTS) + " clk vdd " + " ".join(REGISTERED) + " vdd 0 outputs")
     lines += [
         "",
         ".control",
         f"tran 0.5n {end:.4e}",
         "linearize",
-        "wrdata encoder_settle.txt v(vdd) " + " ".join(f"v({name})" for name in OUTPUTS)
-        + " " + " ".join(f"v(q{name})" for name in OUTPUTS),
+        "wrdata encoder_settle.txt " + " ".join(f"v({name})" for name in VECTORS),
         ".endc",
         ".end",
     ]
@@ -78,39 +81,29 @@ def deck():
 
 # SAMPLES
 def read_samples(text):
-    rows = []
-    for line in text.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        try:
-            numbers = [float(word) for word in words]
-        except ValueError:
-            raise SettleError(f"encoder_settle: cannot read '{line.strip()}'")
-        if len(numbers) != 2 * (1 + 2 * len(OUTPUTS)):
-            raise SettleError(f"encoder_settle: cannot read '{line.strip()}'")
-        rows.append([numbers[0]] + numbers[1::2])
-    if not rows or rows[-1][0] < len(CODES) * PERIOD * 0.999:
+    try:
+        rows = sampled.read_samples(text, VECTORS, "encoder_settle")
+    except sampled.SampleError as error:
+        raise SettleError(str(error))
+    if rows[-1][0] < len(CODES) * PERIOD * 0.999:
         raise SettleError("encoder_settle: the samples stop before the last period")
     return rows
 
 
 # Settling of one period: the last sample between the step and the falling
-# edge at which some output is outside 10 % of VDD of the rail it must reach.
+# edge at which some register input is not at the level of its code.
 def settle_times(rows):
-    supply = rows[0][1]
     results = []
     for index, code in enumerate(CODES[1:], start=1):
         step = index * PERIOD + DECIDE
         fall = index * PERIOD + PERIOD / 2
-        window = [row for row in rows if step <= row[0] <= fall - EDGE / 2]
+        window = [(time, values) for time, values in rows if step <= time <= fall - EDGE / 2]
         if not window:
             raise SettleError(f"encoder_settle: no samples in period {index}")
-        targets = [supply * bit for bit in expected(code)]
         last = step
-        for row in window:
-            if any(abs(volts - target) > BAND * supply for volts, target in zip(row[2:2 + len(OUTPUTS)], targets)):
-                last = row[0]
+        for time, values in window:
+            if wrong(values, OUTPUTS, code):
+                last = time
         if last >= window[-1][0]:
             raise SettleError(f"encoder_settle: code {code} has not settled at the falling edge")
         results.append((CODES[index - 1], code, last - step))
@@ -119,19 +112,14 @@ def settle_times(rows):
 
 # Registered outputs between falling edges: each falling edge registers the
 # code of its period, and from a clock-to-Q allowance after it to the next
-# edge every output must stay within 10 % of VDD of that code's rail. A flag
-# that pulses while all five code bits change shows here.
+# edge every output must stay at that code's level. A flag that pulses while
+# all five code bits change shows here.
 def register_pulses(rows):
-    supply = rows[0][1]
     count = 0
     for index, code in enumerate(CODES[1:], start=1):
         start = index * PERIOD + PERIOD / 2 + CLOCK_Q
         end = (index + 1) * PERIOD + PERIOD / 2 - EDGE
-        targets = [supply * bit for bit in expected(code)]
-        for row in rows:
-            if start <= row[0] <= end:
-                count += any(abs(volts - target) > BAND * supply
-                             for volts, target in zip(row[2 + len(OUTPUTS):], targets))
+        count += sum(wrong(values, REGISTERED, code) for time, values in rows if start <= time <= end)
     return count
 
 
