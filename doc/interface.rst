@@ -66,6 +66,7 @@ The divider gives VDIV = VIN / 5, which maps the input range onto the ladder's s
 - The encoder first corrects every bit to c_k, the majority of t(k−1), t_k and t(k+1), with t_0 = 1 and t_32 = 0. CODE is the number of corrected bits that are high.
 - BYPASS = ¬c_8 and RATIO23 = c_8 · ¬c_12. Both flags come from the same corrected bits that set CODE, in the encoder, and never from the registered code.
 - The comparators decide on the rising edge of CLK. CODE and both flags are registered together on the falling edge of the same cycle, so the latency is half a clock period.
+- VIN reaches the comparators through the divider, which needs most of a clock period to settle after a large step. A change of VIN is therefore converted right at the next rising edge only when it comes early in the period, as in the speed bench, where VIN steps 20 ns after a rising edge. A change later in the period can read wrong at that edge. At ss, 125 °C, 3.0 V a step from code 0 to code 31 made 150 ns after the edge reads 30 ("Whole converter", section Results with the Gray encoder).
 
 The flags change at two transitions.
 
@@ -95,13 +96,13 @@ Invariants
 ----------
 
 - VIN reaches only the divider, and no gate sees it. The divider has no switch at its foot, so VDIV never exceeds 1.1 V, its value at VIN = 5.5 V.
-- CODE, BYPASS and RATIO23 change together on one falling edge. For any single bubble in the thermometer bits the flags equal the decode of CODE (R7, S3). A double bubble can break that agreement. Code 8 with t_7 and t_10 flipped reads CODE 15 with BYPASS high. The encoder bench is to record such cases and hold no limit on them.
+- CODE, BYPASS and RATIO23 change together on one falling edge. For any single bubble in the thermometer bits the flags equal the decode of CODE (R7, S3). No limit holds on double bubbles. Each of the 176 pairs among the four bits nearest the edge gives flags equal to the decode of CODE in the encoder's run ("Encoder with two bubbles"), and pairs farther from the edge are not run.
 - The safe state is CODE 31 with BYPASS and RATIO23 low. It selects the 1/2 ratio, which cannot overstress the pre-regulator at any VIN.
 - PD forces the output registers to the safe state asynchronously (R6). The force needs no clock and holds through a VDD ramp with PD high. While PD is high the bias is off, the clock is gated at the CLK pin and the comparators sit in reset.
 - After PD falls, a wake-up counter holds the force until the Nth falling edge of CLK, which registers the first real code (R6). N is 7. The bias tails settle within 1 % in 3.78 µs at ss, −40 °C, 3.0 V (row bias_wakeup), and in about 4.1 µs with the bias resistor's temperature law applied by hand ("Bias cell"). The seventh edge takes a decision made at least 6 µs after the retimed PD falls, which leaves more than one clock period of margin.
 - From the PD rising edge plus the force delay to the Nth wake-up edge the outputs show only the safe state, and after that edge only the right CODE and flags (S2, T3).
 - A power-on reset does what PD does whenever VDD is too low, also with PD low. It forces the safe state and restarts the wake-up counter (S1, T1). It is a VDD level detector with hysteresis, not a pulse, so it also acts on a dip that does not reach 0 V.
-- The detector releases between about 2.7 V and 3.0 V at every one of the 12 points (T1). The lower bound is the lowest VDD at which comparator 31 still has tail headroom at ss and −40 °C, and the upper bound is the lowest VDD of the specification. The detector compares a fraction of VDD with VREFP, and a VREFP below an nmos threshold reads as low VDD. It releases near 2.87 V and asserts near 2.71 V ("Control logic and power-on reset").
+- The detector releases between about 2.7 V and 3.0 V at every one of the 12 points (T1). The lower bound is the lowest VDD at which comparator 31 still has tail headroom at ss and −40 °C, and the upper bound is the lowest VDD of the specification. The detector compares a fraction of VDD with VREFP, and a VREFP below an nmos threshold reads as low VDD. It releases near 2.87 V and asserts near 2.71 V ("Control logic and power-on reset"). These levels hold only with VREFP at 1.1 V, so VREFP must be present at that level before VDD passes 2.7 V. A VREFP that rises with VDD releases the reset at a lower VDD.
 - The detector stays on in power-down, so its current counts against pd_current. It also holds the bias off while it asserts.
 
 Not built yet
