@@ -66,7 +66,7 @@ Power-on reset
 The detector compares S, a fraction of VDD, with VREFP.
 
 - A res_xhigh_po divider of 8 : 5 : 1/3 by length sets S. While POR is high an nmos shorts the last third of a unit, so S is 5/13 of VDD and the reset releases when VDD rises past 13/5 of VREFP, 2.86 V. Once released S is 16/40 of VDD, so the reset asserts when VDD falls below 5/2 of VREFP, 2.75 V.
-- These levels hold only with VREFP at 1.1 V, so VREFP must be present at that level before VDD passes 2.7 V. The reset releases when VDD passes 13/5 of VREFP as it stands then, so a VREFP that rises with VDD and is still below 1.1 V releases it at a lower VDD.
+- These levels hold only with VREFP at 1.1 V, so VREFP must be present at that level before VDD passes 2.7 V. A VREFP that rises with VDD and is still below 1.1 V releases the reset at a lower VDD.
 - MIM capacitors of 5 and 8 equal units across the two long sections make S follow a fast change of VDD at once. Without them S lags by about 0.5 µs, and a dip at 1 V/µs reached 2.2 V before the reset asserted. MOS capacitors were tried first, and their ratio moved with VDD so that S crept for about 10 µs after a ramp and the release came that late.
 - The comparator is an nmos pair with a res_xhigh_po tail and a pmos mirror load. The device on VREFP conducts at any VDD at which the logic works, so it pulls the output low, towards the reset, whenever S is below VREFP, and there is no range of VDD in which the output floats.
 - A missing VREFP must read as low VDD. An nmos on VREFP holds a node low against a quarter copy of the comparator's current, and the reset asserts while that node is high, which it is for a VREFP below an nmos threshold.

@@ -420,7 +420,7 @@ These six are the first ramps to finish on the switched slice. At each of them m
      - 1.5
      - none
 
-The rate row, at least 1 MS/s, holds at 11 of the 12 points on the schematic. flash5's netlist is the same at commit 24f20cb as at 59da409. The speed bench, run again at ss, 125 °C, 3.0 V from a clean clone of 24f20cb and pinned to one core, gave 1 again. At that point we read VDIV 1 ns before each decision.
+The rate row, at least 1 MS/s, holds at 11 of the 12 points on the schematic. flash5's netlist is the same at commit 24f20cb as at 59da409. The speed bench, run again at ss, 125 °C, 3.0 V from a clean clone of 24f20cb and pinned to one core, gave 1 again. Below, VDIV is read 1 ns before each decision.
 
 - In the speed bench VDIV stood 8.3 mV above tap 30 and 9.4 mV above tap 27 after the steps from 1 to 30 and from 3 to 27, where it settles 12.5 mV above. A copy of the bench with 100 Ω in series with VIN, VREFP and VREFN and 1 pF on each output also gave 1, with 8.6 and 9.6 mV.
 - The pattern holds no step to code 31. A copy of benches/post/speed.py with the codes 0, 31, 1 and 30 at 1.0 MS/s alone read every code right with VIN stepping 20 ns after the rising edge, VDIV 8.1 mV above tap 31 for code 31. It read them right also with the 100 Ω and 1 pF.
