@@ -420,11 +420,11 @@ These six are the first ramps to finish on the switched slice. At each of them m
      - 1.5
      - none
 
-The rate row, at least 1 MS/s, holds at 11 of the 12 points on the schematic. With the extracted view of the input pair in every slice it fails at ss, 125 °C, 3.0 V, where full-scale steps made 20 ns after the edge read code 31 as 30 and code 30 as 29. The extracted pair adds about 17 fF at VDIV in each slice, 6.4 fF of it to the tap and 9 fF to the common source and n-well, and this slows the divider's settling. That run is a copy of the speed bench with the codes 0, 31, 1, 30 and 0, 100 Ω in series with VIN, VREFP and VREFN, 50 Ω in series with CLK and 1 pF on each output, and the pair's netlist is Magic's extraction of its layout with every coupling capacitance and no resistance. flash5's netlist is the same at commit 24f20cb as at 59da409. The speed bench, run again at ss, 125 °C, 3.0 V from a clean clone of 24f20cb and pinned to one core, gave 1 again. Below, VDIV is read 1 ns before each decision.
+The rate row, at least 1 MS/s, holds at 11 of the 12 points on the schematic. With the extracted view of the input pair in every slice it fails at ss, 125 °C, 3.0 V, where full-scale steps made 20 ns after the edge read code 31 as 30 and code 30 as 29. The extracted pair adds about 17 fF at VDIV in each slice, 6.4 fF of it to the tap and 9 fF to the common source and n-well, and this slows the divider's settling. That run, like the bullets below, is a copy of the speed bench with the codes 0, 31, 1, 30 and 0, with their 100 Ω and 1 pF and with 50 Ω in series with CLK, and it takes the pair's netlist that ``signoff run signoff/cabrel.toml`` extracts. flash5's netlist is the same at commit 24f20cb as at 59da409. The speed bench, run again at ss, 125 °C, 3.0 V from a clean clone of 24f20cb and pinned to one core, gave 1 again. Below, VDIV is read 1 ns before each decision.
 
 - In the speed bench VDIV stood 8.3 mV above tap 30 and 9.4 mV above tap 27 after the steps from 1 to 30 and from 3 to 27, where it settles 12.5 mV above. A copy of the bench with 100 Ω in series with VIN, VREFP and VREFN and 1 pF on each output also gave 1, with 8.6 and 9.6 mV.
 - The pattern holds no step to code 31. A copy of benches/post/speed.py with the codes 0, 31, 1 and 30 at 1.0 MS/s alone read every code right with VIN stepping 20 ns after the rising edge, VDIV 8.1 mV above tap 31 for code 31. It read them right also with the 100 Ω and 1 pF.
-- With VIN stepping 150 ns after the edge the same copy read code 31 as 30, VDIV 3.6 mV above tap 31. At tt, 27 °C, 3.3 V it read every code right, VDIV 10.2 mV above tap 31. With the 100 Ω and 1 pF and every laid-out part extracted, the pair and the leaf cells among them, codes 31 and 30 read one low there.
+- With VIN stepping 150 ns after the edge the same copy read code 31 as 30, VDIV 3.6 mV above tap 31. At tt, 27 °C, 3.3 V it read every code right, VDIV 10.2 mV above tap 31. With the sources of the extracted run above and every laid-out part's extracted netlist, the pair and the leaf cells among them, codes 31 and 30 read one low there.
 - At ff, 125 °C, 3.6 V, where the speed bench has no figure, the copy ran through with VIN stepping 20 ns and 150 ns after the edge, and both read code 0, after the step down from code 30, as 1. With the 20 ns step VDIV stood 20.5 mV above VIN / 5 at the falling edge, 109 mV below it 43 ns later, and came back to 12.5 mV above VIN / 5 at the decision, 0.2 mV under tap 1.
 
 Where 1.5 MS/s fails, the codes read one off after the large steps of the pattern, from 1 to 30 and from 3 to 27, as at ss, 125 °C, 3.0 V with the one-hot encoder. At ff, 125 °C, 3.6 V ngspice stopped with too small a step at 1.52 µs, in the wake-up, at the clock source's branch, after 57 minutes, so that point has no figure.
